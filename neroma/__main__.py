@@ -1,0 +1,5 @@
+import sys
+
+from neroma.cli import main
+
+sys.exit(main())

@@ -1,0 +1,110 @@
+import dataclasses
+import os
+import re
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).parent
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    liberty: str
+    rc: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    input: str
+    output: str
+    sense: str
+    side: dict
+    pins: tuple
+
+
+@dataclasses.dataclass
+class Kit:
+    name: str
+    signoff_kit: str
+    models: str
+    cells_file: str
+    liberty_pattern: str
+    spiceinit: list
+    supplies: dict
+    corners: dict
+    cells: dict
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise KitError(f"kit {self.name} has no corner {name!r} (it has {', '.join(self.corners)})")
+        return self.corners[name]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise KitError(f"kit {self.name} has no cell {name!r} (it has {', '.join(self.cells)})")
+        return self.cells[name]
+
+    def liberty(self, corner):
+        return Path(os.path.expandvars(self.liberty_pattern.format(liberty=self.corner(corner).liberty)))
+
+    def header(self, corner):
+        """Model and cell includes of one corner. Under signoff, the files that it hands the bench."""
+        given = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if all(given) and os.environ.get("SIGNOFF_CORNER") == corner:
+            return [f'.include "{given[0]}"', f'.include "{given[1]}"']
+        point = self.corner(corner)
+        return [f".lib {os.path.expandvars(self.models)} {point.process}",
+                f".include {os.path.expandvars(self.cells_file)}",
+                f".temp {point.temp}",
+                f".param vdd={point.vdd}"]
+
+    def instance(self, name, cell, nodes):
+        """An X card of a kit cell. nodes maps signal pins to nodes; supplies and side inputs are filled in."""
+        info = self.cell(cell)
+        wired = []
+        for pin in info.pins:
+            if pin in nodes:
+                wired.append(nodes[pin])
+            elif pin in self.supplies:
+                wired.append(_rail(self.supplies[pin]))
+            elif pin in info.side:
+                wired.append(_rail(info.side[pin]))
+            else:
+                raise KitError(f"pin {pin} of {cell} is not connected")
+        return f"X{name} {' '.join(wired)} {cell}"
+
+
+def _rail(level):
+    return {"vdd": "vdd", "0": "0"}[level]
+
+
+def _pins(path, name):
+    text = Path(os.path.expandvars(path)).read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)", text)
+    if not match:
+        raise KitError(f"{path} has no subcircuit {name}")
+    return tuple(match[1].split())
+
+
+def load(name):
+    path = HERE / f"{name}.toml"
+    if not path.is_file():
+        known = sorted(file.stem for file in HERE.glob("*.toml"))
+        raise KitError(f"unknown kit {name!r} (known: {', '.join(known)})")
+    data = tomllib.loads(path.read_text())
+    corners = {entry["name"]: Corner(**entry) for entry in data["corner"]}
+    cells = {}
+    for cell, entry in data["cell"].items():
+        pins = _pins(data["cells"], cell)
+        cells[cell] = Cell(cell, entry["input"], entry["output"], entry["sense"], entry.get("side", {}), pins)
+    return Kit(data["name"], data["signoff_kit"], data["models"], data["cells"], data["liberty"],
+               data.get("spiceinit", []), data["supplies"], corners, cells)
