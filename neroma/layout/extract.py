@@ -1,0 +1,273 @@
+import argparse
+import dataclasses
+import math
+import os
+import shlex
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).parent
+SEGMENT_LENGTH = 10.0
+VARIANTS = {"ngspice()": "nominal"}
+EXT_RECORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses",
+               "node", "substrate", "equiv", "port"}
+
+
+class ExtractError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Ext:
+    tech: str
+    style: str
+    nodes: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Piece:
+    name: str
+    layer: str
+    start: tuple
+    end: tuple
+    width: float
+    resistance: float
+    capacitance: float
+
+    @property
+    def length(self):
+        return abs(self.end[0] - self.start[0]) + abs(self.end[1] - self.start[1])
+
+    @property
+    def segments(self):
+        return max(1, math.ceil(self.length / SEGMENT_LENGTH - 1e-9))
+
+
+def _number(token, where, what):
+    try:
+        value = float(token)
+    except ValueError:
+        raise ExtractError(f"{where}: {what} {token!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ExtractError(f"{where}: {what} {token!r} is not finite")
+    return value
+
+
+def parse_ext(text, source):
+    """Lumped R (ohm) and C to ground (F) of every node in a Magic .ext file."""
+    tech = style = scale = None
+    nodes = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{source}:{number}"
+        try:
+            fields = shlex.split(line)
+        except ValueError as error:
+            raise ExtractError(f"{where}: {error}") from None
+        if not fields:
+            continue
+        record = fields[0]
+        if record not in EXT_RECORDS:
+            raise ExtractError(f"{where}: unexpected record {record!r} for a bare wire")
+        if record == "tech":
+            tech = fields[1] if len(fields) == 2 else None
+        elif record == "style":
+            style = fields[1] if len(fields) == 2 else None
+        elif record == "scale":
+            if len(fields) != 4:
+                raise ExtractError(f"{where}: scale needs three values")
+            scale = [_number(token, where, "scale") for token in fields[1:]]
+        elif record == "node":
+            if scale is None:
+                raise ExtractError(f"{where}: node before the scale line")
+            if len(fields) < 7:
+                raise ExtractError(f"{where}: node record is cut short")
+            resistance = _number(fields[2], where, "node resistance")
+            capacitance = _number(fields[3], where, "node capacitance")
+            if resistance <= 0 or capacitance <= 0:
+                raise ExtractError(f"{where}: node {fields[1]} has no resistance or capacitance")
+            # rscale is in milliohm, cscale in attofarad
+            nodes[fields[1]] = (resistance * scale[0] * 1e-3, capacitance * scale[1] * 1e-18)
+    if tech is None or style is None or scale is None:
+        raise ExtractError(f"{source}: tech, style or scale line missing or malformed")
+    return Ext(tech, style, nodes)
+
+
+def read_manifest(path):
+    tech = version = None
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        fields = line.split()
+        if fields[:1] == ["tech"] and len(fields) == 2:
+            tech = fields[1]
+        elif fields[:1] == ["techversion"] and len(fields) == 2:
+            version = fields[1]
+        elif fields[:1] == ["piece"] and len(fields) == 9:
+            ext, name, layer = fields[1:4]
+            x0, y0, x1, y1, width = (_number(token, where, "coordinate") for token in fields[4:])
+            entries.append((ext, name, layer, (x0, y0), (x1, y1), width))
+        else:
+            raise ExtractError(f"{where}: cannot read {line!r}")
+    if tech is None or version is None or not entries:
+        raise ExtractError(f"{path}: tech, techversion or pieces missing")
+    return tech, version, entries
+
+
+def magic_version():
+    try:
+        result = subprocess.run(["magic", "--version"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ExtractError(f"magic --version failed: {error}") from None
+    return result.stdout.strip()
+
+
+def _complaints(log):
+    lines = log.read_text(errors="replace").splitlines()
+    found = [line for line in lines if not line[:1].isspace()
+             and any(word in line.lower() for word in ("error", "unknown", "unrecognized", "nothing here"))]
+    return "\n".join(found[-5:]) or "\n".join(lines[-5:])
+
+
+def run_magic(kit, net, work):
+    """Runs the recipe of net in work and returns the pieces with their extracted R and C."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ExtractError("PDK_ROOT is not set")
+    rcfile = Path(pdk) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    if not rcfile.is_file():
+        raise ExtractError(f"kit {kit!r} has no Magic startup file at {rcfile}")
+    recipe = HERE / f"{net}.tcl"
+    if not recipe.is_file():
+        raise ExtractError(f"no recipe for net {net!r} at {recipe}")
+
+    magic = magic_version()
+
+    # fresh scratch folder
+    work.mkdir(parents=True, exist_ok=True)
+    for stale in work.iterdir():
+        if stale.is_file():
+            stale.unlink()
+
+    log = work / "magic.log"
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(recipe)]
+    started = time.monotonic()
+    with log.open("w") as output:
+        try:
+            result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise ExtractError(f"cannot start magic: {error}") from None
+    elapsed = time.monotonic() - started
+    if result.returncode != 0:
+        raise ExtractError(f"magic exited with {result.returncode} on {recipe} (log {log}):\n{_complaints(log)}")
+
+    # Magic exits with 0 after a Tcl error in the recipe, so the manifest and
+    # every .ext file are checked for instead.
+    manifest = work / f"{net}.pieces"
+    if not manifest.is_file():
+        raise ExtractError(f"magic wrote no {manifest} (log {log}):\n{_complaints(log)}")
+    tech, version, entries = read_manifest(manifest)
+    pieces = []
+    for ext_name, name, layer, start, end, width in entries:
+        ext_path = work / ext_name
+        if not ext_path.is_file():
+            raise ExtractError(f"magic wrote no {ext_path} (log {log}):\n{_complaints(log)}")
+        ext = parse_ext(ext_path.read_text(), ext_path)
+        if ext.tech != kit:
+            raise ExtractError(f"{ext_path}: technology {ext.tech}, expected {kit}")
+        if ext.style not in VARIANTS:
+            raise ExtractError(f"{ext_path}: extraction style {ext.style} is not the kit default")
+        if list(ext.nodes) != [name]:
+            raise ExtractError(f"{ext_path}: expected the single node {name}, found {list(ext.nodes)}")
+        resistance, capacitance = ext.nodes[name]
+        pieces.append(Piece(name, layer, start, end, width, resistance, capacitance))
+    context = {"magic": magic, "tech": tech, "techversion": version, "style": ext.style,
+               "recipe": recipe, "seconds": elapsed}
+    return pieces, context
+
+
+def chain(pieces):
+    """Node names and segment (R, C) of the pieces laid end to end."""
+    for before, after in zip(pieces, pieces[1:]):
+        if before.end != after.start:
+            raise ExtractError(f"piece {after.name} does not start where {before.name} ends")
+    segments = [(piece.resistance / piece.segments, piece.capacitance / piece.segments)
+                for piece in pieces for _ in range(piece.segments)]
+    nodes = ["near"] + [f"n{index}" for index in range(1, len(segments))] + ["far"]
+    return nodes, segments
+
+
+def spice_number(value):
+    """Shortest exponent form within 1e-12 of value, which drops float noise."""
+    for digits in range(12):
+        text = f"{value:.{digits}e}"
+        if abs(float(text) - value) <= 1e-12 * abs(value):
+            break
+    return text
+
+
+def netlist(net, pieces, context):
+    nodes, segments = chain(pieces)
+    grounded = [0.0] * len(nodes)
+    for index, (_, capacitance) in enumerate(segments):
+        grounded[index] += capacitance / 2
+        grounded[index + 1] += capacitance / 2
+
+    tech = str(context["tech"])
+    pdk = os.environ.get("PDK_ROOT", "")
+    if pdk and tech.startswith(pdk.rstrip("/") + "/"):
+        tech = "$PDK_ROOT" + tech[len(pdk.rstrip("/")):]
+    recipe = Path(context["recipe"])
+    root = HERE.parent.parent
+    if recipe.is_relative_to(root):
+        recipe = recipe.relative_to(root)
+
+    lines = [f"* {net} distributed RC, {SEGMENT_LENGTH:g} um segments or shorter, pi sections",
+             "* generator neroma.layout.extract",
+             f"* magic {context['magic']}",
+             f"* technology {tech} version {context['techversion']}",
+             f"* extraction style {context['style']} variant {VARIANTS[context['style']]}",
+             f"* recipe {recipe}"]
+    for piece in pieces:
+        lines.append(f"* piece {piece.name} {piece.layer} length {piece.length:g} um width {piece.width:g} um"
+                     f" segments {piece.segments} R {spice_number(piece.resistance)}"
+                     f" C {spice_number(piece.capacitance)}")
+    lines.append(f".subckt {net} near far")
+    for index, (resistance, _) in enumerate(segments, 1):
+        lines.append(f"R{index} {nodes[index - 1]} {nodes[index]} {spice_number(resistance)}")
+    for index, (node, capacitance) in enumerate(zip(nodes, grounded), 1):
+        lines.append(f"C{index} {node} 0 {spice_number(capacitance)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m neroma.layout.extract",
+                                     description="Extract a wire with Magic and write its distributed RC netlist.")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--net", required=True)
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--work", type=Path, default=Path("build/layout"),
+                        help="scratch folder, one subfolder per kit and net")
+    args = parser.parse_args(argv)
+
+    try:
+        pieces, context = run_magic(args.kit, args.net, args.work / args.kit / args.net)
+        text = netlist(args.net, pieces, context)
+    except ExtractError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    for piece in pieces:
+        print(f"{args.net} {piece.name}: R {piece.resistance:g} ohm, C {piece.capacitance:g} F,"
+              f" {piece.segments} segments")
+    print(f"{args.net}: magic took {context['seconds']:.2f} s, wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

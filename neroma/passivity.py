@@ -1,0 +1,92 @@
+import dataclasses
+
+import numpy as np
+import scipy.linalg
+
+from neroma.reduction.krylov import F_MAX
+
+DEFINITE = 1e-12
+SWEEP = 1e-9
+
+
+@dataclasses.dataclass
+class Record:
+    """Passivity checks of one model. A check that does not apply holds its reason as a string."""
+
+    method: str
+    order: int
+    poles: np.ndarray
+    stable: bool
+    g_definite: object
+    c_definite: object
+    sweep_points: int
+    sweep_worst: float
+    sweep_frequency: float
+
+    @property
+    def sweep_ok(self):
+        return self.sweep_worst >= -SWEEP
+
+    @property
+    def passed(self):
+        return self.stable and self.sweep_ok and self.g_definite is not False and self.c_definite is not False
+
+    def lines(self):
+        def verdict(value, what):
+            if isinstance(value, str):
+                return f"{what}: not applicable ({value})"
+            return f"{what}: {'nonnegative' if value else 'VIOLATED'}"
+
+        unstable = [pole for pole in self.poles if pole.real >= 0]
+        sweep = (f"no violation at {self.sweep_points} points" if self.sweep_ok else
+                 f"VIOLATED at {self.sweep_frequency:.4g} Hz, lambda_min/|Y| = {self.sweep_worst:.3g} "
+                 f"({self.sweep_points} points)")
+        return [f"{self.method} q={self.order}: {len(self.poles)} finite poles, "
+                + ("all in the left half-plane" if self.stable else f"{len(unstable)} with Re(p) >= 0, largest {max(p.real for p in unstable):.4g}"),
+                verdict(self.g_definite, "G^ + G^T"), verdict(self.c_definite, "C^"),
+                f"Re Y sweep: {sweep}"]
+
+
+def poles(model):
+    """Finite poles of the pencil: det(G + pC) = 0."""
+    values = scipy.linalg.eigvals(model.G, -model.C)
+    finite = values[np.isfinite(values)]
+    return finite[np.abs(finite) < 1e30]
+
+
+def nonnegative(matrix):
+    symmetric = (matrix + matrix.T) / 2
+    values = np.linalg.eigvalsh(symmetric)
+    largest = np.abs(values).max() if values.size else 0.0
+    return bool(values.min() >= -DEFINITE * largest) if values.size else True
+
+
+def sweep_frequencies(pole_list, points=200, low=1e3, high=10 * F_MAX):
+    extra = sorted({abs(pole.imag) / (2 * np.pi) for pole in pole_list if abs(pole.imag) > 0})
+    return np.concatenate([np.logspace(np.log10(low), np.log10(high), points), extra])
+
+
+def worst_hermitian(model, frequencies):
+    """Least eigenvalue of (Y + Y^H)/2 relative to |Y|, and where."""
+    worst, where = np.inf, 0.0
+    for frequency in frequencies:
+        Y = model.admittance(2j * np.pi * frequency)
+        norm = np.linalg.norm(Y, 2)
+        least = np.linalg.eigvalsh((Y + Y.conj().T) / 2).min()
+        share = least / norm if norm > 0 else 0.0
+        if share < worst:
+            worst, where = share, frequency
+    return float(worst), float(where)
+
+
+def check(model):
+    found = poles(model)
+    stable = bool(np.all(found.real < 0))
+    if model.congruence:
+        g_definite = nonnegative(model.G + model.G.T)
+        c_definite = nonnegative(model.C)
+    else:
+        g_definite = c_definite = "no congruence form"
+    frequencies = sweep_frequencies(found)
+    worst, where = worst_hermitian(model, frequencies)
+    return Record(model.method, model.order, found, stable, g_definite, c_definite, len(frequencies), worst, where)

@@ -1,0 +1,226 @@
+import dataclasses
+import functools
+import math
+import os
+import sys
+import threading
+from pathlib import Path
+
+import jinja2
+
+from neroma import characterise, kits, liberty, measure, ngspice, passivity, realise
+from neroma import mna as mna_module
+from neroma.parasitics import spice
+from neroma.reduction import elmore, order, prima
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "testbench"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+RECEIVER_LOAD = 5e-15
+STEP = 1e-12
+RAMP_START = 20e-12
+DOUBLINGS = 2
+SHARE_PERCENT = 0.05
+SHARE_FLOOR = 2e-12
+
+
+class ReferenceFailed(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    kit: str
+    corner: str
+    net: str
+    driver: str
+    receiver: str
+    rising: bool
+    slew: float
+
+    @property
+    def edge(self):
+        return "rise" if self.rising else "fall"
+
+    @property
+    def key(self):
+        return f"{self.kit}/{self.corner}/{self.net}/{short(self.receiver)}/{self.edge}"
+
+
+@dataclasses.dataclass
+class PreparedNet:
+    """A net with its delivered PRIMA order and the subcircuit that realises it."""
+
+    network: object
+    search: object
+    model: object
+    record: object
+    realised: object
+    text: str
+
+
+def short(cell):
+    return cell.split("__")[-1]
+
+
+def share(model, full):
+    return abs(model - full) / max(SHARE_PERCENT * abs(full), SHARE_FLOOR)
+
+
+def net_file(kit, net):
+    for base in (ROOT, Path.cwd()):
+        path = base / "tests" / "cases" / "nets" / kit / f"{net}.spice"
+        if path.is_file():
+            return path
+    raise FileNotFoundError(f"no extracted netlist for {net} of {kit} under tests/cases/nets/{kit}/")
+
+
+@functools.lru_cache(maxsize=None)
+def prepare(kit, net):
+    network = spice.read(net_file(kit, net))
+    system = mna_module.stamp(network)
+    search = order.delivered_order(system)
+    if not search.met:
+        return PreparedNet(network, search, None, None, None, "")
+    model = prima.prima(system, search.order)
+    realised = realise.pole_residue(model)
+    text = realise.subcircuit(realised, f"{net}_prima")
+    return PreparedNet(network, search, model, passivity.check(model), realised, text)
+
+
+_drive_lock = threading.Lock()
+_drive = {}
+
+
+def drive_resistance(kit, corner, cell, folder):
+    with _drive_lock:
+        key = (kit.name, corner, cell)
+        if key not in _drive:
+            _drive[key] = characterise.drive_resistance(kit, corner, cell, Path(folder) / "drive" / short(cell))
+        return _drive[key]
+
+
+def _deck(kit, case, prepared, model, stop, thresholds):
+    point = kit.corner(case.corner)
+    driver, receiver = kit.cell(case.driver), kit.cell(case.receiver)
+    span = (thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise) / 100
+    ramp = case.slew * thresholds.slew_derate_from_library / span
+    network = prepared.network
+    if model == "full":
+        net_name, net_text = network.name, spice.write(network)
+    else:
+        net_name, net_text = f"{case.net}_prima", prepared.text
+    nodes = ["drv"] + [f"rcv{k}" for k in range(1, len(network.ports))]
+    receivers = [{"instance": kit.instance(f"r{k}", case.receiver, {receiver.input: node, receiver.output: f"out{k}"}),
+                  "output": f"out{k}"} for k, node in enumerate(nodes[1:], 1)]
+    return TEMPLATES.get_template("stage.sp.j2").render(
+        title=f"{case.key} {model}", header=kit.header(case.corner), start_level=0 if case.rising else point.vdd,
+        end_level=point.vdd if case.rising else 0, ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
+        driver=kit.instance("drv", case.driver, {driver.input: "in", driver.output: "drv"}),
+        ports=nodes, net_name=net_name, receivers=receivers, receiver_load=RECEIVER_LOAD, net_text=net_text,
+        saved=["v(in)", "v(drv)", *(f"v({node})" for node in nodes[1:])], step=STEP, stop=stop), ramp
+
+
+def _figures(case, kit, vectors, thresholds):
+    point = kit.corner(case.corner)
+    vdd = point.vdd
+    inverting = kit.cell(case.driver).sense == "negative_unate"
+    out_rising = case.rising != inverting
+    time, source, driven, far = (vectors[name] for name in ("time", "v(in)", "v(drv)", "v(rcv1)"))
+    pct = thresholds
+    in_level = (pct.input_threshold_pct_rise if case.rising else pct.input_threshold_pct_fall) / 100 * vdd
+    out_level = (pct.output_threshold_pct_rise if out_rising else pct.output_threshold_pct_fall) / 100 * vdd
+    low = (pct.slew_lower_threshold_pct_rise if out_rising else pct.slew_lower_threshold_pct_fall) / 100 * vdd
+    high = (pct.slew_upper_threshold_pct_rise if out_rising else pct.slew_upper_threshold_pct_fall) / 100 * vdd
+    start = measure.crossing(time, source, in_level, case.rising)
+    if math.isnan(start):
+        return {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}
+    arrival = measure.crossing(time, far, out_level, out_rising, start)
+    leaving = measure.crossing(time, driven, out_level, out_rising, start)
+    return {"delay": arrival - start, "wire_delay": arrival - leaving,
+            "slew": measure.slew(time, far, low, high, out_rising, start, pct.slew_derate_from_library)}
+
+
+def window(kit, case, prepared, folder, thresholds, ramp):
+    """10 x (ramp + R_drive C_total + largest Elmore delay), with the driver's resistance from its own runs."""
+    lib = kit.liberty(case.corner)
+    receiver = kit.cell(case.receiver)
+    pin = liberty.pin_capacitance(lib, case.receiver, receiver.input) * thresholds.capacitive_load_unit
+    network = prepared.network
+    loads = {port: pin for port in network.ports[1:]}
+    total = network.total_capacitance() + pin * len(loads)
+    resistance = drive_resistance(kit, case.corner, case.driver, folder)
+    return 10 * (RAMP_START + ramp + resistance * total + max(elmore.delays(network, loads).values()))
+
+
+def run_case(kit, case, folder):
+    """Full net, then the PRIMA model, in the same window. Returns a row per model."""
+    prepared = prepare(case.kit, case.net)
+    thresholds = liberty.thresholds(kit.liberty(case.corner))
+    base = Path(folder) / case.corner / case.net / f"{short(case.receiver)}_{case.edge}"
+    _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
+    stop = window(kit, case, prepared, Path(folder) / case.corner, thresholds, ramp)
+
+    # reference
+    for attempt in range(DOUBLINGS + 1):
+        deck, _ = _deck(kit, case, prepared, "full", stop, thresholds)
+        result = ngspice.run(deck, base / "full")
+        if not result.ok:
+            raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
+        full = _figures(case, kit, result.vectors, thresholds)
+        if not any(math.isnan(value) for value in full.values()):
+            break
+        if attempt < DOUBLINGS:
+            stop *= 2
+    else:
+        raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
+                              f"doublings of the window, in {result.folder}")
+    rows = [_row(case, prepared, "full", full, full, stop, "", base / "full")]
+    if prepared.model is None:
+        return rows
+
+    # model
+    deck, _ = _deck(kit, case, prepared, "prima", stop, thresholds)
+    result = ngspice.run(deck, base / "prima")
+    if result.ok:
+        figures, message = _figures(case, kit, result.vectors, thresholds), ""
+        if any(math.isnan(value) for value in figures.values()):
+            message = "a crossing was never found"
+    else:
+        figures, message = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}, result.message
+    rows.append(_row(case, prepared, "prima", figures, full, stop, message, base / "prima"))
+    return rows
+
+
+def _row(case, prepared, model, figures, full, stop, message, folder):
+    return {
+        "kit": case.kit, "corner": case.corner, "net": case.net, "driver": short(case.driver),
+        "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12,
+        "model": model, "order": prepared.search.order if model != "full" else "",
+        "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
+        "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
+        "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
+        "slew_share": share(figures["slew"], full["slew"]), "window_ns": stop * 1e9, "message": message,
+        "folder": str(folder), "key": case.key,
+    }
+
+
+def cases(kit, corner, nets, driver, receivers, slews=(50e-12,)):
+    return [Case(kit.name, corner, net, driver, receiver, rising, slew)
+            for net in nets for receiver in receivers for rising in (True, False) for slew in slews]
+
+
+def run_all(kit, chosen, folder, jobs=None):
+    """Every case, in a pool of ngspice workers. A failed reference run stops everything."""
+    rows, done = [], 0
+    with ngspice.pool(jobs) as pool:
+        futures = [pool.submit(run_case, kit, case, folder) for case in chosen]
+        for future in futures:
+            rows.extend(future.result())
+            done += 1
+            print(f"neroma: {done}/{len(futures)} cases", file=sys.stderr)
+    return rows
+
+
+def jobs_default():
+    return int(os.environ.get("NEROMA_JOBS", 0)) or os.cpu_count()

@@ -1,0 +1,51 @@
+import pytest
+
+from neroma.parasitics import spice
+from neroma.parasitics.network import NetworkError
+
+
+@pytest.mark.parametrize("name, words", [
+    ("garbled_value.spice", ["garbled_value.spice:3", "4.3x5", "not a number"]),
+    ("unknown_unit.spice", ["unknown_unit.spice:4", "unknown unit"]),
+    ("floating_node.spice", ["island", "floating", "lines 4, 5"]),
+    ("two_ports_one_node.spice", ["two ports on one node", "lines 2"]),
+    ("no_resistor_path.spice", ["no resistor path", "near", "far"]),
+    ("other_card.spice", ["other_card.spice:4", "not an R, C or L card"]),
+    ("dangling.spice", ["dangling.spice:4", "stub", "dangling"]),
+])
+def test_bad_input_names_its_lines(cases, name, words):
+    with pytest.raises(NetworkError) as error:
+        spice.read(cases / "parasitics" / name)
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_missing_file_fails(cases):
+    with pytest.raises(NetworkError, match="no such file"):
+        spice.read(cases / "parasitics" / "absent.spice")
+
+
+def test_rlc_card_forms(cases):
+    network = spice.read(cases / "parasitics" / "rlc_ok.spice")
+    assert network.ports == ["near", "far"]
+    values = {element.name: element.value for element in network.elements}
+    assert values["R2"] == 2.5
+    assert values["L1"] == pytest.approx(1e-9)
+    assert values["C2"] == pytest.approx(10e-15)
+    assert values["Cc"] == pytest.approx(0.5e-15)
+    assert network.total_capacitance() == pytest.approx(25.5e-15)
+
+
+def test_ports_outside_a_subcircuit():
+    text = "R1 a b 10\nC1 b 0 1f\n"
+    assert spice.parse(text, ports=["a", "b"]).ports == ["a", "b"]
+    with pytest.raises(NetworkError, match="no .subckt pins and no ports"):
+        spice.parse(text)
+
+
+def test_written_network_reads_back(nets):
+    network = spice.read(nets / "long_m2.spice")
+    again = spice.parse(spice.write(network), "again")
+    assert again.ports == network.ports
+    assert again.total_resistance() == pytest.approx(network.total_resistance(), rel=1e-12)
+    assert again.total_capacitance() == pytest.approx(network.total_capacitance(), rel=1e-12)

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from neroma import mna, passivity
+from neroma.parasitics import spice
+from neroma.reduction import elmore, krylov, order, prima
+
+ONE_PORT = ".subckt one p\nR1 p m 1\nR2 m 0 1\nC1 m 0 1\n.ends\n"
+
+
+def ladder(segments, resistance, capacitance, name="wire", ground=None):
+    """A two-port RC line of equal pi sections; totals in ohms and farads."""
+    nodes = ["near"] + [f"n{k}" for k in range(1, segments)] + ["far"]
+    lines = [f".subckt {name} near far"]
+    for k in range(segments):
+        lines.append(f"R{k} {nodes[k]} {nodes[k + 1]} {resistance / segments}")
+    for k, node in enumerate(nodes):
+        share = capacitance / segments / (2 if k in (0, segments) else 1)
+        lines.append(f"C{k} {node} 0 {share}")
+    if ground:
+        lines.append(f"Rg far 0 {ground}")
+    lines.append(".ends")
+    return spice.parse("\n".join(lines))
+
+
+def test_arnoldi_one_port_pole_and_first_moment():
+    # Y(s) = (1 + s) / (2 + s): the Hessenberg model must have its pole at -2 and M1 = +1/4
+    system = mna.stamp(spice.parse(ONE_PORT))
+    model = prima.block_arnoldi(system, 2)
+    poles = passivity.poles(model)
+    assert len(poles) == 1
+    assert poles[0] == pytest.approx(-2.0, rel=1e-9)
+    first = model.moments(2, 1.0)[1][0, 0]
+    assert first == pytest.approx(0.25, rel=1e-9)
+
+
+def test_prima_one_port_is_exact():
+    system = mna.stamp(spice.parse(ONE_PORT))
+    model = prima.prima(system, 2)
+    for s in (0.0, 0.5j, 3.0 + 1j):
+        assert model.admittance(s)[0, 0] == pytest.approx((1 + s) / (2 + s), rel=1e-12)
+
+
+def test_one_lu_and_q_back_substitutions(nets):
+    system = mna.stamp(spice.read(nets / "long_m2.spice"))
+    basis = krylov.arnoldi(system, 16)
+    assert basis.order == 16
+    assert basis.solves == 16
+    assert np.allclose(basis.X.T @ basis.X, np.eye(16), atol=1e-10)
+
+
+def test_small_network_deflates(nets):
+    system = mna.stamp(spice.read(nets / "short_m1.spice"))
+    basis = krylov.arnoldi(system, 64)
+    assert basis.order <= system.size
+    model = prima.prima(system, 64)
+    assert model.notes and "closed" in model.notes[0]
+    for frequency in (1e6, 1e9, 5e10):
+        s = 2j * np.pi * frequency
+        full = system.admittance(s)
+        assert np.abs(model.admittance(s) - full).max() <= 1e-9 * np.abs(full).max()
+
+
+def test_order_search_starts_at_2n_and_checks_row_sums():
+    # wide 1 ohm, 50 fF wire: at q = N the model keeps no charge, which the entry criterion alone lets through
+    network = ladder(20, 1.0, 50e-15)
+    system = mna.stamp(network)
+    basis = krylov.arnoldi(system, 2)
+    model = prima.congruence(system, basis.X)
+    band = order.frequencies()
+    full = system.sweep(band)
+    entry, rows = order.errors(full, model.sweep(band))
+    assert entry <= order.TOLERANCE
+    assert rows > order.TOLERANCE
+    search = order.delivered_order(system)
+    assert search.tried[0][0] == 4
+    assert search.met
+    assert search.tried[-1][2] <= order.TOLERANCE
+
+
+def test_order_search_error_measures_in_both_orders():
+    full = np.array([[[1.0, 0.5], [0.5, 1.0]], [[2.0, 1.0], [1.0, 2.0]]], dtype=complex)
+    near = full.copy()
+    near[1, 0, 0] = 2.02
+    far = full.copy()
+    far[0, 1, 1] = 1.03
+    assert order.errors(full, near)[0] == pytest.approx(0.01)
+    assert order.errors(full, far)[0] == pytest.approx(0.015)
+    both = far.copy()
+    both[1, 0, 0] = 2.02
+    assert order.errors(full, both)[0] == pytest.approx(0.015)
+
+
+def test_order_search_just_past_the_tolerance():
+    full = np.ones((3, 2, 2), dtype=complex)
+    inside, outside = full.copy(), full.copy()
+    inside[2, 0, 0] += 0.0099
+    outside[2, 0, 0] += 0.0101
+    assert order.errors(full, inside)[0] <= order.TOLERANCE < order.errors(full, outside)[0]
+
+
+def test_net_that_misses_at_q_max_is_reported():
+    system = mna.stamp(ladder(200, 2000.0, 400e-15))
+    search = order.delivered_order(system, q_max=6)
+    assert not search.met
+    assert [q for q, _, _ in search.tried] == [4, 6]
+
+
+def test_elmore_of_a_uniform_line():
+    network = ladder(100, 1000.0, 100e-15)
+    assert elmore.delays(network)["far"] == pytest.approx(0.5 * 1000.0 * 100e-15, rel=1e-12)
+    loaded = elmore.delays(network, {"far": 10e-15})["far"]
+    assert loaded == pytest.approx(0.5 * 1000.0 * 100e-15 + 1000.0 * 10e-15, rel=1e-12)
