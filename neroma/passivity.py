@@ -38,7 +38,8 @@ class Record:
             return f"{what}: {'nonnegative' if value else 'VIOLATED'}"
 
         unstable = [pole for pole in self.poles if pole.real >= 0]
-        sweep = (f"no violation at {self.sweep_points} points" if self.sweep_ok else
+        extra = self.sweep_points - 200
+        sweep = (f"no violation at 200 + {extra} points" if self.sweep_ok else
                  f"VIOLATED at {self.sweep_frequency:.4g} Hz, lambda_min/|Y| = {self.sweep_worst:.3g} "
                  f"({self.sweep_points} points)")
         return [f"{self.method} q={self.order}: {len(self.poles)} finite poles, "

@@ -41,7 +41,7 @@ def factor(mna):
 def _orthonormal(block, reference):
     """Orthonormal columns of a block by pivoted QR, dropping directions below the deflation level."""
     Q, R, _ = scipy.linalg.qr(block, mode="economic", pivoting=True)
-    kept = Q[:, np.abs(np.diag(R)) > DEFLATION * max(reference, 1e-300)]
+    kept = np.ascontiguousarray(Q[:, np.abs(np.diag(R)) > DEFLATION * max(reference, 1e-300)])
     return kept, kept.T @ block
 
 
@@ -51,7 +51,7 @@ def arnoldi(mna, order, scale=2 * np.pi * F_MAX, lu=None, hessenberg=False):
     hessenberg=True adds one more block of back-substitutions, for the column of H that belongs to the last block.
     """
     lu = lu or factor(mna)
-    C = mna.C * scale
+    C = (mna.C * scale).tocsr()
     R = lu.solve(mna.B)
     solves = [R.shape[1]]
     first, _ = _orthonormal(R, np.linalg.norm(R, axis=0).max())
@@ -60,13 +60,13 @@ def arnoldi(mna, order, scale=2 * np.pi * F_MAX, lu=None, hessenberg=False):
     def step():
         # V = -C X, so that H is the Hessenberg matrix of A and not of -A
         V = -(C @ blocks[-1])
-        W = lu.solve(V)
+        W = np.ascontiguousarray(lu.solve(V))
         solves[0] += W.shape[1]
         start = np.linalg.norm(W, axis=0).max()
         coefficients = []
         for earlier in blocks:
             coefficient = earlier.T @ W
-            W = W - earlier @ coefficient
+            W -= earlier @ coefficient
             coefficients.append(coefficient)
         following, height = _orthonormal(W, start)
         return following, coefficients + [height]

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. Each
+finding below was worked on a concrete case, and the plan was fixed before the first line of Neroma was written. A
+second reading of the plan added two more cases, entered after the first eleven. The last column names the test or
+run of this project that covers each case, or says that the part is not built yet, in which case the case stands on
+``signoff/pending`` with the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The loop of Fig. 4 (V = C·X, then G·X = V) builds the Hessenberg matrix of G⁻¹C = −A. For
+       Y(s) = (1 + s)/(2 + s) at q = 2 the Arnoldi pole lands at +2 with M1 = −1/4, and every Arnoldi pole of
+       ``long_m2`` is in the right half-plane.
+     - serious
+     - V = −C·X(k−1), so H belongs to A.
+     - ``tests/test_reduction.py::test_arnoldi_one_port_pole_and_first_moment`` (pole −2, M1 = +1/4) and the
+       equation (42) tests of ``tests/test_moments.py`` on both PRIMA and block Arnoldi.
+   * - 2
+     - AWE at the PRIMA order needs 2q moments per entry, with a Hankel condition of 1e16 or more on ``long_m2``,
+       so no Padé model would be written on the nets that matter.
+     - serious
+     - AWE runs at its own orders (one to five poles) and plays back the highest below a condition of 1e14.
+     - Not built yet (``todo:method-awe``).
+   * - 3
+     - Under the planted sign flip of the branch rows an RC net's Y(s) becomes −Y(s). The order search compares
+       with the same wrong Y and passes, so only a missing value would show it.
+     - serious
+     - The catch is a value test of the stamp.
+     - ``[[fault]] flip_current_rows`` in ``signoff/neroma_sky130.toml``, caught by ``tests/test_mna.py``, which
+       prints ``stamp differs``.
+   * - 4
+     - A window of 10 × (ramp + Elmore) leaves out the driver, so at ss ``nand3_1`` falling into ``top_long``
+       reaches the far end after the window closes.
+     - serious
+     - Window = 10 × (ramp + R_drive·C_total + largest Elmore delay), R_drive from Neroma's own lumped-load runs,
+       doubled at most twice.
+     - The rule is built and checked against a hand sum in ``tests/test_stage.py::test_window_rule``. The case
+       itself waits for ``top_long`` (``todo:window-ss-nand3-top_long``).
+   * - 5
+     - A ``miss:`` row can outlive its miss, and a net that misses the order criterion can leave the gated sample
+       with no row at all.
+     - serious
+     - ``neroma pending --check`` reads every row against the CI study.
+     - ``tests/test_pending.py`` (stale row, unrun row, unlisted exclusion and accuracy row each fail), and the
+       check itself in every CI run.
+   * - 6
+     - With a unit-norm b in the residue split, a state of ``long_m2`` sits near 2.4e−11 V, far below ``vntol``.
+     - moderate
+     - b = \|p\|·w/‖w‖ and c = u·‖w‖/\|p\|.
+     - ``tests/test_realise.py::test_states_at_dc_are_port_sized`` and the ngspice AC runs of the written
+       subcircuits in the same file.
+   * - 7
+     - ihp-sg13g2 has ``hrhc`` and ``lrlc`` extraction variants too, which the first plan missed.
+     - moderate
+     - Both kits pair slow with ``hrhc`` and fast with ``lrlc``.
+     - Not built yet (``todo:rc-corners``, ``todo:kit-ihp-sg13g2``).
+   * - 8
+     - A uniform 1 ps step over the 50 ns lossy-line run or a long ``kit_tables`` window breaks the 1 MB raw-file
+       budget.
+     - moderate
+     - 1 ps maximum step in the stage and bus benches only, one fiftieth of the input ramp elsewhere.
+     - The step rule is in the stage deck and the lumped-load deck. The budget line of the study report is not
+       built yet (``todo:report``).
+   * - 9
+     - The lossy-line verdict has no value when ngspice stops on a diverging Padé model.
+     - moderate
+     - The waveform up to the stop is read, and |v| > 2·VDD before 50 ns or the stop is unbounded.
+     - Not built yet (``todo:lossy-line``).
+   * - 10
+     - Two ports on one node, or two ports with no resistor path, make G singular and ``splu`` stops with no
+       line named.
+     - moderate
+     - The reader rejects both and names the connection lines.
+     - ``tests/test_parasitics.py`` with the inputs in ``tests/cases/parasitics/``.
+   * - 11
+     - Block moments in SI units underflow, so a moment test at high order compares zeros.
+     - moderate
+     - Moments in scaled time, each compared relative to its own norm.
+     - ``tests/test_moments.py::test_equation_42_at_q_max`` on ``long_m2`` at q = 64 and
+       ``test_si_moments_underflow_where_scaled_ones_do_not``. ``short_m1`` has 13 states, so q = 64 cannot be
+       reached on it and its test runs at q = 8.
+   * - 12
+     - A wide two-port RC wire (1 Ω, 50 fF, no resistor to ground) passes the entry criterion at q = N with a
+       model that has no charge at all, because the common-mode vector has zero rows in Ĝ and B̂. A weak
+       driver then loses most of the wire's delay.
+     - serious
+     - The order search starts at 2N and also requires the row sums of Ŷ(jω) to lie within 1 % of the full row
+       sums at each frequency.
+     - ``tests/test_reduction.py::test_order_search_starts_at_2n_and_checks_row_sums``, which shows the entry
+       error within 1 % and the row-sum error above it at q = N on a 20-section line.
+   * - 13
+     - A strictly proper AWE fit of an RC driving-point admittance has a right-half-plane pole at every order
+       (x = +3 at one pole on a uniform line), so every AWE playback would diverge.
+     - serious
+     - Fit q poles to (Yᵢⱼ − m0)/s from m1 … m2q and add m0 back as a direct term.
+     - Not built yet. The rule and its test stand in ``todo:method-awe``.

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from neroma import mna, passivity
+from neroma.parasitics import spice
+from neroma.reduction import prima
+from neroma.reduction.model import ReducedModel
+
+ONE_PORT = ".subckt one p\nR1 p m 1\nR2 m 0 1\nC1 m 0 1\n.ends\n"
+
+
+def test_hand_case_passes():
+    record = passivity.check(prima.prima(mna.stamp(spice.parse(ONE_PORT)), 2))
+    assert record.stable and record.g_definite is True and record.c_definite is True and record.sweep_ok
+    assert record.passed
+    assert record.poles == pytest.approx([-2.0])
+
+
+def test_negative_conductance_is_flagged():
+    model = ReducedModel("prima", 1, ["p"], np.array([[-1.0]]), np.array([[1.0]]), np.array([[1.0]]),
+                         np.array([[1.0]]), congruence=True)
+    record = passivity.check(model)
+    assert not record.stable
+    assert record.poles == pytest.approx([1.0])
+    assert record.g_definite is False
+    assert not record.sweep_ok
+    assert not record.passed
+    assert any("VIOLATED" in line for line in record.lines())
+
+
+def test_negative_capacitance_is_flagged():
+    model = ReducedModel("prima", 2, ["p"], np.eye(2), np.diag([1e-12, -1e-15]), np.array([[1.0], [0.0]]),
+                         np.array([[1.0], [0.0]]), congruence=True)
+    record = passivity.check(model)
+    assert record.c_definite is False
+    assert not record.passed
+
+
+def test_stable_but_not_passive_is_caught_by_the_sweep():
+    # Y = [[1, 3], [3, 1]] / (1 + s tau): stable poles, and Re Y has an eigenvalue of -2 at DC
+    model = ReducedModel("arnoldi", 2, ["a", "b"], np.eye(2), np.eye(2) * 1e-12, np.array([[1.0, 3.0], [3.0, 1.0]]),
+                         np.eye(2))
+    record = passivity.check(model)
+    assert record.stable
+    assert record.g_definite == "no congruence form"
+    assert not record.sweep_ok
+    assert record.sweep_worst == pytest.approx(-2.0 / 4.0, rel=1e-3)
+    assert "not applicable" in record.lines()[1]
+
+
+def test_sweep_adds_one_point_per_complex_pole():
+    poles = np.array([-1e9 + 2e10j, -1e9 - 2e10j, -3e9])
+    frequencies = passivity.sweep_frequencies(poles)
+    assert len(frequencies) == 201
+    assert 2e10 / (2 * np.pi) in frequencies
+
+
+def test_sweep_worst_picks_the_least_in_both_orders():
+    first = ReducedModel("arnoldi", 1, ["p"], np.eye(1), np.eye(1) * 1e-9, np.array([[-1.0]]), np.eye(1))
+    worst_low, at_low = passivity.worst_hermitian(first, [1e3, 1e12])
+    worst_high, at_high = passivity.worst_hermitian(first, [1e12, 1e3])
+    assert worst_low == worst_high == pytest.approx(-1.0, rel=1e-6)
+    assert at_low == at_high == 1e3
+
+
+def test_long_m2_prima_record(nets):
+    system = mna.stamp(spice.read(nets / "long_m2.spice"))
+    record = passivity.check(prima.prima(system, 8))
+    assert record.passed
+    assert record.lines()[-1].startswith("Re Y sweep: no violation at 200 + ")

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from neroma import mna, ngspice, realise
+from neroma.parasitics import spice
+from neroma.reduction import prima
+from neroma.reduction.model import ReducedModel
+
+
+def dense(system):
+    """The full network as a model, X = I."""
+    return ReducedModel("full", system.size, list(system.ports), system.G.toarray(), system.C.toarray(),
+                        system.B, system.L, congruence=True)
+
+
+def test_improper_term_goes_to_d_and_e():
+    system = mna.stamp(spice.parse(".subckt one p\nR1 p 0 250\nC1 p 0 2p\n.ends\n"))
+    realised = realise.pole_residue(dense(system))
+    assert len(realised.poles) == 0
+    assert realised.D[0, 0] == pytest.approx(1 / 250, rel=1e-9)
+    assert realised.E[0, 0] == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_port_capacitance_beside_a_pole():
+    # Y = s Cp + 1 / (R + 1 / (s C)): one pole at -1/(RC), E = Cp
+    system = mna.stamp(spice.parse(".subckt one p\nCp p 0 3f\nR1 p m 100\nC1 m 0 20f\n.ends\n"))
+    realised = realise.pole_residue(dense(system))
+    assert realised.poles == pytest.approx([-1 / (100 * 20e-15)], rel=1e-9)
+    assert realised.E[0, 0] == pytest.approx(3e-15, rel=1e-9)
+    for s in (1e9j, 5e11j):
+        want = s * 3e-15 + 1 / (100 + 1 / (s * 20e-15))
+        assert realised.admittance(s)[0, 0] == pytest.approx(want, rel=1e-9)
+
+
+def test_pole_residue_equals_the_pencil(nets):
+    system = mna.stamp(spice.read(nets / "long_m2.spice"))
+    model = prima.prima(system, 8)
+    realised = realise.pole_residue(model)
+    for frequency in (1e6, 1e9, 4e10):
+        s = 2j * np.pi * frequency
+        assert np.abs(realised.admittance(s) - model.admittance(s)).max() <= 1e-9 * np.abs(model.admittance(s)).max()
+
+
+def test_states_at_dc_are_port_sized(nets):
+    system = mna.stamp(spice.read(nets / "long_m2.spice"))
+    realised = realise.pole_residue(prima.prima(system, 8))
+    for voltages in (np.array([1.8, 1.8]), np.array([1.8, 0.0]), np.array([0.0, 1.8])):
+        states = np.abs(realised.states_at_dc(voltages))
+        assert states.max() <= np.linalg.norm(voltages) * (1 + 1e-9)
+        assert states.max() >= 0.1
+
+
+def test_negative_capacitance_is_behavioural():
+    realised = realise.PoleResidue(["p"], np.zeros((1, 1)), np.array([[-1e-15]]), np.array([]), np.zeros((0, 1)),
+                                   np.zeros((0, 1)))
+    text = realise.subcircuit(realised, "negative")
+    assert "ddt(v(p1))" in text
+    assert "\nC" not in text.replace("\nCx", "")
+
+
+def _ac_column(text, name, ports, column, frequency, folder):
+    sources = [f"V{k + 1} n{k + 1} 0 dc 0 ac {1 if k == column else 0}" for k in range(ports)]
+    deck = "\n".join([f"* {name} column {column + 1}", text, f"X1 {' '.join(f'n{k + 1}' for k in range(ports))} {name}",
+                      *sources, f".ac lin 1 {frequency} {frequency}", ".end"])
+    run = ngspice.run(deck, folder)
+    assert run.ok, run.message
+    return np.array([-complex(run.vectors[f"i(v{k + 1})"][0]) for k in range(ports)])
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("net", ["short_m1", "long_m2"])
+def test_written_subcircuit_in_ngspice_ac(nets, tmp_path, net):
+    system = mna.stamp(spice.read(nets / f"{net}.spice"))
+    model = prima.prima(system, 8)
+    text = realise.subcircuit(realise.pole_residue(model), f"{net}_prima")
+    for frequency in (1e7, 2e9, 3e10):
+        computed = model.admittance(2j * np.pi * frequency)
+        simulated = np.column_stack([_ac_column(text, f"{net}_prima", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+                                     for column in range(2)])
+        error = np.abs(simulated - computed).max() / np.abs(computed).max()
+        assert error <= 1e-6, f"{net} at {frequency:g} Hz: {error:.3g}"
+
+
+@pytest.mark.ngspice
+def test_capacitive_term_in_ngspice_ac(tmp_path):
+    system = mna.stamp(spice.parse(".subckt two a b\nCa a 0 3f\nCab a b 2f\nR1 a m 100\nC1 m 0 20f\nR2 m b 50\n.ends\n"))
+    model = dense(system)
+    realised = realise.pole_residue(model)
+    assert np.abs(realised.E).max() > 0
+    text = realise.subcircuit(realised, "two")
+    for frequency in (1e8, 5e10, 2e11):
+        computed = model.admittance(2j * np.pi * frequency)
+        simulated = np.column_stack([_ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+                                     for column in range(2)])
+        assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()

@@ -1,0 +1,102 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from neroma import kits, liberty, ngspice, stage
+
+KIT = kits.load("sky130A")
+BUF, NAND = "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1"
+
+
+def test_share_floor_and_percentage():
+    assert stage.share(31e-12, 30e-12) == pytest.approx(0.5)
+    assert stage.share(105e-12, 100e-12) == pytest.approx(1.0)
+    assert stage.share(95e-12, 100e-12) == pytest.approx(1.0)
+    assert stage.share(105.1e-12, 100e-12) > 1.0
+    assert stage.share(100e-12, 105.1e-12) < stage.share(105.1e-12, 100e-12)
+    assert math.isnan(stage.share(math.nan, 100e-12))
+
+
+def test_window_rule(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 2000.0)
+    case = stage.Case("sky130A", "ss", "long_m2", BUF, NAND, False, 50e-12)
+    prepared = stage.prepare("sky130A", "long_m2")
+    thresholds = liberty.thresholds(KIT.liberty("ss"))
+    pin = liberty.pin_capacitance(KIT.liberty("ss"), NAND, "A") * thresholds.capacitive_load_unit
+    total = prepared.network.total_capacitance() + pin
+    wire = max(stage.elmore.delays(prepared.network, {"far": pin}).values())
+    ramp = 50e-12 / 0.6
+    want = 10 * (stage.RAMP_START + ramp + 2000.0 * total + wire)
+    assert stage.window(KIT, case, prepared, tmp_path, thresholds, ramp) == pytest.approx(want, rel=1e-12)
+
+
+def _case(net="short_m1", rising=True, corner="tt"):
+    return stage.Case("sky130A", corner, net, BUF, NAND, rising, 50e-12)
+
+
+def test_failed_reference_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False: ngspice.Run(False, "Timestep too small", Path(folder), {}))
+    with pytest.raises(stage.ReferenceFailed, match="Timestep too small.*full"):
+        stage.run_case(KIT, _case(), tmp_path)
+
+
+@pytest.mark.ngspice
+def test_failed_model_run_is_nan(monkeypatch, tmp_path):
+    real = ngspice.run
+
+    def run(deck, folder, keep=False):
+        if Path(folder).name == "prima":
+            return ngspice.Run(False, "doAnalyses: TRAN:  Timestep too small", Path(folder), {})
+        return real(deck, folder, keep)
+
+    monkeypatch.setattr(stage.ngspice, "run", run)
+    rows = stage.run_case(KIT, _case(), tmp_path)
+    model = rows[-1]
+    assert model["model"] == "prima" and math.isnan(model["delay_share"]) and "Timestep" in model["message"]
+
+
+# ngspice runs no .meas in batch mode with -r, so this deck measures in a control block and writes its own raw file
+MEASURES = """
+.control
+run
+meas tran tin when v(in)={half} {edge}=1
+meas tran tfar when v(rcv1)={half} {edge}=1
+meas tran tdrv when v(drv)={half} {edge}=1
+meas tran tlow when v(rcv1)={low} {edge}=1
+meas tran thigh when v(rcv1)={high} {edge}=1
+write meas.raw v(in) v(drv) v(rcv1)
+.endc
+"""
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("rising", [True, False])
+def test_figures_agree_with_ngspice_meas(tmp_path, rising):
+    case = _case("long_m2", rising)
+    prepared = stage.prepare("sky130A", "long_m2")
+    thresholds = liberty.thresholds(KIT.liberty("tt"))
+    deck, _ = stage._deck(KIT, case, prepared, "full", 3e-9, thresholds)
+    vdd = KIT.corner("tt").vdd
+    edge = "rise" if rising else "fall"
+    deck = deck.replace(".end\n", MEASURES.format(half=0.5 * vdd, low=0.2 * vdd, high=0.8 * vdd, edge=edge) + ".end\n")
+    folder = tmp_path / edge
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT) + "\n")
+    (folder / "meas.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "-o", "meas.log", "meas.sp"], cwd=folder, capture_output=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), stdin=subprocess.DEVNULL)
+    assert done.returncode == 0
+    log = (folder / "meas.log").read_text()
+    meas = {name: float(value) for name, value in re.findall(r"(?m)^(tin|tfar|tdrv|tlow|thigh)\s*=\s*(\S+)", log)}
+    assert len(meas) == 5, log[-2000:]
+    figures = stage._figures(case, KIT, ngspice.read_raw(folder / "meas.raw"), thresholds)
+    slew = (meas["thigh"] - meas["tlow"]) if rising else (meas["tlow"] - meas["thigh"])
+    assert figures["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
+    assert figures["wire_delay"] == pytest.approx(meas["tfar"] - meas["tdrv"], abs=0.5e-12)
+    assert figures["slew"] == pytest.approx(slew, abs=0.5e-12)
+    assert figures["delay"] > 100e-12 and figures["slew"] > 100e-12
