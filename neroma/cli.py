@@ -18,7 +18,7 @@ def _bench(arguments):
         else:
             from neroma import characterise
 
-            characterise.bench_kit_tables("sky130A", arguments.corner, arguments.jobs)
+            return characterise.bench_kit_tables("sky130A", arguments.corner, arguments.jobs)
     except stage.ReferenceFailed as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 1

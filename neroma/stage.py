@@ -213,7 +213,7 @@ def cases(kit, corner, nets, driver, receivers, slews=(50e-12,)):
 def run_all(kit, chosen, folder, jobs=None):
     """Every case, in a pool of ngspice workers. A failed reference run stops everything."""
     rows, done = [], 0
-    with ngspice.pool(jobs) as pool:
+    with ngspice.pool(jobs or jobs_default()) as pool:
         futures = [pool.submit(run_case, kit, case, folder) for case in chosen]
         for future in futures:
             rows.extend(future.result())

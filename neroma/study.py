@@ -67,6 +67,11 @@ def histograms(rows, folder):
     return made
 
 
+def worst(rows, figure):
+    """The row with the largest figure. A row with no value counts as the worst, since its run failed."""
+    return max(rows, key=lambda row: math.inf if math.isnan(row[figure]) else row[figure])
+
+
 def report(rows, folder, run, command, seconds):
     lines = [f"# Neroma study {run}", "", f"Made by `{command}` in {seconds:.0f} s.", ""]
     nets = sorted({row["net"] for row in rows})
@@ -83,10 +88,9 @@ def report(rows, folder, run, command, seconds):
         chosen = [row for row in rows if row["corner"] == corner and row["model"] == "prima"]
         if not chosen:
             continue
-        worst_delay = max(chosen, key=lambda row: -1 if math.isnan(row["delay_share"]) else row["delay_share"])
-        worst_slew = max(chosen, key=lambda row: -1 if math.isnan(row["slew_share"]) else row["slew_share"])
-        lines.append(f"| {corner} | {len(chosen)} | {worst_delay['delay_share']:.4f} | {worst_delay['key']} | "
-                     f"{worst_slew['slew_share']:.4f} | {worst_slew['key']} |")
+        worst_delay, worst_slew = worst(chosen, "delay_share"), worst(chosen, "slew_share")
+        lines.append(f"| {corner} | {len(chosen)} | {worst_delay['delay_share']:.3g} | {worst_delay['key']} | "
+                     f"{worst_slew['slew_share']:.3g} | {worst_slew['key']} |")
     failed = [row for row in rows if row["model"] == "prima" and row["message"]]
     if failed:
         lines += ["", "## Model runs without a value", ""] + [f"* {row['key']}: {row['message']}" for row in failed]

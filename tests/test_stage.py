@@ -100,3 +100,13 @@ def test_figures_agree_with_ngspice_meas(tmp_path, rising):
     assert figures["wire_delay"] == pytest.approx(meas["tfar"] - meas["tdrv"], abs=0.5e-12)
     assert figures["slew"] == pytest.approx(slew, abs=0.5e-12)
     assert figures["delay"] > 100e-12 and figures["slew"] > 100e-12
+
+
+def test_report_worst_in_both_orders_and_nan_first():
+    from neroma import study
+
+    rows = [{"key": "a", "delay_share": 0.2}, {"key": "b", "delay_share": 0.7}]
+    assert study.worst(rows, "delay_share")["key"] == "b"
+    assert study.worst(rows[::-1], "delay_share")["key"] == "b"
+    rows.append({"key": "c", "delay_share": math.nan})
+    assert study.worst(rows, "delay_share")["key"] == "c"

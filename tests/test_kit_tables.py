@@ -1,0 +1,47 @@
+import io
+import math
+
+import pytest
+
+from neroma import characterise, kits, liberty
+from neroma.characterise import Row
+
+
+def rows(errors):
+    return [Row("made_inv", "rise", 1e-10, 1e-14, "delay", 1.0, 1.0 + error / 100, error, "")
+            for error in errors]
+
+
+def test_median_of_even_count_either_order():
+    errors = [-4.0, 1.0, 30.0, 2.0]
+    assert characterise.summary(rows(errors)) == {"median": 3.0, "worst": 30.0}
+    assert characterise.summary(rows(errors[::-1])) == {"median": 3.0, "worst": 30.0}
+
+
+def test_value_past_the_line_is_reported_as_is():
+    figures = characterise.summary(rows([25.01, -25.02]))
+    assert figures["median"] == pytest.approx(25.015)
+    assert figures["worst"] == pytest.approx(25.02)
+
+
+def test_missing_figure_gives_nan():
+    figures = characterise.summary(rows([1.0, math.nan, 2.0]))
+    assert math.isnan(figures["median"]) and math.isnan(figures["worst"])
+
+
+def test_ramp_follows_derate(monkeypatch):
+    kit = kits.load("sky130A")
+    limits = liberty.thresholds(kit.liberty("tt"))
+    made = liberty.Thresholds(**{**limits.__dict__, "slew_derate_from_library": 0.5})
+    monkeypatch.setattr(liberty, "thresholds", lambda path: made)
+    deck = characterise.lumped_deck(kit, "tt", "sky130_fd_sc_hd__buf_2", True, 60e-12, 1e-14, 1e-9)
+    line = next(line for line in deck.splitlines() if line.startswith("Vin"))
+    points = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    # a 60 ps library transition is 30 ps between 20 % and 80 %, so 50 ps from rail to rail
+    assert points[4] - points[2] == pytest.approx(50e-12)
+
+
+def test_unknown_kit_fails():
+    out = io.StringIO()
+    assert characterise.bench_kit_tables("nokit", corner="tt", out=out) != 0
+    assert out.getvalue() == "median_error_pct = nan\n"
