@@ -68,3 +68,16 @@ def test_long_m2_prima_record(nets):
     record = passivity.check(prima.prima(system, 8))
     assert record.passed
     assert record.lines()[-1].startswith("Re Y sweep: no violation at 200 + ")
+
+
+def test_definiteness_just_past_its_limit():
+    assert passivity.nonnegative(np.diag([1.0, -0.9e-12]))
+    assert not passivity.nonnegative(np.diag([1.0, -1.1e-12]))
+
+
+def test_sweep_just_past_its_limit():
+    def record(worst):
+        return passivity.Record("prima", 1, np.array([-1.0]), True, True, True, 200, worst, 1e9)
+
+    assert record(-0.9e-9).sweep_ok and record(-0.9e-9).passed
+    assert not record(-1.1e-9).sweep_ok and not record(-1.1e-9).passed

@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from neroma import kits, liberty, ngspice, stage
@@ -110,3 +111,34 @@ def test_report_worst_in_both_orders_and_nan_first():
     assert study.worst(rows[::-1], "delay_share")["key"] == "b"
     rows.append({"key": "c", "delay_share": math.nan})
     assert study.worst(rows, "delay_share")["key"] == "c"
+
+
+def _flat_run(crossing_at):
+    """A fake ngspice run whose far end crosses only when the window reaches crossing_at."""
+    stops = []
+
+    def run(deck, folder, keep=False):
+        stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
+        stops.append(stop)
+        time = np.linspace(0, stop, 2001)
+        rising = np.clip((time - 20e-12) / 100e-12, 0, 1) * 1.8
+        far = np.clip((time - crossing_at) / 100e-12, 0, 1) * 1.8
+        return ngspice.Run(True, "", Path(folder), {"time": time, "v(in)": rising, "v(drv)": rising, "v(rcv1)": far})
+
+    return run, stops
+
+
+def test_window_doubles_at_most_twice(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
+    run, stops = _flat_run(3.5e-9)
+    monkeypatch.setattr(stage.ngspice, "run", run)
+    rows = stage.run_case(KIT, _case(), tmp_path)
+    assert stops[:3] == pytest.approx([1e-9, 2e-9, 4e-9])
+    assert rows[0]["full_delay_ps"] > 3000
+
+    run, stops = _flat_run(4.5e-9)
+    monkeypatch.setattr(stage.ngspice, "run", run)
+    with pytest.raises(stage.ReferenceFailed, match="2 doublings"):
+        stage.run_case(KIT, _case(), tmp_path / "late")
+    assert stops == pytest.approx([1e-9, 2e-9, 4e-9])

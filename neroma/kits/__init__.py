@@ -1,10 +1,12 @@
 import dataclasses
+import functools
 import os
 import re
 import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).parent
+QUOTES = "'\""
 
 
 class KitError(Exception):
@@ -62,7 +64,7 @@ class Kit:
         if all(given) and os.environ.get("SIGNOFF_CORNER") == corner:
             return [f'.include "{given[0]}"', f'.include "{given[1]}"']
         point = self.corner(corner)
-        return [f".lib {os.path.expandvars(self.models)} {point.process}",
+        return [*library_section(os.path.expandvars(self.models), point.process),
                 f".include {os.path.expandvars(self.cells_file)}",
                 f".temp {point.temp}",
                 f".param vdd={point.vdd}"]
@@ -81,6 +83,42 @@ class Kit:
             else:
                 raise KitError(f"pin {pin} of {cell} is not connected")
         return f"X{name} {' '.join(wired)} {cell}"
+
+
+@functools.lru_cache(maxsize=None)
+def library_section(path, name):
+    """The cards of one section of a model library, with whole include paths.
+
+    ngspice reads the section itself far more slowly through .lib (9 s against 0.4 s for sky130A's tt),
+    so the section is written out into the deck.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such model library")
+    found, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".lib" and len(words) == 2:
+            inside = words[1].lower() == name.lower()
+            continue
+        if head == ".endl":
+            if inside:
+                return tuple(found)
+            continue
+        if not inside:
+            continue
+        if head in (".include", ".lib"):
+            target = (path.parent / words[1].strip(QUOTES)).resolve()
+            if head == ".include":
+                found.append(f".include {target}")
+            else:
+                found.extend(library_section(str(target), words[2]))
+        else:
+            found.append(line)
+    raise KitError(f"{path}: no section {name!r}" + (" ended by .endl" if inside else ""))
 
 
 def _rail(level):

@@ -224,8 +224,8 @@ def netlist(net, pieces, context):
     if recipe.is_relative_to(root):
         recipe = recipe.relative_to(root)
 
-    lines = [f"* {net} distributed RC, {SEGMENT_LENGTH:g} um segments or shorter, pi sections",
-             "* generator neroma.layout.extract",
+    lines = [f"* generator neroma.layout.extract: {net} distributed RC, {SEGMENT_LENGTH:g} um segments or shorter,"
+             " pi sections",
              f"* magic {context['magic']}",
              f"* technology {tech} version {context['techversion']}",
              f"* extraction style {context['style']} variant {VARIANTS[context['style']]}",

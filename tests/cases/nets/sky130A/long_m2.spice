@@ -1,5 +1,4 @@
-* long_m2 distributed RC, 10 um segments or shorter, pi sections
-* generator neroma.layout.extract
+* generator neroma.layout.extract: long_m2 distributed RC, 10 um segments or shorter, pi sections
 * magic 8.3.629
 * technology $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech version 1.0.493
 * extraction style ngspice() variant nominal
