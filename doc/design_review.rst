@@ -96,7 +96,9 @@ run of this project that covers each case, or says that the part is not built ye
      - The order search starts at 2N and also requires the row sums of Ŷ(jω) to lie within 1 % of the full row
        sums at each frequency.
      - ``tests/test_reduction.py::test_order_search_starts_at_2n_and_checks_row_sums``, which shows the entry
-       error within 1 % and the row-sum error above it at q = N on a 20-section line.
+       error within 1 % and the row-sum error above it at q = N on a 20-section line, and
+       ``test_order_search_case_in_the_time_domain``. In that ngspice run, behind 5 kΩ, the full line's 50 % delay
+       is 173.3 ps, the q = N model's is 0.0 ps, and the delivered q = 4 model's is 173.3 ps.
    * - 13
      - A strictly proper AWE fit of an RC driving-point admittance has a right-half-plane pole at every order
        (x = +3 at one pole on a uniform line), so every AWE playback would diverge.

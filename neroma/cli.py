@@ -10,27 +10,25 @@ from neroma.reduction import order, prima
 
 
 def _bench(arguments):
-    from neroma import stage, study
+    from neroma import characterise, stage, study
 
     try:
         if arguments.name == "single":
             study.bench_single(corner=arguments.corner, jobs=arguments.jobs)
         else:
-            from neroma import characterise
-
             return characterise.bench_kit_tables("sky130A", arguments.corner, arguments.jobs)
-    except stage.ReferenceFailed as error:
+    except (stage.ReferenceFailed, characterise.SimulationError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 def _study(arguments):
-    from neroma import stage, study
+    from neroma import characterise, stage, study
 
     try:
-        study.run(arguments.sample, arguments.run, arguments.jobs, arguments.corner)
-    except stage.ReferenceFailed as error:
+        study.run(arguments.sample, arguments.run, arguments.jobs, arguments.corner, keep=arguments.keep)
+    except (stage.ReferenceFailed, characterise.SimulationError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 1
     return 0
@@ -86,6 +84,7 @@ def main(argv=None):
     study.add_argument("--run", default="ci")
     study.add_argument("--corner", nargs="*")
     study.add_argument("--jobs", type=int)
+    study.add_argument("--keep", action="store_true", help="keep the raw files in the run folders")
     study.set_defaults(handler=_study)
 
     model = commands.add_parser("model", help="delivered PRIMA order, passivity record and subcircuit of one netlist")

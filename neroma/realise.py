@@ -5,6 +5,10 @@ import scipy.linalg
 
 STATE_CAPACITANCE = 1e-15
 NILPOTENT = 1e-9
+AGREEMENT = 1e-8
+NEGLIGIBLE = 1e-12
+BAND = (1e6, 50e9)
+CHECK_FREQUENCIES = (1e6, 1e9, 5e10)
 
 
 class RealisationError(Exception):
@@ -24,7 +28,6 @@ class PoleResidue:
     poles: np.ndarray
     b: np.ndarray
     c: np.ndarray
-    dropped: float = 0.0
 
     def admittance(self, s):
         Y = self.D + s * self.E
@@ -38,15 +41,28 @@ class PoleResidue:
         return np.array([-(b @ voltages) / pole for pole, b in zip(self.poles, self.b)])
 
 
+def _expansion_point(model):
+    """0 where G is well conditioned, else a real point well away from the poles of a stable model."""
+    if np.linalg.cond(model.G) < 1e12:
+        return 0.0
+    return float(np.linalg.norm(model.G, 2) / max(np.linalg.norm(model.C, 2), 1e-300))
+
+
 def pole_residue(model):
-    """Split (I + sA)^-1 with A = G^-1 C into its finite poles and its polynomial part D + sE."""
+    """Split (I + (s - s0) A)^-1, A = (G + s0 C)^-1 C, into its finite poles and its polynomial part D + sE.
+
+    PRIMA's G^ can be singular at a low order (a common-mode direction with no conductance), so the
+    expansion moves off s = 0 then.
+    """
     q = model.G.shape[0]
-    A = np.linalg.solve(model.G, model.C)
-    right = np.linalg.solve(model.G, model.B)
+    shift = _expansion_point(model)
+    pencil = model.G + shift * model.C
+    A = np.linalg.solve(pencil, model.C)
+    right = np.linalg.solve(pencil, model.B)
     left = model.L.T
     scale = np.abs(np.linalg.eigvals(A)).max() if q else 0.0
     if not np.isfinite(scale):
-        raise RealisationError(f"{model.method} q={model.order}: G^-1 C is not finite")
+        raise RealisationError(f"{model.method} q={model.order}: (G + s0 C)^-1 C is not finite")
 
     # finite poles first, the nilpotent part (the sC of the ports) after
     T, Z, count = scipy.linalg.schur(A.astype(complex), output="complex", sort=lambda value: abs(value) > NILPOTENT * scale)
@@ -59,35 +75,44 @@ def pole_residue(model):
 
     # polynomial part
     left2, right2 = left_t[:, count:], right_t[count:, :]
-    D = (left2 @ right2).real
     E = -(left2 @ T22 @ right2).real
-    higher = np.abs(left2 @ T22 @ T22 @ right2).max() if q - count else 0.0
-    size = max(np.abs(E).max() if E.size else 0.0, 1e-300)
+    D = (left2 @ right2).real - shift * E
 
     # finite part
     values, W = np.linalg.eig(T11)
     left1 = left_t[:, :count] @ W
     right1 = np.linalg.solve(W, right_t[:count, :])
-    poles, bs, cs, seen = [], [], [], []
+    # a residue that moves Y by less than this anywhere in the band is rounding, and its state would float
+    reach = max(np.abs(model.admittance(2j * np.pi * frequency)).max() for frequency in BAND)
+    poles, bs, cs = [], [], []
     order = np.argsort(values.real)
     for k in order:
-        pole = -1.0 / values[k]
+        pole = shift - 1.0 / values[k]
         u, w = left1[:, k] / values[k], right1[k, :]
         if abs(pole.imag) <= 1e-9 * abs(pole):
-            pole, u, w = complex(pole.real), u, w
+            pole = complex(pole.real)
             # a real pole's residue is real up to a complex factor shared by u and w
             phase = w[np.argmax(np.abs(w))]
             u, w = (u * phase).real, (w / phase).real
         elif pole.imag < 0:
             continue
         norm = np.linalg.norm(w)
-        if norm == 0:
+        if np.linalg.norm(u) * norm <= NEGLIGIBLE * reach * max(abs(pole.real), 2 * np.pi * BAND[0]):
             continue
         # scale the state to a port-voltage-sized value, to avoid states far below vntol
         b = abs(pole) * w / norm
         c = u * norm / abs(pole)
         poles.append(pole), bs.append(b), cs.append(c)
-    realised = PoleResidue(list(model.ports), D, E, np.array(poles), np.array(bs), np.array(cs), higher / size)
+    realised = PoleResidue(list(model.ports), D, E, np.array(poles), np.array(bs), np.array(cs))
+
+    # the split must give back the pencil, or the subcircuit would not be this model
+    for frequency in CHECK_FREQUENCIES:
+        s = 2j * np.pi * frequency
+        want = model.admittance(s)
+        error = np.abs(realised.admittance(s) - want).max() / max(np.abs(want).max(), 1e-300)
+        if not error <= AGREEMENT:
+            raise RealisationError(f"{model.method} q={model.order}: the pole-residue form differs from the model by "
+                                   f"{error:.3g} at {frequency:.3g} Hz (a repeated pole or an s^2 term)")
     return realised
 
 

@@ -153,18 +153,18 @@ def window(kit, case, prepared, folder, thresholds, ramp):
     return 10 * (RAMP_START + ramp + resistance * total + max(elmore.delays(network, loads).values()))
 
 
-def run_case(kit, case, folder):
+def run_case(kit, case, folder, keep=False):
     """Full net, then the PRIMA model, in the same window. Returns a row per model."""
     prepared = prepare(case.kit, case.net)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
-    base = Path(folder) / case.corner / case.net / f"{short(case.receiver)}_{case.edge}"
+    base = Path(folder) / case.kit / case.corner / case.net / f"{short(case.receiver)}_{case.edge}"
     _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
-    stop = window(kit, case, prepared, Path(folder) / case.corner, thresholds, ramp)
+    stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
 
     # reference
     for attempt in range(DOUBLINGS + 1):
         deck, _ = _deck(kit, case, prepared, "full", stop, thresholds)
-        result = ngspice.run(deck, base / "full")
+        result = ngspice.run(deck, base / "full", keep)
         if not result.ok:
             raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
         full = _figures(case, kit, result.vectors, thresholds)
@@ -181,7 +181,7 @@ def run_case(kit, case, folder):
 
     # model
     deck, _ = _deck(kit, case, prepared, "prima", stop, thresholds)
-    result = ngspice.run(deck, base / "prima")
+    result = ngspice.run(deck, base / "prima", keep)
     if result.ok:
         figures, message = _figures(case, kit, result.vectors, thresholds), ""
         if any(math.isnan(value) for value in figures.values()):
@@ -210,11 +210,11 @@ def cases(kit, corner, nets, driver, receivers, slews=(50e-12,)):
             for net in nets for receiver in receivers for rising in (True, False) for slew in slews]
 
 
-def run_all(kit, chosen, folder, jobs=None):
+def run_all(kit, chosen, folder, jobs=None, keep=False):
     """Every case, in a pool of ngspice workers. A failed reference run stops everything."""
     rows, done = [], 0
     with ngspice.pool(jobs or jobs_default()) as pool:
-        futures = [pool.submit(run_case, kit, case, folder) for case in chosen]
+        futures = [pool.submit(run_case, kit, case, folder, keep) for case in chosen]
         for future in futures:
             rows.extend(future.result())
             done += 1

@@ -93,3 +93,29 @@ def test_capacitive_term_in_ngspice_ac(tmp_path):
         simulated = np.column_stack([_ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
                                      for column in range(2)])
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
+
+
+def test_repeated_pole_is_refused():
+    # a Jordan block: G = I, C = [[1, 1], [0, 1]] tau has one defective eigenvalue
+    tau = 1e-12
+    model = ReducedModel("arnoldi", 2, ["p"], np.eye(2), np.array([[tau, tau], [0.0, tau]]), np.array([[0.0], [1.0]]),
+                         np.array([[1.0], [0.0]]))
+    with pytest.raises(realise.RealisationError, match="differs from the model"):
+        realise.pole_residue(model)
+
+
+def test_agreement_limit_just_past(monkeypatch, nets):
+    system = mna.stamp(spice.read(nets / "short_m1.spice"))
+    model = prima.prima(system, 4)
+    realise.pole_residue(model)
+    shifted = realise.PoleResidue.admittance
+
+    def off(self, s, share):
+        Y = shifted(self, s)
+        return Y + share * np.abs(model.admittance(s)).max()
+
+    monkeypatch.setattr(realise.PoleResidue, "admittance", lambda self, s: off(self, s, 0.9e-8))
+    realise.pole_residue(model)
+    monkeypatch.setattr(realise.PoleResidue, "admittance", lambda self, s: off(self, s, 1.1e-8))
+    with pytest.raises(realise.RealisationError):
+        realise.pole_residue(model)

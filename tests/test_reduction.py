@@ -111,3 +111,30 @@ def test_elmore_of_a_uniform_line():
     assert elmore.delays(network)["far"] == pytest.approx(0.5 * 1000.0 * 100e-15, rel=1e-12)
     loaded = elmore.delays(network, {"far": 10e-15})["far"]
     assert loaded == pytest.approx(0.5 * 1000.0 * 100e-15 + 1000.0 * 10e-15, rel=1e-12)
+
+
+def _step_delay(text, name, folder):
+    from neroma import measure, ngspice
+
+    deck = "\n".join([f"* {name} behind 5 kohm", text, "Vs s 0 PWL(0 0 10p 0 11p 1)", "Rdrive s a 5k",
+                      f"X1 a b {name}", ".tran 0.1p 2n", ".end"])
+    run = ngspice.run(deck, folder)
+    assert run.ok, run.message
+    return measure.crossing(run.vectors["time"], run.vectors["v(b)"], 0.5, True) - 10.5e-12
+
+
+@pytest.mark.ngspice
+def test_order_search_case_in_the_time_domain(tmp_path):
+    # the model that the entry criterion alone accepts at q = N loses the wire's whole charging delay
+    from neroma import realise
+
+    network = ladder(20, 1.0, 50e-15)
+    system = mna.stamp(network)
+    full = _step_delay(spice.write(network), network.name, tmp_path / "full")
+    weak = prima.congruence(system, krylov.arnoldi(system, 2).X)
+    delivered = prima.prima(system, order.delivered_order(system).order)
+    lost = _step_delay(realise.subcircuit(realise.pole_residue(weak), "weak"), "weak", tmp_path / "weak")
+    kept = _step_delay(realise.subcircuit(realise.pole_residue(delivered), "kept"), "kept", tmp_path / "kept")
+    assert full == pytest.approx(np.log(2) * 5000 * 50e-15, rel=0.03)
+    assert full - lost > 150e-12
+    assert kept == pytest.approx(full, rel=0.01)

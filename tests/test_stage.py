@@ -104,13 +104,13 @@ def test_figures_agree_with_ngspice_meas(tmp_path, rising):
 
 
 def test_report_worst_in_both_orders_and_nan_first():
-    from neroma import study
+    from neroma import report
 
     rows = [{"key": "a", "delay_share": 0.2}, {"key": "b", "delay_share": 0.7}]
-    assert study.worst(rows, "delay_share")["key"] == "b"
-    assert study.worst(rows[::-1], "delay_share")["key"] == "b"
+    assert report.worst(rows, "delay_share")["key"] == "b"
+    assert report.worst(rows[::-1], "delay_share")["key"] == "b"
     rows.append({"key": "c", "delay_share": math.nan})
-    assert study.worst(rows, "delay_share")["key"] == "c"
+    assert report.worst(rows, "delay_share")["key"] == "c"
 
 
 def _flat_run(crossing_at):
