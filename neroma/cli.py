@@ -10,27 +10,18 @@ from neroma.reduction import order, prima
 
 
 def _bench(arguments):
-    from neroma import characterise, stage, study
+    from neroma import characterise, study
 
-    try:
-        if arguments.name == "single":
-            study.bench_single(corner=arguments.corner, jobs=arguments.jobs)
-        else:
-            return characterise.bench_kit_tables("sky130A", arguments.corner, arguments.jobs)
-    except (stage.ReferenceFailed, characterise.SimulationError) as error:
-        print(f"neroma: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if arguments.name == "single":
+        study.bench_single(corner=arguments.corner, jobs=arguments.jobs)
+        return 0
+    return characterise.bench_kit_tables("sky130A", arguments.corner, arguments.jobs)
 
 
 def _study(arguments):
-    from neroma import characterise, stage, study
+    from neroma import study
 
-    try:
-        study.run(arguments.sample, arguments.run, arguments.jobs, arguments.corner, keep=arguments.keep)
-    except (stage.ReferenceFailed, characterise.SimulationError) as error:
-        print(f"neroma: {error}", file=sys.stderr)
-        return 1
+    study.run(arguments.sample, arguments.run, arguments.jobs, arguments.corner, keep=arguments.keep)
     return 0
 
 
@@ -100,8 +91,14 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
+    from neroma import characterise, stage
+
     try:
         return arguments.handler(arguments)
     except kits.KitError as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 2
+    except (stage.ReferenceFailed, characterise.SimulationError) as error:
+        # a reference run that fails leaves no figure to trust
+        print(f"neroma: {error}", file=sys.stderr)
+        return 1

@@ -142,3 +142,15 @@ def test_window_doubles_at_most_twice(monkeypatch, tmp_path):
     with pytest.raises(stage.ReferenceFailed, match="2 doublings"):
         stage.run_case(KIT, _case(), tmp_path / "late")
     assert stops == pytest.approx([1e-9, 2e-9, 4e-9])
+
+
+def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsys):
+    from neroma import cli
+
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False: ngspice.Run(False, "singular matrix", Path(folder), {}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["bench", "single", "--corner", "tt", "--jobs", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "reference run failed (singular matrix)" in captured.err
