@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan. Each
-finding below was worked on a concrete case, and the plan was fixed before the first line of Neroma was written. A
-second reading of the plan added two more cases, entered after the first eleven. The last column names the test or
-run of this project that covers each case, or says that the part is not built yet, in which case the case stands on
-``signoff/pending`` with the part.
+The architecture was reviewed before design work by reviewers who had only the requirements and the architecture.
+Each finding below was worked on a concrete case and the architecture was fixed. A second reading of the architecture
+added two more cases, entered after the first eleven. The last column names the test or run of this project that
+covers each case, or says that the part is not built yet, in which case the case stands on ``signoff/pending`` with
+the part.
 
 .. list-table::
    :header-rows: 1
