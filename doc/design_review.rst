@@ -87,7 +87,9 @@ the part.
      - Moments in scaled time, each compared relative to its own norm.
      - ``tests/test_moments.py::test_equation_42_at_q_max`` on ``long_m2`` at q = 64 and
        ``test_si_moments_underflow_where_scaled_ones_do_not``. ``short_m1`` has 13 states, so q = 64 cannot be
-       reached on it and its test runs at q = 8.
+       reached on it and its test runs at q = 8. At q = 64 the first unmatched moment of ``long_m2`` agrees to
+       4e−13 as well, because its dominant poles are captured, so that test asks only for the matched ones. The
+       next moment is shown to differ at the delivered order and at q = 8 on ``short_m1``.
    * - 12
      - A wide two-port RC wire (1 Ω, 50 fF, no resistor to ground) passes the entry criterion at q = N with a
        model that has no charge at all, because the common-mode vector has zero rows in Ĝ and B̂. A weak

@@ -44,7 +44,7 @@ class Case:
 
     @property
     def key(self):
-        return f"{self.kit}/{self.corner}/{self.net}/{short(self.receiver)}/{self.edge}"
+        return f"{self.kit}/{self.corner}/{self.net}/{short(self.driver)}/{short(self.receiver)}/{self.edge}/{self.slew * 1e12:g}ps"
 
 
 @dataclasses.dataclass
@@ -157,7 +157,7 @@ def run_case(kit, case, folder, keep=False):
     """Full net, then the PRIMA model, in the same window. Returns a row per model."""
     prepared = prepare(case.kit, case.net)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
-    base = Path(folder) / case.kit / case.corner / case.net / f"{short(case.receiver)}_{case.edge}"
+    base = Path(folder) / case.key
     _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
     stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
 

@@ -19,8 +19,8 @@ def listed(tmp_path, text):
     return pending.read(path)
 
 
-CLEAN = results(("sky130A/tt/long_m2/nand3_1/rise", "full", "0", "0"),
-                ("sky130A/tt/long_m2/nand3_1/rise", "prima", "0.01", "0.02"))
+CLEAN = results(("sky130A/tt/long_m2/buf_2/nand3_1/rise/50ps", "full", "0", "0"),
+                ("sky130A/tt/long_m2/buf_2/nand3_1/rise/50ps", "prima", "0.01", "0.02"))
 
 
 def test_todo_rows_alone_pass(tmp_path):
@@ -37,13 +37,13 @@ def test_accuracy_row_on_the_list_fails(tmp_path, key):
 
 
 def test_stale_miss_fails(tmp_path):
-    rows = listed(tmp_path, "miss:sky130A/tt/long_m2/nand3_1/rise  delay share 1.3 measured\n")
+    rows = listed(tmp_path, "miss:sky130A/tt/long_m2/buf_2/nand3_1/rise/50ps  delay share 1.3 measured\n")
     problems = pending.check(rows, CLEAN, SPECS)
     assert len(problems) == 1 and "stale" in problems[0]
 
 
 def test_miss_that_no_longer_runs_fails(tmp_path):
-    rows = listed(tmp_path, "miss:sky130A/tt/fork_m2/*/*  order missed at q_max\n")
+    rows = listed(tmp_path, "miss:sky130A/tt/fork_m2/*  order missed at q_max\n")
     problems = pending.check(rows, CLEAN, SPECS)
     assert len(problems) == 1 and "no longer runs" in problems[0]
 
@@ -64,9 +64,9 @@ def test_share_just_past_one_is_a_miss_and_one_is_not():
 
 
 def test_net_without_a_model_needs_a_miss_row(tmp_path):
-    found = results(("sky130A/tt/top_long/inv_8/fall", "full", "0", "0"))
+    found = results(("sky130A/tt/top_long/buf_2/inv_8/fall/50ps", "full", "0", "0"))
     assert "order criterion" in pending.check(listed(tmp_path, "todo:x not built yet at all\n"), found, SPECS)[0]
-    rows = listed(tmp_path, "miss:sky130A/*/top_long/*/*  missed the order criterion at q_max, error 0.02\n")
+    rows = listed(tmp_path, "miss:sky130A/*/top_long/*  missed the order criterion at q_max, error 0.02\n")
     assert pending.check(rows, found, SPECS) == []
 
 
@@ -100,7 +100,7 @@ def test_command_exit_codes(tmp_path):
         writer.writerows(CLEAN)
     good, bad = tmp_path / "good", tmp_path / "bad"
     good.write_text("todo:bus the coupled bus bench is not built yet\n")
-    bad.write_text("miss:sky130A/tt/long_m2/nand3_1/rise  delay share 1.3 measured\n")
+    bad.write_text("miss:sky130A/tt/long_m2/buf_2/nand3_1/rise/50ps  delay share 1.3 measured\n")
     assert main(["pending", "--check", "--list", str(good), "--results", str(path)]) == 0
     assert main(["pending", "--check", "--list", str(bad), "--results", str(path)]) == 1
 

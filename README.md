@@ -67,6 +67,9 @@ The nets are drawn and extracted with Magic from the recipes in `neroma/layout/`
 under `tests/cases/nets/sky130A/`. Magic's `extresist` gave no distributed network on these wires, so each straight
 piece is extracted on its own and divided into π sections of at most 10 µm (`neroma/layout/README.md`).
 
+R and C are the totals that Magic wrote (each netlist's header), and the delivered orders are those of the report of
+`neroma study --sample ci --run ci`.
+
 | Net | Geometry | R (Ω) | C (fF) | Delivered PRIMA order |
 |---|---|---|---|---|
 | `short_m1` | 100 µm of met1, 0.14 µm wide | 89 | 8.49 | 4 |
