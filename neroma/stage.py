@@ -103,7 +103,10 @@ def drive_resistance(kit, corner, cell, folder):
 def _deck(kit, case, prepared, model, stop, thresholds):
     point = kit.corner(case.corner)
     driver, receiver = kit.cell(case.driver), kit.cell(case.receiver)
-    span = (thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise) / 100
+    if case.rising:
+        span = (thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise) / 100
+    else:
+        span = (thresholds.slew_upper_threshold_pct_fall - thresholds.slew_lower_threshold_pct_fall) / 100
     ramp = case.slew * thresholds.slew_derate_from_library / span
     network = prepared.network
     if model == "full":

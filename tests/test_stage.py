@@ -154,3 +154,15 @@ def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsy
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "reference run failed (singular matrix)" in captured.err
+
+
+def test_input_ramp_follows_the_edge_thresholds():
+    import dataclasses
+
+    prepared = stage.prepare("sky130A", "short_m1")
+    thresholds = liberty.thresholds(KIT.liberty("tt"))
+    skewed = dataclasses.replace(thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
+    _, rise = stage._deck(KIT, _case(rising=True), prepared, "full", 1e-9, skewed)
+    _, fall = stage._deck(KIT, _case(rising=False), prepared, "full", 1e-9, skewed)
+    assert rise == pytest.approx(50e-12 / 0.6)
+    assert fall == pytest.approx(50e-12 / 0.8)
