@@ -6,13 +6,9 @@ import statistics
 import sys
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
-from neroma import kits, liberty, measure, ngspice
-
-TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neroma", "testbench"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+from neroma import kits, liberty, measure, ngspice, testbench
 
 START = 20e-12
 ATTEMPTS = 3
@@ -48,30 +44,6 @@ class Row:
     folder: str
 
 
-def _signoff(corner):
-    given = [os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-    return all(given) and os.environ.get("SIGNOFF_CORNER") == corner
-
-
-def supply(kit, corner):
-    if _signoff(corner) and os.environ.get("SIGNOFF_VDD"):
-        return float(os.environ["SIGNOFF_VDD"])
-    return kit.corner(corner).vdd
-
-
-def _levels(limits, vdd, input_rising, output_rising):
-    rise = "rise" if input_rising else "fall"
-    out = "rise" if output_rising else "fall"
-    return {
-        "input": getattr(limits, f"input_threshold_pct_{rise}") / 100 * vdd,
-        "output": getattr(limits, f"output_threshold_pct_{out}") / 100 * vdd,
-        "lower": getattr(limits, f"slew_lower_threshold_pct_{out}") / 100 * vdd,
-        "upper": getattr(limits, f"slew_upper_threshold_pct_{out}") / 100 * vdd,
-        "ramp_span": (getattr(limits, f"slew_upper_threshold_pct_{rise}")
-                      - getattr(limits, f"slew_lower_threshold_pct_{rise}")) / 100,
-    }
-
-
 def output_rising(kit, cell, input_rising):
     sense = kit.cell(cell).sense
     if sense == "positive_unate":
@@ -83,13 +55,12 @@ def output_rising(kit, cell, input_rising):
 
 def lumped_deck(kit, corner, cell, input_rising, transition_s, load_f, stop, extra=()):
     limits = liberty.thresholds(kit.liberty(corner))
-    vdd = supply(kit, corner)
-    levels = _levels(limits, vdd, input_rising, output_rising(kit, cell, input_rising))
-    ramp = transition_s * limits.slew_derate_from_library / levels["ramp_span"]
+    vdd = kit.supply(corner)
+    ramp = limits.ramp(transition_s, input_rising)
     info = kit.cell(cell)
     edge = "rise" if input_rising else "fall"
     number = "{:.9g}".format
-    return TEMPLATES.get_template("cell.sp.j2").render(
+    return testbench.render("cell.sp.j2",
         title=f"lumped load {cell} input {edge} {number(transition_s)} s load {number(load_f)} F",
         header=kit.header(corner),
         vdd=number(vdd),
@@ -108,13 +79,13 @@ def lumped_deck(kit, corner, cell, input_rising, transition_s, load_f, stop, ext
 def lumped_run(kit, corner, cell, input_rising, transition_s, load_f, folder, extra=()):
     """Delay and output transition in seconds of one cell arc into a lumped load."""
     limits = liberty.thresholds(kit.liberty(corner))
-    vdd = supply(kit, corner)
+    vdd = kit.supply(corner)
     nominal = limits.voltage * limits.voltage_unit
     if abs(nominal - vdd) > 1e-6:
         raise kits.KitError(f"corner {corner} supplies {vdd} V, its Liberty file is for {nominal} V")
     rising = output_rising(kit, cell, input_rising)
-    levels = _levels(limits, vdd, input_rising, rising)
-    ramp = transition_s * limits.slew_derate_from_library / levels["ramp_span"]
+    levels = limits.levels(vdd, input_rising, rising)
+    ramp = limits.ramp(transition_s, input_rising)
     window = 10 * (ramp + INTRINSIC + WEAK_DRIVE * load_f)
 
     # the output crossing is searched from the start of the ramp, not from the input

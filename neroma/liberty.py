@@ -34,6 +34,23 @@ class Thresholds:
     capacitive_load_unit: float
     voltage: float
 
+    def levels(self, vdd, input_rising, output_rising):
+        """Crossing levels in volts: input and output delay thresholds, and the output's slew thresholds."""
+        edge_in, edge_out = ("rise" if input_rising else "fall"), ("rise" if output_rising else "fall")
+        share = {
+            "input": getattr(self, f"input_threshold_pct_{edge_in}"),
+            "output": getattr(self, f"output_threshold_pct_{edge_out}"),
+            "lower": getattr(self, f"slew_lower_threshold_pct_{edge_out}"),
+            "upper": getattr(self, f"slew_upper_threshold_pct_{edge_out}"),
+        }
+        return {name: value / 100 * vdd for name, value in share.items()}
+
+    def ramp(self, transition, rising):
+        """0 to 100 % time of a straight ramp whose library transition, by this edge's thresholds, is given."""
+        edge = "rise" if rising else "fall"
+        span = getattr(self, f"slew_upper_threshold_pct_{edge}") - getattr(self, f"slew_lower_threshold_pct_{edge}")
+        return transition * self.slew_derate_from_library / (span / 100)
+
 
 @dataclasses.dataclass(frozen=True)
 class Table:

@@ -6,16 +6,12 @@ import sys
 import threading
 from pathlib import Path
 
-import jinja2
-
-from neroma import characterise, kits, liberty, measure, ngspice, passivity, realise
+from neroma import characterise, liberty, measure, ngspice, passivity, realise, testbench
 from neroma import mna as mna_module
 from neroma.parasitics import spice
 from neroma.reduction import elmore, order, prima
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "testbench"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 RECEIVER_LOAD = 5e-15
 STEP = 1e-12
 RAMP_START = 20e-12
@@ -101,13 +97,9 @@ def drive_resistance(kit, corner, cell, folder):
 
 
 def _deck(kit, case, prepared, model, stop, thresholds):
-    point = kit.corner(case.corner)
+    vdd = kit.supply(case.corner)
     driver, receiver = kit.cell(case.driver), kit.cell(case.receiver)
-    if case.rising:
-        span = (thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise) / 100
-    else:
-        span = (thresholds.slew_upper_threshold_pct_fall - thresholds.slew_lower_threshold_pct_fall) / 100
-    ramp = case.slew * thresholds.slew_derate_from_library / span
+    ramp = thresholds.ramp(case.slew, case.rising)
     network = prepared.network
     if model == "full":
         net_name, net_text = network.name, spice.write(network)
@@ -116,32 +108,26 @@ def _deck(kit, case, prepared, model, stop, thresholds):
     nodes = ["drv"] + [f"rcv{k}" for k in range(1, len(network.ports))]
     receivers = [{"instance": kit.instance(f"r{k}", case.receiver, {receiver.input: node, receiver.output: f"out{k}"}),
                   "output": f"out{k}"} for k, node in enumerate(nodes[1:], 1)]
-    return TEMPLATES.get_template("stage.sp.j2").render(
-        title=f"{case.key} {model}", header=kit.header(case.corner), start_level=0 if case.rising else point.vdd,
-        end_level=point.vdd if case.rising else 0, ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
+    return testbench.render("stage.sp.j2",
+        title=f"{case.key} {model}", header=kit.header(case.corner), start_level=0 if case.rising else vdd,
+        end_level=vdd if case.rising else 0, ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
         driver=kit.instance("drv", case.driver, {driver.input: "in", driver.output: "drv"}),
         ports=nodes, net_name=net_name, receivers=receivers, receiver_load=RECEIVER_LOAD, net_text=net_text,
         saved=["v(in)", "v(drv)", *(f"v({node})" for node in nodes[1:])], step=STEP, stop=stop), ramp
 
 
 def _figures(case, kit, vectors, thresholds):
-    point = kit.corner(case.corner)
-    vdd = point.vdd
-    inverting = kit.cell(case.driver).sense == "negative_unate"
-    out_rising = case.rising != inverting
+    out_rising = characterise.output_rising(kit, case.driver, case.rising)
+    levels = thresholds.levels(kit.supply(case.corner), case.rising, out_rising)
     time, source, driven, far = (vectors[name] for name in ("time", "v(in)", "v(drv)", "v(rcv1)"))
-    pct = thresholds
-    in_level = (pct.input_threshold_pct_rise if case.rising else pct.input_threshold_pct_fall) / 100 * vdd
-    out_level = (pct.output_threshold_pct_rise if out_rising else pct.output_threshold_pct_fall) / 100 * vdd
-    low = (pct.slew_lower_threshold_pct_rise if out_rising else pct.slew_lower_threshold_pct_fall) / 100 * vdd
-    high = (pct.slew_upper_threshold_pct_rise if out_rising else pct.slew_upper_threshold_pct_fall) / 100 * vdd
-    start = measure.crossing(time, source, in_level, case.rising)
+    start = measure.crossing(time, source, levels["input"], case.rising)
     if math.isnan(start):
         return {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}
-    arrival = measure.crossing(time, far, out_level, out_rising, start)
-    leaving = measure.crossing(time, driven, out_level, out_rising, start)
+    arrival = measure.crossing(time, far, levels["output"], out_rising, start)
+    leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
     return {"delay": arrival - start, "wire_delay": arrival - leaving,
-            "slew": measure.slew(time, far, low, high, out_rising, start, pct.slew_derate_from_library)}
+            "slew": measure.slew(time, far, levels["lower"], levels["upper"], out_rising, start,
+                                 thresholds.slew_derate_from_library)}
 
 
 def window(kit, case, prepared, folder, thresholds, ramp):

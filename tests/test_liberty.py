@@ -79,3 +79,17 @@ def test_missing_cell_pin_table_raise():
 def test_missing_table_raises():
     with pytest.raises(liberty.LibertyError, match="no cell_fall"):
         liberty.tables(CASES / "swapped.lib", "made_half", "Y", "A")
+
+
+def test_levels_and_ramp_by_edge():
+    import dataclasses
+
+    base = liberty.thresholds(kits.load("sky130A").liberty("tt"))
+    skewed = dataclasses.replace(base, output_threshold_pct_fall=40.0, slew_lower_threshold_pct_fall=10.0,
+                                 slew_upper_threshold_pct_fall=90.0, slew_derate_from_library=0.5)
+    rising = skewed.levels(2.0, True, True)
+    falling = skewed.levels(2.0, True, False)
+    assert rising == {"input": 1.0, "output": 1.0, "lower": 0.4, "upper": 1.6}
+    assert falling == {"input": 1.0, "output": 0.8, "lower": 0.2, "upper": 1.8}
+    assert skewed.ramp(60e-12, True) == pytest.approx(60e-12 * 0.5 / 0.6)
+    assert skewed.ramp(60e-12, False) == pytest.approx(60e-12 * 0.5 / 0.8)

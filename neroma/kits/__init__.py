@@ -58,11 +58,20 @@ class Kit:
     def liberty(self, corner):
         return Path(os.path.expandvars(self.liberty_pattern.format(liberty=self.corner(corner).liberty)))
 
+    def under_signoff(self, corner):
+        """Whether signoff runs this corner and hands the bench its own models and cells."""
+        given = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        return all(given) and os.environ.get("SIGNOFF_CORNER") == corner
+
+    def supply(self, corner):
+        if self.under_signoff(corner) and os.environ.get("SIGNOFF_VDD"):
+            return float(os.environ["SIGNOFF_VDD"])
+        return self.corner(corner).vdd
+
     def header(self, corner):
         """Model and cell includes of one corner. Under signoff, the files that it hands the bench."""
-        given = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if all(given) and os.environ.get("SIGNOFF_CORNER") == corner:
-            return [f'.include "{given[0]}"', f'.include "{given[1]}"']
+        if self.under_signoff(corner):
+            return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
         point = self.corner(corner)
         return [*library_section(os.path.expandvars(self.models), point.process),
                 f".include {os.path.expandvars(self.cells_file)}",
