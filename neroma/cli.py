@@ -1,12 +1,12 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from neroma import kits, passivity, pending, realise
-from neroma import mna as mna_module
+from neroma import delivery, kits, pending
 from neroma.parasitics import spice
 from neroma.parasitics.network import NetworkError
-from neroma.reduction import order, prima
+from neroma.reduction import order
 
 
 def _bench(arguments):
@@ -26,23 +26,25 @@ def _study(arguments):
 
 
 def _model(arguments):
-    try:
-        network = spice.read(arguments.netlist)
-    except NetworkError as error:
-        print(f"neroma: {error}", file=sys.stderr)
-        return 2
-    system = mna_module.stamp(network)
-    search = order.delivered_order(system, q_max=arguments.q_max)
-    print(f"{network.name}: {len(network.ports)} ports, {len(system.nodes)} nodes; {search.describe()}")
-    if not search.met:
-        print(f"{network.name}: no order up to {arguments.q_max} meets the band criterion", file=sys.stderr)
+    network = spice.read(arguments.netlist)
+    print(network.describe())
+    found = delivery.deliver(network, q_max=arguments.q_max)
+    if found.search.tried:
+        print(f"{network.name}: {found.search.describe()}")
+    if found.problem:
+        print(f"neroma: {found.describe()}", file=sys.stderr)
         return 1
-    model = prima.prima(system, search.order)
-    for line in passivity.check(model).lines():
-        print(line)
-    text = realise.subcircuit(realise.pole_residue(model), f"{network.name}_prima")
+    print(found.describe())
+    if found.record:
+        for line in found.record.lines():
+            print(line)
     if arguments.out:
-        Path(arguments.out).write_text(f"* PRIMA model of {network.name} at q={search.order}, written by neroma model\n" + text)
+        how = f"delivered as itself, {found.itself}" if found.itself else f"PRIMA model at q={found.order}"
+        Path(arguments.out).write_text(f"* {network.name} {how}, written by neroma model\n" + found.text)
+    if found.record and not found.record.passed:
+        print(f"neroma: {network.name}: the passivity record fails on {', '.join(found.record.failures())}",
+              file=sys.stderr)
+        return 1
     return 0
 
 
@@ -81,7 +83,7 @@ def main(argv=None):
     model = commands.add_parser("model", help="delivered PRIMA order, passivity record and subcircuit of one netlist")
     model.add_argument("netlist")
     model.add_argument("--out")
-    model.add_argument("--q-max", type=int, default=order.Q_MAX)
+    model.add_argument("--q-max", type=int, help=f"highest order tried (default: max({order.Q_MAX}, 4N))")
     model.set_defaults(handler=_model)
 
     check = commands.add_parser("pending", help="check signoff/pending against the CI study")
@@ -91,14 +93,22 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
-    from neroma import characterise, stage
+    from neroma import characterise, liberty, realise, stage, study
+    from neroma.reduction import krylov
 
     try:
         return arguments.handler(arguments)
-    except kits.KitError as error:
+    except (NetworkError, kits.KitError, liberty.LibertyError, study.StudyError, FileNotFoundError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 2
-    except (stage.ReferenceFailed, characterise.SimulationError) as error:
+    except (stage.ReferenceFailed, characterise.SimulationError, realise.RealisationError,
+            krylov.ReductionError) as error:
         # a reference run that fails leaves no figure to trust
         print(f"neroma: {error}", file=sys.stderr)
         return 1
+    except Exception as error:
+        if os.environ.get("NEROMA_TRACEBACK"):
+            raise
+        print(f"neroma: internal error, {type(error).__name__}: {error} (NEROMA_TRACEBACK=1 shows where)",
+              file=sys.stderr)
+        return 3

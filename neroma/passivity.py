@@ -1,17 +1,18 @@
 import dataclasses
 
 import numpy as np
-import scipy.linalg
 
+from neroma import realise
 from neroma.reduction.krylov import F_MAX
 
 DEFINITE = 1e-12
 SWEEP = 1e-9
+SYMMETRIC = 1e-9
 
 
 @dataclasses.dataclass
 class Record:
-    """Passivity checks of one model. A check that does not apply holds its reason as a string."""
+    """Passivity checks of one model as realised. A check that does not apply holds its reason as a string."""
 
     method: str
     order: int
@@ -22,6 +23,8 @@ class Record:
     sweep_points: int
     sweep_worst: float
     sweep_frequency: float
+    e_definite: object = True
+    negative_capacitors: int = 0
 
     @property
     def sweep_ok(self):
@@ -29,7 +32,14 @@ class Record:
 
     @property
     def passed(self):
-        return self.stable and self.sweep_ok and self.g_definite is not False and self.c_definite is not False
+        return (self.stable and self.sweep_ok
+                and all(value is not False for value in (self.g_definite, self.c_definite, self.e_definite)))
+
+    def failures(self):
+        """The names of the checks that failed."""
+        named = [("poles", not self.stable), ("G^ + G^T", self.g_definite is False),
+                 ("C^", self.c_definite is False), ("E", self.e_definite is False), ("Re Y sweep", not self.sweep_ok)]
+        return [name for name, failed in named if failed]
 
     def lines(self):
         def verdict(value, what):
@@ -42,17 +52,19 @@ class Record:
         sweep = (f"no violation at 200 + {extra} points" if self.sweep_ok else
                  f"VIOLATED at {self.sweep_frequency:.4g} Hz, lambda_min/|Y| = {self.sweep_worst:.3g} "
                  f"({self.sweep_points} points)")
+        capacitors = (f"E symmetric and nonnegative" if self.e_definite is True else
+                      "E: VIOLATED (not symmetric or not nonnegative definite)")
+        if self.negative_capacitors:
+            capacitors += f", written with {self.negative_capacitors} negative capacitor cards"
         return [f"{self.method} q={self.order}: {len(self.poles)} finite poles, "
                 + ("all in the left half-plane" if self.stable else f"{len(unstable)} with Re(p) >= 0, largest {max(p.real for p in unstable):.4g}"),
-                verdict(self.g_definite, "G^ + G^T"), verdict(self.c_definite, "C^"),
+                verdict(self.g_definite, "G^ + G^T"), verdict(self.c_definite, "C^"), capacitors,
                 f"Re Y sweep: {sweep}"]
 
 
 def poles(model):
-    """Finite poles of the pencil: det(G + pC) = 0."""
-    values = scipy.linalg.eigvals(model.G, -model.C)
-    finite = values[np.isfinite(values)]
-    return finite[np.abs(finite) < 1e30]
+    """Finite poles of the model as realised."""
+    return realise.pole_residue(model).all_poles
 
 
 def nonnegative(matrix):
@@ -60,6 +72,13 @@ def nonnegative(matrix):
     values = np.linalg.eigvalsh(symmetric)
     largest = np.abs(values).max() if values.size else 0.0
     return bool(values.min() >= -DEFINITE * largest) if values.size else True
+
+
+def symmetric_nonnegative(matrix):
+    scale = np.abs(matrix).max() if matrix.size else 0.0
+    if scale == 0:
+        return True
+    return bool(np.abs(matrix - matrix.T).max() <= SYMMETRIC * scale) and nonnegative(matrix)
 
 
 def sweep_frequencies(pole_list, points=200, low=1e3, high=10 * F_MAX):
@@ -80,8 +99,11 @@ def worst_hermitian(model, frequencies):
     return float(worst), float(where)
 
 
-def check(model):
-    found = poles(model)
+def check(model, realised=None):
+    """The record of the model as its subcircuit is written: the poles, E and the sweep come from the one
+    pole-residue split, while the definiteness of G^ + G^T and C^ is read off the congruence pencil."""
+    realised = realised or realise.pole_residue(model)
+    found = realised.all_poles
     stable = bool(np.all(found.real < 0))
     if model.congruence:
         g_definite = nonnegative(model.G + model.G.T)
@@ -89,5 +111,6 @@ def check(model):
     else:
         g_definite = c_definite = "no congruence form"
     frequencies = sweep_frequencies(found)
-    worst, where = worst_hermitian(model, frequencies)
-    return Record(model.method, model.order, found, stable, g_definite, c_definite, len(frequencies), worst, where)
+    worst, where = worst_hermitian(realised, frequencies)
+    return Record(model.method, model.order, found, stable, g_definite, c_definite, len(frequencies), worst, where,
+                  symmetric_nonnegative(realised.E), realise.negative_capacitors(realised))

@@ -4,7 +4,7 @@ import numpy as np
 import scipy.linalg
 
 STATE_CAPACITANCE = 1e-15
-NILPOTENT = 1e-9
+NILPOTENT = 1e-6
 AGREEMENT = 1e-8
 NEGLIGIBLE = 1e-12
 BAND = (1e6, 50e9)
@@ -40,12 +40,31 @@ class PoleResidue:
         """State values with the port voltages held at DC."""
         return np.array([-(b @ voltages) / pole for pole, b in zip(self.poles, self.b)])
 
+    @property
+    def all_poles(self):
+        """Every finite pole, with both members of each conjugate pair."""
+        return np.concatenate([self.poles, self.poles[self.poles.imag != 0].conj()]) if len(self.poles) else self.poles
+
+    @property
+    def states(self):
+        return int(sum(1 if pole.imag == 0 else 2 for pole in self.poles))
+
 
 def _expansion_point(model):
     """0 where G is well conditioned, else a real point well away from the poles of a stable model."""
     if np.linalg.cond(model.G) < 1e12:
         return 0.0
     return float(np.linalg.norm(model.G, 2) / max(np.linalg.norm(model.C, 2), 1e-300))
+
+
+def split_limit(A):
+    """Eigenvalues of A at or below this magnitude belong to the polynomial part D + sE.
+
+    The limit is taken against the norm of A and not against its largest eigenvalue, because a model
+    with no finite pole at all has only rounding-level eigenvalues. It stands well above the square
+    root of the machine precision, which is how far a Jordan block of two at zero spreads.
+    """
+    return NILPOTENT * np.linalg.norm(A, 2) if A.size else 0.0
 
 
 def pole_residue(model):
@@ -60,12 +79,12 @@ def pole_residue(model):
     A = np.linalg.solve(pencil, model.C)
     right = np.linalg.solve(pencil, model.B)
     left = model.L.T
-    scale = np.abs(np.linalg.eigvals(A)).max() if q else 0.0
-    if not np.isfinite(scale):
+    if not np.all(np.isfinite(A)):
         raise RealisationError(f"{model.method} q={model.order}: (G + s0 C)^-1 C is not finite")
+    limit = split_limit(A)
 
     # finite poles first, the nilpotent part (the sC of the ports) after
-    T, Z, count = scipy.linalg.schur(A.astype(complex), output="complex", sort=lambda value: abs(value) > NILPOTENT * scale)
+    T, Z, count = scipy.linalg.schur(A.astype(complex), output="complex", sort=lambda value: abs(value) > limit)
     T11, T12, T22 = T[:count, :count], T[:count, count:], T[count:, count:]
     Y = scipy.linalg.solve_sylvester(T11, -T22, -T12) if count and count < q else np.zeros((count, q - count))
     S = np.block([[np.eye(count), Y], [np.zeros((q - count, count)), np.eye(q - count)]])
@@ -89,6 +108,8 @@ def pole_residue(model):
     for k in order:
         pole = shift - 1.0 / values[k]
         u, w = left1[:, k] / values[k], right1[k, :]
+        if np.linalg.norm(u) * np.linalg.norm(w) <= NEGLIGIBLE * reach * max(abs(pole.real), 2 * np.pi * BAND[0]):
+            continue
         if abs(pole.imag) <= 1e-9 * abs(pole):
             pole = complex(pole.real)
             # a real pole's residue is real up to a complex factor shared by u and w
@@ -97,18 +118,19 @@ def pole_residue(model):
         elif pole.imag < 0:
             continue
         norm = np.linalg.norm(w)
-        if np.linalg.norm(u) * norm <= NEGLIGIBLE * reach * max(abs(pole.real), 2 * np.pi * BAND[0]):
-            continue
         # scale the state to a port-voltage-sized value, to avoid states far below vntol
         b = abs(pole) * w / norm
         c = u * norm / abs(pole)
         poles.append(pole), bs.append(b), cs.append(c)
     realised = PoleResidue(list(model.ports), D, E, np.array(poles), np.array(bs), np.array(cs))
 
-    # the split must give back the pencil, or the subcircuit would not be this model
+    # The split must give back the pencil, or the subcircuit would not be this model. The pencil is
+    # evaluated in its Schur basis, which is exact to rounding, because a direct solve of G + sC loses
+    # digits wherever sC dwarfs G and would be the larger error of the two.
+    schur_left, schur_right = left @ Z, Z.conj().T @ right
     for frequency in CHECK_FREQUENCIES:
         s = 2j * np.pi * frequency
-        want = model.admittance(s)
+        want = schur_left @ scipy.linalg.solve_triangular(np.eye(q) + (s - shift) * T, schur_right)
         error = np.abs(realised.admittance(s) - want).max() / max(np.abs(want).max(), 1e-300)
         if not error <= AGREEMENT:
             raise RealisationError(f"{model.method} q={model.order}: the pole-residue form differs from the model by "
@@ -118,6 +140,39 @@ def pole_residue(model):
 
 def _number(value):
     return f"{value:.12e}"
+
+
+def _cleaned(E):
+    return np.where(np.abs(E) > 1e-12 * max(np.abs(E).max(), 1e-300), E, 0.0)
+
+
+def _skew(E):
+    E = _cleaned(E)
+    skew = (E - E.T) / 2
+    return np.where(np.abs(skew) > 1e-9 * max(np.abs(E).max(), 1e-300), skew, 0.0)
+
+
+def capacitor_cards(E):
+    """(name, port, other port or None for ground, value) of the capacitors that hold the symmetric part of E.
+
+    A negative value stays a capacitor card, because ngspice 45 takes ddt() of a B source as zero in
+    AC analysis and its AC check would then miss the term.
+    """
+    E = _cleaned(E)
+    symmetric = (E + E.T) / 2
+    cards = []
+    for i in range(len(E)):
+        ground = symmetric[i].sum()
+        if ground != 0 and abs(ground) > 1e-12 * max(np.abs(symmetric[i]).max(), 1e-300):
+            cards.append((f"Ce{i + 1}", i, None, ground))
+        for j in range(i + 1, len(E)):
+            if symmetric[i, j] != 0:
+                cards.append((f"Ce{i + 1}_{j + 1}", i, j, -symmetric[i, j]))
+    return cards
+
+
+def negative_capacitors(realised):
+    return sum(1 for card in capacitor_cards(realised.E) if card[3] < 0)
 
 
 def subcircuit(realised, name):
@@ -133,25 +188,20 @@ def subcircuit(realised, name):
                 lines.append(f"Gd{i + 1}_{j + 1} {port} 0 {other} 0 {_number(realised.D[i, j])}")
 
     # capacitive term
-    E = np.where(np.abs(realised.E) > 1e-12 * max(np.abs(realised.E).max(), 1e-300), realised.E, 0.0)
-    symmetric = np.allclose(E, E.T, rtol=1e-9, atol=1e-9 * max(np.abs(E).max(), 1e-300))
-    for i, port in enumerate(ports):
-        ground = E[i].sum() if symmetric else E[i, i]
-        if symmetric and ground > 0:
-            lines.append(f"Ce{i + 1} {port} 0 {_number(ground)}")
-        elif ground != 0:
-            lines.append(f"Be{i + 1} {port} 0 I = {_number(ground)}*ddt(v({port}))")
-        for j, other in enumerate(ports):
-            if j == i or E[i, j] == 0:
-                continue
-            if symmetric:
-                if j > i:
-                    if -E[i, j] >= 0:
-                        lines.append(f"Ce{i + 1}_{j + 1} {port} {other} {_number(-E[i, j])}")
-                    else:
-                        lines.append(f"Be{i + 1}_{j + 1} {port} {other} I = {_number(-E[i, j])}*ddt(v({port},{other}))")
-            else:
-                lines.append(f"Be{i + 1}_{j + 1} {port} 0 I = {_number(E[i, j])}*ddt(v({other}))")
+    for card, a, b, value in capacitor_cards(realised.E):
+        lines.append(f"{card} {ports[a]} {ports[b] if b is not None else 0} {_number(value)}")
+
+    # the part of E that no capacitor can hold: port i draws E_ij dv_j/dt through a copy of port j
+    skew = _skew(realised.E)
+    for j, other in enumerate(ports):
+        if not np.any(skew[:, j]):
+            continue
+        lines.append(f"Ed{j + 1} d{j + 1} 0 {other} 0 1")
+        lines.append(f"Vd{j + 1} d{j + 1} s{j + 1} 0")
+        lines.append(f"Cd{j + 1} s{j + 1} 0 {_number(cs)}")
+        for i, port in enumerate(ports):
+            if skew[i, j] != 0:
+                lines.append(f"Fd{i + 1}_{j + 1} {port} 0 Vd{j + 1} {_number(skew[i, j] / cs)}")
 
     # one state per real pole, two per complex pair
     for k, (pole, b, c) in enumerate(zip(realised.poles, realised.b, realised.c), 1):

@@ -42,8 +42,8 @@ def write(rows, folder, run, command, seconds):
     lines += ["## Delivered PRIMA order", "", "| net | ports | order | search |", "|---|---|---|---|"]
     for net in nets:
         prepared = stage.prepare(kit, net)
-        lines.append(f"| {net} | {len(prepared.network.ports)} | {prepared.search.order or 'missed at q_max'} | "
-                     f"{prepared.search.describe()} |")
+        delivered = "itself" if prepared.itself else prepared.order or prepared.problem
+        lines.append(f"| {net} | {len(prepared.network.ports)} | {delivered} | {prepared.search.describe()} |")
     lines += ["", "## Worst PRIMA share per corner", "",
               "A share is the error over max(5 % of the full-net figure, 2 ps); the bound is 1.", "",
               "| corner | cases | worst delay share | case | worst slew share | case |", "|---|---|---|---|---|---|"]
@@ -62,6 +62,10 @@ def write(rows, folder, run, command, seconds):
         prepared = stage.prepare(kit, net)
         if prepared.record:
             lines += [f"* {net}: " + "; ".join(prepared.record.lines())]
+        elif prepared.itself:
+            lines += [f"* {net}: delivered as itself ({prepared.itself}), a network of positive R, C and L"]
+        else:
+            lines += [f"* {net}: no model, {prepared.problem}"]
     pictures = histograms(rows, folder)
     if pictures:
         lines += ["", "## Error histograms", ""] + [f"![{name}]({name})" for name in pictures]

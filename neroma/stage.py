@@ -6,10 +6,9 @@ import sys
 import threading
 from pathlib import Path
 
-from neroma import characterise, liberty, measure, ngspice, passivity, realise, testbench
-from neroma import mna as mna_module
+from neroma import characterise, delivery, liberty, measure, ngspice, testbench
 from neroma.parasitics import spice
-from neroma.reduction import elmore, order, prima
+from neroma.reduction import elmore
 
 ROOT = Path(__file__).resolve().parent.parent
 RECEIVER_LOAD = 5e-15
@@ -18,6 +17,7 @@ RAMP_START = 20e-12
 DOUBLINGS = 2
 SHARE_PERCENT = 0.05
 SHARE_FLOOR = 2e-12
+NO_FIGURES = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}
 
 
 class ReferenceFailed(Exception):
@@ -43,18 +43,6 @@ class Case:
         return f"{self.kit}/{self.corner}/{self.net}/{short(self.driver)}/{short(self.receiver)}/{self.edge}/{self.slew * 1e12:g}ps"
 
 
-@dataclasses.dataclass
-class PreparedNet:
-    """A net with its delivered PRIMA order and the subcircuit that realises it."""
-
-    network: object
-    search: object
-    model: object
-    record: object
-    realised: object
-    text: str
-
-
 def short(cell):
     return cell.split("__")[-1]
 
@@ -73,15 +61,8 @@ def net_file(kit, net):
 
 @functools.lru_cache(maxsize=None)
 def prepare(kit, net):
-    network = spice.read(net_file(kit, net))
-    system = mna_module.stamp(network)
-    search = order.delivered_order(system)
-    if not search.met:
-        return PreparedNet(network, search, None, None, None, "")
-    model = prima.prima(system, search.order)
-    realised = realise.pole_residue(model)
-    text = realise.subcircuit(realised, f"{net}_prima")
-    return PreparedNet(network, search, model, passivity.check(model), realised, text)
+    """The net of a kit with its delivered model, once per process."""
+    return delivery.deliver(spice.read(net_file(kit, net)), f"{net}_prima")
 
 
 _drive_lock = threading.Lock()
@@ -104,8 +85,8 @@ def _deck(kit, case, prepared, model, stop, thresholds):
     if model == "full":
         net_name, net_text = network.name, spice.write(network)
     else:
-        net_name, net_text = f"{case.net}_prima", prepared.text
-    nodes = ["drv"] + [f"rcv{k}" for k in range(1, len(network.ports))]
+        net_name, net_text = prepared.name, prepared.text
+    nodes = ["drv"] + receiver_nodes(network)
     receivers = [{"instance": kit.instance(f"r{k}", case.receiver, {receiver.input: node, receiver.output: f"out{k}"}),
                   "output": f"out{k}"} for k, node in enumerate(nodes[1:], 1)]
     return testbench.render("stage.sp.j2",
@@ -116,18 +97,32 @@ def _deck(kit, case, prepared, model, stop, thresholds):
         saved=["v(in)", "v(drv)", *(f"v({node})" for node in nodes[1:])], step=STEP, stop=stop), ramp
 
 
-def _figures(case, kit, vectors, thresholds):
+def receiver_nodes(network):
+    return [f"rcv{k}" for k in range(1, len(network.ports))]
+
+
+def _figures(case, kit, vectors, thresholds, network):
+    """Delay, wire delay and slew at every receiver port, keyed by the port's name in the net."""
     out_rising = characterise.output_rising(kit, case.driver, case.rising)
     levels = thresholds.levels(kit.supply(case.corner), case.rising, out_rising)
-    time, source, driven, far = (vectors[name] for name in ("time", "v(in)", "v(drv)", "v(rcv1)"))
+    time, source, driven = (vectors[name] for name in ("time", "v(in)", "v(drv)"))
     start = measure.crossing(time, source, levels["input"], case.rising)
-    if math.isnan(start):
-        return {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}
-    arrival = measure.crossing(time, far, levels["output"], out_rising, start)
-    leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
-    return {"delay": arrival - start, "wire_delay": arrival - leaving,
-            "slew": measure.slew(time, far, levels["lower"], levels["upper"], out_rising, start,
-                                 thresholds.slew_derate_from_library)}
+    found = {}
+    for sink, node in zip(network.ports[1:], receiver_nodes(network)):
+        if math.isnan(start):
+            found[sink] = dict(NO_FIGURES)
+            continue
+        far = vectors[f"v({node})"]
+        arrival = measure.crossing(time, far, levels["output"], out_rising, start)
+        leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
+        found[sink] = {"delay": arrival - start, "wire_delay": arrival - leaving,
+                       "slew": measure.slew(time, far, levels["lower"], levels["upper"], out_rising, start,
+                                            thresholds.slew_derate_from_library)}
+    return found
+
+
+def _missing(figures):
+    return any(math.isnan(value) for sink in figures.values() for value in sink.values())
 
 
 def window(kit, case, prepared, folder, thresholds, ramp):
@@ -143,7 +138,7 @@ def window(kit, case, prepared, folder, thresholds, ramp):
 
 
 def run_case(kit, case, folder, keep=False):
-    """Full net, then the PRIMA model, in the same window. Returns a row per model."""
+    """Full net, then the delivered model, in the same window. Returns a row per model and receiver port."""
     prepared = prepare(case.kit, case.net)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
     base = Path(folder) / case.key
@@ -156,41 +151,46 @@ def run_case(kit, case, folder, keep=False):
         result = ngspice.run(deck, base / "full", keep)
         if not result.ok:
             raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
-        full = _figures(case, kit, result.vectors, thresholds)
-        if not any(math.isnan(value) for value in full.values()):
+        full = _figures(case, kit, result.vectors, thresholds, prepared.network)
+        if not _missing(full):
             break
         if attempt < DOUBLINGS:
             stop *= 2
     else:
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
-    rows = [_row(case, prepared, "full", full, full, stop, "", base / "full")]
-    if prepared.model is None:
+    rows = [_row(case, prepared, "full", sink, full[sink], full[sink], stop, "", base / "full") for sink in full]
+    if not prepared.ok:
         return rows
 
-    # model
+    # delivered model
     deck, _ = _deck(kit, case, prepared, "prima", stop, thresholds)
     result = ngspice.run(deck, base / "prima", keep)
     if result.ok:
-        figures, message = _figures(case, kit, result.vectors, thresholds), ""
-        if any(math.isnan(value) for value in figures.values()):
+        figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), ""
+        if _missing(figures):
             message = "a crossing was never found"
     else:
-        figures, message = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}, result.message
-    rows.append(_row(case, prepared, "prima", figures, full, stop, message, base / "prima"))
+        figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
+    rows += [_row(case, prepared, "prima", sink, figures[sink], full[sink], stop, message, base / "prima")
+             for sink in full]
     return rows
 
 
-def _row(case, prepared, model, figures, full, stop, message, folder):
+def _row(case, prepared, model, sink, figures, full, stop, message, folder):
+    if model == "full":
+        delivered = ""
+    else:
+        delivered = "itself" if prepared.itself else prepared.order
     return {
         "kit": case.kit, "corner": case.corner, "net": case.net, "driver": short(case.driver),
-        "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12,
-        "model": model, "order": prepared.search.order if model != "full" else "",
+        "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12, "sink": sink,
+        "role": "receiver", "model": model, "order": delivered,
         "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
         "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
         "slew_share": share(figures["slew"], full["slew"]), "window_ns": stop * 1e9, "message": message,
-        "folder": str(folder), "key": case.key,
+        "folder": str(folder), "key": f"{case.key}/{sink}",
     }
 
 

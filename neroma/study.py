@@ -16,14 +16,19 @@ SAMPLES = {
         "slews": [50e-12],
     },
 }
-COLUMNS = ["key", "kit", "corner", "net", "driver", "receiver", "edge", "slew_ps", "model", "order", "delay_ps",
+COLUMNS = ["key", "kit", "corner", "net", "driver", "receiver", "edge", "slew_ps", "sink", "role", "model", "order",
+           "delay_ps",
            "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps", "delay_share", "slew_share",
            "window_ns", "message", "folder"]
 
 
+class StudyError(Exception):
+    pass
+
+
 def sample_cases(name, corners=None):
     if name not in SAMPLES:
-        raise KeyError(f"unknown sample {name!r} (known: {', '.join(SAMPLES)})")
+        raise StudyError(f"unknown sample {name!r} (known: {', '.join(SAMPLES)})")
     sample = SAMPLES[name]
     kit = kits.load(sample["kit"])
     chosen = []
@@ -53,23 +58,29 @@ def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False):
     return rows
 
 
+def sink_keys(case):
+    return [f"{case.key}/{sink}" for sink in stage.prepare(case.kit, case.net).network.ports[1:]]
+
+
 def bench_single(out=sys.stdout, corner=None, jobs=None, folder=None):
-    """One corner of the CI sample; prints the shares of the gated cases only."""
+    """One corner of the CI sample; prints the shares of the gated receiver ports only."""
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SystemExit("neroma bench single: no corner (set SIGNOFF_CORNER or give --corner)")
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or f"build/bench/single/{corner}")
     kit, chosen = sample_cases("ci", [corner])
     rows = pending.read(pending.LIST)
-    gated = [case for case in chosen if not pending.excluded(rows, case.key)]
-    results = stage.run_all(kit, gated, folder / "runs", jobs)
+    gated = {key for case in chosen for key in sink_keys(case) if not pending.excluded(rows, key)}
+    results = stage.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
+                            folder / "runs", jobs)
     write_results(results, folder / "single.csv")
+    printed = set()
     for result in results:
-        if result["model"] == "prima":
+        if result["model"] == "prima" and result["key"] in gated:
             print(f"prima_delay_share = {result['delay_share']:.6g}", file=out)
             print(f"prima_slew_share = {result['slew_share']:.6g}", file=out)
-    missing = [case.key for case in gated if not any(r["key"] == case.key and r["model"] == "prima" for r in results)]
-    for key in missing:
+            printed.add(result["key"])
+    for key in sorted(gated - printed):
         print(f"neroma: {key} has no PRIMA model and no miss: row", file=sys.stderr)
         print("prima_delay_share = nan", file=out)
         print("prima_slew_share = nan", file=out)

@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+from neroma import mna
 from neroma.parasitics import spice
 from neroma.parasitics.network import NetworkError
 
@@ -12,6 +14,9 @@ from neroma.parasitics.network import NetworkError
     ("no_resistor_path.spice", ["no resistor path", "near", "far"]),
     ("other_card.spice", ["other_card.spice:4", "not an R, C or L card"]),
     ("dangling.spice", ["dangling.spice:4", "stub", "dangling"]),
+    ("negative_value.spice", ["negative_value.spice:5", "C2", "-1e-15", "negative"]),
+    ("ports_joined_by_zero_ohm.spice", ["ports near and far", "lines 3, 4"]),
+    ("port_joined_to_ground.spice", ["port far", "ground", "lines 5"]),
 ])
 def test_bad_input_names_its_lines(cases, name, words):
     with pytest.raises(NetworkError) as error:
@@ -49,3 +54,35 @@ def test_written_network_reads_back(nets):
     assert again.ports == network.ports
     assert again.total_resistance() == pytest.approx(network.total_resistance(), rel=1e-12)
     assert again.total_capacitance() == pytest.approx(network.total_capacitance(), rel=1e-12)
+
+
+def test_zero_values_are_dropped_and_joined(cases):
+    network = spice.read(cases / "parasitics" / "zero_values.spice")
+    summary = network.summary
+    assert (summary.zero_capacitors, summary.zero_resistors, summary.shorted) == (4, 1, 0)
+    assert "n3a" not in network.nodes and "n3" in network.nodes
+    assert all(element.value > 0 for element in network.elements)
+    assert "4 zero-valued C dropped; 1 zero-ohm R joined" in network.describe()
+
+
+def test_zero_values_leave_the_admittance_as_it_was(cases):
+    written = mna.stamp(spice.read(cases / "parasitics" / "zero_values.spice"))
+    merged = mna.stamp(spice.read(cases / "parasitics" / "zero_values_merged.spice"))
+    assert written.size == merged.size == 11
+    frequencies = [1e6, 1e9, 3e10]
+    assert np.allclose(written.sweep(frequencies), merged.sweep(frequencies), rtol=1e-12, atol=0)
+
+
+def test_deck_is_written_from_the_merged_network(cases):
+    text = spice.write(spice.read(cases / "parasitics" / "zero_values.spice"))
+    cards = [line.split() for line in text.splitlines() if not line.startswith((".", "*"))]
+    assert len(cards) == 15
+    assert all(float(card[3]) > 0 for card in cards)
+    assert not any("n3a" in card for card in cards)
+
+
+def test_an_element_across_joined_nodes_is_dropped():
+    network = spice.parse("R1 a b 10\nR2 b c 0\nC1 b c 1f\nC2 c 0 1f\n", ports=["a"])
+    assert network.summary.shorted == 1
+    assert [element.name for element in network.elements] == ["R1", "C2"]
+    assert network.elements[1].a == "b"

@@ -50,12 +50,21 @@ def test_states_at_dc_are_port_sized(nets):
         assert states.max() >= 0.1
 
 
-def test_negative_capacitance_is_behavioural():
+def test_negative_capacitance_is_a_capacitor_card():
     realised = realise.PoleResidue(["p"], np.zeros((1, 1)), np.array([[-1e-15]]), np.array([]), np.zeros((0, 1)),
                                    np.zeros((0, 1)))
     text = realise.subcircuit(realised, "negative")
-    assert "ddt(v(p1))" in text
-    assert "\nC" not in text.replace("\nCx", "")
+    assert "Ce1 p1 0 -1.000000000000e-15" in text
+    assert "ddt" not in text
+    assert realise.negative_capacitors(realised) == 1
+
+
+def _two_port(E):
+    """A two-port with conductances, the given E and one real pole, as written by the realisation."""
+    D = np.array([[2e-3, -1e-3], [-1e-3, 1.5e-3]])
+    pole = -2e10
+    b, c = np.array([[1.0, 0.5]]) * abs(pole), np.array([[2e-4, 1e-4]])
+    return realise.PoleResidue(["a", "b"], D, np.array(E), np.array([complex(pole)]), b, c)
 
 
 def _ac_column(text, name, ports, column, frequency, folder):
@@ -93,6 +102,23 @@ def test_capacitive_term_in_ngspice_ac(tmp_path):
         simulated = np.column_stack([_ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
                                      for column in range(2)])
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("label, E", [
+    ("negative to ground", [[-1e-15, -2e-15], [-2e-15, 5e-15]]),
+    ("not symmetric", [[4e-15, -3e-15], [-1e-15, 6e-15]]),
+])
+def test_capacitance_of_either_sign_and_form_in_ngspice_ac(tmp_path, label, E):
+    realised = _two_port(E)
+    text = realise.subcircuit(realised, "two")
+    if label == "negative to ground":
+        assert realise.negative_capacitors(realised) == 1
+    for frequency in (1e8, 5e9, 2e11):
+        computed = realised.admittance(2j * np.pi * frequency)
+        simulated = np.column_stack([_ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+                                     for column in range(2)])
+        assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max(), label
 
 
 def test_repeated_pole_is_refused():

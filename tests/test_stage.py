@@ -95,7 +95,7 @@ def test_figures_agree_with_ngspice_meas(tmp_path, rising):
     log = (folder / "meas.log").read_text()
     meas = {name: float(value) for name, value in re.findall(r"(?m)^(tin|tfar|tdrv|tlow|thigh)\s*=\s*(\S+)", log)}
     assert len(meas) == 5, log[-2000:]
-    figures = stage._figures(case, KIT, ngspice.read_raw(folder / "meas.raw"), thresholds)
+    figures = stage._figures(case, KIT, ngspice.read_raw(folder / "meas.raw"), thresholds, prepared.network)["far"]
     slew = (meas["thigh"] - meas["tlow"]) if rising else (meas["tlow"] - meas["thigh"])
     assert figures["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
     assert figures["wire_delay"] == pytest.approx(meas["tfar"] - meas["tdrv"], abs=0.5e-12)

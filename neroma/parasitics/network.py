@@ -19,6 +19,25 @@ class Element:
 
 
 @dataclasses.dataclass
+class Summary:
+    """What the reader kept and what it took out of the cards as written."""
+
+    zero_capacitors: int = 0
+    zero_resistors: int = 0
+    zero_inductors: int = 0
+    shorted: int = 0
+    grounded_coupling: int = 0
+
+    def describe(self, network):
+        kept = ", ".join(f"{len(network.of_kind(kind))} {kind}" for kind in "RCL")
+        removed = [(self.zero_capacitors, "zero-valued C dropped"), (self.zero_resistors, "zero-ohm R joined"),
+                   (self.zero_inductors, "zero-henry L joined"), (self.shorted, "elements across joined nodes dropped"),
+                   (self.grounded_coupling, "coupling C to other nets grounded")]
+        said = "; ".join(f"{count} {what}" for count, what in removed if count)
+        return f"{network.name}: {len(network.ports)} ports, {len(network.nodes)} nodes, {kept}" + (f"; {said}" if said else "")
+
+
+@dataclasses.dataclass
 class Network:
     """Resistors, capacitors and inductors between named nodes, and the ordered ports where cells attach."""
 
@@ -27,6 +46,10 @@ class Network:
     ports: list
     source: str = ""
     port_lines: dict = dataclasses.field(default_factory=dict)
+    summary: Summary = dataclasses.field(default_factory=Summary)
+
+    def describe(self):
+        return self.summary.describe(self)
 
     @property
     def nodes(self):
@@ -98,3 +121,63 @@ class Network:
             raise NetworkError(f"{self.source}: ports {first} and {second} have no resistor path between them"
                                + (f", lines {', '.join(lines)}" if lines else ""))
         return self
+
+
+def merge_zero_values(elements, ports, source=""):
+    """Drop zero-valued capacitors and join the two nodes of every zero-ohm resistor or zero-henry inductor.
+
+    A joined group keeps the name of its port, or ground, or else of its first node. ngspice would turn a
+    0 ohm card into 1e-12 ohm, which makes G needlessly stiff, so the merged network is the one written.
+    """
+    summary = Summary()
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    shorts = [element for element in elements if element.kind in "RL" and element.value == 0]
+    for element in shorts:
+        parent[root(element.b)] = root(element.a)
+
+    groups = collections.defaultdict(list)
+    for element in elements:
+        for node in (element.a, element.b):
+            if node in parent and node not in groups[root(node)]:
+                groups[root(node)].append(node)
+    rename = {}
+    for members in groups.values():
+        lines = sorted(element.line for element in shorts if root(element.a) == root(members[0]))
+        where = f"zero-value cards on lines {', '.join(map(str, lines))}"
+        held = [node for node in ports if node in members]
+        if len(held) > 1:
+            raise NetworkError(f"{source}: ports {' and '.join(held)} are joined into one node by {where}")
+        if held and GROUND in members:
+            raise NetworkError(f"{source}: port {held[0]} is joined to ground by {where}")
+        keep = GROUND if GROUND in members else held[0] if held else members[0]
+        rename.update((node, keep) for node in members)
+
+    kept = []
+    for element in elements:
+        if element.value == 0:
+            if element.kind == "C":
+                summary.zero_capacitors += 1
+            elif element.kind == "R":
+                summary.zero_resistors += 1
+            else:
+                summary.zero_inductors += 1
+            continue
+        a, b = rename.get(element.a, element.a), rename.get(element.b, element.b)
+        if a == b:
+            summary.shorted += 1
+            continue
+        kept.append(element if (a, b) == (element.a, element.b) else dataclasses.replace(element, a=a, b=b))
+
+    touched = {node for element in kept for node in (element.a, element.b)}
+    for port in ports:
+        if port not in touched:
+            raise NetworkError(f"{source}: port {port} touches no element once zero values are taken out")
+    return kept, summary

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from neroma.parasitics.network import GROUND, Element, Network, NetworkError
+from neroma.parasitics.network import GROUND, Element, Network, NetworkError, merge_zero_values
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)", re.I)
@@ -76,8 +76,8 @@ def parse(text, source="<text>", ports=None, name=None):
             raise NetworkError(f"{where}: unexpected {extra[0]!r} on {words[0]}")
         a, b = _node(words[1]), _node(words[2])
         amount = value(word, kind, where)
-        if amount <= 0:
-            raise NetworkError(f"{where}: {words[0]} has a value of {amount:g}, which must be positive")
+        if amount < 0:
+            raise NetworkError(f"{where}: {words[0]} has a value of {amount:g}, which must not be negative")
         if a == b:
             raise NetworkError(f"{where}: {words[0]} has both ends on node {a}")
         if words[0].lower() in names:
@@ -101,7 +101,9 @@ def parse(text, source="<text>", ports=None, name=None):
     for port in ports:
         if port not in known:
             raise NetworkError(f"{source}: port {port} touches no element")
-    network = Network(name or subckt or Path(source).stem, elements, ports, source, {k: [x for x in v if x] for k, v in lines.items()})
+    port_lines = {port: [line for line in numbers if line] for port, numbers in lines.items()}
+    elements, summary = merge_zero_values(elements, ports, source)
+    network = Network(name or subckt or Path(source).stem, elements, ports, source, port_lines, summary)
     return network.check()
 
 

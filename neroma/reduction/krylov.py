@@ -38,10 +38,15 @@ def factor(mna):
         raise ReductionError(f"G is singular ({error}); the network has a floating part") from None
 
 
-def _orthonormal(block, reference):
-    """Orthonormal columns of a block by pivoted QR, dropping directions below the deflation level."""
-    Q, R, _ = scipy.linalg.qr(block, mode="economic", pivoting=True)
-    kept = np.ascontiguousarray(Q[:, np.abs(np.diag(R)) > DEFLATION * max(reference, 1e-300)])
+def _orthonormal(block, norms):
+    """Orthonormal columns of a block by pivoted QR.
+
+    A column is deflated when what is left of it falls to DEFLATION of its own norm before
+    orthogonalisation (norms), since the rest is rounding and would cost the basis its orthonormality.
+    """
+    Q, R, pivots = scipy.linalg.qr(block, mode="economic", pivoting=True)
+    left = np.abs(np.diag(R))
+    kept = np.ascontiguousarray(Q[:, left > DEFLATION * np.asarray(norms, dtype=float)[pivots[:left.size]]])
     return kept, kept.T @ block
 
 
@@ -54,7 +59,7 @@ def arnoldi(mna, order, scale=2 * np.pi * F_MAX, lu=None, hessenberg=False):
     C = (mna.C * scale).tocsr()
     R = lu.solve(mna.B)
     solves = [R.shape[1]]
-    first, _ = _orthonormal(R, np.linalg.norm(R, axis=0).max())
+    first, _ = _orthonormal(R, np.linalg.norm(R, axis=0))
     blocks, columns = [first], []
 
     def step():
@@ -62,7 +67,7 @@ def arnoldi(mna, order, scale=2 * np.pi * F_MAX, lu=None, hessenberg=False):
         V = -(C @ blocks[-1])
         W = np.ascontiguousarray(lu.solve(V))
         solves[0] += W.shape[1]
-        start = np.linalg.norm(W, axis=0).max()
+        start = np.linalg.norm(W, axis=0)
         coefficients = []
         for earlier in blocks:
             coefficient = earlier.T @ W
