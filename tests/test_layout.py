@@ -1,13 +1,18 @@
 import math
+import os
 import re
+import shutil
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from neroma.layout import extract
+from neroma.layout import extract, techfile
 
 NETS = Path(__file__).parent / "cases" / "nets" / "sky130A"
-PIECE = re.compile(r"\* piece (\S+) (\S+) length (\S+) um width (\S+) um segments (\d+) R (\S+) C (\S+)$")
+SNIPPETS = Path(__file__).parent / "cases" / "layout"
+PIECE = re.compile(r"\* piece (\S+) (\S+) length (\S+) um width (\S+) um segments (\d+) R (\S+) C (\S+)"
+                   r" sheet (\S+) expected (\S+)$")
 EXPECTED_SEGMENTS = {"short_m1": 10, "long_m2": 100}
 
 GOOD_EXT = """timestamp 1797718155
@@ -18,6 +23,46 @@ scale 1000 1 500000
 node "p1" 893 77980.6 0 -14 m2 0 0 5600000 400056
 substrate "VSUBS" 0 0 -1073741817 -1073741817 space 0 0
 """
+
+# long_m2_p1.ext as Magic 8.3.629 wrote it for sky130A (a backslash joins the long lines)
+LONG_M2_EXT = """timestamp 1797722215
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000
+resistclasses 4400000 2200000 950000 3050000 120000 197000 114000 191000 120000 197000 114000 191000 48200 \
+319800 2000000 48200 48200 12800 125 125 47 47 29 5
+node "p1" 893 77980.6 0 -14 m2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 \
+5600000 400056 0 0 0 0 0 0 0 0
+substrate "VSUBS" 0 0 -1073741817 -1073741817 space 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 \
+0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+"""
+
+# 1000 um of met2 at 0.14 um and 0.125 ohm/sq: 6250/7 = 892.857... ohm, which Magic writes as 893
+LONG_M2_EXPECTED = Fraction(125, 1000) * Fraction(1000) / Fraction(14, 100)
+
+
+def kit_tech(kit):
+    """The kit's own Magic technology file; a missing kit fails, never skips."""
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    path = Path(pdk) / kit / "libs.tech" / "magic" / f"{kit}.tech"
+    assert path.is_file(), f"no technology file {path}"
+    return path
+
+
+def long_m2_piece(resistance, sheet=0.125):
+    return extract.Piece("p1", "metal2", (0.0, 0.0), (1000.0, 0.0), 0.14, resistance, 7.79806e-14, sheet)
+
+
+def snippet_copy(tmp_path, old, new):
+    """mini.tech and its include in tmp_path, with old replaced by new in the extract section."""
+    shutil.copy(SNIPPETS / "mini.tech", tmp_path / "mini.tech")
+    text = (SNIPPETS / "mini-extract.tech").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "mini-extract.tech").write_text(text.replace(old, new))
+    number = text[:text.index(old)].count("\n") + 1
+    return tmp_path / "mini.tech", f"mini-extract.tech:{number}"
 
 
 def read_netlist(net):
@@ -118,3 +163,134 @@ def test_unknown_kit_stops(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
+def test_header_holds_sheet_and_expected_resistance(net):
+    header = read_netlist(net)[0]
+    for match in (PIECE.match(line) for line in header if line.startswith("* piece ")):
+        length, width, resistance = float(match[3]), float(match[4]), float(match[6])
+        sheet, expected = float(match[8]), float(match[9])
+        assert sheet == 0.125
+        assert match[9] == f"{sheet * length / width:.1f}"
+        assert abs(resistance - expected) <= extract.ROUNDING + 0.05
+
+
+@pytest.mark.parametrize("layer", ["metal1", "metal2", "met1", "met2"])
+def test_sky130A_sheet_from_the_kit_file(layer):
+    sheet = techfile.sheet_resistance(kit_tech("sky130A"), "ngspice()", layer)
+    assert sheet.milliohms == 125 and sheet.ohms == 0.125
+    assert "sky130A.tech:" in sheet.where
+
+
+def test_sky130A_sheet_matches_the_ext_resist_classes():
+    ext = extract.parse_ext(LONG_M2_EXT, "long_m2_p1.ext")
+    assert len(ext.resistclasses) == 24
+    sheet = extract.layer_sheet(ext, "long_m2_p1.ext", kit_tech("sky130A"), "metal2")
+    assert (sheet.ohms, sheet.index, sheet.classes) == (0.125, 19, 24)
+    extract.check_resistance(long_m2_piece(ext.nodes["p1"][0], sheet.ohms), sheet.where)
+
+
+def test_resist_classes_that_differ_from_the_tech_file_stop(tmp_path):
+    ext = extract.parse_ext(LONG_M2_EXT.replace(" 12800 125 125 47 ", " 12800 125 130 47 "), "long_m2_p1.ext")
+    with pytest.raises(extract.ExtractError, match=r"long_m2_p1\.ext: Magic's resist classes .* class 19"):
+        extract.layer_sheet(ext, "long_m2_p1.ext", kit_tech("sky130A"), "metal2")
+    short = extract.parse_ext(LONG_M2_EXT.replace(" 29 5\n", " 29\n"), "long_m2_p1.ext")
+    with pytest.raises(extract.ExtractError, match="are not the 24 classes"):
+        extract.layer_sheet(short, "long_m2_p1.ext", kit_tech("sky130A"), "metal2")
+    with pytest.raises(extract.ExtractError, match="no resistclasses record"):
+        extract.layer_sheet(extract.parse_ext(GOOD_EXT, "p1.ext"), "p1.ext", kit_tech("sky130A"), "metal2")
+
+
+def test_ihp_sheet_follows_the_style_name():
+    # Metal2 at 0.20 um over 1000 um: 440 ohm nominal, 515 ohm with hrhc (Magic 8.3.629 wrote both)
+    tech = kit_tech("ihp-sg13g2")
+    for style, milliohms in (("ngspice()", 88), ("ngspice(hrhc)", 103)):
+        sheet = techfile.sheet_resistance(tech, style, "metal2")
+        assert sheet.milliohms == milliohms and sheet.classes == 12
+        assert "ihp-sg13g2-extract.tech:" in sheet.where
+        assert round(sheet.ohms * 1000 / 0.20, 6) == {88: 440, 103: 515}[milliohms]
+
+
+def test_sheet_follows_style_variants_and_includes():
+    tech = SNIPPETS / "mini.tech"
+    assert techfile.sheet_resistance(tech, "ngspice()", "metal2") == \
+        techfile.Sheet(88, 2, 3, f"{SNIPPETS / 'mini-extract.tech'}:10")
+    assert techfile.sheet_resistance(tech, "ngspice()", "met1").milliohms == 110
+    # the hrhc value is continued on the next line with a backslash
+    assert techfile.sheet_resistance(tech, "ngspice(hrhc)", "m2").milliohms == 103
+    assert techfile.sheet_resistance(tech, "lvs", "metal2") == \
+        techfile.Sheet(1, 0, 1, f"{SNIPPETS / 'mini-extract.tech'}:23")
+
+
+@pytest.mark.parametrize("layer, message", [
+    ("metal3", r"mini\.tech: style ngspice\(\) has no resist value for layer metal3"),
+    ("m3fill", r"mini-extract\.tech:20: style ngspice\(\) extracts no resistance for layer m3fill"),
+    ("via1", "layer via1 is a contact"),
+    ("metal9", "layer metal9 is not a type"),
+])
+def test_layer_without_resist_value_fails(layer, message):
+    with pytest.raises(techfile.TechError, match=message):
+        techfile.sheet_resistance(SNIPPETS / "mini.tech", "ngspice()", layer)
+
+
+def test_unknown_style_fails():
+    with pytest.raises(techfile.TechError, match=r"mini\.tech: the extract section has no style ngspice\(lrlc\)"):
+        techfile.sheet_resistance(SNIPPETS / "mini.tech", "ngspice(lrlc)", "metal2")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("metal2         88", "metal2         8x8", "resist value '8x8' is not a whole number"),
+    ("metal2         88", "metal2         88 0.5 1", "a resist line needs types"),
+    ("metal2         88", "metal2         88 half", "cannot read resist line"),
+    ("(allm2)/metal2         88", "(allm2/metal2         88", "unmatched parenthesis"),
+    ("(allm2)/metal2         88", "(allm2)/metal9         88", "cannot read '/metal9'"),
+])
+def test_garbled_resist_line_fails(tmp_path, old, new, message):
+    tech, where = snippet_copy(tmp_path, old, new)
+    with pytest.raises(techfile.TechError, match=re.escape(where) + ": .*" + re.escape(message)):
+        techfile.sheet_resistance(tech, "ngspice()", "metal2")
+
+
+def test_garbled_resist_line_stops_the_piece(tmp_path):
+    tech, where = snippet_copy(tmp_path, "metal2         88", "metal2         8x8")
+    ext = extract.Ext("mini", "ngspice()", {}, (3000000, 110, 88))
+    with pytest.raises(extract.ExtractError, match=r"p1\.ext: sheet resistance of metal2: .*" + re.escape(where)):
+        extract.layer_sheet(ext, "p1.ext", tech, "metal2")
+
+
+def test_unreadable_tech_file_fails(tmp_path):
+    with pytest.raises(techfile.TechError, match=r"cannot read technology file .*missing\.tech"):
+        techfile.sheet_resistance(tmp_path / "missing.tech", "ngspice()", "metal2")
+    shutil.copy(SNIPPETS / "mini.tech", tmp_path / "mini.tech")
+    with pytest.raises(techfile.TechError, match=r"cannot read technology file .*mini-extract\.tech"):
+        techfile.sheet_resistance(tmp_path / "mini.tech", "ngspice()", "metal2")
+
+
+@pytest.mark.parametrize("offset", [-0.49, 0.49, -0.5, 0.5])
+def test_resistance_within_rounding_passes(offset):
+    assert math.isclose(float(LONG_M2_EXPECTED), 892.857142857, rel_tol=1e-9)
+    piece = long_m2_piece(float(LONG_M2_EXPECTED) + offset)
+    assert math.isclose(piece.expected, float(LONG_M2_EXPECTED), rel_tol=1e-12)
+    extract.check_resistance(piece, "sky130A.tech:4991")
+
+
+def test_magic_figure_passes():
+    extract.check_resistance(long_m2_piece(893.0), "sky130A.tech:4991")
+
+
+@pytest.mark.parametrize("offset", [-0.51, 0.51, -50.0, 50.0])
+def test_resistance_past_rounding_stops(offset):
+    piece = long_m2_piece(float(LONG_M2_EXPECTED) + offset)
+    with pytest.raises(extract.ExtractError) as caught:
+        extract.check_resistance(piece, "/pdk/sky130A.tech:4991")
+    message = str(caught.value)
+    for needed in ("piece p1", "metal2", f"{piece.resistance:g} ohm", "892.857 ohm", "0.125 ohm/sq",
+                   "/pdk/sky130A.tech:4991"):
+        assert needed in message
+
+
+def test_resistance_check_refuses_other_units():
+    ext = extract.parse_ext(LONG_M2_EXT.replace("scale 1000 1", "scale 1 1"), "long_m2_p1.ext")
+    with pytest.raises(extract.ExtractError, match="whole ohms"):
+        extract.layer_sheet(ext, "long_m2_p1.ext", kit_tech("sky130A"), "metal2")

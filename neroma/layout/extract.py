@@ -8,9 +8,16 @@ import sys
 import time
 from pathlib import Path
 
+from neroma.layout import techfile
+
 HERE = Path(__file__).parent
 SEGMENT_LENGTH = 10.0
 VARIANTS = {"ngspice()": "nominal"}
+# Magic writes a node's lumped resistance in whole ohms (rscale 1000 milliohms),
+# so it lies within half an ohm of sheet resistance times squares.
+RESISTANCE_UNIT = 1000
+ROUNDING = 0.5
+FLOAT_MARGIN = 1e-9
 EXT_RECORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses",
                "node", "substrate", "equiv", "port"}
 
@@ -24,6 +31,8 @@ class Ext:
     tech: str
     style: str
     nodes: dict
+    resistclasses: tuple = ()   # milliohms per square of each resist class, in Magic's order
+    rscale: float = RESISTANCE_UNIT
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,10 +44,19 @@ class Piece:
     width: float
     resistance: float
     capacitance: float
+    sheet: float      # ohm per square of the layer, from the kit's technology file
 
     @property
     def length(self):
         return abs(self.end[0] - self.start[0]) + abs(self.end[1] - self.start[1])
+
+    @property
+    def squares(self):
+        return self.length / self.width
+
+    @property
+    def expected(self):
+        return self.sheet * self.squares
 
     @property
     def segments(self):
@@ -58,6 +76,7 @@ def _number(token, where, what):
 def parse_ext(text, source):
     """Lumped R (ohm) and C to ground (F) of every node in a Magic .ext file."""
     tech = style = scale = None
+    resistclasses = ()
     nodes = {}
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{source}:{number}"
@@ -78,6 +97,8 @@ def parse_ext(text, source):
             if len(fields) != 4:
                 raise ExtractError(f"{where}: scale needs three values")
             scale = [_number(token, where, "scale") for token in fields[1:]]
+        elif record == "resistclasses":
+            resistclasses = tuple(_number(token, where, "resist class") for token in fields[1:])
         elif record == "node":
             if scale is None:
                 raise ExtractError(f"{where}: node before the scale line")
@@ -91,7 +112,7 @@ def parse_ext(text, source):
             nodes[fields[1]] = (resistance * scale[0] * 1e-3, capacitance * scale[1] * 1e-18)
     if tech is None or style is None or scale is None:
         raise ExtractError(f"{source}: tech, style or scale line missing or malformed")
-    return Ext(tech, style, nodes)
+    return Ext(tech, style, nodes, resistclasses, scale[0])
 
 
 def read_manifest(path):
@@ -107,12 +128,52 @@ def read_manifest(path):
         elif fields[:1] == ["piece"] and len(fields) == 9:
             ext, name, layer = fields[1:4]
             x0, y0, x1, y1, width = (_number(token, where, "coordinate") for token in fields[4:])
+            if width <= 0:
+                raise ExtractError(f"{where}: piece {name} has width {width:g}")
             entries.append((ext, name, layer, (x0, y0), (x1, y1), width))
         else:
             raise ExtractError(f"{where}: cannot read {line!r}")
     if tech is None or version is None or not entries:
         raise ExtractError(f"{path}: tech, techversion or pieces missing")
     return tech, version, entries
+
+
+def layer_sheet(ext, source, tech, layer):
+    """Sheet resistance of layer in the extraction style of ext, read from the technology file tech.
+
+    The resist class that the file gives the layer must hold the same value in
+    the resistclasses record of ext, and the file must open as many classes as
+    that record lists, so that the file is read as Magic read it.
+    """
+    if ext.rscale != RESISTANCE_UNIT:
+        raise ExtractError(f"{source}: resistance unit {ext.rscale:g} milliohm, but the resistance check"
+                           f" takes Magic's whole ohms ({RESISTANCE_UNIT} milliohm)")
+    if not ext.resistclasses:
+        raise ExtractError(f"{source}: no resistclasses record to match the technology file {tech} against")
+    try:
+        sheet = techfile.sheet_resistance(tech, ext.style, layer)
+    except techfile.TechError as error:
+        raise ExtractError(f"{source}: sheet resistance of {layer}: {error}") from None
+    if sheet.classes != len(ext.resistclasses) or ext.resistclasses[sheet.index] != sheet.milliohms:
+        listed = " ".join(f"{value:g}" for value in ext.resistclasses)
+        raise ExtractError(f"{source}: Magic's resist classes ({listed}) are not the {sheet.classes} classes of"
+                           f" style {ext.style} in {tech}, which give {layer} {sheet.milliohms} milliohm/sq as"
+                           f" class {sheet.index} at {sheet.where}")
+    return sheet
+
+
+def check_resistance(piece, where):
+    """Stops unless Magic's resistance of piece is its sheet resistance times its squares, to Magic's rounding.
+
+    where names the technology file (and line) that gave piece.sheet.
+    """
+    expected = piece.expected
+    margin = ROUNDING + FLOAT_MARGIN * max(1.0, abs(expected))
+    if not abs(piece.resistance - expected) <= margin:
+        raise ExtractError(f"piece {piece.name} on {piece.layer}: Magic gives {piece.resistance:g} ohm, but"
+                           f" {piece.sheet:g} ohm/sq ({where}) over {piece.length:g} um / {piece.width:g} um"
+                           f" = {piece.squares:.6g} squares gives {expected:.6g} ohm, more than"
+                           f" {ROUNDING:g} ohm of rounding apart")
 
 
 def magic_version():
@@ -182,7 +243,10 @@ def run_magic(kit, net, work):
         if list(ext.nodes) != [name]:
             raise ExtractError(f"{ext_path}: expected the single node {name}, found {list(ext.nodes)}")
         resistance, capacitance = ext.nodes[name]
-        pieces.append(Piece(name, layer, start, end, width, resistance, capacitance))
+        sheet = layer_sheet(ext, ext_path, tech, layer)
+        piece = Piece(name, layer, start, end, width, resistance, capacitance, sheet.ohms)
+        check_resistance(piece, sheet.where)
+        pieces.append(piece)
     context = {"magic": magic, "tech": tech, "techversion": version, "style": ext.style,
                "recipe": recipe, "seconds": elapsed}
     return pieces, context
@@ -233,7 +297,7 @@ def netlist(net, pieces, context):
     for piece in pieces:
         lines.append(f"* piece {piece.name} {piece.layer} length {piece.length:g} um width {piece.width:g} um"
                      f" segments {piece.segments} R {spice_number(piece.resistance)}"
-                     f" C {spice_number(piece.capacitance)}")
+                     f" C {spice_number(piece.capacitance)} sheet {piece.sheet:g} expected {piece.expected:.1f}")
     lines.append(f".subckt {net} near far")
     for index, (resistance, _) in enumerate(segments, 1):
         lines.append(f"R{index} {nodes[index - 1]} {nodes[index]} {spice_number(resistance)}")

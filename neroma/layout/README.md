@@ -4,12 +4,14 @@ Each test net is drawn in Magic as one or more straight pieces, and every piece 
 
 ## Nets
 
-| Net | Layer | Length | Width | Segments | R (Ω) | C to ground (F) |
-|---|---|---|---|---|---|---|
-| `short_m1` | met1 | 100 µm | 0.14 µm | 10 | 89 | 8.48628e-15 |
-| `long_m2` | met2 | 1000 µm | 0.14 µm | 100 | 893 | 7.79806e-14 |
+| Net | Layer | Length | Width | Segments | R (Ω) | C to ground (F) | Sheet (Ω/sq) | Expected R (Ω) |
+|---|---|---|---|---|---|---|---|---|
+| `short_m1` | met1 | 100 µm | 0.14 µm | 10 | 89 | 8.48628e-15 | 0.125 | 89.3 |
+| `long_m2` | met2 | 1000 µm | 0.14 µm | 100 | 893 | 7.79806e-14 | 0.125 | 892.9 |
 
 R and C are the values that Magic 8.3.629 wrote for the sky130A kit (technology file version 1.0.493). Each net is a single piece.
+
+Each piece's R is held against the sheet resistance of its layer times its squares (length over width): `techfile.py` reads the sheet value from the layer's `resist` line in the kit's own technology file, in the extraction style that the `.ext` file names and matched against that file's `resistclasses` record, and a piece more than 0.5 Ω off, a layer with no resist value or an unreadable technology file stops the run. The sheet and expected columns come from the run that regenerated both nets with `python -m neroma.layout.extract --kit sky130A` (Magic 8.3.629, sky130A technology file 1.0.493, style `ngspice()`), and each netlist's `* piece` line carries them.
 
 ## Running
 
@@ -33,4 +35,4 @@ Both nets use the per-piece fallback because `extresist` gave no distributed net
 
 ## Limits
 
-Magic writes the lumped resistance of a node in whole ohms. The met1 piece is therefore carried as 89 Ω, while its sheet resistance (0.125 Ω/sq over 714.3 squares) gives 89.3 Ω. The capacitance is written with six significant digits. It is the area and fringe capacitance to substrate only, because every piece is extracted alone and has no neighbours to couple to.
+Magic writes the lumped resistance of a node in whole ohms. The met1 piece is therefore carried as 89 Ω, while its sheet resistance (0.125 Ω/sq over 714.3 squares) gives 89.3 Ω, and the met2 piece as 893 Ω against 892.857 Ω (6250/7); the resistance check allows this half ohm and no more. The capacitance is written with six significant digits. It is the area and fringe capacitance to substrate only, because every piece is extracted alone and has no neighbours to couple to.
