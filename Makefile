@@ -1,10 +1,16 @@
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
 PIP_FLAGS ?= --no-cache-dir --disable-pip-version-check -q
 RUN ?= ci
 
 .PHONY: install test study pending signoff benchmark
 
-install:
+# a virtual environment of the project's own, since a Debian system Python refuses pip installs
+$(PYTHON):
+	$(BASE_PYTHON) -m venv $(VENV)
+
+install: $(PYTHON)
 	$(PYTHON) -m pip install $(PIP_FLAGS) ".[test]"
 
 test: install

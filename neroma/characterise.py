@@ -198,8 +198,10 @@ def write_csv(rows, path):
                              f"{row.error_pct:.4f}", row.folder])
 
 
-def bench_kit_tables(kit_name="sky130A", corner=None, jobs=None, out=sys.stdout):
+def bench_kit_tables(kit_name="sky130A", corner=None, jobs=None, out=None):
     """Print the median table error of the kit cells at one corner. Returns the exit status."""
+    out = out or sys.stdout
+
     def report(text):
         print(text, file=sys.stderr, flush=True)
 

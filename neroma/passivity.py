@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import numpy as np
 
@@ -87,10 +88,12 @@ def sweep_frequencies(pole_list, points=200, low=1e3, high=10 * F_MAX):
 
 
 def worst_hermitian(model, frequencies):
-    """Least eigenvalue of (Y + Y^H)/2 relative to |Y|, and where."""
+    """Least eigenvalue of (Y + Y^H)/2 relative to |Y|, and where. A point with no finite value is the worst."""
     worst, where = np.inf, 0.0
     for frequency in frequencies:
         Y = model.admittance(2j * np.pi * frequency)
+        if not np.all(np.isfinite(Y)):
+            return math.nan, float(frequency)
         norm = np.linalg.norm(Y, 2)
         least = np.linalg.eigvalsh((Y + Y.conj().T) / 2).min()
         share = least / norm if norm > 0 else 0.0

@@ -62,11 +62,12 @@ def sink_keys(case):
     return [f"{case.key}/{sink}" for sink in stage.prepare(case.kit, case.net).network.ports[1:]]
 
 
-def bench_single(out=sys.stdout, corner=None, jobs=None, folder=None):
+def bench_single(out=None, corner=None, jobs=None, folder=None):
     """One corner of the CI sample; prints the shares of the gated receiver ports only."""
+    out = out or sys.stdout
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
-        raise SystemExit("neroma bench single: no corner (set SIGNOFF_CORNER or give --corner)")
+        raise StudyError("bench single: no corner (set SIGNOFF_CORNER or give --corner)")
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or f"build/bench/single/{corner}")
     kit, chosen = sample_cases("ci", [corner])
     rows = pending.read(pending.LIST)

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+import scipy.linalg
 
 from neroma import mna, passivity
 from neroma.parasitics import spice
@@ -81,3 +82,57 @@ def test_sweep_just_past_its_limit():
 
     assert record(-0.9e-9).sweep_ok and record(-0.9e-9).passed
     assert not record(-1.1e-9).sweep_ok and not record(-1.1e-9).passed
+
+
+class _Sampled:
+    """An admittance known only at given frequencies, for the sweep pick."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def admittance(self, s):
+        return np.array([[self.values[round(s.imag / (2 * np.pi))]]])
+
+
+def test_sweep_counts_a_missing_value_as_the_worst_first_or_last():
+    values = {1e3: 1.0, 1e6: -0.5, 1e9: complex(np.nan, 0)}
+    worst, where = passivity.worst_hermitian(_Sampled(values), [1e9, 1e3, 1e6])
+    assert np.isnan(worst) and where == 1e9
+    worst, where = passivity.worst_hermitian(_Sampled(values), [1e3, 1e6, 1e9])
+    assert np.isnan(worst) and where == 1e9
+    record = passivity.Record("prima", 1, np.array([-1.0]), True, True, True, 200, worst, where)
+    assert not record.sweep_ok and "Re Y sweep" in record.failures()
+
+
+def test_record_judges_the_split_not_the_pencil():
+    from tests.test_realise import _far_pair
+
+    model = _far_pair(-0.2)
+    assert np.abs(scipy.linalg.eigvals(model.G, -model.C)).max() > 2e20
+    record = passivity.check(model)
+    assert record.poles == pytest.approx([-1e10])
+    assert record.sweep_points == 200
+    assert record.passed, record.lines()
+
+
+def test_record_of_a_rank_deficient_c():
+    system = mna.stamp(spice.parse(".subckt x a b\nR1 a b 10\nC1 b 0 1f\n.ends\n"))
+    record = passivity.check(prima.prima(system, 3))
+    assert len(record.poles) == 0 and record.passed
+
+
+@pytest.mark.parametrize("E, passed", [
+    ([[2e-15, -1e-15], [-1e-15, 2e-15]], True),
+    ([[2e-15, -1e-15], [-1e-15 * (1 + 0.9e-9 * 2), 2e-15]], True),
+    ([[2e-15, -1e-15], [-1e-15 * (1 + 1.1e-9 * 2), 2e-15]], False),
+    ([[1e-15, -2e-15], [-2e-15, 1e-15]], False),
+])
+def test_realised_e_must_be_symmetric_and_nonnegative(E, passed):
+    from neroma import realise
+
+    realised = realise.PoleResidue(["a", "b"], np.eye(2) * 1e-3, np.array(E), np.array([]), np.zeros((0, 2)),
+                                   np.zeros((0, 2)))
+    model = ReducedModel("prima", 2, ["a", "b"], np.eye(2), np.eye(2), np.eye(2), np.eye(2), congruence=True)
+    record = passivity.check(model, realised)
+    assert record.e_definite is passed
+    assert ("E" in record.failures()) is not passed

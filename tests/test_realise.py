@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+import scipy.linalg
 
 from neroma import mna, ngspice, realise
 from neroma.parasitics import spice
@@ -145,3 +146,55 @@ def test_agreement_limit_just_past(monkeypatch, nets):
     monkeypatch.setattr(realise.PoleResidue, "admittance", lambda self, s: off(self, s, 1.1e-8))
     with pytest.raises(realise.RealisationError):
         realise.pole_residue(model)
+
+
+def _two_poles(ratio):
+    """Y = 1/(1 + s tau) + 1/(1 + s tau ratio): two real poles, the second `ratio` times as fast in A."""
+    tau = 1e-12
+    return ReducedModel("prima", 2, ["p"], np.eye(2), np.diag([tau, tau * ratio]), np.ones((2, 1)), np.ones((2, 1)),
+                        congruence=True)
+
+
+def test_split_limit_just_past_on_each_side():
+    # A = diag(tau, tau ratio) has norm tau, so the limit falls at ratio = NILPOTENT
+    above = realise.pole_residue(_two_poles(realise.NILPOTENT * 1.1))
+    below = realise.pole_residue(_two_poles(realise.NILPOTENT * 0.9))
+    assert len(above.poles) == 2 and above.D[0, 0] == pytest.approx(0.0, abs=1e-12)
+    assert len(below.poles) == 1 and below.D[0, 0] == pytest.approx(1.0, rel=1e-9)
+    assert below.E[0, 0] == pytest.approx(-0.9e-12 * realise.NILPOTENT, rel=1e-6)
+
+
+def test_split_of_a_rank_deficient_c():
+    # one resistor and one capacitor at q = 3: C^ has rank one and the pencil has no finite eigenvalue
+    system = mna.stamp(spice.parse(".subckt x a b\nR1 a b 10\nC1 b 0 1f\n.ends\n"))
+    model = prima.prima(system, 3)
+    assert np.linalg.matrix_rank(model.C, tol=1e-9 * np.abs(model.C).max()) == 1
+    realised = realise.pole_residue(model)
+    assert len(realised.poles) == 0
+    assert realised.D == pytest.approx(np.array([[0.1, -0.1], [-0.1, 0.1]]), rel=1e-9)
+    assert realised.E == pytest.approx(np.array([[0.0, 0.0], [0.0, 1e-15]]), abs=1e-27)
+
+
+def _far_pair(residue):
+    """A full-rank C: a slow real pole and a stable pair at -1.5e16 +- 2.3e20j whose terms are each
+    200 times |Y| in the band and whose sum nearly cancels there."""
+    slow, pair = -1e10, complex(-1.5e16, 2.3e20)
+    A = np.zeros((3, 3))
+    A[0, 0] = slow
+    A[1:, 1:] = [[pair.real, pair.imag], [-pair.imag, pair.real]]
+    # residue c b^T of the pair from the complex state z = x1 + j x2
+    weight = 1j * residue * pair
+    B = np.array([[1e-3 * -slow], [1.0], [0.0]])
+    L = np.array([[1.0], [weight.real], [-weight.imag]])
+    return ReducedModel("prima", 3, ["p"], -A, np.eye(3), B, L, congruence=True)
+
+
+def test_split_of_a_full_rank_c_with_a_far_pair():
+    model = _far_pair(-0.2)
+    finite = scipy.linalg.eigvals(model.G, -model.C)
+    assert np.all(np.isfinite(finite)) and np.abs(finite).max() > 2e20
+    realised = realise.pole_residue(model)
+    assert realised.poles == pytest.approx([-1e10])
+    for frequency in (1e6, 1e9, 5e10):
+        s = 2j * np.pi * frequency
+        assert abs(realised.admittance(s) - model.admittance(s)).max() <= 1e-8 * abs(model.admittance(s)).max()

@@ -138,3 +138,90 @@ def test_order_search_case_in_the_time_domain(tmp_path):
     assert full == pytest.approx(np.log(2) * 5000 * 50e-15, rel=0.03)
     assert full - lost > 150e-12
     assert kept == pytest.approx(full, rel=0.01)
+
+
+def test_row_sum_floor_just_past():
+    # a row sum that is zero in the full model is judged against the floor of 1e-9 of the largest entry
+    full = np.array([[[1.0, -1.0], [-1.0, 1.0]]], dtype=complex)
+    inside, outside = full.copy(), full.copy()
+    inside[0, 0, 0] += 0.9e-11
+    outside[0, 0, 0] += 1.1e-11
+    assert order.errors(full, inside)[1] == pytest.approx(0.009, rel=1e-3)
+    assert order.errors(full, outside)[1] == pytest.approx(0.011, rel=1e-3)
+
+
+def _zero_capacitor_line():
+    """20 segments of 10 ohm; seven of the 21 node capacitors are zero and dropped (23 MNA states)."""
+    nodes = ["near"] + [f"n{k}" for k in range(1, 20)] + ["far"]
+    lines = [".subckt zeros near far"]
+    lines += [f"R{k} {nodes[k]} {nodes[k + 1]} 10" for k in range(20)]
+    lines += [f"C{k} {node} 0 {0 if k in (2, 5, 8, 11, 14, 17, 19) else 2e-15}" for k, node in enumerate(nodes)]
+    return spice.parse("\n".join(lines + [".ends"]))
+
+
+def test_krylov_space_closes_past_its_dimension():
+    system = mna.stamp(_zero_capacitor_line())
+    assert system.size == 23
+    basis = krylov.arnoldi(system, 18)
+    assert basis.order == 16
+    assert np.abs(basis.X.T @ basis.X - np.eye(16)).max() < 1e-12
+    band = order.frequencies()
+    entry, rows = order.errors(system.sweep(band), prima.block_arnoldi(system, 18).sweep(band))
+    assert entry < 1e-6 and rows < 1e-6
+
+
+def _deflated(*columns):
+    block = np.column_stack(columns)
+    kept, _ = krylov._orthonormal(block, np.linalg.norm(block, axis=0))
+    return kept.shape[1]
+
+
+def test_deflation_just_past_its_limit():
+    e = np.eye(4)
+    assert _deflated(e[0], 1e-3 * (e[0] + 1.5e-12 * e[1])) == 2
+    assert _deflated(e[0], 1e-3 * (e[0] + 0.5e-12 * e[1])) == 1
+
+
+def test_deflation_is_judged_per_column():
+    e = np.eye(4)
+    # a genuine direction far smaller than its neighbour stays
+    assert _deflated(e[0], 1e-14 * e[1]) == 2
+    # a rounding-level remainder of a large column goes, whatever the smallest column of the block
+    assert _deflated(e[0], 1e-6 * e[1], e[0] + 1e-13 * e[2]) == 2
+
+
+def test_many_ports_get_their_2n():
+    # a driver and 34 sinks: 2N = 70 is past the old q_max of 64
+    sinks = [f"s{k}" for k in range(34)]
+    lines = [f".subckt star drv {' '.join(sinks)}", "R0 drv hub 20", "C0 hub 0 5f"]
+    for k, sink in enumerate(sinks):
+        lines += [f"Ra{k} hub m{k} {30 + k}", f"Ca{k} m{k} 0 {1 + 0.1 * k}f", f"Rb{k} m{k} {sink} {40 + k}",
+                  f"Cb{k} {sink} 0 {0.5 + 0.05 * k}f"]
+    system = mna.stamp(spice.parse("\n".join(lines + [".ends"])))
+    search = order.delivered_order(system)
+    assert search.q_max == 4 * 35
+    assert search.met
+    assert search.itself or search.tried[0][0] == 70
+
+
+def test_one_resistor_and_capacitor_is_delivered_as_itself():
+    from neroma import delivery
+
+    network = spice.parse(".subckt x a b\nR1 a b 10\nC1 b 0 1f\n.ends\n")
+    found = delivery.deliver(network)
+    assert found.search.dimension == 3 and found.itself and found.ok
+    assert "closes at 3 columns" in found.describe()
+    again = spice.parse(found.text)
+    assert again.name == "x_prima" and again.ports == ["a", "b"]
+
+
+def test_model_with_more_states_than_the_net_is_the_net():
+    from neroma import delivery
+
+    # six ports around three internal nodes
+    lines = [".subckt star p1 p2 p3 p4 p5 p6", "R1 p1 i1 50", "R2 i1 i2 40", "R3 i2 i3 30", "R4 i1 p2 20",
+             "R5 i1 p3 25", "R6 i2 p4 35", "R7 i3 p5 10", "R8 i3 p6 60"]
+    lines += [f"C{k} {node} 0 {1 + 0.3 * k}f" for k, node in enumerate(["p1", "p2", "p3", "p4", "p5", "p6", "i1", "i2", "i3"])]
+    found = delivery.deliver(spice.parse("\n".join(lines + [".ends"])))
+    assert found.itself and found.model is None
+    assert "states and the net 3" in found.itself

@@ -1,0 +1,113 @@
+import subprocess
+import sys
+
+import pytest
+
+from neroma import cli, delivery, passivity
+
+ONE_R_ONE_C = ".subckt x a b\nR1 a b 10\nC1 b 0 1f\n.ends\n"
+
+
+def run(capsys, *words):
+    status = cli.main(list(words))
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.out + captured.err
+    return status, captured.out, captured.err
+
+
+def test_model_of_a_net_smaller_than_its_model(tmp_path, capsys):
+    net = tmp_path / "x.spice"
+    net.write_text(ONE_R_ONE_C)
+    status, out, _ = run(capsys, "model", str(net), "--out", str(tmp_path / "x_model.sp"))
+    assert status == 0
+    assert "delivered as itself, its Krylov space closes at 3 columns" in out
+    assert "q=4" not in out
+    assert (tmp_path / "x_model.sp").read_text().startswith("* x delivered as itself")
+
+
+def test_model_of_an_extracted_net(nets, tmp_path, capsys):
+    status, out, _ = run(capsys, "model", str(nets / "long_m2.spice"), "--out", str(tmp_path / "m.sp"))
+    assert status == 0
+    assert "long_m2: 2 ports, 101 nodes, 100 R, 101 C, 0 L" in out
+    assert "PRIMA at q=8" in out and "Re Y sweep: no violation" in out
+
+
+@pytest.mark.parametrize("text, words, status", [
+    (None, ["no such file"], 2),
+    ("R1 a b 4.3x5\n", ["not a number", ":1"], 2),
+    (".subckt y a b\nR1 a b 10\nC1 b 0 -1f\n.ends\n", ["C1", "must not be negative"], 2),
+])
+def test_model_bad_input_is_a_message(tmp_path, capsys, text, words, status):
+    net = tmp_path / "bad.spice"
+    if text is not None:
+        net.write_text(text)
+    code, _, err = run(capsys, "model", str(net))
+    assert code == status
+    for word in words:
+        assert word in err
+
+
+def test_model_whose_record_fails_is_written_and_exits_non_zero(nets, tmp_path, capsys, monkeypatch):
+    real = passivity.check
+
+    def failing(model, realised=None):
+        record = real(model, realised)
+        record.e_definite = False
+        return record
+
+    monkeypatch.setattr(delivery.passivity, "check", failing)
+    status, _, err = run(capsys, "model", str(nets / "short_m1.spice"), "--out", str(tmp_path / "m.sp"))
+    assert status == 1
+    assert "passivity record fails on E" in err
+    assert (tmp_path / "m.sp").is_file()
+
+
+def test_model_whose_realisation_misses_names_the_net(nets, capsys, monkeypatch):
+    def refuse(model):
+        raise delivery.realise.RealisationError("prima q=4: the pole-residue form differs from the model by 2.5e-08")
+
+    monkeypatch.setattr(delivery.realise, "pole_residue", refuse)
+    status, _, err = run(capsys, "model", str(nets / "short_m1.spice"))
+    assert status == 1
+    assert "short_m1: prima q=4: the pole-residue form differs from the model by 2.5e-08" in err
+
+
+def test_study_with_an_unknown_sample(capsys):
+    status, _, err = run(capsys, "study", "--sample", "nosample")
+    assert status == 2 and "unknown sample 'nosample'" in err
+
+
+def test_study_with_an_unknown_corner(capsys):
+    status, _, err = run(capsys, "study", "--corner", "xx")
+    assert status == 2 and "no corner 'xx'" in err
+
+
+def test_bench_without_a_corner(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    status, out, err = run(capsys, "bench", "single")
+    assert status == 2 and "no corner" in err and out == ""
+    status, out, err = run(capsys, "bench", "kit_tables")
+    assert status == 1 and "no corner" in err and out == "median_error_pct = nan\n"
+
+
+def test_pending_with_no_results(tmp_path, capsys):
+    status, _, err = run(capsys, "pending", "--check", "--results", str(tmp_path / "none.csv"))
+    assert status == 1 and "no results of the CI study" in err
+
+
+def test_unexpected_error_is_one_line(capsys, monkeypatch):
+    def broken(arguments):
+        raise ValueError("something odd")
+
+    monkeypatch.setattr(cli, "_model", broken)
+    monkeypatch.delenv("NEROMA_TRACEBACK", raising=False)
+    status, _, err = run(capsys, "model", "any.spice")
+    assert status == 3 and err.strip().startswith("neroma: internal error, ValueError: something odd")
+
+
+def test_entry_point_prints_no_traceback(tmp_path):
+    net = tmp_path / "bad.spice"
+    net.write_text(".subckt y a b\nR1 a b 10\nC1 b 0 0.5x\n.ends\n")
+    done = subprocess.run([sys.executable, "-m", "neroma", "model", str(net)], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "Traceback" not in done.stderr and "unknown unit" in done.stderr
