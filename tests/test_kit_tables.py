@@ -45,3 +45,13 @@ def test_unknown_kit_fails():
     out = io.StringIO()
     assert characterise.bench_kit_tables("nokit", corner="tt", out=out) != 0
     assert out.getvalue() == "median_error_pct = nan\n"
+
+
+def test_lumped_step_is_a_fiftieth_of_the_ramp():
+    kit = kits.load("sky130A")
+    ramp = liberty.thresholds(kit.liberty("tt")).ramp(60e-12, True)
+    deck = characterise.lumped_deck(kit, "tt", "sky130_fd_sc_hd__buf_2", True, 60e-12, 1e-14, 1e-9)
+    step, stop, _, most = (float(value) for value in next(line for line in deck.splitlines()
+                                                           if line.startswith(".tran")).split()[1:])
+    assert step == most == pytest.approx(ramp / 50, rel=1e-6)
+    assert stop == pytest.approx(1e-9)

@@ -166,3 +166,91 @@ def test_input_ramp_follows_the_edge_thresholds():
     _, fall = stage._deck(KIT, _case(rising=False), prepared, "full", 1e-9, skewed)
     assert rise == pytest.approx(50e-12 / 0.6)
     assert fall == pytest.approx(50e-12 / 0.8)
+
+
+FORK = Path(__file__).parent / "cases" / "stage" / "fork3.spice"
+
+
+@pytest.fixture
+def fork(monkeypatch):
+    real = stage.net_file
+    monkeypatch.setattr(stage, "net_file", lambda kit, net: FORK if net == "fork3" else real(kit, net))
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    return _case("fork3")
+
+
+@pytest.mark.ngspice
+def test_every_sink_is_a_row(fork, tmp_path):
+    rows = stage.run_case(KIT, fork, tmp_path)
+    keyed = {(row["model"], row["sink"]): row for row in rows}
+    assert sorted(keyed) == [("full", "far"), ("full", "near"), ("prima", "far"), ("prima", "near")]
+    assert len({row["key"] for row in rows}) == 2 and all(row["key"].endswith("/" + row["sink"]) for row in rows)
+    assert keyed["full", "far"]["delay_ps"] > keyed["full", "near"]["delay_ps"] + 20
+    for sink in ("near", "far"):
+        assert keyed["prima", sink]["delay_share"] <= 1 and keyed["prima", sink]["slew_share"] <= 1
+
+
+@pytest.mark.ngspice
+def test_second_sink_agrees_with_ngspice_meas(fork, tmp_path):
+    prepared = stage.prepare("sky130A", "fork3")
+    thresholds = liberty.thresholds(KIT.liberty("tt"))
+    deck, _ = stage._deck(KIT, fork, prepared, "full", 3e-9, thresholds)
+    half = 0.5 * KIT.corner("tt").vdd
+    measures = (".control\nrun\n"
+                f"meas tran tin when v(in)={half} rise=1\nmeas tran tnear when v(rcv1)={half} rise=1\n"
+                f"meas tran tfar when v(rcv2)={half} rise=1\nwrite meas.raw v(in) v(drv) v(rcv1) v(rcv2)\n.endc\n")
+    folder = tmp_path / "meas"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT) + "\n")
+    (folder / "meas.sp").write_text(deck.replace(".end\n", measures + ".end\n"))
+    done = subprocess.run(["ngspice", "-b", "-o", "meas.log", "meas.sp"], cwd=folder, capture_output=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), stdin=subprocess.DEVNULL)
+    assert done.returncode == 0
+    log = (folder / "meas.log").read_text()
+    meas = {name: float(value) for name, value in re.findall(r"(?m)^(tin|tnear|tfar)\s*=\s*(\S+)", log)}
+    assert len(meas) == 3, log[-2000:]
+    figures = stage._figures(fork, KIT, ngspice.read_raw(folder / "meas.raw"), thresholds, prepared.network)
+    assert figures["near"]["delay"] == pytest.approx(meas["tnear"] - meas["tin"], abs=0.5e-12)
+    assert figures["far"]["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
+    assert meas["tfar"] - meas["tnear"] > 20e-12
+
+
+def test_cases_take_each_edge_once():
+    chosen = stage.cases(KIT, "tt", ["short_m1"], BUF, [NAND])
+    assert sorted(case.edge for case in chosen) == ["fall", "rise"]
+
+
+def test_row_figures_in_picoseconds():
+    prepared = stage.prepare("sky130A", "short_m1")
+    figures = {"delay": 123e-12, "wire_delay": 45e-12, "slew": 67e-12}
+    full = {"delay": 120e-12, "wire_delay": 44e-12, "slew": 70e-12}
+    row = stage._row(_case(), prepared, "prima", "far", figures, full, 2e-9, "", "runs")
+    assert (row["delay_ps"], row["wire_delay_ps"], row["slew_out_ps"]) == pytest.approx((123, 45, 67))
+    assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70))
+    assert row["delay_share"] == pytest.approx(3 / 6) and row["slew_share"] == pytest.approx(3 / 3.5)
+    assert row["window_ns"] == pytest.approx(2) and row["order"] == prepared.order
+
+
+def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeypatch, tmp_path, capsys):
+    from neroma import pending, study
+
+    monkeypatch.setattr(study, "SAMPLES", {"ci": dict(study.SAMPLES["ci"], nets=["fork3"], receivers=[NAND])})
+    listed = tmp_path / "pending"
+    listed.write_text("miss:sky130A/tt/fork3/buf_2/nand3_1/fall/50ps/near  delay share 1.4 measured\n")
+    monkeypatch.setattr(pending, "LIST", listed)
+
+    def results(kit, chosen, folder, jobs=None, keep=False):
+        rows = []
+        for case in chosen:
+            for sink, share in (("near", 0.25), ("far", 0.5)):
+                if not (case.edge == "rise" and sink == "far"):
+                    rows.append({"key": f"{case.key}/{sink}", "model": "prima", "delay_share": share, "slew_share": share})
+        return rows
+
+    monkeypatch.setattr(stage, "run_all", results)
+    study.bench_single(corner="tt", folder=tmp_path / "bench")
+    captured = capsys.readouterr()
+    printed = [line.split(" = ")[1] for line in captured.out.splitlines() if line.startswith("prima_delay_share")]
+    # rise: near printed, far missing; fall: near is listed, far printed
+    assert sorted(printed) == ["0.25", "0.5", "nan"]
+    assert "rise/50ps/far has no PRIMA model" in captured.err
