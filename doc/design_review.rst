@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had only the requirements and the architecture.
 Each finding below was worked on a concrete case and the architecture was fixed. A second reading of the architecture
-added two more cases, entered after the first eleven. The last column names the test or run of this project that
+added cases 12 and 13, and a review of the changes that followed added cases 14 to 18. The last column names the test or run of this project that
 covers each case, or says that the part is not built yet, in which case the case stands on ``signoff/pending`` with
 the part.
 
@@ -107,3 +107,50 @@ the part.
      - serious
      - Fit q poles to (Yᵢⱼ − m0)/s from m1 … m2q and add m0 back as a direct term.
      - Not built yet. The rule and its test stand in ``todo:method-awe``.
+   * - 14
+     - AWE on the paper's lossy line at five poles has a Hankel condition of 1e19 or more when the moments are
+       scaled at 2π·50 GHz, so it would be recorded as a failure and the Padé passivity verdict never computed.
+       Scaled at 1 GHz the same model has a condition of 3e8.
+     - serious
+     - Each entry's moments are scaled by that entry's own rate before the Hankel matrix is formed, and the limit
+       of 1e14 is judged after that scaling.
+     - Not built yet (``todo:method-awe``, ``todo:lossy-line``).
+   * - 15
+     - The check that the first unmatched block moment differs fails on correct code at high order, because on
+       ``long_m2`` that moment agrees to 2e−13 once q ≥ 16, and ``short_m1`` is smaller than q_max.
+     - serious
+     - The check runs at the delivered order or below 4N. At q_max only the matched moments are asked for.
+     - ``tests/test_moments.py::test_equation_42_at_the_delivered_order`` and ``test_equation_42_at_q_max``.
+   * - 16
+     - A magnitude limit on the eigenvalues can't tell the infinite eigenvalues of the reduced pencil from real
+       poles far above the band, and a full-rank Ĉ can hold stable pairs (−1.5e16 ± 2.3e20j) whose terms are
+       200 times ‖Ŷ‖ and cancel in the band. Judging the pencil's own eigenvalues failed passive models.
+     - moderate
+     - The record judges the model as realised. One split, with its limit at 1e−6 of ‖(G + s0·C)⁻¹C‖, gives the
+       poles, the polynomial part D + sE and the subcircuit. The split is checked against the pencil in its Schur
+       basis at three frequencies, and E must be symmetric and nonnegative definite.
+     - ``tests/test_realise.py::test_split_limit_just_past_on_each_side``, ``test_split_of_a_rank_deficient_c``
+       and ``test_split_of_a_full_rank_c_with_a_far_pair``, and ``tests/test_passivity.py::test_record_judges_the_split_not_the_pencil``
+       and ``test_realised_e_must_be_symmetric_and_nonnegative``.
+   * - 17
+     - Dropping zero-valued capacitors shrinks the Krylov space below the MNA size (a 20-segment line with seven
+       zero capacitors has 23 states and a Krylov dimension of 16). At q = 18 the new block is 3.7e−14 of its norm,
+       and a basis that keeps it is no longer orthonormal, so the block Arnoldi model is off by 95 times the entry
+       scale.
+     - moderate
+     - A column is deflated when it falls below 1e−12 of its own norm before orthogonalisation. A net whose
+       Krylov space closes within the order search is delivered as itself.
+     - ``tests/test_reduction.py::test_krylov_space_closes_past_its_dimension`` (16 columns at q = 18, X
+       orthonormal to 1e−12, block Arnoldi within 1e−6 of the full Y), ``test_deflation_just_past_its_limit`` and
+       ``test_deflation_is_judged_per_column``.
+   * - 18
+     - With a row for every receiver port, the quiet victim of the bus never crosses 50 %, so its delay and slew
+       have no value on any bus case. A worst-case pick over rows that hold ``nan`` depends on their order in
+       Python (``max(nan, x)`` is nan, ``max(x, nan)`` is x).
+     - moderate
+     - Rows carry a role. Delay and slew are figures of the switching receivers and glitch is the victim's, and
+       a missing value counts as the worst wherever it stands.
+     - ``tests/test_stage.py::test_report_worst_in_both_orders_and_nan_first`` and
+       ``tests/test_passivity.py::test_sweep_counts_a_missing_value_as_the_worst_first_or_last``. Every sink of a
+       single net is a row (``tests/test_stage.py::test_every_sink_is_a_row``). The victim role waits for the bus
+       bench (``todo:bus-bench``).

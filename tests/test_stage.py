@@ -111,6 +111,7 @@ def test_report_worst_in_both_orders_and_nan_first():
     assert report.worst(rows[::-1], "delay_share")["key"] == "b"
     rows.append({"key": "c", "delay_share": math.nan})
     assert report.worst(rows, "delay_share")["key"] == "c"
+    assert report.worst(rows[::-1], "delay_share")["key"] == "c"
 
 
 def _flat_run(crossing_at):

@@ -1,13 +1,3 @@
-"""Sheet resistance of a layer, read from a kit's Magic technology file as Magic reads it.
-
-Only what the lookup needs is read: the planes, types, contact and aliases
-sections, and the resist lines of one extraction style of the extract section.
-Lines are split as Magic's techGetTokens splits them ('#' as the first
-non-blank character starts a comment, a trailing backslash joins the next
-line), and an include line splices in NAME.tech from the folder of the top
-technology file.
-"""
-
 import dataclasses
 import re
 from pathlib import Path

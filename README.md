@@ -11,7 +11,9 @@ This release covers sky130A with PRIMA. Everything else that the requirements as
 
 ## Commands
 
-On a fresh machine of the project's kind (ngspice 45, Magic 8.3, the sky130A PDK in `$PDK_ROOT`, and `signoff`):
+On a fresh machine of the project's kind (ngspice 45, Magic 8.3, the sky130A PDK in `$PDK_ROOT`, and `signoff`), the
+make targets install Neroma and its packages into a virtual environment, `build/venv`, because a Debian system
+Python refuses pip installs into itself. Python's `venv` module is needed (Debian's `python3-venv`).
 
 | Command | What it does |
 |---|---|
@@ -21,8 +23,9 @@ On a fresh machine of the project's kind (ngspice 45, Magic 8.3, the sky130A PDK
 | `make pending` | `neroma pending --check` against the last CI study |
 | `make benchmark` | the PRIMA reduction benchmark of a 100 000-node RC ladder |
 
-`neroma model NET.spice --out MODEL.sp` prints the delivered order and the passivity record of one netlist and
-writes its subcircuit.
+`build/venv/bin/neroma model NET.spice --out MODEL.sp` prints what the reader kept, the order search, the delivered
+model and its passivity record, and writes the subcircuit. It exits with 2 on a netlist that can't be read, with 1
+when no model can be delivered or the passivity record fails (the model is still written), and with 0 otherwise.
 
 ## Sign-off
 
@@ -53,11 +56,26 @@ same configuration.
 | Lumped-load runs and `kit_tables` | `neroma/characterise.py` |
 | Study and open items | `neroma/study.py`, `neroma/pending.py` |
 
-The Krylov basis costs one sparse LU of G and one back-substitution per column. The delivered order is the smallest
-q in 2N, 3N, … 64 for which every entry of Ŷ(jω) lies within 1 % of the full Y(jω), relative to that entry's
+The reader drops zero-valued capacitors and joins the two nodes of a zero-ohm resistor into one, as real extractions
+need (OpenRCX writes many zero capacitors), and says how many of each in its summary. The full-net deck is written
+from that merged network. A negative value is an error that names its line.
+
+The Krylov basis costs one sparse LU of G and one back-substitution per column. A column is deflated when it falls
+below 1e-12 of its own norm before orthogonalisation. The delivered order is the smallest q in 2N, 3N, … up to
+q_max = max(64, 4N) for which every entry of Ŷ(jω) lies within 1 % of the full Y(jω), relative to that entry's
 largest magnitude over 40 points from 1 MHz to 50 GHz, and every row sum of Ŷ(jω) lies within 1 % of the full row
 sum at each frequency. The search starts at 2N because at q = N the common-mode direction can leave a wide wire's
-model with no capacitance to ground.
+model with no capacitance to ground. A net whose Krylov space closes within the search, or whose model would hold
+at least as many states as the net has internal nodes and inductors, gains nothing from reduction and is delivered
+as itself, which the report and `neroma model` say.
+
+The model is split into its finite poles and a polynomial part D + sE by one rule (an eigenvalue of
+(G + s0·C)⁻¹C at or below 1e-6 of its norm belongs to D + sE), checked against the pencil at 1 MHz, 1 GHz and
+50 GHz. The passivity record judges the model as realised from that split: its poles, a symmetric nonnegative
+definite E, and Re Y on 200 points plus one at each complex pole. Negative capacitance is written as a C card.
+
+The stage measures every receiver port of a net, each as a row of `results.csv` keyed by the port's name, and the
+bench and the report take every one of them.
 
 Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of spicelib.
 
@@ -67,8 +85,9 @@ The nets are drawn and extracted with Magic from the recipes in `neroma/layout/`
 under `tests/cases/nets/sky130A/`. Magic's `extresist` gave no distributed network on these wires, so each straight
 piece is extracted on its own and divided into π sections of at most 10 µm (`neroma/layout/README.md`).
 
-R and C are the totals that Magic wrote (each netlist's header), and the delivered orders are those of the report of
-`neroma study --sample ci --run ci`.
+R and C are the totals that Magic wrote (each netlist's header). Each piece's resistance is held against the kit's
+sheet resistance, read from its Magic technology file, times its squares, within Magic's rounding to whole ohms. The
+delivered orders are those of the report of `neroma study --sample ci --run ci`.
 
 | Net | Geometry | R (Ω) | C (fF) | Delivered PRIMA order |
 |---|---|---|---|---|
