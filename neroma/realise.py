@@ -92,17 +92,19 @@ def pole_residue(model):
     left_t = left @ Z @ S
     right_t = S_inverse @ Z.conj().T @ right
 
+    # a term that moves Y by less than NEGLIGIBLE of its size anywhere in the band is rounding
+    reach = max(np.abs(model.admittance(2j * np.pi * frequency)).max() for frequency in BAND)
+
     # polynomial part
     left2, right2 = left_t[:, count:], right_t[count:, :]
     E = -(left2 @ T22 @ right2).real
     D = (left2 @ right2).real - shift * E
+    E = np.where(np.abs(E) * 2 * np.pi * BAND[1] > NEGLIGIBLE * reach, E, 0.0)
 
     # finite part
     values, W = np.linalg.eig(T11)
     left1 = left_t[:, :count] @ W
     right1 = np.linalg.solve(W, right_t[:count, :])
-    # a residue that moves Y by less than this anywhere in the band is rounding, and its state would float
-    reach = max(np.abs(model.admittance(2j * np.pi * frequency)).max() for frequency in BAND)
     poles, bs, cs = [], [], []
     order = np.argsort(values.real)
     for k in order:

@@ -1,0 +1,79 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from neroma import delivery, mna, passivity, pending, realise
+from neroma.parasitics import spice
+from neroma.reduction import prima
+
+ROUTED = Path(__file__).parent / "fixtures" / "routed"
+NETS = sorted(ROUTED.glob("*/*.spice"))
+# the one routed model whose record fails, listed on signoff/pending
+E_MISS = ("sky130hd", "net_1")
+
+
+def _name(path):
+    return f"{path.parent.name}/{path.stem}"
+
+
+def test_there_are_routed_nets():
+    assert len(NETS) == 26
+
+
+@pytest.mark.parametrize("path", NETS, ids=_name)
+def test_routed_net_reads_with_its_zero_values(path):
+    network = spice.read(path)
+    written = int(re.search(r"(?m)^\* Zero-valued C: (\d+);", path.read_text())[1])
+    assert network.summary.zero_capacitors == written > 0
+    assert all(element.value > 0 for element in network.elements)
+
+
+@pytest.mark.parametrize("path", NETS, ids=_name)
+def test_routed_net_is_delivered_never_larger_than_itself(path):
+    found = delivery.deliver(spice.read(path))
+    assert found.ok and not found.problem
+    if not found.itself:
+        assert found.realised.states < delivery.internal_states(found.network)
+        assert found.record.passed
+
+
+@pytest.mark.parametrize("path", NETS, ids=_name)
+def test_routed_prima_at_2n_is_judged_as_realised(path):
+    system = mna.stamp(spice.read(path))
+    model = prima.prima(system, 2 * len(system.ports))
+    record = passivity.check(model)
+    assert record.stable and record.sweep_ok and record.g_definite and record.c_definite
+    if (path.parent.name, path.stem) == E_MISS:
+        # the split takes a real pole at 5.7e19 rad/s into D + sE, whose first-order term leaves E indefinite
+        assert record.failures() == ["E"]
+        assert any(row.key == "todo:split-e-sky130hd-net_1" for row in pending.read(pending.LIST))
+    else:
+        assert record.passed, record.lines()
+
+
+def _ac_column(text, name, ports, column, frequency, folder):
+    from neroma import ngspice
+
+    sources = [f"V{k + 1} n{k + 1} 0 dc 0 ac {1 if k == column else 0}" for k in range(ports)]
+    deck = "\n".join([f"* {name} column {column + 1}", text, f"X1 {' '.join(f'n{k + 1}' for k in range(ports))} {name}",
+                      *sources, f".ac lin 1 {frequency} {frequency}", ".end"])
+    run = ngspice.run(deck, folder)
+    assert run.ok, run.message
+    return np.array([-complex(run.vectors[f"i(v{k + 1})"][0]) for k in range(ports)])
+
+
+@pytest.mark.ngspice
+def test_routed_model_with_negative_capacitors_in_ngspice_ac(tmp_path):
+    system = mna.stamp(spice.read(ROUTED / "ihp-sg13g2" / "net143.spice"))
+    model = prima.prima(system, 18)
+    realised = realise.pole_residue(model)
+    assert realise.negative_capacitors(realised) >= 1
+    text = realise.subcircuit(realised, "net143_prima")
+    ports = len(system.ports)
+    for frequency in (1e8, 5e10):
+        computed = model.admittance(2j * np.pi * frequency)
+        simulated = np.column_stack([_ac_column(text, "net143_prima", ports, column, frequency,
+                                                tmp_path / f"{frequency:g}_{column}") for column in range(ports)])
+        assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
