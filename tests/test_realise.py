@@ -156,12 +156,12 @@ def _two_poles(ratio):
 
 
 def test_split_limit_just_past_on_each_side():
-    # A = diag(tau, tau ratio) has norm tau, so the limit falls at ratio = NILPOTENT
-    above = realise.pole_residue(_two_poles(realise.NILPOTENT * 1.1))
-    below = realise.pole_residue(_two_poles(realise.NILPOTENT * 0.9))
+    # A = diag(tau, tau ratio) has norm tau, so the limit of 1e-6 of the norm falls at ratio = 1e-6
+    above = realise.pole_residue(_two_poles(1.1e-6))
+    below = realise.pole_residue(_two_poles(0.9e-6))
     assert len(above.poles) == 2 and above.D[0, 0] == pytest.approx(0.0, abs=1e-12)
     assert len(below.poles) == 1 and below.D[0, 0] == pytest.approx(1.0, rel=1e-9)
-    assert below.E[0, 0] == pytest.approx(-0.9e-12 * realise.NILPOTENT, rel=1e-6)
+    assert below.E[0, 0] == pytest.approx(-0.9e-18, rel=1e-6)
 
 
 def test_split_of_a_rank_deficient_c():
