@@ -86,3 +86,9 @@ def test_an_element_across_joined_nodes_is_dropped():
     assert network.summary.shorted == 1
     assert [element.name for element in network.elements] == ["R1", "C2"]
     assert network.elements[1].a == "b"
+
+
+def test_a_joined_group_keeps_its_port_name():
+    network = spice.parse("R1 a m 10\nR2 m x 0\nC1 x 0 1f\n", ports=["a", "x"])
+    assert network.nodes == ["a", "x"]
+    assert [(element.a, element.b) for element in network.elements] == [("a", "x"), ("x", "0")]

@@ -225,3 +225,11 @@ def test_model_with_more_states_than_the_net_is_the_net():
     found = delivery.deliver(spice.parse("\n".join(lines + [".ends"])))
     assert found.itself and found.model is None
     assert "states and the net 3" in found.itself
+
+
+def test_space_closing_exactly_at_2n_is_delivered_as_itself():
+    from neroma import delivery
+
+    found = delivery.deliver(spice.parse(".subckt y a b\nR1 a b 10\nC1 b 0 1f\nC2 a 0 2f\n.ends\n"))
+    assert found.search.dimension == 4 and found.search.tried == []
+    assert found.itself == "its Krylov space closes at 4 columns"

@@ -77,3 +77,12 @@ def test_routed_model_with_negative_capacitors_in_ngspice_ac(tmp_path):
         simulated = np.column_stack([_ac_column(text, "net143_prima", ports, column, frequency,
                                                 tmp_path / f"{frequency:g}_{column}") for column in range(ports)])
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
+
+
+def test_rounding_level_e_is_taken_as_zero():
+    # at q = 27 the capacitance of this net's ports sits in its poles, and what is left in E is rounding
+    system = mna.stamp(spice.read(ROUTED / "ihp-sg13g2" / "clknet_0_clk.spice"))
+    model = prima.prima(system, 27)
+    realised = realise.pole_residue(model)
+    assert not np.any(realised.E)
+    assert passivity.check(model, realised).passed
