@@ -6,6 +6,7 @@ from neroma import mna, ngspice, realise
 from neroma.parasitics import spice
 from neroma.reduction import prima
 from neroma.reduction.model import ReducedModel
+from models import ac_column
 
 
 def dense(system):
@@ -68,15 +69,6 @@ def _two_port(E):
     return realise.PoleResidue(["a", "b"], D, np.array(E), np.array([complex(pole)]), b, c)
 
 
-def _ac_column(text, name, ports, column, frequency, folder):
-    sources = [f"V{k + 1} n{k + 1} 0 dc 0 ac {1 if k == column else 0}" for k in range(ports)]
-    deck = "\n".join([f"* {name} column {column + 1}", text, f"X1 {' '.join(f'n{k + 1}' for k in range(ports))} {name}",
-                      *sources, f".ac lin 1 {frequency} {frequency}", ".end"])
-    run = ngspice.run(deck, folder)
-    assert run.ok, run.message
-    return np.array([-complex(run.vectors[f"i(v{k + 1})"][0]) for k in range(ports)])
-
-
 @pytest.mark.ngspice
 @pytest.mark.parametrize("net", ["short_m1", "long_m2"])
 def test_written_subcircuit_in_ngspice_ac(nets, tmp_path, net):
@@ -85,7 +77,7 @@ def test_written_subcircuit_in_ngspice_ac(nets, tmp_path, net):
     text = realise.subcircuit(realise.pole_residue(model), f"{net}_prima")
     for frequency in (1e7, 2e9, 3e10):
         computed = model.admittance(2j * np.pi * frequency)
-        simulated = np.column_stack([_ac_column(text, f"{net}_prima", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+        simulated = np.column_stack([ac_column(text, f"{net}_prima", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
                                      for column in range(2)])
         error = np.abs(simulated - computed).max() / np.abs(computed).max()
         assert error <= 1e-6, f"{net} at {frequency:g} Hz: {error:.3g}"
@@ -100,7 +92,7 @@ def test_capacitive_term_in_ngspice_ac(tmp_path):
     text = realise.subcircuit(realised, "two")
     for frequency in (1e8, 5e10, 2e11):
         computed = model.admittance(2j * np.pi * frequency)
-        simulated = np.column_stack([_ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+        simulated = np.column_stack([ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
                                      for column in range(2)])
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
 
@@ -117,7 +109,7 @@ def test_capacitance_of_either_sign_and_form_in_ngspice_ac(tmp_path, label, E):
         assert realise.negative_capacitors(realised) == 1
     for frequency in (1e8, 5e9, 2e11):
         computed = realised.admittance(2j * np.pi * frequency)
-        simulated = np.column_stack([_ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+        simulated = np.column_stack([ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
                                      for column in range(2)])
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max(), label
 

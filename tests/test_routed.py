@@ -7,6 +7,7 @@ import pytest
 from neroma import delivery, mna, passivity, pending, realise
 from neroma.parasitics import spice
 from neroma.reduction import prima
+from models import ac_column
 
 ROUTED = Path(__file__).parent / "fixtures" / "routed"
 NETS = sorted(ROUTED.glob("*/*.spice"))
@@ -53,17 +54,6 @@ def test_routed_prima_at_2n_is_judged_as_realised(path):
         assert record.passed, record.lines()
 
 
-def _ac_column(text, name, ports, column, frequency, folder):
-    from neroma import ngspice
-
-    sources = [f"V{k + 1} n{k + 1} 0 dc 0 ac {1 if k == column else 0}" for k in range(ports)]
-    deck = "\n".join([f"* {name} column {column + 1}", text, f"X1 {' '.join(f'n{k + 1}' for k in range(ports))} {name}",
-                      *sources, f".ac lin 1 {frequency} {frequency}", ".end"])
-    run = ngspice.run(deck, folder)
-    assert run.ok, run.message
-    return np.array([-complex(run.vectors[f"i(v{k + 1})"][0]) for k in range(ports)])
-
-
 @pytest.mark.ngspice
 def test_routed_model_with_negative_capacitors_in_ngspice_ac(tmp_path):
     system = mna.stamp(spice.read(ROUTED / "ihp-sg13g2" / "net143.spice"))
@@ -74,7 +64,7 @@ def test_routed_model_with_negative_capacitors_in_ngspice_ac(tmp_path):
     ports = len(system.ports)
     for frequency in (1e8, 5e10):
         computed = model.admittance(2j * np.pi * frequency)
-        simulated = np.column_stack([_ac_column(text, "net143_prima", ports, column, frequency,
+        simulated = np.column_stack([ac_column(text, "net143_prima", ports, column, frequency,
                                                 tmp_path / f"{frequency:g}_{column}") for column in range(ports)])
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
 

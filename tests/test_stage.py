@@ -75,6 +75,20 @@ write meas.raw v(in) v(drv) v(rcv1)
 """
 
 
+def _measured(deck, folder, names):
+    """ngspice's own meas results of a deck, and the vectors that its control block wrote to meas.raw."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT) + "\n")
+    (folder / "meas.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "-o", "meas.log", "meas.sp"], cwd=folder, capture_output=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), stdin=subprocess.DEVNULL)
+    assert done.returncode == 0
+    log = (folder / "meas.log").read_text()
+    meas = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(names)})\s*=\s*(\S+)", log)}
+    assert len(meas) == len(names), log[-2000:]
+    return meas, ngspice.read_raw(folder / "meas.raw")
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("rising", [True, False])
 def test_figures_agree_with_ngspice_meas(tmp_path, rising):
@@ -85,17 +99,8 @@ def test_figures_agree_with_ngspice_meas(tmp_path, rising):
     vdd = KIT.corner("tt").vdd
     edge = "rise" if rising else "fall"
     deck = deck.replace(".end\n", MEASURES.format(half=0.5 * vdd, low=0.2 * vdd, high=0.8 * vdd, edge=edge) + ".end\n")
-    folder = tmp_path / edge
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT) + "\n")
-    (folder / "meas.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "-o", "meas.log", "meas.sp"], cwd=folder, capture_output=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), stdin=subprocess.DEVNULL)
-    assert done.returncode == 0
-    log = (folder / "meas.log").read_text()
-    meas = {name: float(value) for name, value in re.findall(r"(?m)^(tin|tfar|tdrv|tlow|thigh)\s*=\s*(\S+)", log)}
-    assert len(meas) == 5, log[-2000:]
-    figures = stage._figures(case, KIT, ngspice.read_raw(folder / "meas.raw"), thresholds, prepared.network)["far"]
+    meas, vectors = _measured(deck, tmp_path / edge, ("tin", "tfar", "tdrv", "tlow", "thigh"))
+    figures = stage._figures(case, KIT, vectors, thresholds, prepared.network)["far"]
     slew = (meas["thigh"] - meas["tlow"]) if rising else (meas["tlow"] - meas["thigh"])
     assert figures["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
     assert figures["wire_delay"] == pytest.approx(meas["tfar"] - meas["tdrv"], abs=0.5e-12)
@@ -200,17 +205,8 @@ def test_second_sink_agrees_with_ngspice_meas(fork, tmp_path):
     measures = (".control\nrun\n"
                 f"meas tran tin when v(in)={half} rise=1\nmeas tran tnear when v(rcv1)={half} rise=1\n"
                 f"meas tran tfar when v(rcv2)={half} rise=1\nwrite meas.raw v(in) v(drv) v(rcv1) v(rcv2)\n.endc\n")
-    folder = tmp_path / "meas"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT) + "\n")
-    (folder / "meas.sp").write_text(deck.replace(".end\n", measures + ".end\n"))
-    done = subprocess.run(["ngspice", "-b", "-o", "meas.log", "meas.sp"], cwd=folder, capture_output=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), stdin=subprocess.DEVNULL)
-    assert done.returncode == 0
-    log = (folder / "meas.log").read_text()
-    meas = {name: float(value) for name, value in re.findall(r"(?m)^(tin|tnear|tfar)\s*=\s*(\S+)", log)}
-    assert len(meas) == 3, log[-2000:]
-    figures = stage._figures(fork, KIT, ngspice.read_raw(folder / "meas.raw"), thresholds, prepared.network)
+    meas, vectors = _measured(deck.replace(".end\n", measures + ".end\n"), tmp_path / "meas", ("tin", "tnear", "tfar"))
+    figures = stage._figures(fork, KIT, vectors, thresholds, prepared.network)
     assert figures["near"]["delay"] == pytest.approx(meas["tnear"] - meas["tin"], abs=0.5e-12)
     assert figures["far"]["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
     assert meas["tfar"] - meas["tnear"] > 20e-12
