@@ -39,11 +39,12 @@ def write(rows, folder, run, command, seconds):
     lines = [f"# Neroma study {run}", "", f"Made by `{command}` in {seconds:.0f} s.", ""]
     nets = sorted({row["net"] for row in rows})
     kit = rows[0]["kit"] if rows else ""
-    lines += ["## Delivered PRIMA order", "", "| net | ports | order | search |", "|---|---|---|---|"]
+    lines += ["## Delivered PRIMA order", "", "| net | as read | order | search |", "|---|---|---|---|"]
     for net in nets:
         prepared = stage.prepare(kit, net)
         delivered = "itself" if prepared.itself else prepared.order or prepared.problem
-        lines.append(f"| {net} | {len(prepared.network.ports)} | {delivered} | {prepared.search.describe()} |")
+        read = prepared.network.describe().split(": ", 1)[1]
+        lines.append(f"| {net} | {read} | {delivered} | {prepared.search.describe()} |")
     lines += ["", "## Worst PRIMA share per corner", "",
               "A share is the error over max(5 % of the full-net figure, 2 ps); the bound is 1.", "",
               "| corner | cases | worst delay share | case | worst slew share | case |", "|---|---|---|---|---|---|"]
