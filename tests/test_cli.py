@@ -36,10 +36,13 @@ def test_model_of_an_extracted_net(nets, tmp_path, capsys):
     (None, ["no such file"], 2),
     ("R1 a b 4.3x5\n", ["not a number", ":1"], 2),
     (".subckt y a b\nR1 a b 10\nC1 b 0 -1f\n.ends\n", ["C1", "must not be negative"], 2),
+    (b"\x7fELF\x02\x01\x94\x00", ["not a text netlist"], 2),
 ])
 def test_model_bad_input_is_a_message(tmp_path, capsys, text, words, status):
     net = tmp_path / "bad.spice"
-    if text is not None:
+    if isinstance(text, bytes):
+        net.write_bytes(text)
+    elif text is not None:
         net.write_text(text)
     code, _, err = run(capsys, "model", str(net))
     assert code == status

@@ -111,7 +111,11 @@ def read(path, ports=None):
     path = Path(path)
     if not path.is_file():
         raise NetworkError(f"{path}: no such file")
-    return parse(path.read_text(), str(path), ports)
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise NetworkError(f"{path}: not a text netlist (byte {error.start} is not UTF-8)") from None
+    return parse(text, str(path), ports)
 
 
 def write(network, path=None, header=()):
