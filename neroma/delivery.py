@@ -6,10 +6,6 @@ from neroma.parasitics import spice
 from neroma.reduction import order, prima
 
 
-class DeliveryError(Exception):
-    pass
-
-
 @dataclasses.dataclass
 class Delivery:
     """The PRIMA model that Neroma delivers for one net, or the net itself where reduction gains nothing."""
@@ -64,7 +60,7 @@ def deliver(network, name=None, q_max=None):
         found.problem = f"no order up to q_max = {search.q_max} meets the band criterion{last}"
         return found
 
-    found.model = prima.prima(system, search.order)
+    found.model = prima.congruence(system, search.basis.X[:, :search.order], search.order)
     try:
         found.realised = realise.pole_residue(found.model)
     except realise.RealisationError as error:

@@ -107,6 +107,7 @@ def _figures(case, kit, vectors, thresholds, network):
     levels = thresholds.levels(kit.supply(case.corner), case.rising, out_rising)
     time, source, driven = (vectors[name] for name in ("time", "v(in)", "v(drv)"))
     start = measure.crossing(time, source, levels["input"], case.rising)
+    leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
     found = {}
     for sink, node in zip(network.ports[1:], receiver_nodes(network)):
         if math.isnan(start):
@@ -114,7 +115,6 @@ def _figures(case, kit, vectors, thresholds, network):
             continue
         far = vectors[f"v({node})"]
         arrival = measure.crossing(time, far, levels["output"], out_rising, start)
-        leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
         found[sink] = {"delay": arrival - start, "wire_delay": arrival - leaving,
                        "slew": measure.slew(time, far, levels["lower"], levels["upper"], out_rising, start,
                                             thresholds.slew_derate_from_library)}

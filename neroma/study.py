@@ -17,8 +17,7 @@ SAMPLES = {
     },
 }
 COLUMNS = ["key", "kit", "corner", "net", "driver", "receiver", "edge", "slew_ps", "sink", "role", "model", "order",
-           "delay_ps",
-           "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps", "delay_share", "slew_share",
+           "delay_ps", "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps", "delay_share", "slew_share",
            "window_ns", "message", "folder"]
 
 

@@ -27,6 +27,7 @@ class OrderSearch:
     q_max: int = Q_MAX
     dimension: int = 0
     itself: bool = False
+    basis: object = dataclasses.field(default=None, repr=False)
 
     @property
     def met(self):
@@ -37,11 +38,7 @@ class OrderSearch:
         return self.dimension < self.q_max
 
     def describe(self):
-        tried = "; ".join(f"q={q}: entry {entry:.3g}, row sum {rows:.3g}" for q, entry, rows in self.tried)
-        if self.itself:
-            ahead = f"delivered as itself, its Krylov space closes at {self.dimension} columns"
-            return f"{ahead}; {tried}" if tried else ahead
-        return tried
+        return "; ".join(f"q={q}: entry {entry:.3g}, row sum {rows:.3g}" for q, entry, rows in self.tried)
 
 
 def q_limit(ports):
@@ -74,7 +71,7 @@ def delivered_order(mna, q_max=None, tolerance=TOLERANCE, lu=None):
     band = frequencies()
     full = mna.sweep(band)
     basis = arnoldi(mna, q_max, lu=lu or factor(mna))
-    found = OrderSearch(ports, None, [], q_max, basis.order)
+    found = OrderSearch(ports, None, [], q_max, basis.order, basis=basis)
     for q in range(2 * ports, q_max + 1, ports):
         if found.closed and q >= found.dimension:
             found.itself, found.order = True, found.dimension
