@@ -8,12 +8,27 @@ from pathlib import Path
 import pytest
 
 from neroma.layout import extract, techfile
+from neroma.parasitics import spice
 
 NETS = Path(__file__).parent / "cases" / "nets" / "sky130A"
 SNIPPETS = Path(__file__).parent / "cases" / "layout"
 PIECE = re.compile(r"\* piece (\S+) (\S+) length (\S+) um width (\S+) um segments (\d+) R (\S+) C (\S+)"
                    r" sheet (\S+) expected (\S+)$")
-EXPECTED_SEGMENTS = {"short_m1": 10, "long_m2": 100}
+EXPECTED_SEGMENTS = {"short_m1": 10, "long_m2": 100, "fork_m2": 140, "top_long": 200}
+# the pieces from near to each receiver port, in port order
+PATHS = {
+    "short_m1": {"far": ["p1"]},
+    "long_m2": {"far": ["p1"]},
+    "fork_m2": {"far1": ["p1", "p2"], "far2": ["p1", "p3"]},
+    "top_long": {"far": ["p1"]},
+}
+# layer, length and width of every piece as drawn by the recipe
+GEOMETRY = {
+    "short_m1": {"p1": ("metal1", 100, 0.14)},
+    "long_m2": {"p1": ("metal2", 1000, 0.14)},
+    "fork_m2": {"p1": ("metal2", 500, 0.14), "p2": ("metal2", 300, 0.14), "p3": ("metal2", 600, 0.14)},
+    "top_long": {"p1": ("metal4", 2000, 0.3)},
+}
 
 GOOD_EXT = """timestamp 1797718155
 version 8.3
@@ -72,10 +87,10 @@ def read_netlist(net):
     assert lines[:len(header)] == header, f"{path}: comments must come first"
     pieces = [PIECE.match(line) for line in header if line.startswith("* piece ")]
     assert pieces and all(pieces), f"{path}: unreadable piece line"
-    pieces = [(float(match[3]), int(match[5]), float(match[6]), float(match[7])) for match in pieces]
+    pieces = {match[1]: (float(match[3]), int(match[5]), float(match[6]), float(match[7])) for match in pieces}
 
     body = lines[len(header):]
-    assert body[0] == f".subckt {net} near far"
+    assert body[0] == f".subckt {net} {' '.join(['near', *PATHS[net]])}"
     assert body[-1] == ".ends"
     resistors, capacitors = [], {}
     for line in body[1:-1]:
@@ -102,35 +117,42 @@ def test_header_names_the_sources(net):
 @pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
 def test_segments_per_length(net):
     _, pieces, resistors, _ = read_netlist(net)
-    length = sum(piece[0] for piece in pieces)
-    assert len(resistors) == sum(piece[1] for piece in pieces) == EXPECTED_SEGMENTS[net]
+    length = sum(piece[0] for piece in pieces.values())
+    assert len(resistors) == sum(piece[1] for piece in pieces.values()) == EXPECTED_SEGMENTS[net]
     assert len(resistors) >= length / 10
+    for length, segments, *_ in pieces.values():
+        assert segments >= length / 10
 
 
 @pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
 def test_totals_match_extraction(net):
     _, pieces, resistors, capacitors = read_netlist(net)
-    assert math.isclose(sum(value for *_, value in resistors), sum(piece[2] for piece in pieces), rel_tol=1e-9)
-    assert math.isclose(sum(capacitors.values()), sum(piece[3] for piece in pieces), rel_tol=1e-9)
+    assert math.isclose(sum(value for *_, value in resistors), sum(piece[2] for piece in pieces.values()),
+                        rel_tol=1e-9)
+    assert math.isclose(sum(capacitors.values()), sum(piece[3] for piece in pieces.values()), rel_tol=1e-9)
 
 
 @pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
 def test_pi_sections(net):
     _, pieces, resistors, capacitors = read_netlist(net)
 
-    # chain from near to far
-    order = [resistors[0][0]] + [second for _, second, _ in resistors]
-    assert order[0] == "near" and order[-1] == "far"
-    assert all(resistors[index][0] == order[index] for index in range(len(resistors)))
-    assert set(capacitors) == set(order)
+    # a tree grown from near, one new node per resistor
+    seen = ["near"]
+    for first, second, _ in resistors:
+        assert first in seen and second not in seen, (first, second)
+        seen.append(second)
+    assert set(capacitors) == set(seen)
+    leaves = [node for node in seen if node not in {first for first, _, _ in resistors}]
+    assert leaves == list(PATHS[net])
 
-    expected = dict.fromkeys(order, 0.0)
+    expected = dict.fromkeys(seen, 0.0)
     index = 0
-    for _, segments, resistance, capacitance in pieces:
+    for _, segments, resistance, capacitance in pieces.values():
         for _ in range(segments):
-            assert math.isclose(resistors[index][2], resistance / segments, rel_tol=1e-9)
-            expected[order[index]] += capacitance / segments / 2
-            expected[order[index + 1]] += capacitance / segments / 2
+            first, second, value = resistors[index]
+            assert math.isclose(value, resistance / segments, rel_tol=1e-9)
+            expected[first] += capacitance / segments / 2
+            expected[second] += capacitance / segments / 2
             index += 1
     for node, value in expected.items():
         assert math.isclose(capacitors[node], value, rel_tol=1e-9), node
@@ -156,6 +178,98 @@ def test_missing_capacitance_names_the_line():
         extract.parse_ext(cut, "p1.ext")
 
 
+def hand_piece(name, start, end, resistance, capacitance):
+    return extract.Piece(name, "metal2", start, end, 0.14, resistance, capacitance, 0.125)
+
+
+# p1 25 um from near, p2 15 um down from its end, p3 12 um up from near, p4 15 um on from p2
+HAND_TREE = [
+    hand_piece("p1", (0.0, 0.0), (25.0, 0.0), 30.0, 3e-15),
+    hand_piece("p2", (25.0, 0.0), (25.0, -15.0), 20.0, 2e-15),
+    hand_piece("p3", (0.0, 0.0), (0.0, 12.0), 14.0, 1e-15),
+    hand_piece("p4", (25.0, -15.0), (40.0, -15.0), 18.0, 4e-15),
+]
+HAND_CONTEXT = {"magic": "8.3.629", "tech": "/pdk/sky130A.tech", "techversion": "1.0.493", "style": "ngspice()",
+                "recipe": "hand.tcl", "seconds": 0.0}
+
+
+def test_tree_join():
+    ports, nodes, segments = extract.join(HAND_TREE)
+    assert ports == ["near", "far1", "far2"]
+    assert nodes == ["near", "n1", "n2", "n3", "n4", "n5", "n6", "far1", "n7", "far2"]
+    assert [(first, second) for first, second, _, _ in segments] == [
+        ("near", "n1"), ("n1", "n2"), ("n2", "n3"),
+        ("n3", "n4"), ("n4", "n5"),
+        ("near", "n6"), ("n6", "far1"),
+        ("n5", "n7"), ("n7", "far2")]
+
+    # R and C of every piece, shared out over its own segments
+    start = 0
+    for piece in HAND_TREE:
+        own = segments[start:start + piece.segments]
+        start += piece.segments
+        assert math.isclose(sum(segment[2] for segment in own), piece.resistance, rel_tol=1e-12)
+        assert math.isclose(sum(segment[3] for segment in own), piece.capacitance, rel_tol=1e-12)
+        assert len({segment[2] for segment in own}) == 1
+    assert start == len(segments)
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_receivers_follow_the_piece_order(swapped):
+    trunk, down, up = HAND_TREE[0], HAND_TREE[1], hand_piece("p5", (25.0, 0.0), (25.0, 30.0), 40.0, 5e-15)
+    branches = [up, down] if swapped else [down, up]
+    network = spice.parse(extract.netlist("hand", [trunk, *branches], HAND_CONTEXT), "hand.spice")
+    assert network.ports == ["near", "far1", "far2"]
+    assert math.isclose(path_resistance(network, "far1"), trunk.resistance + branches[0].resistance)
+    assert math.isclose(path_resistance(network, "far2"), trunk.resistance + branches[1].resistance)
+
+
+def test_chain_keeps_the_far_name():
+    chain = [hand_piece("p1", (0.0, 0.0), (20.0, 0.0), 10.0, 1e-15),
+             hand_piece("p2", (20.0, 0.0), (20.0, 20.0), 10.0, 1e-15)]
+    ports, nodes, _ = extract.join(chain)
+    assert ports == ["near", "far"]
+    assert nodes == ["near", "n1", "n2", "n3", "far"]
+
+
+def test_tree_netlist_reads_back():
+    network = spice.parse(extract.netlist("hand", HAND_TREE, HAND_CONTEXT), "hand.spice")
+    assert network.ports == ["near", "far1", "far2"]
+    assert math.isclose(path_resistance(network, "far1"), 14.0)
+    assert math.isclose(path_resistance(network, "far2"), 30.0 + 20.0 + 18.0)
+    assert math.isclose(network.total_capacitance(), 10e-15)
+
+
+@pytest.mark.parametrize("start", [(25.001, 0.0), (24.999, 0.0), (0.0, 0.001), (12.0, 0.0)])
+def test_piece_from_no_known_point_fails(start):
+    stray = hand_piece("p9", start, (start[0], 50.0), 9.0, 1e-15)
+    with pytest.raises(extract.ExtractError, match=r"piece p9 starts at .* neither the start of p1 nor the end"):
+        extract.join(HAND_TREE + [stray])
+
+
+def test_piece_from_a_later_end_fails():
+    with pytest.raises(extract.ExtractError, match="piece p4 starts at"):
+        extract.join([HAND_TREE[0], HAND_TREE[3], HAND_TREE[1]])
+
+
+@pytest.mark.parametrize("end", [(25.0, -15.0), (0.0, 12.0)])
+def test_two_pieces_ending_on_one_point_fail(end):
+    closing = hand_piece("p9", (0.0, 0.0), end, 9.0, 1e-15)
+    with pytest.raises(extract.ExtractError, match=r"piece p9 ends at .* where piece p[23] already ends"):
+        extract.join(HAND_TREE + [closing])
+
+
+def test_piece_ending_where_the_net_starts_fails():
+    back = hand_piece("p9", (0.0, 12.0), (0.0, 0.0), 9.0, 1e-15)
+    with pytest.raises(extract.ExtractError, match="piece p9 ends at .* where the net starts"):
+        extract.join(HAND_TREE + [back])
+
+
+def test_no_pieces_fail():
+    with pytest.raises(extract.ExtractError, match="no pieces"):
+        extract.join([])
+
+
 def test_unknown_kit_stops(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     status = extract.main(["--kit", "nokit", "--net", "long_m2", "--out", str(tmp_path / "out.spice"),
@@ -169,11 +283,50 @@ def test_unknown_kit_stops(tmp_path, monkeypatch, capsys):
 def test_header_holds_sheet_and_expected_resistance(net):
     header = read_netlist(net)[0]
     for match in (PIECE.match(line) for line in header if line.startswith("* piece ")):
-        length, width, resistance = float(match[3]), float(match[4]), float(match[6])
+        layer, length, width, resistance = match[2], float(match[3]), float(match[4]), float(match[6])
         sheet, expected = float(match[8]), float(match[9])
-        assert sheet == 0.125
+        assert sheet == techfile.sheet_resistance(kit_tech("sky130A"), "ngspice()", layer).ohms
         assert match[9] == f"{sheet * length / width:.1f}"
         assert abs(resistance - expected) <= extract.ROUNDING + 0.05
+        assert abs(resistance - sheet * length / width) <= extract.ROUNDING
+
+
+@pytest.mark.parametrize("net", sorted(GEOMETRY))
+def test_pieces_as_drawn(net):
+    header = read_netlist(net)[0]
+    drawn = {match[1]: (match[2], float(match[3]), float(match[4]))
+             for match in (PIECE.match(line) for line in header if line.startswith("* piece "))}
+    assert drawn == GEOMETRY[net]
+
+
+def path_resistance(network, port):
+    """Resistance from near to port along the resistors of a tree."""
+    links = {}
+    for element in network.of_kind("R"):
+        links.setdefault(element.a, []).append((element.b, element.value))
+        links.setdefault(element.b, []).append((element.a, element.value))
+    found, stack = {"near": 0.0}, ["near"]
+    while stack:
+        node = stack.pop()
+        for other, value in links.get(node, []):
+            if other not in found:
+                found[other] = found[node] + value
+                stack.append(other)
+    return found[port]
+
+
+@pytest.mark.parametrize("net", ["fork_m2", "top_long"])
+def test_committed_tree_reads_back(net):
+    network = spice.read(NETS / f"{net}.spice")
+    _, pieces, _, _ = read_netlist(net)
+    resistors = network.of_kind("R")
+    assert network.ports == ["near", *PATHS[net]]
+    assert len(resistors) == EXPECTED_SEGMENTS[net]
+    assert len(resistors) >= sum(piece[0] for piece in pieces.values()) / 10
+    assert len(network.nodes) == len(resistors) + 1
+    for port, names in PATHS[net].items():
+        assert math.isclose(path_resistance(network, port), sum(pieces[name][2] for name in names), rel_tol=1e-9)
+    assert math.isclose(network.total_capacitance(), sum(piece[3] for piece in pieces.values()), rel_tol=1e-9)
 
 
 @pytest.mark.parametrize("layer", ["metal1", "metal2", "met1", "met2"])

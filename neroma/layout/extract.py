@@ -252,15 +252,55 @@ def run_magic(kit, net, work):
     return pieces, context
 
 
-def chain(pieces):
-    """Node names and segment (R, C) of the pieces laid end to end."""
-    for before, after in zip(pieces, pieces[1:]):
-        if before.end != after.start:
-            raise ExtractError(f"piece {after.name} does not start where {before.name} ends")
-    segments = [(piece.resistance / piece.segments, piece.capacitance / piece.segments)
-                for piece in pieces for _ in range(piece.segments)]
-    nodes = ["near"] + [f"n{index}" for index in range(1, len(segments))] + ["far"]
-    return nodes, segments
+def _point(point):
+    return f"({point[0]:g}, {point[1]:g})"
+
+
+def join(pieces):
+    """Ports, nodes and segments (from, to, R, C) of the pieces joined into a tree at their end points.
+
+    A piece joins the net where the first piece starts or where an earlier piece
+    ends. The first start is the near port, and every end that no later piece
+    starts from is a receiver port, in the order of the pieces.
+    """
+    if not pieces:
+        raise ExtractError("the net has no pieces")
+    leaves, later = set(), set()
+    for index in range(len(pieces) - 1, -1, -1):
+        if pieces[index].end not in later:
+            leaves.add(index)
+        later.add(pieces[index].start)
+    receivers = ["far"] if len(leaves) == 1 else [f"far{number}" for number in range(1, len(leaves) + 1)]
+    names = dict(zip(sorted(leaves), receivers))
+
+    origin = pieces[0].start
+    known = {origin: "near"}
+    ended = {}
+    nodes, segments, inner = ["near"], [], 0
+    for index, piece in enumerate(pieces):
+        if piece.start not in known:
+            raise ExtractError(f"piece {piece.name} starts at {_point(piece.start)}, which is neither the start of"
+                               f" {pieces[0].name} nor the end of an earlier piece")
+        if piece.end in ended:
+            raise ExtractError(f"piece {piece.name} ends at {_point(piece.end)}, where piece {ended[piece.end]}"
+                               f" already ends")
+        if piece.end == origin:
+            raise ExtractError(f"piece {piece.name} ends at {_point(piece.end)}, where the net starts")
+
+        resistance, capacitance = piece.resistance / piece.segments, piece.capacitance / piece.segments
+        node = known[piece.start]
+        for step in range(1, piece.segments + 1):
+            if step == piece.segments and index in names:
+                following = names[index]
+            else:
+                inner += 1
+                following = f"n{inner}"
+            segments.append((node, following, resistance, capacitance))
+            nodes.append(following)
+            node = following
+        known[piece.end] = node
+        ended[piece.end] = piece.name
+    return ["near"] + receivers, nodes, segments
 
 
 def spice_number(value):
@@ -273,11 +313,11 @@ def spice_number(value):
 
 
 def netlist(net, pieces, context):
-    nodes, segments = chain(pieces)
-    grounded = [0.0] * len(nodes)
-    for index, (_, capacitance) in enumerate(segments):
-        grounded[index] += capacitance / 2
-        grounded[index + 1] += capacitance / 2
+    ports, nodes, segments = join(pieces)
+    grounded = dict.fromkeys(nodes, 0.0)
+    for first, second, _, capacitance in segments:
+        grounded[first] += capacitance / 2
+        grounded[second] += capacitance / 2
 
     tech = str(context["tech"])
     pdk = os.environ.get("PDK_ROOT", "")
@@ -298,10 +338,10 @@ def netlist(net, pieces, context):
         lines.append(f"* piece {piece.name} {piece.layer} length {piece.length:g} um width {piece.width:g} um"
                      f" segments {piece.segments} R {spice_number(piece.resistance)}"
                      f" C {spice_number(piece.capacitance)} sheet {piece.sheet:g} expected {piece.expected:.1f}")
-    lines.append(f".subckt {net} near far")
-    for index, (resistance, _) in enumerate(segments, 1):
-        lines.append(f"R{index} {nodes[index - 1]} {nodes[index]} {spice_number(resistance)}")
-    for index, (node, capacitance) in enumerate(zip(nodes, grounded), 1):
+    lines.append(f".subckt {net} {' '.join(ports)}")
+    for index, (first, second, resistance, _) in enumerate(segments, 1):
+        lines.append(f"R{index} {first} {second} {spice_number(resistance)}")
+    for index, (node, capacitance) in enumerate(grounded.items(), 1):
         lines.append(f"C{index} {node} 0 {spice_number(capacitance)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
