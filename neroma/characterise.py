@@ -24,6 +24,12 @@ POINTS = (1, 3, 5)
 DRIVE_TRANSITION = 50e-12
 DRIVE_LOADS = (10e-15, 40e-15)
 
+# pin capacitance runs, a rail-to-rail ramp into the stage testbench's receiver load
+PIN_RAMP = 50e-12
+PIN_LOAD = 5e-15
+PIN_RAMPS = 40
+SETTLED_SHARE = 1e-3
+
 
 class SimulationError(Exception):
     def __init__(self, message, folder):
@@ -132,6 +138,66 @@ def drive_resistance(kit, corner, cell, folder):
             constants = math.log(100 / limits.output_threshold_pct_fall)
         resistances.append(slope / constants)
     return sum(resistances) / len(resistances)
+
+
+def pin_deck(kit, corner, cell, input_rising, stop):
+    vdd = kit.supply(corner)
+    info = kit.cell(cell)
+    edge = "rise" if input_rising else "fall"
+    number = "{:.9g}".format
+    return testbench.render("cell.sp.j2",
+        title=f"pin capacitance {cell} input {edge}",
+        header=kit.header(corner),
+        vdd=number(vdd),
+        first=number(0.0 if input_rising else vdd),
+        last=number(vdd if input_rising else 0.0),
+        start=number(START),
+        end=number(START + PIN_RAMP),
+        instance=kit.instance("dut", cell, {info.input: "in", info.output: "out"}),
+        load=number(PIN_LOAD),
+        step=number(PIN_RAMP / 50),
+        stop=number(stop),
+        extra=[".save i(vin)"],
+    )
+
+
+def pin_capacitance(kit, corner, cell, folder):
+    """Input pin capacitance in farads, the charge of a full supply swing over the swing.
+
+    The rising and falling runs are averaged. The current over the last tenth of each run
+    must have fallen below SETTLED_SHARE of its peak, or the charge is not all counted.
+    """
+    folder = Path(folder)
+    vdd = kit.supply(corner)
+    stop = START + PIN_RAMPS * PIN_RAMP
+    figures = []
+    for input_rising in (True, False):
+        edge = "rise" if input_rising else "fall"
+        result = ngspice.run(pin_deck(kit, corner, cell, input_rising, stop), folder / edge)
+        if not result.ok:
+            raise SimulationError(result.message, result.folder)
+
+        time = result.vectors.get("time")
+        current = result.vectors.get("i(vin)")
+        if time is None or current is None or len(time) < 2 or len(time) != len(current):
+            raise SimulationError(f"no input current of {cell} in the run", result.folder)
+        if not (np.all(np.isfinite(current)) and np.all(np.diff(time) > 0)):
+            raise SimulationError(f"garbled input current of {cell}", result.folder)
+        if time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"run of {cell} ended at {time[-1]:.4g} s, before {stop:.4g} s",
+                                  result.folder)
+
+        # settling
+        peak = np.abs(current).max()
+        tail = np.abs(current[time >= 0.9 * time[-1]]).max()
+        if not (peak > 0 and tail <= SETTLED_SHARE * peak):
+            raise SimulationError(f"input current of {cell} has not settled by {stop:.4g} s "
+                                  f"({tail:.3g} A at the end, peak {peak:.3g} A)", result.folder)
+
+        # charge into the pin, which is minus the source current
+        charge = -np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2)
+        figures.append(charge / (vdd if input_rising else -vdd))
+    return sum(figures) / len(figures)
 
 
 def kit_tables(kit, corner, jobs=None, folder=None, progress=None):

@@ -26,6 +26,7 @@ class Record:
     sweep_frequency: float
     e_definite: object = True
     negative_capacitors: int = 0
+    scope: str = ""
 
     @property
     def sweep_ok(self):
@@ -57,6 +58,8 @@ class Record:
                       "E: VIOLATED (not symmetric or not nonnegative definite)")
         if self.negative_capacitors:
             capacitors += f", written with {self.negative_capacitors} negative capacitor cards"
+        if self.scope:
+            sweep += f", {self.scope}"
         return [f"{self.method} q={self.order}: {len(self.poles)} finite poles, "
                 + ("all in the left half-plane" if self.stable else f"{len(unstable)} with Re(p) >= 0, largest {max(p.real for p in unstable):.4g}"),
                 verdict(self.g_definite, "G^ + G^T"), verdict(self.c_definite, "C^"), capacitors,
@@ -106,14 +109,32 @@ def check(model, realised=None):
     """The record of the model as its subcircuit is written: the poles, E and the sweep come from the one
     pole-residue split, while the definiteness of G^ + G^T and C^ is read off the congruence pencil."""
     realised = realised or realise.pole_residue(model)
-    found = realised.all_poles
-    stable = bool(np.all(found.real < 0))
     if model.congruence:
         g_definite = nonnegative(model.G + model.G.T)
         c_definite = nonnegative(model.C)
     else:
         g_definite = c_definite = "no congruence form"
+    return judge(model.method, model.order, realised, g_definite, c_definite)
+
+
+def judge(method, order, realised, g_definite, c_definite):
+    """The record of a realised pole-residue model; the pencil checks come in already judged or as a reason."""
+    found = realised.all_poles
+    stable = bool(np.all(found.real < 0))
     frequencies = sweep_frequencies(found)
     worst, where = worst_hermitian(realised, frequencies)
-    return Record(model.method, model.order, found, stable, g_definite, c_definite, len(frequencies), worst, where,
+    return Record(method, order, found, stable, g_definite, c_definite, len(frequencies), worst, where,
                   symmetric_nonnegative(realised.E), realise.negative_capacitors(realised))
+
+
+def check_elmore(model):
+    """Elmore's receiver ports are controlled sources with no admittance of their own, so only the poles of its
+    RC stages and the driver port's lumped capacitor are judged."""
+    found = model.poles
+    frequencies = sweep_frequencies(found)
+    driver = realise.PoleResidue(model.ports[:1], np.zeros((1, 1)), np.array([[model.capacitance]]),
+                                 np.array([]), np.zeros((0, 1)), np.zeros((0, 1)))
+    worst, where = worst_hermitian(driver, frequencies)
+    reason = "controlled sources"
+    return Record(model.method, model.order, found, bool(np.all(found.real < 0)), reason, reason,
+                  len(frequencies), worst, where, symmetric_nonnegative(driver.E), 0, scope="driver port only")
