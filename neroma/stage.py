@@ -1,14 +1,14 @@
+import collections
 import dataclasses
-import functools
 import math
 import os
 import sys
 import threading
 from pathlib import Path
 
-from neroma import characterise, delivery, liberty, measure, ngspice, testbench
+from neroma import characterise, delivery, liberty, measure, ngspice, passivity, realise, testbench
 from neroma.parasitics import spice
-from neroma.reduction import elmore
+from neroma.reduction import awe, elmore, prima
 
 ROOT = Path(__file__).resolve().parent.parent
 RECEIVER_LOAD = 5e-15
@@ -18,6 +18,7 @@ DOUBLINGS = 2
 SHARE_PERCENT = 0.05
 SHARE_FLOOR = 2e-12
 NO_FIGURES = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}
+METHODS = ("elmore", "awe", "arnoldi", "prima")
 
 
 class ReferenceFailed(Exception):
@@ -59,25 +60,112 @@ def net_file(kit, net):
     raise FileNotFoundError(f"no extracted netlist for {net} of {kit} under tests/cases/nets/{kit}/")
 
 
-@functools.lru_cache(maxsize=None)
+@dataclasses.dataclass
+class Playback:
+    """One model of a net as it is played back: its subcircuit text, or the reason there is none."""
+
+    method: str
+    name: str
+    text: str = ""
+    order: object = ""
+    record: object = None
+    problem: str = ""
+    notes: list = dataclasses.field(default_factory=list)
+
+
+_locks = collections.defaultdict(threading.Lock)
+_locks_lock = threading.Lock()
+_made = {}
+
+
+def once(key, make):
+    """make() for key, run once per process even when several workers ask for it at the same time."""
+    with _locks_lock:
+        lock = _locks[key]
+    with lock:
+        if key not in _made:
+            _made[key] = make()
+        return _made[key]
+
+
 def prepare(kit, net):
-    """The net of a kit with its delivered model, once per process."""
-    return delivery.deliver(spice.read(net_file(kit, net)), f"{net}_prima")
+    """The net of a kit with its delivered PRIMA model, once per process."""
+    return once(("prima", kit, net), lambda: delivery.deliver(spice.read(net_file(kit, net)), f"{net}_prima"))
 
 
-_drive_lock = threading.Lock()
-_drive = {}
+def net_models(kit, net):
+    """The models of a net that serve every driver, receiver and corner: AWE, block Arnoldi and PRIMA."""
+    return once(("models", kit, net), lambda: _net_models(kit, net))
+
+
+def _net_models(kit, net):
+    prepared = prepare(kit, net)
+    delivered = "itself" if prepared.itself else prepared.order
+    found = {"prima": Playback("prima", prepared.name, prepared.text, delivered if prepared.ok else "",
+                               prepared.record, prepared.problem)}
+    found["arnoldi"] = _arnoldi(prepared, f"{net}_arnoldi")
+    found["awe"] = _awe(prepared, f"{net}_awe")
+    return found
+
+
+def _arnoldi(prepared, name):
+    """Block Arnoldi at the order of the PRIMA search."""
+    q = prepared.search.order
+    if q is None:
+        return Playback("arnoldi", name, problem=f"no order to build at: {prepared.problem}")
+    model = prima.block_arnoldi(prepared.system, q)
+    try:
+        realised = realise.pole_residue(model)
+    except realise.RealisationError as error:
+        return Playback("arnoldi", name, order=q, problem=str(error))
+    return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised))
+
+
+def _awe(prepared, name):
+    """AWE at its own orders, one to five poles per entry, and once more at the PRIMA order as a finding."""
+    fitted = awe.fit(prepared.system)
+    notes = [record.describe() for record in fitted.records]
+    if prepared.search.order is not None:
+        notes.append("at the PRIMA order: " + awe.attempt(prepared.system, prepared.search.order).describe())
+    if fitted.order is None:
+        return Playback("awe", name, problem=fitted.problem, notes=notes)
+    realised = fitted.realised
+    record = passivity.judge("awe", fitted.order, realised, "no pencil", "no pencil")
+    return Playback("awe", name, realise.subcircuit(realised, name), fitted.order, record, notes=notes)
+
+
+def elmore_model(kit, case, folder):
+    """The Elmore model of the case's net, loaded by the pin capacitance of its receiver cell at its corner."""
+    def make():
+        network = prepare(case.kit, case.net).network
+        pin = pin_capacitance(kit, case.corner, case.receiver, folder)
+        built = elmore.model(network, {port: pin for port in network.ports[1:]})
+        name = f"{case.net}_elmore_{short(case.receiver)}_{case.corner}"
+        return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built))
+
+    return once(("elmore", case.kit, case.corner, case.net, case.receiver), make)
+
+
+def elmore_recorded(kit, corner, net, receiver):
+    """The Elmore model that a run of this process built, or None. receiver may be the short name."""
+    for key, made in _made.items():
+        if key[0] == "elmore" and key[1:4] == (kit, corner, net) and short(key[4]) == short(receiver):
+            return made
+    return None
 
 
 def drive_resistance(kit, corner, cell, folder):
-    with _drive_lock:
-        key = (kit.name, corner, cell)
-        if key not in _drive:
-            _drive[key] = characterise.drive_resistance(kit, corner, cell, Path(folder) / "drive" / short(cell))
-        return _drive[key]
+    return once(("drive", kit.name, corner, cell),
+                lambda: characterise.drive_resistance(kit, corner, cell, Path(folder) / "drive" / short(cell)))
 
 
-def _deck(kit, case, prepared, model, stop, thresholds):
+def pin_capacitance(kit, corner, cell, folder):
+    return once(("pin", kit.name, corner, cell),
+                lambda: characterise.pin_capacitance(kit, corner, cell, Path(folder) / "pin" / short(cell)))
+
+
+def _deck(kit, case, prepared, model, stop, thresholds, playback=None):
+    """The stage deck of the full net (model "full") or of a model played back."""
     vdd = kit.supply(case.corner)
     driver, receiver = kit.cell(case.driver), kit.cell(case.receiver)
     ramp = thresholds.ramp(case.slew, case.rising)
@@ -85,7 +173,8 @@ def _deck(kit, case, prepared, model, stop, thresholds):
     if model == "full":
         net_name, net_text = network.name, spice.write(network)
     else:
-        net_name, net_text = prepared.name, prepared.text
+        playback = playback or Playback(model, prepared.name, prepared.text)
+        net_name, net_text = playback.name, playback.text
     nodes = ["drv"] + receiver_nodes(network)
     receivers = [{"instance": kit.instance(f"r{k}", case.receiver, {receiver.input: node, receiver.output: f"out{k}"}),
                   "output": f"out{k}"} for k, node in enumerate(nodes[1:], 1)]
@@ -126,24 +215,30 @@ def _missing(figures):
 
 
 def window(kit, case, prepared, folder, thresholds, ramp):
-    """10 x (ramp + R_drive C_total + largest Elmore delay), with the driver's resistance from its own runs."""
-    lib = kit.liberty(case.corner)
-    receiver = kit.cell(case.receiver)
-    pin = liberty.pin_capacitance(lib, case.receiver, receiver.input) * thresholds.capacitive_load_unit
+    """10 x (ramp + R_drive C_total + largest Elmore delay), with the driver's resistance and the receiver's pin
+    capacitance from their own runs."""
+    pin = pin_capacitance(kit, case.corner, case.receiver, folder)
     network = prepared.network
     loads = {port: pin for port in network.ports[1:]}
-    total = network.total_capacitance() + pin * len(loads)
+    total = elmore.grounded(network).total_capacitance() + pin * len(loads)
     resistance = drive_resistance(kit, case.corner, case.driver, folder)
     return 10 * (RAMP_START + ramp + resistance * total + max(elmore.delays(network, loads).values()))
 
 
-def run_case(kit, case, folder, keep=False):
-    """Full net, then the delivered model, in the same window. Returns a row per model and receiver port."""
+def playback(kit, case, method, folder):
+    if method == "elmore":
+        return elmore_model(kit, case, folder)
+    return net_models(case.kit, case.net)[method]
+
+
+def run_case(kit, case, folder, keep=False, methods=METHODS):
+    """The full net, then each model, all in the same window. Returns a row per model and receiver port."""
     prepared = prepare(case.kit, case.net)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
     base = Path(folder) / case.key
+    shared = Path(folder) / case.kit / case.corner
     _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
-    stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
+    stop = window(kit, case, prepared, shared, thresholds, ramp)
 
     # reference
     for attempt in range(DOUBLINGS + 1):
@@ -159,33 +254,33 @@ def run_case(kit, case, folder, keep=False):
     else:
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
-    rows = [_row(case, prepared, "full", sink, full[sink], full[sink], stop, "", base / "full") for sink in full]
-    if not prepared.ok:
-        return rows
+    rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full") for sink in full]
 
-    # delivered model
-    deck, _ = _deck(kit, case, prepared, "prima", stop, thresholds)
-    result = ngspice.run(deck, base / "prima", keep)
-    if result.ok:
-        figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), ""
-        if _missing(figures):
-            message = "a crossing was never found"
-    else:
-        figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
-    rows += [_row(case, prepared, "prima", sink, figures[sink], full[sink], stop, message, base / "prima")
-             for sink in full]
+    # models, a failed or silent run being that model's outcome
+    for method in methods:
+        model = playback(kit, case, method, shared)
+        if not model.text:
+            rows += [_row(case, model.order, method, sink, NO_FIGURES, full[sink], stop, model.problem, "")
+                     for sink in full]
+            continue
+        deck, _ = _deck(kit, case, prepared, method, stop, thresholds, model)
+        result = ngspice.run(deck, base / method, keep)
+        if result.ok:
+            figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), ""
+            if _missing(figures):
+                message = "a crossing was never found"
+        else:
+            figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
+        rows += [_row(case, model.order, method, sink, figures[sink], full[sink], stop, message, base / method)
+                 for sink in full]
     return rows
 
 
-def _row(case, prepared, model, sink, figures, full, stop, message, folder):
-    if model == "full":
-        delivered = ""
-    else:
-        delivered = "itself" if prepared.itself else prepared.order
+def _row(case, order, model, sink, figures, full, stop, message, folder):
     return {
         "kit": case.kit, "corner": case.corner, "net": case.net, "driver": short(case.driver),
         "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12, "sink": sink,
-        "role": "receiver", "model": model, "order": delivered,
+        "role": "receiver", "model": model, "order": order,
         "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
         "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
@@ -194,16 +289,19 @@ def _row(case, prepared, model, sink, figures, full, stop, message, folder):
     }
 
 
-def cases(kit, corner, nets, driver, receivers, slews=(50e-12,)):
+def cases(kit, corner, nets, drivers, receivers, slews=(50e-12,)):
+    if isinstance(drivers, str):
+        drivers = [drivers]
     return [Case(kit.name, corner, net, driver, receiver, rising, slew)
-            for net in nets for receiver in receivers for rising in (True, False) for slew in slews]
+            for net in nets for driver in drivers for receiver in receivers for rising in (True, False)
+            for slew in slews]
 
 
-def run_all(kit, chosen, folder, jobs=None, keep=False):
+def run_all(kit, chosen, folder, jobs=None, keep=False, methods=METHODS):
     """Every case, in a pool of ngspice workers. A failed reference run stops everything."""
     rows, done = [], 0
     with ngspice.pool(jobs or jobs_default()) as pool:
-        futures = [pool.submit(run_case, kit, case, folder, keep) for case in chosen]
+        futures = [pool.submit(run_case, kit, case, folder, keep, methods) for case in chosen]
         for future in futures:
             rows.extend(future.result())
             done += 1

@@ -10,9 +10,9 @@ SAMPLES = {
     "ci": {
         "kit": "sky130A",
         "corners": ["tt", "ss", "ff"],
-        "nets": ["short_m1", "long_m2"],
-        "driver": "sky130_fd_sc_hd__buf_2",
-        "receivers": ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"],
+        "nets": ["short_m1", "long_m2", "fork_m2", "top_long"],
+        "drivers": ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"],
+        "receivers": ["sky130_fd_sc_hd__nand3_1"],
         "slews": [50e-12],
     },
 }
@@ -32,7 +32,7 @@ def sample_cases(name, corners=None):
     kit = kits.load(sample["kit"])
     chosen = []
     for corner in corners or sample["corners"]:
-        chosen += stage.cases(kit, corner, sample["nets"], sample["driver"], sample["receivers"], sample["slews"])
+        chosen += stage.cases(kit, corner, sample["nets"], sample["drivers"], sample["receivers"], sample["slews"])
     return kit, chosen
 
 
@@ -72,7 +72,7 @@ def bench_single(out=None, corner=None, jobs=None, folder=None):
     rows = pending.read(pending.LIST)
     gated = {key for case in chosen for key in sink_keys(case) if not pending.excluded(rows, key)}
     results = stage.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
-                            folder / "runs", jobs)
+                            folder / "runs", jobs, methods=("prima",))
     write_results(results, folder / "single.csv")
     printed = set()
     for result in results:

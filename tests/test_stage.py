@@ -13,6 +13,12 @@ KIT = kits.load("sky130A")
 BUF, NAND = "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1"
 
 
+@pytest.fixture(autouse=True)
+def pin(monkeypatch):
+    """A fixed receiver pin capacitance, so that a stage test runs no cell characterisation of its own."""
+    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+
+
 def test_share_floor_and_percentage():
     assert stage.share(31e-12, 30e-12) == pytest.approx(0.5)
     assert stage.share(105e-12, 100e-12) == pytest.approx(1.0)
@@ -24,12 +30,13 @@ def test_share_floor_and_percentage():
 
 def test_window_rule(monkeypatch, tmp_path):
     monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 2000.0)
-    case = stage.Case("sky130A", "ss", "long_m2", BUF, NAND, False, 50e-12)
-    prepared = stage.prepare("sky130A", "long_m2")
+    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 3e-15)
+    case = stage.Case("sky130A", "ss", "fork_m2", BUF, NAND, False, 50e-12)
+    prepared = stage.prepare("sky130A", "fork_m2")
     thresholds = liberty.thresholds(KIT.liberty("ss"))
-    pin = liberty.pin_capacitance(KIT.liberty("ss"), NAND, "A") * thresholds.capacitive_load_unit
-    total = prepared.network.total_capacitance() + pin
-    wire = max(stage.elmore.delays(prepared.network, {"far": pin}).values())
+    total = prepared.network.total_capacitance() + 2 * 3e-15
+    wire = max(stage.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15}).values())
+    assert wire == stage.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15})["far2"]
     ramp = 50e-12 / 0.6
     want = 10 * (stage.RAMP_START + ramp + 2000.0 * total + wire)
     assert stage.window(KIT, case, prepared, tmp_path, thresholds, ramp) == pytest.approx(want, rel=1e-12)
@@ -189,8 +196,9 @@ def fork(monkeypatch):
 def test_every_sink_is_a_row(fork, tmp_path):
     rows = stage.run_case(KIT, fork, tmp_path)
     keyed = {(row["model"], row["sink"]): row for row in rows}
-    assert sorted(keyed) == [("full", "far"), ("full", "near"), ("prima", "far"), ("prima", "near")]
+    assert sorted(keyed) == sorted((model, sink) for model in ("full", *stage.METHODS) for sink in ("near", "far"))
     assert len({row["key"] for row in rows}) == 2 and all(row["key"].endswith("/" + row["sink"]) for row in rows)
+    assert all(row["folder"].endswith(row["model"]) for row in rows if not row["message"])
     assert keyed["full", "far"]["delay_ps"] > keyed["full", "near"]["delay_ps"] + 20
     for sink in ("near", "far"):
         assert keyed["prima", sink]["delay_share"] <= 1 and keyed["prima", sink]["slew_share"] <= 1
@@ -221,7 +229,7 @@ def test_row_figures_in_picoseconds():
     prepared = stage.prepare("sky130A", "short_m1")
     figures = {"delay": 123e-12, "wire_delay": 45e-12, "slew": 67e-12}
     full = {"delay": 120e-12, "wire_delay": 44e-12, "slew": 70e-12}
-    row = stage._row(_case(), prepared, "prima", "far", figures, full, 2e-9, "", "runs")
+    row = stage._row(_case(), prepared.order, "prima", "far", figures, full, 2e-9, "", "runs")
     assert (row["delay_ps"], row["wire_delay_ps"], row["slew_out_ps"]) == pytest.approx((123, 45, 67))
     assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70))
     assert row["delay_share"] == pytest.approx(3 / 6) and row["slew_share"] == pytest.approx(3 / 3.5)
@@ -231,12 +239,13 @@ def test_row_figures_in_picoseconds():
 def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeypatch, tmp_path, capsys):
     from neroma import pending, study
 
-    monkeypatch.setattr(study, "SAMPLES", {"ci": dict(study.SAMPLES["ci"], nets=["fork3"], receivers=[NAND])})
+    monkeypatch.setattr(study, "SAMPLES", {"ci": dict(study.SAMPLES["ci"], nets=["fork3"], drivers=[BUF], receivers=[NAND])})
     listed = tmp_path / "pending"
     listed.write_text("miss:sky130A/tt/fork3/buf_2/nand3_1/fall/50ps/near  delay share 1.4 measured\n")
     monkeypatch.setattr(pending, "LIST", listed)
 
-    def results(kit, chosen, folder, jobs=None, keep=False):
+    def results(kit, chosen, folder, jobs=None, keep=False, methods=stage.METHODS):
+        assert methods == ("prima",)
         rows = []
         for case in chosen:
             for sink, share in (("near", 0.25), ("far", 0.5)):
@@ -251,3 +260,22 @@ def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeyp
     # rise: near printed, far missing; fall: near is listed, far printed
     assert sorted(printed) == ["0.25", "0.5", "nan"]
     assert "rise/50ps/far has no PRIMA model" in captured.err
+
+
+@pytest.mark.ngspice
+def test_an_unstable_model_is_played_back_and_reported_as_measured(monkeypatch, tmp_path):
+    """A one-pole model with its pole at +1e9 1/s between the two ports: the run either fails or gives a figure
+    far off the full net's, and neither becomes a default."""
+    from neroma import realise
+
+    unstable = realise.PoleResidue(["near", "far"], np.array([[1e-3, -1e-3], [-1e-3, 1e-3]]), np.zeros((2, 2)),
+                                   np.array([1e9 + 0j]), np.array([[1e9, -1e9]]), np.array([[1e-3, -1e-3]]))
+    text = realise.subcircuit(unstable, "unstable")
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "playback", lambda kit, case, method, folder: stage.Playback("awe", "unstable", text, 1))
+    rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
+    model = rows[-1]
+    assert model["model"] == "awe" and model["folder"].endswith("awe")
+    assert math.isnan(model["delay_share"]) or model["delay_share"] > 1
+    if math.isnan(model["delay_share"]):
+        assert model["message"]
