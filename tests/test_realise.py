@@ -70,15 +70,17 @@ def _two_port(E):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("net", ["short_m1", "long_m2"])
-def test_written_subcircuit_in_ngspice_ac(nets, tmp_path, net):
+@pytest.mark.parametrize("net, method, q", [("short_m1", "prima", 8), ("long_m2", "prima", 8),
+                                            ("long_m2", "arnoldi", 8), ("fork_m2", "arnoldi", 12)])
+def test_written_subcircuit_in_ngspice_ac(nets, tmp_path, net, method, q):
     system = mna.stamp(spice.read(nets / f"{net}.spice"))
-    model = prima.prima(system, 8)
-    text = realise.subcircuit(realise.pole_residue(model), f"{net}_prima")
+    model = prima.prima(system, q) if method == "prima" else prima.block_arnoldi(system, q)
+    text = realise.subcircuit(realise.pole_residue(model), f"{net}_{method}")
+    ports = len(system.ports)
     for frequency in (1e7, 2e9, 3e10):
         computed = model.admittance(2j * np.pi * frequency)
-        simulated = np.column_stack([ac_column(text, f"{net}_prima", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
-                                     for column in range(2)])
+        simulated = np.column_stack([ac_column(text, f"{net}_{method}", ports, column, frequency,
+                                               tmp_path / f"{frequency:g}_{column}") for column in range(ports)])
         error = np.abs(simulated - computed).max() / np.abs(computed).max()
         assert error <= 1e-6, f"{net} at {frequency:g} Hz: {error:.3g}"
 
