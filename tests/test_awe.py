@@ -66,7 +66,7 @@ def test_y11_of_a_uniform_line_is_stable(line):
         poles = record.fits[0].poles
         assert len(poles) == record.order and np.all(poles.real < 0), f"q={record.order}: {poles}"
     x = result.record(1).fits[0].poles[0] * network.total_resistance() * network.total_capacitance()
-    assert x.real == pytest.approx(-15, rel=0.01)
+    assert x.real == pytest.approx(-15, rel=0.01, abs=0)
 
 
 def test_two_pole_pade_of_the_closed_form():
@@ -75,8 +75,8 @@ def test_two_pole_pade_of_the_closed_form():
     assert fit.fitted
     poles = np.array([(-105 - math.sqrt(7245)) / 2, (-105 + math.sqrt(7245)) / 2])
     ranked = np.argsort(fit.poles.real)
-    assert fit.poles[ranked] == pytest.approx(poles, rel=1e-9)
-    assert fit.residues[ranked] == pytest.approx((315 + 14 * poles) / (2 * poles + 105), rel=1e-9)
+    assert fit.poles[ranked] == pytest.approx(poles, rel=1e-9, abs=0)
+    assert fit.residues[ranked] == pytest.approx((315 + 14 * poles) / (2 * poles + 105), rel=1e-9, abs=0)
 
 
 # condition limit
@@ -85,11 +85,11 @@ def test_two_pole_pade_of_the_closed_form():
 def test_condition_just_past_and_under_the_limit(target, chosen):
     result = single(crafted(target), orders=(1, 2))
     record = result.record(2)
-    assert record.condition == pytest.approx(target, rel=1e-6)
+    assert record.condition == pytest.approx(target, rel=1e-6, abs=0)
     assert result.order == chosen
     if chosen == 1:
         (row, column, value, reason), = record.failed
-        assert (row, column) == (0, 0) and value == pytest.approx(target, rel=1e-6)
+        assert (row, column) == (0, 0) and value == pytest.approx(target, rel=1e-6, abs=0)
         assert "Hankel condition 1.01e+14" in reason
     else:
         assert record.passed and len(result.realised.poles) in (1, 2)
@@ -99,7 +99,7 @@ def test_condition_is_taken_at_the_entry_rate():
     fast, slow = single(time_constants(1e-11)), single(time_constants(1.0))
     assert fast.order == slow.order == 5
     for a, b in zip(fast.records, slow.records):
-        assert a.condition == pytest.approx(b.condition, rel=1e-6)
+        assert a.condition == pytest.approx(b.condition, rel=1e-6, abs=0)
     moments = time_constants(1e-11)
     assert awe.condition(awe.hankel(moments[1:], 5)) > 1e30 * awe.LIMIT
 
@@ -115,7 +115,7 @@ def test_highest_order_is_played_back_above_a_failed_one():
 def test_unstable_pole_is_realised():
     result = single([1e-3, 2e-12, 1e-22], orders=(1,))
     assert result.order == 1
-    assert result.realised.poles[0].real == pytest.approx(2e10, rel=1e-12)
+    assert result.realised.poles[0].real == pytest.approx(2e10, rel=1e-12, abs=0)
 
 
 # garbled input
@@ -176,7 +176,7 @@ def test_failing_entry_first_and_last(failing):
     moments[:, 1 - failing, 1 - failing] = good
     result = awe.from_moments(moments, 1.0, ["a", "b"], orders=(1, 2))
     record = result.record(2)
-    assert record.condition == pytest.approx(1.01e14, rel=1e-6)
+    assert record.condition == pytest.approx(1.01e14, rel=1e-6, abs=0)
     assert [(row, column) for row, column, _, _ in record.failed] == [(failing, failing)]
     assert result.order == 1
 

@@ -24,22 +24,22 @@ def test_delays_of_a_tree_against_the_sum_of_r_times_downstream_c():
     # T_D(s1) = R1 (C1 + C2 + C3 + 2 pins) + R2 (C2 + pin), T_D(s2) likewise with R3 and C3
     pin = 0.5 * FEMTO
     found = elmore.delays(tree(), {"s1": pin, "s2": pin})
-    assert found["s1"] == pytest.approx(100 * 7e-15 + 200 * 2.5e-15, rel=1e-12)
-    assert found["s2"] == pytest.approx(100 * 7e-15 + 300 * 3.5e-15, rel=1e-12)
+    assert found["s1"] == pytest.approx(100 * 7e-15 + 200 * 2.5e-15, rel=1e-12, abs=0)
+    assert found["s2"] == pytest.approx(100 * 7e-15 + 300 * 3.5e-15, rel=1e-12, abs=0)
 
 
 def test_coupling_is_grounded_at_full_value():
     found = elmore.delays(tree(coupling=1 * FEMTO))
-    assert found["s1"] == pytest.approx(100 * 8e-15 + 200 * 3e-15, rel=1e-12)
-    assert found["s2"] == pytest.approx(100 * 8e-15 + 300 * 4e-15, rel=1e-12)
-    assert elmore.model(tree(coupling=1 * FEMTO), {"s1": 0.0, "s2": 0.0}).capacitance == pytest.approx(8e-15)
+    assert found["s1"] == pytest.approx(100 * 8e-15 + 200 * 3e-15, rel=1e-12, abs=0)
+    assert found["s2"] == pytest.approx(100 * 8e-15 + 300 * 4e-15, rel=1e-12, abs=0)
+    assert elmore.model(tree(coupling=1 * FEMTO), {"s1": 0.0, "s2": 0.0}).capacitance == pytest.approx(8e-15, rel=1e-6, abs=0)
 
 
 def test_driver_port_carries_the_net_and_the_pins():
     built = elmore.model(tree(), {"s1": 0.5 * FEMTO, "s2": 0.25 * FEMTO})
-    assert built.capacitance == pytest.approx(6.75e-15, rel=1e-12)
+    assert built.capacitance == pytest.approx(6.75e-15, rel=1e-12, abs=0)
     assert built.order == 2
-    assert sorted(built.poles.real) == pytest.approx(sorted(-1 / value for value in built.delays.values()))
+    assert sorted(built.poles.real) == pytest.approx(sorted(-1 / value for value in built.delays.values()), rel=1e-6, abs=0)
 
 
 def test_a_receiver_port_without_a_pin_capacitance_fails():
@@ -78,6 +78,6 @@ def test_subcircuit_step_response_in_ngspice(tmp_path):
         wave = run.vectors[f"v({port})"]
         level = 1 - math.exp(-1)
         crossed = time[np.flatnonzero(wave >= level)[0]]
-        assert crossed == pytest.approx(built.delays[port] + 1e-15, rel=0.02)
+        assert crossed == pytest.approx(built.delays[port] + 1e-15, rel=0.02, abs=0)
     charge = -np.trapezoid(run.vectors["i(vd)"], time)
-    assert charge == pytest.approx(built.capacitance, rel=0.02)
+    assert charge == pytest.approx(built.capacitance, rel=0.02, abs=0)

@@ -20,8 +20,8 @@ def test_median_of_even_count_either_order():
 
 def test_value_past_the_line_is_reported_as_is():
     figures = characterise.summary(rows([25.01, -25.02]))
-    assert figures["median"] == pytest.approx(25.015)
-    assert figures["worst"] == pytest.approx(25.02)
+    assert figures["median"] == pytest.approx(25.015, rel=1e-6, abs=0)
+    assert figures["worst"] == pytest.approx(25.02, rel=1e-6, abs=0)
 
 
 def test_missing_figure_gives_nan():
@@ -38,7 +38,7 @@ def test_ramp_follows_derate(monkeypatch):
     line = next(line for line in deck.splitlines() if line.startswith("Vin"))
     points = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
     # a 60 ps library transition is 30 ps between 20 % and 80 %, so 50 ps from rail to rail
-    assert points[4] - points[2] == pytest.approx(50e-12)
+    assert points[4] - points[2] == pytest.approx(50e-12, rel=1e-6, abs=0)
 
 
 def test_unknown_kit_fails():
@@ -53,5 +53,5 @@ def test_lumped_step_is_a_fiftieth_of_the_ramp():
     deck = characterise.lumped_deck(kit, "tt", "sky130_fd_sc_hd__buf_2", True, 60e-12, 1e-14, 1e-9)
     step, stop, _, most = (float(value) for value in next(line for line in deck.splitlines()
                                                            if line.startswith(".tran")).split()[1:])
-    assert step == most == pytest.approx(ramp / 50, rel=1e-6)
-    assert stop == pytest.approx(1e-9)
+    assert step == most == pytest.approx(ramp / 50, rel=1e-6, abs=0)
+    assert stop == pytest.approx(1e-9, rel=1e-6, abs=0)

@@ -15,17 +15,17 @@ def test_tt_thresholds():
     assert (limits.slew_lower_threshold_pct_rise, limits.slew_lower_threshold_pct_fall) == (20, 20)
     assert (limits.slew_upper_threshold_pct_rise, limits.slew_upper_threshold_pct_fall) == (80, 80)
     assert limits.slew_derate_from_library == 1.0
-    assert limits.time_unit == pytest.approx(1e-9)
+    assert limits.time_unit == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert limits.voltage_unit == 1.0
-    assert limits.capacitive_load_unit == pytest.approx(1e-12)
-    assert limits.voltage == pytest.approx(1.8)
+    assert limits.capacitive_load_unit == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert limits.voltage == pytest.approx(1.8, rel=1e-6, abs=0)
 
 
 def test_made_up_header_units():
     limits = liberty.thresholds(CASES / "swapped.lib")
-    assert limits.time_unit == pytest.approx(1e-12)
-    assert limits.voltage_unit == pytest.approx(1e-3)
-    assert limits.capacitive_load_unit == pytest.approx(1e-15)
+    assert limits.time_unit == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert limits.voltage_unit == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert limits.capacitive_load_unit == pytest.approx(1e-15, rel=1e-6, abs=0)
     assert limits.slew_derate_from_library == 0.5
     assert limits.voltage == 1200
 
@@ -49,7 +49,7 @@ def test_buf_2_table():
         assert table.values.shape == (7, 7)
         assert table.template == "del_1_7_7"
     # transitions in ns run to 1.5, total loads in pF stay below 0.5
-    assert found["cell_rise"].index_1[-1] == pytest.approx(1.5)
+    assert found["cell_rise"].index_1[-1] == pytest.approx(1.5, rel=1e-6, abs=0)
     assert found["cell_rise"].index_2[-1] < 0.5
     assert liberty.pin_capacitance(path, "sky130_fd_sc_hd__buf_2", "A") > 0
 
@@ -91,5 +91,5 @@ def test_levels_and_ramp_by_edge():
     falling = skewed.levels(2.0, True, False)
     assert rising == {"input": 1.0, "output": 1.0, "lower": 0.4, "upper": 1.6}
     assert falling == {"input": 1.0, "output": 0.8, "lower": 0.2, "upper": 1.8}
-    assert skewed.ramp(60e-12, True) == pytest.approx(60e-12 * 0.5 / 0.6)
-    assert skewed.ramp(60e-12, False) == pytest.approx(60e-12 * 0.5 / 0.8)
+    assert skewed.ramp(60e-12, True) == pytest.approx(60e-12 * 0.5 / 0.6, rel=1e-6, abs=0)
+    assert skewed.ramp(60e-12, False) == pytest.approx(60e-12 * 0.5 / 0.8, rel=1e-6, abs=0)

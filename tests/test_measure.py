@@ -12,14 +12,14 @@ PULSE = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
 
 
 def test_crossing_interpolates():
-    assert measure.crossing(TIME, PULSE, 0.25, True) == pytest.approx(1.25)
-    assert measure.crossing(TIME, PULSE, 0.25, False) == pytest.approx(3.75)
+    assert measure.crossing(TIME, PULSE, 0.25, True) == pytest.approx(1.25, rel=1e-6, abs=0)
+    assert measure.crossing(TIME, PULSE, 0.25, False) == pytest.approx(3.75, rel=1e-6, abs=0)
 
 
 def test_after_skips_an_earlier_crossing():
     wave = np.array([0.0, 1.0, 0.0, 1.0, 0.0, 0.0])
-    assert measure.crossing(TIME, wave, 0.5, True) == pytest.approx(0.5)
-    assert measure.crossing(TIME, wave, 0.5, True, after=1.0) == pytest.approx(2.5)
+    assert measure.crossing(TIME, wave, 0.5, True) == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert measure.crossing(TIME, wave, 0.5, True, after=1.0) == pytest.approx(2.5, rel=1e-6, abs=0)
 
 
 def test_missing_crossing_is_nan():
@@ -31,8 +31,8 @@ def test_missing_crossing_is_nan():
 
 def test_delay_takes_b_after_a():
     later = np.array([1.0, 1.0, 1.0, 0.0, 0.0, 1.0])
-    assert measure.delay(TIME, PULSE, later, 0.5, 0.5, True, False) == pytest.approx(1.0)
-    assert measure.delay(TIME, PULSE, later, 0.5, 0.5, True, True) == pytest.approx(3.0)
+    assert measure.delay(TIME, PULSE, later, 0.5, 0.5, True, False) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert measure.delay(TIME, PULSE, later, 0.5, 0.5, True, True) == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 def test_garbled_input_raises():
@@ -48,9 +48,9 @@ def test_garbled_input_raises():
 
 def test_slew_divides_by_derate():
     # 0.2 to 0.8 takes 0.6 on the rising edge, so a derate of 0.5 reports 1.2
-    assert measure.slew(TIME, PULSE, 0.2, 0.8, True) == pytest.approx(0.6)
-    assert measure.slew(TIME, PULSE, 0.2, 0.8, True, derate=0.5) == pytest.approx(1.2)
-    assert measure.slew(TIME, PULSE, 0.2, 0.8, False, derate=0.5) == pytest.approx(1.2)
+    assert measure.slew(TIME, PULSE, 0.2, 0.8, True) == pytest.approx(0.6, rel=1e-6, abs=0)
+    assert measure.slew(TIME, PULSE, 0.2, 0.8, True, derate=0.5) == pytest.approx(1.2, rel=1e-6, abs=0)
+    assert measure.slew(TIME, PULSE, 0.2, 0.8, False, derate=0.5) == pytest.approx(1.2, rel=1e-6, abs=0)
 
 
 @pytest.mark.ngspice

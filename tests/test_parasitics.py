@@ -35,10 +35,10 @@ def test_rlc_card_forms(cases):
     assert network.ports == ["near", "far"]
     values = {element.name: element.value for element in network.elements}
     assert values["R2"] == 2.5
-    assert values["L1"] == pytest.approx(1e-9)
-    assert values["C2"] == pytest.approx(10e-15)
-    assert values["Cc"] == pytest.approx(0.5e-15)
-    assert network.total_capacitance() == pytest.approx(25.5e-15)
+    assert values["L1"] == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert values["C2"] == pytest.approx(10e-15, rel=1e-6, abs=0)
+    assert values["Cc"] == pytest.approx(0.5e-15, rel=1e-6, abs=0)
+    assert network.total_capacitance() == pytest.approx(25.5e-15, rel=1e-6, abs=0)
 
 
 def test_ports_outside_a_subcircuit():
@@ -52,8 +52,8 @@ def test_written_network_reads_back(nets):
     network = spice.read(nets / "long_m2.spice")
     again = spice.parse(spice.write(network), "again")
     assert again.ports == network.ports
-    assert again.total_resistance() == pytest.approx(network.total_resistance(), rel=1e-12)
-    assert again.total_capacitance() == pytest.approx(network.total_capacitance(), rel=1e-12)
+    assert again.total_resistance() == pytest.approx(network.total_resistance(), rel=1e-12, abs=0)
+    assert again.total_capacitance() == pytest.approx(network.total_capacitance(), rel=1e-12, abs=0)
 
 
 def test_zero_values_are_dropped_and_joined(cases):

@@ -14,7 +14,7 @@ def test_hand_case_passes():
     record = passivity.check(prima.prima(mna.stamp(spice.parse(ONE_PORT)), 2))
     assert record.stable and record.g_definite is True and record.c_definite is True and record.sweep_ok
     assert record.passed
-    assert record.poles == pytest.approx([-2.0])
+    assert record.poles == pytest.approx([-2.0], rel=1e-6, abs=0)
 
 
 def test_negative_conductance_is_flagged():
@@ -22,7 +22,7 @@ def test_negative_conductance_is_flagged():
                          np.array([[1.0]]), congruence=True)
     record = passivity.check(model)
     assert not record.stable
-    assert record.poles == pytest.approx([1.0])
+    assert record.poles == pytest.approx([1.0], rel=1e-6, abs=0)
     assert record.g_definite is False
     assert not record.sweep_ok
     assert not record.passed
@@ -45,7 +45,7 @@ def test_stable_but_not_passive_is_caught_by_the_sweep():
     assert record.stable
     assert record.g_definite == "no congruence form"
     assert not record.sweep_ok
-    assert record.sweep_worst == pytest.approx(-2.0 / 4.0, rel=1e-3)
+    assert record.sweep_worst == pytest.approx(-2.0 / 4.0, rel=1e-3, abs=0)
     assert "not applicable" in record.lines()[1]
 
 
@@ -60,7 +60,7 @@ def test_sweep_worst_picks_the_least_in_both_orders():
     first = ReducedModel("arnoldi", 1, ["p"], np.eye(1), np.eye(1) * 1e-9, np.array([[-1.0]]), np.eye(1))
     worst_low, at_low = passivity.worst_hermitian(first, [1e3, 1e12])
     worst_high, at_high = passivity.worst_hermitian(first, [1e12, 1e3])
-    assert worst_low == worst_high == pytest.approx(-1.0, rel=1e-6)
+    assert worst_low == worst_high == pytest.approx(-1.0, rel=1e-6, abs=0)
     assert at_low == at_high == 1e3
 
 
@@ -110,7 +110,7 @@ def test_record_judges_the_split_not_the_pencil():
     model = _far_pair(-0.2)
     assert np.abs(scipy.linalg.eigvals(model.G, -model.C)).max() > 2e20
     record = passivity.check(model)
-    assert record.poles == pytest.approx([-1e10])
+    assert record.poles == pytest.approx([-1e10], rel=1e-6, abs=0)
     assert record.sweep_points == 200
     assert record.passed, record.lines()
 

@@ -53,7 +53,7 @@ def test_input_node_holds_only_the_source_and_the_pin():
 @pytest.mark.parametrize("rise, fall", [(2e-15, 3e-15), (3e-15, 2e-15)])
 def test_edges_are_averaged(monkeypatch, tmp_path, rise, fall):
     monkeypatch.setattr(characterise.ngspice, "run", made_run({"rise": rise, "fall": fall}))
-    assert characterise.pin_capacitance(KIT, "tt", NAND, tmp_path) == pytest.approx(2.5e-15, rel=1e-9)
+    assert characterise.pin_capacitance(KIT, "tt", NAND, tmp_path) == pytest.approx(2.5e-15, rel=1e-9, abs=0)
 
 
 def test_settling_limit(monkeypatch, tmp_path):
@@ -90,7 +90,7 @@ def test_garbled_run_fails(monkeypatch, tmp_path, spoil, message):
 @pytest.mark.ngspice
 def test_linear_capacitor(tmp_path):
     kit = made_kit(tmp_path, "C1 A VGND 2f\nR1 X VGND 1k")
-    assert characterise.pin_capacitance(kit, "tt", "made_cell", tmp_path / "runs") == pytest.approx(2e-15, rel=0.01)
+    assert characterise.pin_capacitance(kit, "tt", "made_cell", tmp_path / "runs") == pytest.approx(2e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.ngspice

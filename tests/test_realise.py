@@ -19,19 +19,19 @@ def test_improper_term_goes_to_d_and_e():
     system = mna.stamp(spice.parse(".subckt one p\nR1 p 0 250\nC1 p 0 2p\n.ends\n"))
     realised = realise.pole_residue(dense(system))
     assert len(realised.poles) == 0
-    assert realised.D[0, 0] == pytest.approx(1 / 250, rel=1e-9)
-    assert realised.E[0, 0] == pytest.approx(2e-12, rel=1e-9)
+    assert realised.D[0, 0] == pytest.approx(1 / 250, rel=1e-9, abs=0)
+    assert realised.E[0, 0] == pytest.approx(2e-12, rel=1e-9, abs=0)
 
 
 def test_port_capacitance_beside_a_pole():
     # Y = s Cp + 1 / (R + 1 / (s C)): one pole at -1/(RC), E = Cp
     system = mna.stamp(spice.parse(".subckt one p\nCp p 0 3f\nR1 p m 100\nC1 m 0 20f\n.ends\n"))
     realised = realise.pole_residue(dense(system))
-    assert realised.poles == pytest.approx([-1 / (100 * 20e-15)], rel=1e-9)
-    assert realised.E[0, 0] == pytest.approx(3e-15, rel=1e-9)
+    assert realised.poles == pytest.approx([-1 / (100 * 20e-15)], rel=1e-9, abs=0)
+    assert realised.E[0, 0] == pytest.approx(3e-15, rel=1e-9, abs=0)
     for s in (1e9j, 5e11j):
         want = s * 3e-15 + 1 / (100 + 1 / (s * 20e-15))
-        assert realised.admittance(s)[0, 0] == pytest.approx(want, rel=1e-9)
+        assert realised.admittance(s)[0, 0] == pytest.approx(want, rel=1e-9, abs=0)
 
 
 def test_pole_residue_equals_the_pencil(nets):
@@ -154,8 +154,8 @@ def test_split_limit_just_past_on_each_side():
     above = realise.pole_residue(_two_poles(1.1e-6))
     below = realise.pole_residue(_two_poles(0.9e-6))
     assert len(above.poles) == 2 and above.D[0, 0] == pytest.approx(0.0, abs=1e-12)
-    assert len(below.poles) == 1 and below.D[0, 0] == pytest.approx(1.0, rel=1e-9)
-    assert below.E[0, 0] == pytest.approx(-0.9e-18, rel=1e-6)
+    assert len(below.poles) == 1 and below.D[0, 0] == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert below.E[0, 0] == pytest.approx(-0.9e-18, rel=1e-6, abs=0)
 
 
 def test_split_of_a_rank_deficient_c():
@@ -165,7 +165,7 @@ def test_split_of_a_rank_deficient_c():
     assert np.linalg.matrix_rank(model.C, tol=1e-9 * np.abs(model.C).max()) == 1
     realised = realise.pole_residue(model)
     assert len(realised.poles) == 0
-    assert realised.D == pytest.approx(np.array([[0.1, -0.1], [-0.1, 0.1]]), rel=1e-9)
+    assert realised.D == pytest.approx(np.array([[0.1, -0.1], [-0.1, 0.1]]), rel=1e-9, abs=0)
     assert realised.E == pytest.approx(np.array([[0.0, 0.0], [0.0, 1e-15]]), abs=1e-27)
 
 
@@ -188,7 +188,7 @@ def test_split_of_a_full_rank_c_with_a_far_pair():
     finite = scipy.linalg.eigvals(model.G, -model.C)
     assert np.all(np.isfinite(finite)) and np.abs(finite).max() > 2e20
     realised = realise.pole_residue(model)
-    assert realised.poles == pytest.approx([-1e10])
+    assert realised.poles == pytest.approx([-1e10], rel=1e-6, abs=0)
     for frequency in (1e6, 1e9, 5e10):
         s = 2j * np.pi * frequency
         assert abs(realised.admittance(s) - model.admittance(s)).max() <= 1e-8 * abs(model.admittance(s)).max()

@@ -29,16 +29,16 @@ def test_arnoldi_one_port_pole_and_first_moment():
     model = prima.block_arnoldi(system, 2)
     poles = passivity.poles(model)
     assert len(poles) == 1
-    assert poles[0] == pytest.approx(-2.0, rel=1e-9)
+    assert poles[0] == pytest.approx(-2.0, rel=1e-9, abs=0)
     first = model.moments(2, 1.0)[1][0, 0]
-    assert first == pytest.approx(0.25, rel=1e-9)
+    assert first == pytest.approx(0.25, rel=1e-9, abs=0)
 
 
 def test_prima_one_port_is_exact():
     system = mna.stamp(spice.parse(ONE_PORT))
     model = prima.prima(system, 2)
     for s in (0.0, 0.5j, 3.0 + 1j):
-        assert model.admittance(s)[0, 0] == pytest.approx((1 + s) / (2 + s), rel=1e-12)
+        assert model.admittance(s)[0, 0] == pytest.approx((1 + s) / (2 + s), rel=1e-12, abs=0)
 
 
 def test_one_lu_and_q_back_substitutions(nets):
@@ -84,11 +84,11 @@ def test_order_search_error_measures_in_both_orders():
     near[1, 0, 0] = 2.02
     far = full.copy()
     far[0, 1, 1] = 1.03
-    assert order.errors(full, near)[0] == pytest.approx(0.01)
-    assert order.errors(full, far)[0] == pytest.approx(0.015)
+    assert order.errors(full, near)[0] == pytest.approx(0.01, rel=1e-6, abs=0)
+    assert order.errors(full, far)[0] == pytest.approx(0.015, rel=1e-6, abs=0)
     both = far.copy()
     both[1, 0, 0] = 2.02
-    assert order.errors(full, both)[0] == pytest.approx(0.015)
+    assert order.errors(full, both)[0] == pytest.approx(0.015, rel=1e-6, abs=0)
 
 
 def test_order_search_just_past_the_tolerance():
@@ -108,9 +108,9 @@ def test_net_that_misses_at_q_max_is_reported():
 
 def test_elmore_of_a_uniform_line():
     network = ladder(100, 1000.0, 100e-15)
-    assert elmore.delays(network)["far"] == pytest.approx(0.5 * 1000.0 * 100e-15, rel=1e-12)
+    assert elmore.delays(network)["far"] == pytest.approx(0.5 * 1000.0 * 100e-15, rel=1e-12, abs=0)
     loaded = elmore.delays(network, {"far": 10e-15})["far"]
-    assert loaded == pytest.approx(0.5 * 1000.0 * 100e-15 + 1000.0 * 10e-15, rel=1e-12)
+    assert loaded == pytest.approx(0.5 * 1000.0 * 100e-15 + 1000.0 * 10e-15, rel=1e-12, abs=0)
 
 
 def _step_delay(text, name, folder):
@@ -135,9 +135,9 @@ def test_order_search_case_in_the_time_domain(tmp_path):
     delivered = prima.prima(system, order.delivered_order(system).order)
     lost = _step_delay(realise.subcircuit(realise.pole_residue(weak), "weak"), "weak", tmp_path / "weak")
     kept = _step_delay(realise.subcircuit(realise.pole_residue(delivered), "kept"), "kept", tmp_path / "kept")
-    assert full == pytest.approx(np.log(2) * 5000 * 50e-15, rel=0.03)
+    assert full == pytest.approx(np.log(2) * 5000 * 50e-15, rel=0.03, abs=0)
     assert full - lost > 150e-12
-    assert kept == pytest.approx(full, rel=0.01)
+    assert kept == pytest.approx(full, rel=0.01, abs=0)
 
 
 def test_row_sum_floor_just_past():
@@ -146,8 +146,8 @@ def test_row_sum_floor_just_past():
     inside, outside = full.copy(), full.copy()
     inside[0, 0, 0] += 0.9e-11
     outside[0, 0, 0] += 1.1e-11
-    assert order.errors(full, inside)[1] == pytest.approx(0.009, rel=1e-3)
-    assert order.errors(full, outside)[1] == pytest.approx(0.011, rel=1e-3)
+    assert order.errors(full, inside)[1] == pytest.approx(0.009, rel=1e-3, abs=0)
+    assert order.errors(full, outside)[1] == pytest.approx(0.011, rel=1e-3, abs=0)
 
 
 def _zero_capacitor_line():

@@ -20,9 +20,9 @@ def pin(monkeypatch):
 
 
 def test_share_floor_and_percentage():
-    assert stage.share(31e-12, 30e-12) == pytest.approx(0.5)
-    assert stage.share(105e-12, 100e-12) == pytest.approx(1.0)
-    assert stage.share(95e-12, 100e-12) == pytest.approx(1.0)
+    assert stage.share(31e-12, 30e-12) == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert stage.share(105e-12, 100e-12) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert stage.share(95e-12, 100e-12) == pytest.approx(1.0, rel=1e-6, abs=0)
     assert stage.share(105.1e-12, 100e-12) > 1.0
     assert stage.share(100e-12, 105.1e-12) < stage.share(105.1e-12, 100e-12)
     assert math.isnan(stage.share(math.nan, 100e-12))
@@ -39,7 +39,7 @@ def test_window_rule(monkeypatch, tmp_path):
     assert wire == stage.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15})["far2"]
     ramp = 50e-12 / 0.6
     want = 10 * (stage.RAMP_START + ramp + 2000.0 * total + wire)
-    assert stage.window(KIT, case, prepared, tmp_path, thresholds, ramp) == pytest.approx(want, rel=1e-12)
+    assert stage.window(KIT, case, prepared, tmp_path, thresholds, ramp) == pytest.approx(want, rel=1e-12, abs=0)
 
 
 def _case(net="short_m1", rising=True, corner="tt"):
@@ -147,14 +147,14 @@ def test_window_doubles_at_most_twice(monkeypatch, tmp_path):
     run, stops = _flat_run(3.5e-9)
     monkeypatch.setattr(stage.ngspice, "run", run)
     rows = stage.run_case(KIT, _case(), tmp_path)
-    assert stops[:3] == pytest.approx([1e-9, 2e-9, 4e-9])
+    assert stops[:3] == pytest.approx([1e-9, 2e-9, 4e-9], rel=1e-6, abs=0)
     assert rows[0]["full_delay_ps"] > 3000
 
     run, stops = _flat_run(4.5e-9)
     monkeypatch.setattr(stage.ngspice, "run", run)
     with pytest.raises(stage.ReferenceFailed, match="2 doublings"):
         stage.run_case(KIT, _case(), tmp_path / "late")
-    assert stops == pytest.approx([1e-9, 2e-9, 4e-9])
+    assert stops == pytest.approx([1e-9, 2e-9, 4e-9], rel=1e-6, abs=0)
 
 
 def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsys):
@@ -177,8 +177,8 @@ def test_input_ramp_follows_the_edge_thresholds():
     skewed = dataclasses.replace(thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
     _, rise = stage._deck(KIT, _case(rising=True), prepared, "full", 1e-9, skewed)
     _, fall = stage._deck(KIT, _case(rising=False), prepared, "full", 1e-9, skewed)
-    assert rise == pytest.approx(50e-12 / 0.6)
-    assert fall == pytest.approx(50e-12 / 0.8)
+    assert rise == pytest.approx(50e-12 / 0.6, rel=1e-6, abs=0)
+    assert fall == pytest.approx(50e-12 / 0.8, rel=1e-6, abs=0)
 
 
 FORK = Path(__file__).parent / "cases" / "stage" / "fork3.spice"
@@ -230,10 +230,10 @@ def test_row_figures_in_picoseconds():
     figures = {"delay": 123e-12, "wire_delay": 45e-12, "slew": 67e-12}
     full = {"delay": 120e-12, "wire_delay": 44e-12, "slew": 70e-12}
     row = stage._row(_case(), prepared.order, "prima", "far", figures, full, 2e-9, "", "runs")
-    assert (row["delay_ps"], row["wire_delay_ps"], row["slew_out_ps"]) == pytest.approx((123, 45, 67))
-    assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70))
-    assert row["delay_share"] == pytest.approx(3 / 6) and row["slew_share"] == pytest.approx(3 / 3.5)
-    assert row["window_ns"] == pytest.approx(2) and row["order"] == prepared.order
+    assert (row["delay_ps"], row["wire_delay_ps"], row["slew_out_ps"]) == pytest.approx((123, 45, 67), rel=1e-6, abs=0)
+    assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70), rel=1e-6, abs=0)
+    assert row["delay_share"] == pytest.approx(3 / 6, rel=1e-6, abs=0) and row["slew_share"] == pytest.approx(3 / 3.5, rel=1e-6, abs=0)
+    assert row["window_ns"] == pytest.approx(2, rel=1e-6, abs=0) and row["order"] == prepared.order
 
 
 def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeypatch, tmp_path, capsys):
