@@ -21,13 +21,14 @@ def test_missed_takes_the_bound_itself_as_met_and_nan_as_missed():
 
 
 def test_findings_count_misses_and_the_sense_in_either_order():
-    rows = [row("elmore", 3.0, delay=160.0, key="slow"), row("elmore", 0.5, delay=95.0, key="fast")]
+    rows = [row("elmore", 3.0, delay=160.0, key="slow"), row("elmore", 0.5, delay=95.0, key="fast"),
+            row("elmore", 0.9, delay=91.0, key="faster")]
     for ordered in (rows, rows[::-1]):
         lines = report._findings(ordered)
         delay = next(line for line in lines if line.startswith("* elmore delay"))
-        assert "1 of 2 receiver ports over the bound" in delay
+        assert "1 of 3 receiver ports over the bound" in delay
         assert "worst share 3 (slow)" in delay
-        assert "below the full net's on 1 of the 2" in delay
+        assert "below the full net's on 2 of the 3" in delay
 
 
 def test_worst_folders_name_the_run_of_the_worst_row():

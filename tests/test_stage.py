@@ -279,3 +279,22 @@ def test_an_unstable_model_is_played_back_and_reported_as_measured(monkeypatch, 
     assert math.isnan(model["delay_share"]) or model["delay_share"] > 1
     if math.isnan(model["delay_share"]):
         assert model["message"]
+
+
+def test_each_method_plays_its_own_model(tmp_path):
+    case = _case("long_m2")
+    for method in stage.METHODS:
+        model = stage.playback(KIT, case, method, tmp_path)
+        assert model.method == method and model.name.startswith(f"long_m2_{method}")
+        assert model.text.startswith(f".subckt {model.name} ")
+
+
+def test_elmore_model_of_a_case_takes_the_measured_pin(tmp_path):
+    case = _case("long_m2", corner="ff")
+    network = stage.prepare("sky130A", "long_m2").network
+    model = stage.elmore_model(KIT, case, tmp_path)
+    drive = float(next(line for line in model.text.splitlines() if line.startswith("Cdrive")).split()[-1])
+    assert drive == pytest.approx(network.total_capacitance() + 2e-15, rel=1e-9, abs=0)
+    resistor = float(next(line for line in model.text.splitlines() if line.startswith("Rst2")).split()[-1])
+    delay = stage.elmore.delays(network, {"far": 2e-15})["far"]
+    assert resistor * stage.elmore.STATE_CAPACITANCE == pytest.approx(delay, rel=1e-9, abs=0)
