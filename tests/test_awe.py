@@ -156,6 +156,17 @@ def test_rounding_entry_has_no_poles():
     assert result.realised.D[0, 1] == -2e-3
 
 
+
+@pytest.mark.parametrize("share, poles", [(1e-11, 3), (1e-13, 0)])
+def test_weak_entry_just_either_side_of_the_rounding_floor(share, poles):
+    """An entry at 1e-11 of the largest is fitted, one at 1e-13 is rounding."""
+    moments = np.zeros((11, 2, 2))
+    moments[:, 0, 0] = moments[:, 1, 1] = time_constants(1e-11)
+    moments[1:, 0, 1] = share * time_constants(1e-11)[1:]
+    fits = awe.from_moments(moments, 1.0, ["a", "b"]).record(3).fits
+    assert len(fits[1].poles) == poles
+
+
 # worst and highest in both orders
 
 @pytest.mark.parametrize("conditions", [[1e15, 3.0, None], [None, 3.0, 1e15]])
