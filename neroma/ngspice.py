@@ -75,9 +75,14 @@ def run(deck, folder, keep=False):
     return Run(True, "", folder, vectors)
 
 
+def cores():
+    """The cores this process may run on, which a CI runner can hold below the machine's count."""
+    return len(os.sched_getaffinity(0))
+
+
 @contextlib.contextmanager
 def pool(jobs=None):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as executor:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or cores()) as executor:
         yield executor
 
 

@@ -310,4 +310,4 @@ def run_all(kit, chosen, folder, jobs=None, keep=False, methods=METHODS):
 
 
 def jobs_default():
-    return int(os.environ.get("NEROMA_JOBS", 0)) or os.cpu_count()
+    return int(os.environ.get("NEROMA_JOBS", 0)) or ngspice.cores()
