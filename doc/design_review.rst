@@ -29,7 +29,11 @@ the part.
        so no Padé model would be written on the nets that matter.
      - serious
      - AWE runs at its own orders (one to five poles) and plays back the highest below a condition of 1e14.
-     - Not built yet (``todo:method-awe``).
+     - ``tests/test_awe.py::test_condition_just_past_and_under_the_limit`` (1.01e14 is recorded and not played
+       back, 0.99e14 is played back), ``test_highest_order_is_played_back_above_a_failed_one`` and
+       ``test_delivered_order_of_prima_on_long_m2`` (at q = 8 every entry of ``long_m2`` fails, at 1.8e16 to
+       2e17). The CI study plays AWE back at five poles per entry on every net and reports its conditions at the
+       PRIMA order.
    * - 3
      - Under the planted sign flip of the branch rows an RC net's Y(s) becomes −Y(s). The order search compares
        with the same wrong Y and passes, so only a missing value would show it.
@@ -43,8 +47,9 @@ the part.
      - serious
      - Window = 10 × (ramp + R_drive·C_total + largest Elmore delay), R_drive from Neroma's own lumped-load runs,
        doubled at most twice.
-     - The rule is built and checked against a hand sum in ``tests/test_stage.py::test_window_rule``. The case
-       itself waits for ``top_long`` (``todo:window-ss-nand3-top_long``).
+     - ``tests/test_stage.py::test_window_rule`` holds the rule against a sum on ``fork_m2`` with two receivers.
+       The case is part of the CI study (``sky130A/ss/top_long/nand3_1/nand3_1/fall/50ps``), whose report gives
+       its far-end delay and slew against the window.
    * - 5
      - A ``miss:`` row can outlive its miss, and a net that misses the order criterion can leave the gated sample
        with no row at all.
@@ -106,7 +111,8 @@ the part.
        (x = +3 at one pole on a uniform line), so every AWE playback would diverge.
      - serious
      - Fit q poles to (Yᵢⱼ − m0)/s from m1 … m2q and add m0 back as a direct term.
-     - Not built yet. The rule and its test stand in ``todo:method-awe``.
+     - ``tests/test_awe.py::test_y11_of_a_uniform_line_is_stable`` (left half-plane poles at one to five poles on
+       ``long_m2``, the one-pole fit at x = −15 within 1 %) and ``test_two_pole_pade_of_the_closed_form``.
    * - 14
      - AWE on the paper's lossy line at five poles has a Hankel condition of 1e19 or more when the moments are
        scaled at 2π·50 GHz, so it would be recorded as a failure and the Padé passivity verdict never computed.
@@ -114,7 +120,8 @@ the part.
      - serious
      - Each entry's moments are scaled by that entry's own rate before the Hankel matrix is formed, and the limit
        of 1e14 is judged after that scaling.
-     - Not built yet (``todo:method-awe``, ``todo:lossy-line``).
+     - ``tests/test_awe.py::test_condition_is_taken_at_the_entry_rate`` holds the rule on an entry at 1e-11 s and
+       at 1 s. The lossy line is not built yet (``todo:lossy-line``).
    * - 15
      - The check that the first unmatched block moment differs fails on correct code at high order, because on
        ``long_m2`` that moment agrees to 2e−13 once q ≥ 16, and ``short_m1`` is smaller than q_max.
@@ -154,3 +161,9 @@ the part.
        ``tests/test_passivity.py::test_sweep_counts_a_missing_value_as_the_worst_first_or_last``. Every sink of a
        single net is a row (``tests/test_stage.py::test_every_sink_is_a_row``). The victim role waits for the bus
        bench (``todo:bus-bench``).
+
+The skip-orthogonalisation fault was also worked in the review. Skipping the step of the first new block against
+the first block leaves X spanning the same Krylov space, so PRIMA's matched moments survive it, while the block
+Arnoldi model, which uses H, loses M0. The patch ``tests/faults/skip_orthogonalisation.patch`` is a ``[[fault]]``
+of ``signoff/neroma_sky130.toml``. Under it ``tests/test_moments.py`` prints ``block moments differ`` for block
+Arnoldi at the delivered order of ``long_m2`` (q = 8, M0 off by 0.65 of its norm) and at q = 8 on ``short_m1``.

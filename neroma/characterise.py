@@ -59,15 +59,13 @@ def output_rising(kit, cell, input_rising):
     raise kits.KitError(f"cell {cell} has timing sense {sense}, only unate arcs are supported")
 
 
-def lumped_deck(kit, corner, cell, input_rising, transition_s, load_f, stop, extra=()):
-    limits = liberty.thresholds(kit.liberty(corner))
+def cell_deck(kit, corner, cell, input_rising, title, ramp, load_f, stop, extra=()):
+    """One cell between an ideal input ramp of the given 0 to 100 % time and a lumped load."""
     vdd = kit.supply(corner)
-    ramp = limits.ramp(transition_s, input_rising)
     info = kit.cell(cell)
-    edge = "rise" if input_rising else "fall"
     number = "{:.9g}".format
     return testbench.render("cell.sp.j2",
-        title=f"lumped load {cell} input {edge} {number(transition_s)} s load {number(load_f)} F",
+        title=title,
         header=kit.header(corner),
         vdd=number(vdd),
         first=number(0.0 if input_rising else vdd),
@@ -80,6 +78,14 @@ def lumped_deck(kit, corner, cell, input_rising, transition_s, load_f, stop, ext
         stop=number(stop),
         extra=list(extra),
     )
+
+
+def lumped_deck(kit, corner, cell, input_rising, transition_s, load_f, stop, extra=()):
+    limits = liberty.thresholds(kit.liberty(corner))
+    ramp = limits.ramp(transition_s, input_rising)
+    edge = "rise" if input_rising else "fall"
+    title = f"lumped load {cell} input {edge} {transition_s:.9g} s load {load_f:.9g} F"
+    return cell_deck(kit, corner, cell, input_rising, title, ramp, load_f, stop, extra)
 
 
 def lumped_run(kit, corner, cell, input_rising, transition_s, load_f, folder, extra=()):
@@ -141,24 +147,9 @@ def drive_resistance(kit, corner, cell, folder):
 
 
 def pin_deck(kit, corner, cell, input_rising, stop):
-    vdd = kit.supply(corner)
-    info = kit.cell(cell)
     edge = "rise" if input_rising else "fall"
-    number = "{:.9g}".format
-    return testbench.render("cell.sp.j2",
-        title=f"pin capacitance {cell} input {edge}",
-        header=kit.header(corner),
-        vdd=number(vdd),
-        first=number(0.0 if input_rising else vdd),
-        last=number(vdd if input_rising else 0.0),
-        start=number(START),
-        end=number(START + PIN_RAMP),
-        instance=kit.instance("dut", cell, {info.input: "in", info.output: "out"}),
-        load=number(PIN_LOAD),
-        step=number(PIN_RAMP / 50),
-        stop=number(stop),
-        extra=[".save i(vin)"],
-    )
+    return cell_deck(kit, corner, cell, input_rising, f"pin capacitance {cell} input {edge}", PIN_RAMP, PIN_LOAD,
+                     stop, [".save i(vin)"])
 
 
 def pin_capacitance(kit, corner, cell, folder):

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from neroma import delivery, kits, pending
+from neroma import delivery, kits, pending, stage
 from neroma.parasitics import spice
 from neroma.parasitics.network import NetworkError
 from neroma.reduction import order
@@ -28,9 +28,22 @@ def _study(arguments):
 def _model(arguments):
     network = spice.read(arguments.netlist)
     print(network.describe())
+    if arguments.method == "elmore":
+        if arguments.pin_capacitance is None:
+            print("neroma: an Elmore model needs the receivers' pin capacitance (--pin-capacitance)", file=sys.stderr)
+            return 2
+        return _written(network, stage.elmore_playback(network, arguments.pin_capacitance, f"{network.name}_elmore"),
+                        arguments.out)
     found = delivery.deliver(network, q_max=arguments.q_max)
     if found.search.tried:
         print(f"{network.name}: {found.search.describe()}")
+    if arguments.method == "arnoldi":
+        return _written(network, stage.arnoldi_model(found, f"{network.name}_arnoldi"), arguments.out)
+    if arguments.method == "awe":
+        built = stage.awe_model(found, f"{network.name}_awe")
+        for note in built.notes:
+            print(f"{network.name}: AWE {note}")
+        return _written(network, built, arguments.out)
     if found.problem:
         print(f"neroma: {found.describe()}", file=sys.stderr)
         return 1
@@ -41,8 +54,26 @@ def _model(arguments):
     if arguments.out:
         how = f"delivered as itself, {found.itself}" if found.itself else f"PRIMA model at q={found.order}"
         Path(arguments.out).write_text(f"* {network.name} {how}, written by neroma model\n" + found.text)
-    if found.record and not found.record.passed:
-        print(f"neroma: {network.name}: the passivity record fails on {', '.join(found.record.failures())}",
+    return _verdict(network, found.record)
+
+
+def _written(network, built, out):
+    """Prints the record of an Elmore, AWE or block Arnoldi model and writes its subcircuit."""
+    if not built.text:
+        print(f"neroma: {network.name}: no {built.method} model, {built.problem}", file=sys.stderr)
+        return 1
+    print(f"{network.name}: {built.method} model of order {built.order}")
+    for line in built.record.lines():
+        print(line)
+    if out:
+        Path(out).write_text(f"* {network.name} {built.method} model of order {built.order}, written by neroma model\n"
+                             + built.text)
+    return _verdict(network, built.record)
+
+
+def _verdict(network, record):
+    if record and not record.passed:
+        print(f"neroma: {network.name}: the passivity record fails on {', '.join(record.failures())}",
               file=sys.stderr)
         return 1
     return 0
@@ -80,9 +111,14 @@ def main(argv=None):
     study.add_argument("--keep", action="store_true", help="keep the raw files in the run folders")
     study.set_defaults(handler=_study)
 
-    model = commands.add_parser("model", help="delivered PRIMA order, passivity record and subcircuit of one netlist")
+    model = commands.add_parser("model", help="a reduced model of one netlist, its passivity record and subcircuit")
     model.add_argument("netlist")
     model.add_argument("--out")
+    model.add_argument("--method", choices=["prima", "arnoldi", "awe", "elmore"], default="prima",
+                       help="PRIMA at the delivered order (default), block Arnoldi at the same order, AWE at its own "
+                            "order, or Elmore")
+    model.add_argument("--pin-capacitance", type=float, metavar="F",
+                       help="pin capacitance of the receiver on every receiver port, in farads (Elmore only)")
     model.add_argument("--q-max", type=int, help=f"highest order tried (default: max({order.Q_MAX}, 4N))")
     model.set_defaults(handler=_model)
 

@@ -103,12 +103,12 @@ def _net_models(kit, net):
     delivered = "itself" if prepared.itself else prepared.order
     found = {"prima": Playback("prima", prepared.name, prepared.text, delivered if prepared.ok else "",
                                prepared.record, prepared.problem)}
-    found["arnoldi"] = _arnoldi(prepared, f"{net}_arnoldi")
-    found["awe"] = _awe(prepared, f"{net}_awe")
+    found["arnoldi"] = arnoldi_model(prepared, f"{net}_arnoldi")
+    found["awe"] = awe_model(prepared, f"{net}_awe")
     return found
 
 
-def _arnoldi(prepared, name):
+def arnoldi_model(prepared, name):
     """Block Arnoldi at the order of the PRIMA search."""
     q = prepared.search.order
     if q is None:
@@ -121,7 +121,7 @@ def _arnoldi(prepared, name):
     return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised))
 
 
-def _awe(prepared, name):
+def awe_model(prepared, name):
     """AWE at its own orders, one to five poles per entry, and once more at the PRIMA order as a finding."""
     fitted = awe.fit(prepared.system)
     notes = [record.describe() for record in fitted.records]
@@ -139,11 +139,15 @@ def elmore_model(kit, case, folder):
     def make():
         network = prepare(case.kit, case.net).network
         pin = pin_capacitance(kit, case.corner, case.receiver, folder)
-        built = elmore.model(network, {port: pin for port in network.ports[1:]})
-        name = f"{case.net}_elmore_{short(case.receiver)}_{case.corner}"
-        return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built))
+        return elmore_playback(network, pin, f"{case.net}_elmore_{short(case.receiver)}_{case.corner}")
 
     return once(("elmore", case.kit, case.corner, case.net, case.receiver), make)
+
+
+def elmore_playback(network, pin, name):
+    """The Elmore model of a net with the same pin capacitance on every receiver port."""
+    built = elmore.model(network, {port: pin for port in network.ports[1:]})
+    return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built))
 
 
 def elmore_recorded(kit, corner, net, receiver):

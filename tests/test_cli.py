@@ -32,6 +32,29 @@ def test_model_of_an_extracted_net(nets, tmp_path, capsys):
     assert "PRIMA at q=8" in out and "Re Y sweep: no violation" in out
 
 
+@pytest.mark.parametrize("method, said, first", [
+    ("arnoldi", "arnoldi model of order 8", "* long_m2 arnoldi model of order 8"),
+    ("awe", "awe model of order 5", "* long_m2 awe model of order 5"),
+])
+def test_model_of_another_method(nets, tmp_path, capsys, method, said, first):
+    out_file = tmp_path / f"{method}.sp"
+    status, out, _ = run(capsys, "model", str(nets / "long_m2.spice"), "--method", method, "--out", str(out_file))
+    assert status == 0 and said in out and "Re Y sweep: no violation" in out
+    assert out_file.read_text().startswith(first)
+    if method == "awe":
+        assert "AWE q=5: worst condition" in out
+
+
+def test_elmore_model_needs_and_takes_a_pin_capacitance(nets, tmp_path, capsys):
+    status, _, err = run(capsys, "model", str(nets / "long_m2.spice"), "--method", "elmore")
+    assert status == 2 and "--pin-capacitance" in err
+    status, out, _ = run(capsys, "model", str(nets / "long_m2.spice"), "--method", "elmore",
+                         "--pin-capacitance", "2e-15", "--out", str(tmp_path / "e.sp"))
+    assert status == 0 and "driver port only" in out
+    drive = next(line for line in (tmp_path / "e.sp").read_text().splitlines() if line.startswith("Cdrive"))
+    assert float(drive.split()[-1]) == pytest.approx(7.79806e-14 + 2e-15, rel=1e-6, abs=0)
+
+
 @pytest.mark.parametrize("text, words, status", [
     (None, ["no such file"], 2),
     ("R1 a b 4.3x5\n", ["not a number", ":1"], 2),

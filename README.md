@@ -25,7 +25,8 @@ Python refuses pip installs into itself. Python's `venv` module is needed (Debia
 | `make benchmark` | the PRIMA reduction benchmark of a 100 000-node RC ladder |
 
 `build/venv/bin/neroma model NET.spice --out MODEL.sp` prints what the reader kept, the order search, the delivered
-model and its passivity record, and writes the subcircuit. It exits with 2 on a netlist that can't be read, with 1
+model and its passivity record, and writes the subcircuit. `--method arnoldi`, `--method awe` and `--method elmore`
+(with `--pin-capacitance` in farads) write the other models instead. It exits with 2 on a netlist that can't be read, with 1
 when no model can be delivered or the passivity record fails (the model is still written), and with 0 otherwise.
 
 ## Sign-off
