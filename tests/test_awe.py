@@ -250,3 +250,10 @@ def test_delivered_order_of_prima_on_long_m2(line):
     print(record.describe())
     assert record.order == 8 and not record.passed and len(record.failed) == 4
     assert record.condition >= 1e16
+
+
+def test_record_says_whether_its_poles_are_stable(line):
+    record = awe.fit(line[1], orders=(3,)).records[0]
+    assert record.describe() == f"q=3: worst condition {record.condition:.3g}, 12 poles, all in the left half-plane"
+    unstable = single([1e-3, -1e-13, -1e-23], orders=(1,))
+    assert unstable.records[0].describe().endswith("1 poles, 1 with Re(p) >= 0")

@@ -58,7 +58,14 @@ class OrderRecord:
         worst = self.condition
         said = f"q={self.order}: worst condition {worst:.3g}" if worst is not None else f"q={self.order}: no poles"
         failed = "; ".join(f"Y{row + 1}{column + 1} {reason}" for row, column, _, reason in self.failed)
-        return said + (f", failed {failed}" if failed else "")
+        if failed:
+            return said + f", failed {failed}"
+        poles = [pole for entry in self.fits for pole in entry.poles]
+        unstable = sum(1 for pole in poles if pole.real >= 0)
+        if poles:
+            said += f", {len(poles)} poles, " + (f"{unstable} with Re(p) >= 0" if unstable else
+                                                 "all in the left half-plane")
+        return said
 
 
 @dataclasses.dataclass
