@@ -31,9 +31,9 @@ the part.
      - AWE runs at its own orders (one to five poles) and plays back the highest below a condition of 1e14.
      - ``tests/test_awe.py::test_condition_just_past_and_under_the_limit`` (1.01e14 is recorded and not played
        back, 0.99e14 is played back), ``test_highest_order_is_played_back_above_a_failed_one`` and
-       ``test_delivered_order_of_prima_on_long_m2`` (at q = 8 every entry of ``long_m2`` fails, at 1.8e16 to
-       2e17). The CI study plays AWE back at five poles per entry on every net and reports its conditions at the
-       PRIMA order.
+       ``test_delivered_order_of_prima_on_long_m2`` (at q = 8 every entry of ``long_m2`` fails with a condition
+       over 1e16). The CI study plays AWE back at five poles per entry on every net and reports its conditions at
+       the PRIMA order.
    * - 3
      - Under the planted sign flip of the branch rows an RC net's Y(s) becomes −Y(s). The order search compares
        with the same wrong Y and passes, so only a missing value would show it.

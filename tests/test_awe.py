@@ -257,3 +257,9 @@ def test_record_says_whether_its_poles_are_stable(line):
     assert record.describe() == f"q=3: worst condition {record.condition:.3g}, 12 poles, all in the left half-plane"
     unstable = single([1e-3, -1e-13, -1e-23], orders=(1,))
     assert unstable.records[0].describe().endswith("1 poles, 1 with Re(p) >= 0")
+
+
+@pytest.mark.parametrize("condition, said", [(0.99e16, "9.9e+15"), (1.01e16, "over 1e+16 (rounding level)"),
+                                             (math.inf, "over 1e+16 (rounding level)")])
+def test_conditions_past_rounding_are_not_given_as_figures(condition, said):
+    assert awe.stated(condition) == said

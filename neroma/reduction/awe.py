@@ -7,6 +7,9 @@ from neroma.realise import PoleResidue
 from neroma.reduction import krylov
 
 LIMIT = 1e14
+# past about 1/eps a condition number says only that the matrix is singular to rounding, and its digits
+# change with the order of floating-point operations
+ROUNDING_CONDITION = 1e16
 ORDERS = (1, 2, 3, 4, 5)
 ROUNDING = 1e-12
 
@@ -56,7 +59,7 @@ class OrderRecord:
 
     def describe(self):
         worst = self.condition
-        said = f"q={self.order}: worst condition {worst:.3g}" if worst is not None else f"q={self.order}: no poles"
+        said = f"q={self.order}: worst condition {stated(worst)}" if worst is not None else f"q={self.order}: no poles"
         failed = "; ".join(f"Y{row + 1}{column + 1} {reason}" for row, column, _, reason in self.failed)
         if failed:
             return said + f", failed {failed}"
@@ -83,6 +86,10 @@ class AweResult:
 
     def describe(self):
         return "; ".join(record.describe() for record in self.records)
+
+
+def stated(condition):
+    return f"{condition:.3g}" if condition <= ROUNDING_CONDITION else f"over {ROUNDING_CONDITION:.0e} (rounding level)"
 
 
 def worst_condition(conditions):
@@ -148,7 +155,7 @@ def fit_entry(moments, order, scale=1.0, floor=None, row=0, column=0):
     H = hankel(c, order)
     entry.condition = condition(H)
     if not entry.condition <= LIMIT:
-        entry.reason = f"Hankel condition {entry.condition:.3g}"
+        entry.reason = f"Hankel condition {stated(entry.condition)}"
         return entry
     try:
         b = np.concatenate([[1.0], np.linalg.solve(H, -c[order:2 * order])[::-1]])
