@@ -54,7 +54,7 @@ class Record:
         sweep = (f"no violation at 200 + {extra} points" if self.sweep_ok else
                  f"VIOLATED at {self.sweep_frequency:.4g} Hz, lambda_min/|Y| = {self.sweep_worst:.3g} "
                  f"({self.sweep_points} points)")
-        capacitors = (f"E symmetric and nonnegative" if self.e_definite is True else
+        capacitors = ("E symmetric and nonnegative" if self.e_definite is True else
                       "E: VIOLATED (not symmetric or not nonnegative definite)")
         if self.negative_capacitors:
             capacitors += f", written with {self.negative_capacitors} negative capacitor cards"

@@ -77,7 +77,7 @@ def test_error_deck_fails(tmp_path):
 
 @pytest.mark.ngspice
 def test_truncated_raw_raises(tmp_path):
-    result = ngspice.run(RC.format(control=""), tmp_path, keep=True)
+    assert ngspice.run(RC.format(control=""), tmp_path, keep=True).ok
     raw = tmp_path / "run.raw"
     data = raw.read_bytes()
     raw.write_bytes(data[:-100])

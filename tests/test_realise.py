@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import scipy.linalg
 
-from neroma import mna, ngspice, realise
+from neroma import mna, realise
 from neroma.parasitics import spice
 from neroma.reduction import prima
 from neroma.reduction.model import ReducedModel
