@@ -298,3 +298,32 @@ def test_elmore_model_of_a_case_takes_the_measured_pin(tmp_path):
     resistor = float(next(line for line in model.text.splitlines() if line.startswith("Rst2")).split()[-1])
     delay = stage.elmore.delays(network, {"far": 2e-15})["far"]
     assert resistor * stage.elmore.STATE_CAPACITANCE == pytest.approx(delay, rel=1e-9, abs=0)
+
+
+def test_model_that_never_crosses_is_nan_with_its_reason(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
+    full, _ = _flat_run(0.5e-9)
+
+    def run(deck, folder, keep=False):
+        found = full(deck, folder, keep)
+        if Path(folder).name != "full":
+            found.vectors["v(rcv1)"] = np.zeros_like(found.vectors["time"])
+        return found
+
+    monkeypatch.setattr(stage.ngspice, "run", run)
+    model = stage.run_case(KIT, _case(), tmp_path, methods=("prima",))[-1]
+    assert model["model"] == "prima" and math.isnan(model["delay_ps"]) and math.isnan(model["delay_share"])
+    assert model["message"] == "a crossing was never found"
+
+
+def test_method_without_a_model_is_nan_with_its_problem(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
+    run, _ = _flat_run(0.5e-9)
+    monkeypatch.setattr(stage.ngspice, "run", run)
+    monkeypatch.setattr(stage, "playback",
+                        lambda kit, case, method, folder: stage.Playback("awe", "none", problem="no order fits"))
+    rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
+    assert [row["model"] for row in rows] == ["full", "awe"]
+    assert math.isnan(rows[1]["slew_share"]) and rows[1]["message"] == "no order fits" and rows[1]["folder"] == ""
