@@ -149,6 +149,15 @@ def _passivity_lines(kit, nets, rows):
     return lines
 
 
+def _cell_lines(kit):
+    lines = ["| corner | cell | pin capacitance (fF) | drive resistance (ohm) |", "|---|---|---|---|"]
+    for (corner, cell), values in sorted(stage.measured(kit).items()):
+        pin, drive = values.get("pin"), values.get("drive")
+        lines.append(f"| {corner} | {stage.short(cell)} | {'' if pin is None else f'{pin * 1e15:.4g}'} | "
+                     f"{'' if drive is None else f'{drive:.4g}'} |")
+    return lines
+
+
 def _window_lines(rows):
     corner, net, driver, edge = WINDOW_CASE
     chosen = [row for row in rows if row["model"] == "full" and (row["corner"], row["net"], row["driver"],
@@ -172,6 +181,9 @@ def write(rows, folder, run, command, seconds):
         lines += ["", "### Worst case of each method", ""] + _worst_folders(chosen)
         lines += ["", "### Findings", ""] + _findings(chosen)
         lines += ["", "### AWE orders and Hankel conditions", ""] + _awe_lines(kit, nets)
+        lines += ["", "### Cells as measured", "",
+                  "The pin capacitance (charge over swing) loads the Elmore models and the window, and the drive "
+                  "resistance (from lumped-load runs) sets the window.", ""] + _cell_lines(kit)
         lines += ["", "### Window", ""] + _window_lines(chosen)
         failed = [row for row in chosen if row["model"] != "full" and row["message"]]
         if failed:

@@ -158,6 +158,15 @@ def elmore_recorded(kit, corner, net, receiver):
     return None
 
 
+def measured(kit):
+    """{(corner, cell): {"pin": F, "drive": ohm}} of what the runs of this process measured of the kit's cells."""
+    found = {}
+    for key, value in _made.items():
+        if key[0] in ("pin", "drive") and key[1] == kit:
+            found.setdefault((key[2], key[3]), {})[key[0]] = value
+    return found
+
+
 def drive_resistance(kit, corner, cell, folder):
     return once(("drive", kit.name, corner, cell),
                 lambda: characterise.drive_resistance(kit, corner, cell, Path(folder) / "drive" / short(cell)))

@@ -58,3 +58,14 @@ def test_every_method_gets_a_row_in_the_worst_table(method):
     rows = [row(method, 0.3), row(method, 0.6, corner="ss")]
     table = report._worst_table(rows)
     assert sum(line.startswith(f"| {method} |") for line in table) == 2
+
+
+def test_cells_as_measured_in_femtofarads_and_ohms(monkeypatch):
+    from neroma import stage
+
+    monkeypatch.setattr(stage, "_made", {("pin", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 2.0563e-15,
+                                         ("drive", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 3120.0,
+                                         ("drive", "sky130A", "tt", "sky130_fd_sc_hd__buf_2"): 1500.0,
+                                         ("pin", "nokit", "tt", "other"): 1e-15})
+    lines = report._cell_lines("sky130A")
+    assert lines[2:] == ["| ss | nand3_1 | 2.056 | 3120 |", "| tt | buf_2 |  | 1500 |"]
