@@ -24,9 +24,11 @@ POINTS = (1, 3, 5)
 DRIVE_TRANSITION = 50e-12
 DRIVE_LOADS = (10e-15, 40e-15)
 
-# pin capacitance runs, a rail-to-rail ramp into the stage testbench's receiver load
+# the output load of every receiver cell, in the stage testbench and in its pin capacitance runs
+RECEIVER_LOAD = 5e-15
+
+# pin capacitance runs, a rail-to-rail ramp
 PIN_RAMP = 50e-12
-PIN_LOAD = 5e-15
 PIN_RAMPS = 40
 SETTLED_SHARE = 1e-3
 
@@ -148,7 +150,7 @@ def drive_resistance(kit, corner, cell, folder):
 
 def pin_deck(kit, corner, cell, input_rising, stop):
     edge = "rise" if input_rising else "fall"
-    return cell_deck(kit, corner, cell, input_rising, f"pin capacitance {cell} input {edge}", PIN_RAMP, PIN_LOAD,
+    return cell_deck(kit, corner, cell, input_rising, f"pin capacitance {cell} input {edge}", PIN_RAMP, RECEIVER_LOAD,
                      stop, [".save i(vin)"])
 
 

@@ -11,7 +11,7 @@ from neroma.parasitics import spice
 from neroma.reduction import awe, elmore, prima
 
 ROOT = Path(__file__).resolve().parent.parent
-RECEIVER_LOAD = 5e-15
+RECEIVER_LOAD = characterise.RECEIVER_LOAD
 STEP = 1e-12
 RAMP_START = 20e-12
 DOUBLINGS = 2
@@ -186,7 +186,6 @@ def _deck(kit, case, prepared, model, stop, thresholds, playback=None):
     if model == "full":
         net_name, net_text = network.name, spice.write(network)
     else:
-        playback = playback or Playback(model, prepared.name, prepared.text)
         net_name, net_text = playback.name, playback.text
     nodes = ["drv"] + receiver_nodes(network)
     receivers = [{"instance": kit.instance(f"r{k}", case.receiver, {receiver.input: node, receiver.output: f"out{k}"}),
@@ -231,11 +230,9 @@ def window(kit, case, prepared, folder, thresholds, ramp):
     """10 x (ramp + R_drive C_total + largest Elmore delay), with the driver's resistance and the receiver's pin
     capacitance from their own runs."""
     pin = pin_capacitance(kit, case.corner, case.receiver, folder)
-    network = prepared.network
-    loads = {port: pin for port in network.ports[1:]}
-    total = elmore.grounded(network).total_capacitance() + pin * len(loads)
+    lumped = elmore.model(prepared.network, {port: pin for port in prepared.network.ports[1:]})
     resistance = drive_resistance(kit, case.corner, case.driver, folder)
-    return 10 * (RAMP_START + ramp + resistance * total + max(elmore.delays(network, loads).values()))
+    return 10 * (RAMP_START + ramp + resistance * lumped.capacitance + max(lumped.delays.values()))
 
 
 def playback(kit, case, method, folder):

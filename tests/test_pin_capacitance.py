@@ -40,7 +40,7 @@ def made_run(capacitance, tail=0.0, spoil=None):
 
 
 def test_load_is_the_stage_receiver_load():
-    assert characterise.PIN_LOAD == stage.RECEIVER_LOAD
+    assert characterise.RECEIVER_LOAD == stage.RECEIVER_LOAD == 5e-15
 
 
 def test_input_node_holds_only_the_source_and_the_pin():
@@ -122,7 +122,7 @@ def test_charge_agrees_with_ac(tmp_path):
         deck = "\n".join([f"* ac {NAND} input at {bias} V", *KIT.header("tt"), f"Vsupply vdd 0 {vdd}",
                           f"Vin in 0 dc {bias} ac 1",
                           KIT.instance("dut", NAND, {info.input: "in", info.output: "out"}),
-                          f"Cload out 0 {characterise.PIN_LOAD}", f".ac lin 1 {FREQUENCY} {FREQUENCY}", ".end"])
+                          f"Cload out 0 {characterise.RECEIVER_LOAD}", f".ac lin 1 {FREQUENCY} {FREQUENCY}", ".end"])
         run = ngspice.run(deck, tmp_path / f"ac_{bias:g}")
         assert run.ok, run.message
         figures.append(-run.vectors["i(vin)"][0].imag / (2 * math.pi * FREQUENCY))
