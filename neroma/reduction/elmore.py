@@ -56,9 +56,6 @@ class ElmoreModel:
     def poles(self):
         return np.array([-1.0 / delay for delay in self.delays.values()], dtype=complex)
 
-    def driver_admittance(self, s):
-        return np.array([[s * self.capacitance]])
-
 
 def model(network, pins):
     """pins maps each receiver port to the pin capacitance of the cell on it, in farads."""
