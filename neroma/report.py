@@ -104,11 +104,11 @@ def _findings(rows):
             continue
         for figure, column in FIGURES.items():
             over = missed(chosen, column)
-            row = worst(chosen, column)
+            found = worst(chosen, column)
             model, full = SIGNED[figure]
             below = sum(1 for row in chosen if row[model] < row[full])
             lines.append(f"* {method} {figure}: {len(over)} of {len(chosen)} receiver ports over the bound, "
-                         f"worst share {row[column]:.3g} ({row['key']}); the model's {figure} is below the full "
+                         f"worst share {found[column]:.3g} ({found['key']}); the model's {figure} is below the full "
                          f"net's on {below} of the {len(chosen)}")
     return lines
 
@@ -144,8 +144,11 @@ def _passivity_lines(kit, nets, rows):
             continue
         seen.add(key)
         made = stage.elmore_recorded(row["kit"], *key)
-        if made is not None and made.record:
-            lines.append(f"* {row['net']}, {row['corner']}, into {row['receiver']}, " + "; ".join(made.record.lines()))
+        where = f"* {row['net']}, {row['corner']}, into {row['receiver']}, "
+        if made is None:
+            lines.append(where + "elmore: no record, the model was not built by this process")
+        else:
+            lines.append(where + "; ".join(made.record.lines()))
     return lines
 
 

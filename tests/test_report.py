@@ -69,3 +69,11 @@ def test_cells_as_measured_in_femtofarads_and_ohms(monkeypatch):
                                          ("pin", "nokit", "tt", "other"): 1e-15})
     lines = report._cell_lines("sky130A")
     assert lines[2:] == ["| ss | nand3_1 | 2.056 | 3120 |", "| tt | buf_2 |  | 1500 |"]
+
+
+def test_elmore_rows_without_a_model_of_this_process_are_said(monkeypatch):
+    from neroma import stage
+
+    monkeypatch.setattr(stage, "_made", {})
+    lines = report._passivity_lines("sky130A", [], [row("elmore", 0.5)])
+    assert lines == ["* short_m1, tt, into nand3_1, elmore: no record, the model was not built by this process"]
