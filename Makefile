@@ -24,6 +24,17 @@ pending:
 
 signoff:
 	signoff run signoff/neroma_sky130.toml
+	signoff run signoff/neroma_sg13g2.toml
 
 benchmark: install
 	$(PYTHON) benchmarks/reduce.py
+
+.PHONY: nets
+nets: $(PYTHON)
+	for kit in sky130A ihp-sg13g2; do \
+	  for net in short_m1 long_m2 fork_m2 top_long; do \
+	    for variant in nominal hrhc lrlc; do \
+	      $(PYTHON) -m neroma.layout.extract --kit $$kit --net $$net --variant $$variant || exit 1; \
+	    done; \
+	  done; \
+	done

@@ -1,7 +1,9 @@
+import functools
 import math
 import os
 import re
 import shutil
+import subprocess
 from fractions import Fraction
 from pathlib import Path
 
@@ -10,8 +12,9 @@ import pytest
 from neroma.layout import extract, techfile
 from neroma.parasitics import spice
 
-NETS = Path(__file__).parent / "cases" / "nets" / "sky130A"
+NETS = Path(__file__).parent / "cases" / "nets"
 SNIPPETS = Path(__file__).parent / "cases" / "layout"
+KITS = ("sky130A", "ihp-sg13g2")
 PIECE = re.compile(r"\* piece (\S+) (\S+) length (\S+) um width (\S+) um segments (\d+) R (\S+) C (\S+)"
                    r" sheet (\S+) expected (\S+)$")
 EXPECTED_SEGMENTS = {"short_m1": 10, "long_m2": 100, "fork_m2": 140, "top_long": 200}
@@ -24,11 +27,26 @@ PATHS = {
 }
 # layer, length and width of every piece as drawn by the recipe
 GEOMETRY = {
-    "short_m1": {"p1": ("metal1", 100, 0.14)},
-    "long_m2": {"p1": ("metal2", 1000, 0.14)},
-    "fork_m2": {"p1": ("metal2", 500, 0.14), "p2": ("metal2", 300, 0.14), "p3": ("metal2", 600, 0.14)},
-    "top_long": {"p1": ("metal4", 2000, 0.3)},
+    "sky130A": {
+        "short_m1": {"p1": ("metal1", 100, 0.14)},
+        "long_m2": {"p1": ("metal2", 1000, 0.14)},
+        "fork_m2": {"p1": ("metal2", 500, 0.14), "p2": ("metal2", 300, 0.14), "p3": ("metal2", 600, 0.14)},
+        "top_long": {"p1": ("metal4", 2000, 0.3)},
+    },
+    "ihp-sg13g2": {
+        "short_m1": {"p1": ("metal1", 100, 0.16)},
+        "long_m2": {"p1": ("metal2", 1000, 0.2)},
+        "fork_m2": {"p1": ("metal2", 500, 0.2), "p2": ("metal2", 300, 0.2), "p3": ("metal2", 600, 0.2)},
+        "top_long": {"p1": ("metal6", 2000, 1.64)},
+    },
 }
+# minimum width rule of every drawn layer, as Magic's DRC names it
+WIDTH_RULES = {
+    "sky130A": {"metal1": "met1.1", "metal2": "met2.1", "metal4": "met4.1"},
+    "ihp-sg13g2": {"metal1": "M1.a", "metal2": "M2.a", "metal6": "TM1.a"},
+}
+TECH_VERSIONS = {"sky130A": "1.0.493", "ihp-sg13g2": "1.0.0"}
+CASES = [(kit, net, variant) for kit in KITS for net in sorted(EXPECTED_SEGMENTS) for variant in extract.VARIANTS]
 
 GOOD_EXT = """timestamp 1797718155
 version 8.3
@@ -80,8 +98,22 @@ def snippet_copy(tmp_path, old, new):
     return tmp_path / "mini.tech", f"mini-extract.tech:{number}"
 
 
-def read_netlist(net):
-    path = NETS / f"{net}.spice"
+def exact_squares(sheet, length, width):
+    """Sheet resistance times squares in exact arithmetic, so that a half ohm stays a half ohm."""
+    return Fraction(str(sheet)) * Fraction(str(length)) / Fraction(str(width))
+
+
+def netlist_path(kit, net, variant):
+    return NETS / kit / extract.netlist_name(net, variant)
+
+
+@functools.cache
+def kit_sheet(kit, style, layer):
+    return techfile.sheet_resistance(kit_tech(kit), style, layer)
+
+
+def read_netlist(kit, net, variant="nominal"):
+    path = netlist_path(kit, net, variant)
     lines = path.read_text().splitlines()
     header = [line for line in lines if line.startswith("*")]
     assert lines[:len(header)] == header, f"{path}: comments must come first"
@@ -106,17 +138,33 @@ def read_netlist(net):
     return header, pieces, resistors, capacitors
 
 
-@pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
-def test_header_names_the_sources(net):
-    header = "\n".join(read_netlist(net)[0])
-    for needed in ("generator neroma.layout.extract", "magic 8.3.629", "sky130A.tech",
-                   "variant nominal", f"recipe neroma/layout/{net}.tcl"):
-        assert needed in header
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_header_names_the_sources(kit, net, variant):
+    header = read_netlist(kit, net, variant)[0]
+    assert header[1:5] == ["* magic 8.3.629",
+                           f"* technology $PDK_ROOT/{kit}/libs.tech/magic/{kit}.tech version"
+                           f" {TECH_VERSIONS[kit]}",
+                           f"* extraction style {extract.STYLES[variant]} variant {variant}",
+                           f"* recipe neroma/layout/{kit}/{net}.tcl"]
+    assert header[0].startswith(f"* generator neroma.layout.extract: {net} ")
 
 
-@pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
-def test_segments_per_length(net):
-    _, pieces, resistors, _ = read_netlist(net)
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_header_variant_matches_the_file_name(kit, net, variant):
+    path = netlist_path(kit, net, variant)
+    named = path.name.removesuffix(".spice").removeprefix(net).lstrip(".") or "nominal"
+    assert extract.read_variant(path.read_text(), path) == named == variant
+
+
+def test_every_committed_netlist_is_known():
+    found = sorted(str(path.relative_to(NETS)) for path in NETS.glob("*/*.spice"))
+    assert found == sorted(str(netlist_path(*case).relative_to(NETS)) for case in CASES)
+    assert len(found) == 24
+
+
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_segments_per_length(kit, net, variant):
+    _, pieces, resistors, _ = read_netlist(kit, net, variant)
     length = sum(piece[0] for piece in pieces.values())
     assert len(resistors) == sum(piece[1] for piece in pieces.values()) == EXPECTED_SEGMENTS[net]
     assert len(resistors) >= length / 10
@@ -124,17 +172,17 @@ def test_segments_per_length(net):
         assert segments >= length / 10
 
 
-@pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
-def test_totals_match_extraction(net):
-    _, pieces, resistors, capacitors = read_netlist(net)
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_totals_match_extraction(kit, net, variant):
+    _, pieces, resistors, capacitors = read_netlist(kit, net, variant)
     assert math.isclose(sum(value for *_, value in resistors), sum(piece[2] for piece in pieces.values()),
                         rel_tol=1e-9)
     assert math.isclose(sum(capacitors.values()), sum(piece[3] for piece in pieces.values()), rel_tol=1e-9)
 
 
-@pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
-def test_pi_sections(net):
-    _, pieces, resistors, capacitors = read_netlist(net)
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_pi_sections(kit, net, variant):
+    _, pieces, resistors, capacitors = read_netlist(kit, net, variant)
 
     # a tree grown from near, one new node per resistor
     seen = ["near"]
@@ -190,7 +238,7 @@ HAND_TREE = [
     hand_piece("p4", (25.0, -15.0), (40.0, -15.0), 18.0, 4e-15),
 ]
 HAND_CONTEXT = {"magic": "8.3.629", "tech": "/pdk/sky130A.tech", "techversion": "1.0.493", "style": "ngspice()",
-                "recipe": "hand.tcl", "seconds": 0.0}
+                "variant": "nominal", "recipe": "hand.tcl", "seconds": 0.0}
 
 
 def test_tree_join():
@@ -279,24 +327,24 @@ def test_unknown_kit_stops(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "out.spice").exists()
 
 
-@pytest.mark.parametrize("net", sorted(EXPECTED_SEGMENTS))
-def test_header_holds_sheet_and_expected_resistance(net):
-    header = read_netlist(net)[0]
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_header_holds_sheet_and_expected_resistance(kit, net, variant):
+    header = read_netlist(kit, net, variant)[0]
     for match in (PIECE.match(line) for line in header if line.startswith("* piece ")):
         layer, length, width, resistance = match[2], float(match[3]), float(match[4]), float(match[6])
         sheet, expected = float(match[8]), float(match[9])
-        assert sheet == techfile.sheet_resistance(kit_tech("sky130A"), "ngspice()", layer).ohms
+        assert sheet == kit_sheet(kit, extract.STYLES[variant], layer).ohms
         assert match[9] == f"{sheet * length / width:.1f}"
         assert abs(resistance - expected) <= extract.ROUNDING + 0.05
-        assert abs(resistance - sheet * length / width) <= extract.ROUNDING
+        assert abs(Fraction(resistance) - exact_squares(match[8], match[3], match[4])) <= extract.ROUNDING
 
 
-@pytest.mark.parametrize("net", sorted(GEOMETRY))
-def test_pieces_as_drawn(net):
-    header = read_netlist(net)[0]
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_pieces_as_drawn(kit, net, variant):
+    header = read_netlist(kit, net, variant)[0]
     drawn = {match[1]: (match[2], float(match[3]), float(match[4]))
              for match in (PIECE.match(line) for line in header if line.startswith("* piece "))}
-    assert drawn == GEOMETRY[net]
+    assert drawn == GEOMETRY[kit][net]
 
 
 def path_resistance(network, port):
@@ -315,10 +363,10 @@ def path_resistance(network, port):
     return found[port]
 
 
-@pytest.mark.parametrize("net", ["fork_m2", "top_long"])
-def test_committed_tree_reads_back(net):
-    network = spice.read(NETS / f"{net}.spice")
-    _, pieces, _, _ = read_netlist(net)
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_committed_net_reads_back(kit, net, variant):
+    network = spice.read(netlist_path(kit, net, variant))
+    _, pieces, _, _ = read_netlist(kit, net, variant)
     resistors = network.of_kind("R")
     assert network.ports == ["near", *PATHS[net]]
     assert len(resistors) == EXPECTED_SEGMENTS[net]
@@ -327,6 +375,51 @@ def test_committed_tree_reads_back(net):
     for port, names in PATHS[net].items():
         assert math.isclose(path_resistance(network, port), sum(pieces[name][2] for name in names), rel_tol=1e-9)
     assert math.isclose(network.total_capacitance(), sum(piece[3] for piece in pieces.values()), rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("kit, net, variant", CASES)
+def test_committed_resistance_is_sheet_times_squares(kit, net, variant):
+    # every piece read back from the resistors, against the kit's sheet resistance of the variant
+    _, _, resistors, _ = read_netlist(kit, net, variant)
+    start = 0
+    for name, (layer, length, width) in GEOMETRY[kit][net].items():
+        segments = max(1, math.ceil(length / extract.SEGMENT_LENGTH))
+        total = sum(value for *_, value in resistors[start:start + segments])
+        start += segments
+        whole = round(total)
+        assert abs(total - whole) <= 1e-9 * whole, (name, total)
+        milliohms = kit_sheet(kit, extract.STYLES[variant], layer).milliohms
+        assert abs(whole - exact_squares(Fraction(milliohms, 1000), length, width)) <= extract.ROUNDING, name
+    assert start == len(resistors)
+
+
+@pytest.mark.parametrize("variant, ohms", [("nominal", 440), ("hrhc", 515), ("lrlc", 365)])
+def test_ihp_long_m2_resistance(variant, ohms):
+    # 1000 um / 0.20 um = 5000 squares at 88, 103 and 73 milliohm/sq
+    network = spice.read(netlist_path("ihp-sg13g2", "long_m2", variant))
+    assert path_resistance(network, "far") == pytest.approx(ohms, rel=1e-9, abs=0)
+
+
+# Metal2 of ihp-sg13g2 to substrate per variant (defaultareacap aF/um2, defaultperimeter aF/um)
+IHP_METAL2_CAPACITANCE = {"nominal": (18.180, 34.798), "hrhc": (19.561, 38.041), "lrlc": (16.737, 31.517)}
+
+
+@pytest.mark.parametrize("variant", extract.VARIANTS)
+def test_ihp_long_m2_capacitance_by_hand(variant):
+    area, perimeter = 1000 * 0.2, 2 * (1000 + 0.2)
+    areacap, fringe = IHP_METAL2_CAPACITANCE[variant]
+    network = spice.read(netlist_path("ihp-sg13g2", "long_m2", variant))
+    assert network.total_capacitance() == pytest.approx((area * areacap + perimeter * fringe) * 1e-18,
+                                                        rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("kit, net", [(kit, net) for kit in KITS for net in sorted(EXPECTED_SEGMENTS)])
+def test_corners_order_resistance_and_capacitance(kit, net):
+    pieces = {variant: read_netlist(kit, net, variant)[1] for variant in extract.VARIANTS}
+    for name in GEOMETRY[kit][net]:
+        high, nominal, low = (pieces[variant][name] for variant in ("hrhc", "nominal", "lrlc"))
+        assert high[2] > nominal[2] > low[2], name
+        assert high[3] > nominal[3] > low[3], name
 
 
 @pytest.mark.parametrize("layer", ["metal1", "metal2", "met1", "met2"])
@@ -353,6 +446,18 @@ def test_resist_classes_that_differ_from_the_tech_file_stop(tmp_path):
         extract.layer_sheet(short, "long_m2_p1.ext", kit_tech("sky130A"), "metal2")
     with pytest.raises(extract.ExtractError, match="no resistclasses record"):
         extract.layer_sheet(extract.parse_ext(GOOD_EXT, "p1.ext"), "p1.ext", kit_tech("sky130A"), "metal2")
+
+
+@pytest.mark.parametrize("styles", [("ngspice", "swapped"), ("swapped", "ngspice")])
+@pytest.mark.parametrize("variants", [("()", "(hrhc)", "(lrlc)"), ("(lrlc)", "(hrhc)", "()")])
+def test_sheet_from_the_variant_block(styles, variants):
+    # variants.tech holds the blocks of style ngspice in the order (), (hrhc), (lrlc) and of swapped reversed
+    tech = SNIPPETS / "variants.tech"
+    for style in styles:
+        for variant in variants:
+            sheet = techfile.sheet_resistance(tech, style + variant, "metal2")
+            assert sheet.milliohms == {"()": 88, "(hrhc)": 103, "(lrlc)": 73}[variant]
+            assert (sheet.index, sheet.classes) == (0, 1)
 
 
 def test_ihp_sheet_follows_the_style_name():
@@ -447,3 +552,125 @@ def test_resistance_check_refuses_other_units():
     ext = extract.parse_ext(LONG_M2_EXT.replace("scale 1000 1", "scale 1 1"), "long_m2_p1.ext")
     with pytest.raises(extract.ExtractError, match="whole ohms"):
         extract.layer_sheet(ext, "long_m2_p1.ext", kit_tech("sky130A"), "metal2")
+
+
+HEADER = """* generator neroma.layout.extract: long_m2 distributed RC, 10 um segments or shorter, pi sections
+* magic 8.3.629
+* technology $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech version 1.0.0
+* extraction style ngspice(hrhc) variant hrhc
+* recipe neroma/layout/ihp-sg13g2/long_m2.tcl
+.subckt long_m2 near far
+R1 near far 515
+.ends
+"""
+STYLE_LINE = "* extraction style ngspice(hrhc) variant hrhc\n"
+
+
+@pytest.mark.parametrize("variant", extract.VARIANTS)
+def test_read_variant(variant):
+    text = HEADER.replace(STYLE_LINE, f"* extraction style {extract.STYLES[variant]} variant {variant}\n")
+    assert extract.read_variant(text, "long_m2.spice") == variant
+
+
+@pytest.mark.parametrize("text, message", [
+    (HEADER.replace(STYLE_LINE, ""), "no '\\* extraction style STYLE variant VARIANT' line"),
+    (HEADER.replace(STYLE_LINE, STYLE_LINE * 2), "2 extraction style lines, expected one"),
+    (HEADER.replace(STYLE_LINE, STYLE_LINE + STYLE_LINE.replace("hrhc", "lrlc")), "2 extraction style lines"),
+    (HEADER.replace(STYLE_LINE, STYLE_LINE.replace("hrhc", "typical")), "unknown extraction variant 'typical'"),
+    (HEADER.replace(STYLE_LINE, STYLE_LINE.replace("variant hrhc", "variant lrlc")),
+     r"variant lrlc is extracted with style ngspice\(lrlc\), not ngspice\(hrhc\)"),
+    (HEADER.replace(STYLE_LINE, STYLE_LINE.replace(" variant hrhc", "")), "cannot read"),
+    (HEADER.replace(STYLE_LINE, STYLE_LINE.replace("variant hrhc", "variant hrhc lrlc")), "cannot read"),
+])
+def test_read_variant_fails(text, message):
+    with pytest.raises(extract.ExtractError, match=r"^/nets/long_m2\.spice: " + message):
+        extract.read_variant(text, Path("/nets/long_m2.spice"))
+
+
+def test_unknown_variant_on_the_command_line_stops(tmp_path, capsys):
+    with pytest.raises(SystemExit) as caught:
+        extract.main(["--kit", "ihp-sg13g2", "--net", "long_m2", "--variant", "typical",
+                      "--out", str(tmp_path / "out.spice"), "--work", str(tmp_path / "work")])
+    assert caught.value.code == 2
+    assert "argument --variant: invalid choice: 'typical' (choose from 'nominal', 'hrhc', 'lrlc')" \
+        in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+    assert not (tmp_path / "work").exists()
+
+
+def test_unknown_variant_stops_before_magic(tmp_path):
+    with pytest.raises(extract.ExtractError, match="unknown extraction variant 'hrlc', expected one of nominal,"):
+        extract.run_magic("ihp-sg13g2", "long_m2", tmp_path / "work", "hrlc")
+    assert not (tmp_path / "work").exists()
+
+
+def test_default_netlist_names():
+    assert [extract.netlist_name("fork_m2", variant) for variant in extract.VARIANTS] == \
+        ["fork_m2.spice", "fork_m2.hrhc.spice", "fork_m2.lrlc.spice"]
+
+
+def test_manifest_without_style_fails(tmp_path):
+    manifest = tmp_path / "long_m2.pieces"
+    lines = ["tech /pdk/ihp-sg13g2.tech", "techversion 1.0.0", "style ngspice(hrhc)",
+             "piece long_m2_p1.ext p1 metal2 0 0 1000 0 0.2"]
+    manifest.write_text("\n".join(lines) + "\n")
+    assert extract.read_manifest(manifest)[2] == "ngspice(hrhc)"
+    manifest.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    with pytest.raises(extract.ExtractError, match="tech, techversion, style or pieces missing"):
+        extract.read_manifest(manifest)
+
+
+# Magic runs, each well under a second
+
+def magic_run(kit, script, cwd, **environment):
+    rcfile = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    assert shutil.which("magic"), "magic is not on PATH"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=cwd,
+                            env=dict(os.environ, **environment), stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_drawn_widths_are_the_drc_minimum(kit, tmp_path):
+    kit_tech(kit)
+    drawn = {(layer, width) for pieces in GEOMETRY[kit].values() for layer, _, width in pieces.values()}
+    # one 5 nm grid step under the drawn width must break the layer's width rule, the drawn width none
+    expected = {}
+    for layer, width in sorted(drawn):
+        expected[layer, f"{width - 0.005:.3f}"] = WIDTH_RULES[kit][layer]
+        expected[layer, f"{width:.3f}"] = None
+    output = magic_run(kit, SNIPPETS / "width_drc.tcl", tmp_path,
+                       NEROMA_WIDTH_CASES=" ".join(f"{layer} {width}" for layer, width in expected))
+    found = {}
+    for line in output.splitlines():
+        if line.startswith("width "):
+            _, layer, width, errors = line.split(" ", 3)
+            found[layer, width] = errors
+    assert set(found) == set(expected)
+    for case, rule in expected.items():
+        if rule is None:
+            assert found[case] == "{}", case
+        else:
+            assert re.fullmatch(r"\{\{\w+ width < [0-9.]+(um)? \(" + re.escape(rule) + r"\)\}\}", found[case]), case
+
+
+@pytest.mark.parametrize("kit, net, variant", [("ihp-sg13g2", "long_m2", "hrhc"), ("sky130A", "fork_m2", "lrlc")])
+def test_extraction_regenerates_the_committed_netlist(kit, net, variant, tmp_path, capsys):
+    out = tmp_path / extract.netlist_name(net, variant)
+    status = extract.main(["--kit", kit, "--net", net, "--variant", variant, "--out", str(out),
+                           "--work", str(tmp_path / "work")])
+    assert status == 0, capsys.readouterr().err
+    assert out.read_text() == netlist_path(kit, net, variant).read_text()
+    style = extract.STYLES[variant]
+    for ext in (tmp_path / "work" / kit / net / variant).glob("*.ext"):
+        assert f"\nstyle {style}\n" in ext.read_text()
+
+
+def test_style_that_magic_ignores_stops(tmp_path, monkeypatch):
+    # Magic keeps ngspice() after an unknown style name, which the .ext style record shows
+    monkeypatch.setitem(extract.STYLES, "hrhc", "ngspice(bogus)")
+    with pytest.raises(extract.ExtractError, match=r"long_m2_p1\.ext: Magic extracted with style ngspice\(\), but"
+                                                   r" variant hrhc needs ngspice\(bogus\)"):
+        extract.run_magic("ihp-sg13g2", "long_m2", tmp_path / "work", "hrhc")

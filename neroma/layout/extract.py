@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -12,7 +13,10 @@ from neroma.layout import techfile
 
 HERE = Path(__file__).parent
 SEGMENT_LENGTH = 10.0
-VARIANTS = {"ngspice()": "nominal"}
+# extraction variant and the Magic style that gives it, alike on both kits
+STYLES = {"nominal": "ngspice()", "hrhc": "ngspice(hrhc)", "lrlc": "ngspice(lrlc)"}
+VARIANTS = tuple(STYLES)
+STYLE_LINE = re.compile(r"\* extraction style (\S+) variant (\S+)")
 # Magic writes a node's lumped resistance in whole ohms (rscale 1000 milliohms),
 # so it lies within half an ohm of sheet resistance times squares.
 RESISTANCE_UNIT = 1000
@@ -115,8 +119,30 @@ def parse_ext(text, source):
     return Ext(tech, style, nodes, resistclasses, scale[0])
 
 
+def read_variant(text, source):
+    """The extraction variant that the header line of an extracted netlist names."""
+    found = [line for line in text.splitlines() if line.startswith("* extraction style")]
+    if not found:
+        raise ExtractError(f"{source}: no '* extraction style STYLE variant VARIANT' line")
+    if len(found) > 1:
+        raise ExtractError(f"{source}: {len(found)} extraction style lines, expected one")
+    match = STYLE_LINE.fullmatch(found[0])
+    if match is None:
+        raise ExtractError(f"{source}: cannot read {found[0]!r}")
+    style, variant = match.groups()
+    if variant not in STYLES:
+        raise ExtractError(f"{source}: unknown extraction variant {variant!r}, expected one of {', '.join(VARIANTS)}")
+    if style != STYLES[variant]:
+        raise ExtractError(f"{source}: variant {variant} is extracted with style {STYLES[variant]}, not {style}")
+    return variant
+
+
+def netlist_name(net, variant):
+    return f"{net}.spice" if variant == "nominal" else f"{net}.{variant}.spice"
+
+
 def read_manifest(path):
-    tech = version = None
+    tech = version = style = None
     entries = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         where = f"{path}:{number}"
@@ -125,6 +151,8 @@ def read_manifest(path):
             tech = fields[1]
         elif fields[:1] == ["techversion"] and len(fields) == 2:
             version = fields[1]
+        elif fields[:1] == ["style"] and len(fields) == 2:
+            style = fields[1]
         elif fields[:1] == ["piece"] and len(fields) == 9:
             ext, name, layer = fields[1:4]
             x0, y0, x1, y1, width = (_number(token, where, "coordinate") for token in fields[4:])
@@ -133,9 +161,9 @@ def read_manifest(path):
             entries.append((ext, name, layer, (x0, y0), (x1, y1), width))
         else:
             raise ExtractError(f"{where}: cannot read {line!r}")
-    if tech is None or version is None or not entries:
-        raise ExtractError(f"{path}: tech, techversion or pieces missing")
-    return tech, version, entries
+    if tech is None or version is None or style is None or not entries:
+        raise ExtractError(f"{path}: tech, techversion, style or pieces missing")
+    return tech, version, style, entries
 
 
 def layer_sheet(ext, source, tech, layer):
@@ -191,17 +219,20 @@ def _complaints(log):
     return "\n".join(found[-5:]) or "\n".join(lines[-5:])
 
 
-def run_magic(kit, net, work):
-    """Runs the recipe of net in work and returns the pieces with their extracted R and C."""
+def run_magic(kit, net, work, variant="nominal"):
+    """Runs the recipe of net in work at one extraction variant and returns the pieces with their R and C."""
+    if variant not in STYLES:
+        raise ExtractError(f"unknown extraction variant {variant!r}, expected one of {', '.join(VARIANTS)}")
+    style = STYLES[variant]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise ExtractError("PDK_ROOT is not set")
     rcfile = Path(pdk) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
     if not rcfile.is_file():
         raise ExtractError(f"kit {kit!r} has no Magic startup file at {rcfile}")
-    recipe = HERE / f"{net}.tcl"
+    recipe = HERE / kit / f"{net}.tcl"
     if not recipe.is_file():
-        raise ExtractError(f"no recipe for net {net!r} at {recipe}")
+        raise ExtractError(f"no recipe for net {net!r} of kit {kit} at {recipe}")
 
     magic = magic_version()
 
@@ -213,10 +244,11 @@ def run_magic(kit, net, work):
 
     log = work / "magic.log"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(recipe)]
+    environment = dict(os.environ, NEROMA_EXTRACT_STYLE=style)
     started = time.monotonic()
     with log.open("w") as output:
         try:
-            result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL,
+            result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, env=environment,
                                     stdout=output, stderr=subprocess.STDOUT)
         except OSError as error:
             raise ExtractError(f"cannot start magic: {error}") from None
@@ -229,7 +261,9 @@ def run_magic(kit, net, work):
     manifest = work / f"{net}.pieces"
     if not manifest.is_file():
         raise ExtractError(f"magic wrote no {manifest} (log {log}):\n{_complaints(log)}")
-    tech, version, entries = read_manifest(manifest)
+    tech, version, asked, entries = read_manifest(manifest)
+    if asked != style:
+        raise ExtractError(f"{manifest}: the recipe asked for style {asked}, not {style}")
     pieces = []
     for ext_name, name, layer, start, end, width in entries:
         ext_path = work / ext_name
@@ -238,8 +272,9 @@ def run_magic(kit, net, work):
         ext = parse_ext(ext_path.read_text(), ext_path)
         if ext.tech != kit:
             raise ExtractError(f"{ext_path}: technology {ext.tech}, expected {kit}")
-        if ext.style not in VARIANTS:
-            raise ExtractError(f"{ext_path}: extraction style {ext.style} is not the kit default")
+        if ext.style != style:
+            raise ExtractError(f"{ext_path}: Magic extracted with style {ext.style}, but variant {variant} needs"
+                               f" {style} (log {log}):\n{_complaints(log)}")
         if list(ext.nodes) != [name]:
             raise ExtractError(f"{ext_path}: expected the single node {name}, found {list(ext.nodes)}")
         resistance, capacitance = ext.nodes[name]
@@ -247,7 +282,7 @@ def run_magic(kit, net, work):
         piece = Piece(name, layer, start, end, width, resistance, capacitance, sheet.ohms)
         check_resistance(piece, sheet.where)
         pieces.append(piece)
-    context = {"magic": magic, "tech": tech, "techversion": version, "style": ext.style,
+    context = {"magic": magic, "tech": tech, "techversion": version, "style": style, "variant": variant,
                "recipe": recipe, "seconds": elapsed}
     return pieces, context
 
@@ -332,7 +367,7 @@ def netlist(net, pieces, context):
              " pi sections",
              f"* magic {context['magic']}",
              f"* technology {tech} version {context['techversion']}",
-             f"* extraction style {context['style']} variant {VARIANTS[context['style']]}",
+             f"* extraction style {context['style']} variant {context['variant']}",
              f"* recipe {recipe}"]
     for piece in pieces:
         lines.append(f"* piece {piece.name} {piece.layer} length {piece.length:g} um width {piece.width:g} um"
@@ -352,13 +387,18 @@ def main(argv=None):
                                      description="Extract a wire with Magic and write its distributed RC netlist.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--net", required=True)
-    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--variant", choices=VARIANTS, default="nominal",
+                        help="extraction variant (default nominal)")
+    parser.add_argument("--out", type=Path,
+                        help="netlist to write (default tests/cases/nets/KIT/NET.spice, or NET.VARIANT.spice)")
     parser.add_argument("--work", type=Path, default=Path("build/layout"),
-                        help="scratch folder, one subfolder per kit and net")
+                        help="scratch folder, one subfolder per kit, net and variant")
     args = parser.parse_args(argv)
+    if args.out is None:
+        args.out = Path("tests/cases/nets") / args.kit / netlist_name(args.net, args.variant)
 
     try:
-        pieces, context = run_magic(args.kit, args.net, args.work / args.kit / args.net)
+        pieces, context = run_magic(args.kit, args.net, args.work / args.kit / args.net / args.variant, args.variant)
         text = netlist(args.net, pieces, context)
     except ExtractError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -367,9 +407,9 @@ def main(argv=None):
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
     for piece in pieces:
-        print(f"{args.net} {piece.name}: R {piece.resistance:g} ohm, C {piece.capacitance:g} F,"
-              f" {piece.segments} segments")
-    print(f"{args.net}: magic took {context['seconds']:.2f} s, wrote {args.out}")
+        print(f"{args.kit} {args.net} {args.variant} {piece.name}: R {piece.resistance:g} ohm,"
+              f" C {piece.capacitance:g} F, {piece.segments} segments")
+    print(f"{args.kit} {args.net} {args.variant}: magic took {context['seconds']:.2f} s, wrote {args.out}")
     return 0
 
 

@@ -181,19 +181,20 @@ class Tech:
 
     def style_lines(self, style):
         """The extract lines that Magic reads for style, after its variants lines."""
-        lines, inside, active, seen = [], False, False, False
+        lines, inside, active, seen, variant = [], False, False, False, ""
         for line in self.extract:
             keyword = line.tokens[0]
             if keyword == "style":
                 inside = style in _style_names(line)
                 active, seen = inside, seen or inside
+                if inside:
+                    variant = style[len(line.tokens[1]):]
             elif not inside:
                 continue
             elif keyword == "variants":
                 if len(line.tokens) != 2 or not all(line.tokens[1].split(",")):
                     raise TechError(f"{line.where}: cannot read variants line {' '.join(line.tokens)!r}")
-                active = any(variant.startswith("*") or style.endswith(variant)
-                             for variant in line.tokens[1].split(","))
+                active = any(name == "*" or name == variant for name in line.tokens[1].split(","))
             elif active:
                 lines.append(line)
         if not seen:

@@ -1,5 +1,14 @@
 # the calling recipe sets net, and pieces as {name layer x0 y0 x1 y1 width} in um
 
+# extraction style
+# Magic keeps its current style after an unknown name and raises no Tcl
+# error, so the extractor checks the style record of every .ext file.
+set style ngspice()
+if {[info exists ::env(NEROMA_EXTRACT_STYLE)]} {
+    set style $::env(NEROMA_EXTRACT_STYLE)
+}
+extract style $style
+
 proc piece_box {x0 y0 x1 y1 width} {
     set half [expr {$width / 2.0}]
     if {$y0 == $y1} {
@@ -34,6 +43,7 @@ foreach piece $pieces {
 set manifest [open $net.pieces w]
 puts $manifest "tech [tech filename]"
 puts $manifest "techversion [lindex [tech version] 0]"
+puts $manifest "style $style"
 foreach piece $pieces {
     puts $manifest "piece ${net}_[lindex $piece 0].ext $piece"
 }

@@ -2,7 +2,7 @@
 * magic 8.3.629
 * technology $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech version 1.0.493
 * extraction style ngspice() variant nominal
-* recipe neroma/layout/fork_m2.tcl
+* recipe neroma/layout/sky130A/fork_m2.tcl
 * piece p1 metal2 length 500 um width 0.14 um segments 50 R 4.46e+02 C 3.89956e-14 sheet 0.125 expected 446.4
 * piece p2 metal2 length 300 um width 0.14 um segments 30 R 2.68e+02 C 2.34016e-14 sheet 0.125 expected 267.9
 * piece p3 metal2 length 600 um width 0.14 um segments 60 R 5.36e+02 C 4.67926e-14 sheet 0.125 expected 535.7

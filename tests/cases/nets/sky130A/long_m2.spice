@@ -2,7 +2,7 @@
 * magic 8.3.629
 * technology $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech version 1.0.493
 * extraction style ngspice() variant nominal
-* recipe neroma/layout/long_m2.tcl
+* recipe neroma/layout/sky130A/long_m2.tcl
 * piece p1 metal2 length 1000 um width 0.14 um segments 100 R 8.93e+02 C 7.79806e-14 sheet 0.125 expected 892.9
 .subckt long_m2 near far
 R1 near n1 8.93e+00

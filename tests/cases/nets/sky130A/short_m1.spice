@@ -2,7 +2,7 @@
 * magic 8.3.629
 * technology $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech version 1.0.493
 * extraction style ngspice() variant nominal
-* recipe neroma/layout/short_m1.tcl
+* recipe neroma/layout/sky130A/short_m1.tcl
 * piece p1 metal1 length 100 um width 0.14 um segments 10 R 8.9e+01 C 8.48628e-15 sheet 0.125 expected 89.3
 .subckt short_m1 near far
 R1 near n1 8.9e+00

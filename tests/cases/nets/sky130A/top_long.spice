@@ -2,7 +2,7 @@
 * magic 8.3.629
 * technology $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech version 1.0.493
 * extraction style ngspice() variant nominal
-* recipe neroma/layout/top_long.tcl
+* recipe neroma/layout/sky130A/top_long.tcl
 * piece p1 metal4 length 2000 um width 0.3 um segments 200 R 3.13e+02 C 1.51794e-13 sheet 0.047 expected 313.3
 .subckt top_long near far
 R1 near n1 1.565e+00

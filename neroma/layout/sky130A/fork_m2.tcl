@@ -4,4 +4,4 @@ set pieces {
     {p2 metal2 500 0 500 300 0.14}
     {p3 metal2 500 0 500 -600 0.14}
 }
-source [file join [file dirname [file normalize [info script]]] wire.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] wire.tcl]

@@ -1,46 +1,108 @@
 # Layout nets
 
-Each test net is drawn in Magic as one or more straight pieces, and every piece is placed in a cell of its own and extracted on its own with the kit's default extraction style (`ngspice()`, the nominal variant). Magic reports one lumped resistance and one capacitance to substrate for each piece in its `.ext` file. `extract.py` reads those two numbers, divides the piece into equal segments of at most 10 µm, puts the piece's resistance in series across the segments and shares its capacitance as π sections, with half of every segment's capacitance on each of its two end nodes.
+Each test net is drawn in Magic as one or more straight pieces, and every piece is placed in a cell of its own and extracted on its own with one extraction style of the kit's Magic technology. Magic reports one lumped resistance and one capacitance to substrate for each piece in its `.ext` file. `extract.py` reads those two numbers, divides the piece into equal segments of at most 10 µm, puts the piece's resistance in series across the segments and shares its capacitance as π sections, with half of every segment's capacitance on each of its two end nodes.
 
 Pieces are joined into a tree at their end points. Every piece must start where the first piece starts or where an earlier piece in the recipe ends, and no two pieces may end on the same point or where the net starts. The first piece's start is the `near` port (driver). Every piece end that no later piece starts from is a receiver port, named `far` when the net has one receiver and `far1`, `far2` and so on in recipe order when it has several. The `.subckt` line lists `near` first and then the receivers in that order. Inner nodes are numbered `n1`, `n2` and so on in the order the segments are written.
 
-## Nets
+The same four nets are drawn on sky130A and ihp-sg13g2, every wire at the minimum width of its layer. `short_m1`, `long_m2` and `top_long` are single pieces with the ports `near` and `far`. `fork_m2` is a tree with a 500 µm trunk along x from (0, 0) to (500, 0) and two branches from the trunk's far end, 300 µm up to `far1` and 600 µm down to `far2`, so the resistance from `near` is p1 + p2 to `far1` and p1 + p3 to `far2`. The branches are drawn apart from each other, and every piece is extracted alone in any case, so the pieces of a net do not couple.
 
-| Net | Layer | Length | Width | Segments | R (Ω) | C to ground (F) | Sheet (Ω/sq) | Expected R (Ω) |
-|---|---|---|---|---|---|---|---|---|
-| `short_m1` | met1 | 100 µm | 0.14 µm | 10 | 89 | 8.48628e-15 | 0.125 | 89.3 |
-| `long_m2` | met2 | 1000 µm | 0.14 µm | 100 | 893 | 7.79806e-14 | 0.125 | 892.9 |
-| `fork_m2` p1 (trunk) | met2 | 500 µm | 0.14 µm | 50 | 446 | 3.89956e-14 | 0.125 | 446.4 |
-| `fork_m2` p2 (to `far1`) | met2 | 300 µm | 0.14 µm | 30 | 268 | 2.34016e-14 | 0.125 | 267.9 |
-| `fork_m2` p3 (to `far2`) | met2 | 600 µm | 0.14 µm | 60 | 536 | 4.67926e-14 | 0.125 | 535.7 |
-| `top_long` | met4 | 2000 µm | 0.30 µm | 200 | 313 | 1.51794e-13 | 0.047 | 313.3 |
+| Net | Piece | Length | Segments | sky130A layer | sky130A width | ihp-sg13g2 layer | ihp-sg13g2 width |
+|---|---|---|---|---|---|---|---|
+| `short_m1` | p1 | 100 µm | 10 | met1 | 0.14 µm | Metal1 | 0.16 µm |
+| `long_m2` | p1 | 1000 µm | 100 | met2 | 0.14 µm | Metal2 | 0.20 µm |
+| `fork_m2` | p1 (trunk) | 500 µm | 50 | met2 | 0.14 µm | Metal2 | 0.20 µm |
+| `fork_m2` | p2 (to `far1`) | 300 µm | 30 | met2 | 0.14 µm | Metal2 | 0.20 µm |
+| `fork_m2` | p3 (to `far2`) | 600 µm | 60 | met2 | 0.14 µm | Metal2 | 0.20 µm |
+| `top_long` | p1 | 2000 µm | 200 | met4 | 0.30 µm | TopMetal1 | 1.64 µm |
 
-R and C are the values that Magic 8.3.629 wrote for the sky130A kit (technology file version 1.0.493). `short_m1`, `long_m2` and `top_long` are single pieces with the ports `near` and `far`. `fork_m2` is a tree with a 500 µm trunk along x from (0, 0) to (500, 0) and two branches from the trunk's far end, 300 µm up to `far1` and 600 µm down to `far2`. Its ports are `near`, `far1` and `far2`, its total is 140 segments, 1250 Ω and 1.091898e-13 F, and the resistance from `near` is 714 Ω to `far1` and 982 Ω to `far2`. The branches are drawn apart from each other, and every piece is extracted alone in any case, so the pieces of a net do not couple.
+Magic's type names for these layers are `metal1`, `metal2` and `metal4` on sky130A and `metal1`, `metal2` and `metal6` on ihp-sg13g2, and the recipes and netlist headers use them.
 
-Every wire is drawn at the minimum width of its layer. The met4 minimum of 0.30 µm is rule met4.1 in the drc section of the kit's Magic technology file ("SkyWater SKY130: Open Source rules and DRC", version 1.0.493), where it is written as `width allm4,m4fill 300` in that section's nanometre units. A DRC check in Magic on a 10 µm met4 wire reported `Metal4 width < 0.3um (met4.1)` at 0.29 µm and no error at 0.30 µm.
+## Extraction variants
 
-Each piece's R is held against the sheet resistance of its layer times its squares (length over width): `techfile.py` reads the sheet value from the layer's `resist` line in the kit's own technology file, in the extraction style that the `.ext` file names and matched against that file's `resistclasses` record, and a piece more than 0.5 Ω off, a layer with no resist value or an unreadable technology file stops the run. The sheet and expected columns come from the run that regenerated all four nets with `python -m neroma.layout.extract --kit sky130A` (Magic 8.3.629, sky130A technology file 1.0.493, style `ngspice()`), and each netlist's `* piece` line carries them.
+Every net is extracted at three variants of the extraction style `ngspice`, which both kits define. The high and low variants move sheet resistance and capacitance together.
+
+| Variant | Magic style | Netlist |
+|---|---|---|
+| nominal | `ngspice()` | `tests/cases/nets/KIT/NET.spice` |
+| hrhc (high R, high C) | `ngspice(hrhc)` | `tests/cases/nets/KIT/NET.hrhc.spice` |
+| lrlc (low R, low C) | `ngspice(lrlc)` | `tests/cases/nets/KIT/NET.lrlc.spice` |
+
+The `.subckt` name is the net name in every variant. The fourth header line names the style and the variant (`* extraction style ngspice(hrhc) variant hrhc`), and `read_variant` returns that variant and fails on a netlist whose header lacks the line, repeats it, names an unknown variant or pairs a variant with another style.
+
+The sheet resistances, in mΩ/sq, as the extract sections of the kits' technology files give them:
+
+| Kit | Layer | nominal | hrhc | lrlc |
+|---|---|---|---|---|
+| sky130A | met1, met2 | 125 | 145 | 105 |
+| sky130A | met4 | 47 | 56 | 38 |
+| ihp-sg13g2 | Metal1 | 110 | 135 | 85 |
+| ihp-sg13g2 | Metal2 | 88 | 103 | 73 |
+| ihp-sg13g2 | TopMetal1 | 18 | 21 | 15 |
+
+## Extracted R and C
+
+R in Ω and C to ground in F, as Magic 8.3.629 wrote them.
+
+| Kit | Net and piece | R nominal | R hrhc | R lrlc | C nominal | C hrhc | C lrlc |
+|---|---|---|---|---|---|---|---|
+| sky130A | `short_m1` p1 | 89 | 104 | 75 | 8.48628e-15 | 1.04317e-14 | 7.17443e-15 |
+| sky130A | `long_m2` p1 | 893 | 1036 | 750 | 7.79806e-14 | 9.53629e-14 | 6.71691e-14 |
+| sky130A | `fork_m2` p1 | 446 | 518 | 375 | 3.89956e-14 | 4.76879e-14 | 3.35891e-14 |
+| sky130A | `fork_m2` p2 | 268 | 311 | 225 | 2.34016e-14 | 2.86179e-14 | 2.01571e-14 |
+| sky130A | `fork_m2` p3 | 536 | 621 | 450 | 4.67926e-14 | 5.72229e-14 | 4.03051e-14 |
+| sky130A | `top_long` p1 | 313 | 373 | 253 | 1.51794e-13 | 1.76045e-13 | 1.33947e-13 |
+| ihp-sg13g2 | `short_m1` p1 | 69 | 84 | 53 | 8.48991e-15 | 9.20858e-15 | 7.75247e-15 |
+| ihp-sg13g2 | `long_m2` p1 | 440 | 515 | 365 | 7.32459e-14 | 8.00094e-14 | 6.6394e-14 |
+| ihp-sg13g2 | `fork_m2` p1 | 220 | 258 | 183 | 3.66299e-14 | 4.00123e-14 | 3.32033e-14 |
+| ihp-sg13g2 | `fork_m2` p2 | 132 | 155 | 110 | 2.19835e-14 | 2.40135e-14 | 1.9927e-14 |
+| ihp-sg13g2 | `fork_m2` p3 | 264 | 309 | 219 | 4.39531e-14 | 4.80117e-14 | 3.98414e-14 |
+| ihp-sg13g2 | `top_long` p1 | 22 | 26 | 18 | 1.68183e-13 | 1.82979e-13 | 1.53286e-13 |
+
+Each piece's R is held against the sheet resistance of its layer times its squares (length over width). `techfile.py` reads the sheet value from the layer's `resist` line in the kit's own technology file, following `include` lines (ihp-sg13g2 keeps its extract section in a file of its own) and taking only the lines of the style that the `.ext` file names and of the `variants` blocks that hold its variant. The resist classes found must equal the `.ext` file's `resistclasses` record, so the file is read as Magic read it. A piece more than 0.5 Ω off, a layer with no resist value or an unreadable technology file stops the run. Each netlist's `* piece` line carries the sheet value and the expected R. The capacitance of `long_m2` on ihp-sg13g2 equals the Metal2 area capacitance times 200 µm² plus its perimeter capacitance times 2000.4 µm in all three variants (18.180 aF/µm² and 34.798 aF/µm nominal, 19.561 and 38.041 hrhc, 16.737 and 31.517 lrlc), to Magic's six digits.
+
+## Minimum widths
+
+Every width is the minimum of the `width` rule in the drc section of the kit's Magic technology file, where values are written in nanometres. The technology files read are "SkyWater SKY130: Open Source rules and DRC", version 1.0.493, and "IHP SG13G2: Open Source rules and DRC", version 1.0.0.
+
+| Kit | Layer | Width | Rule | Line in the drc section |
+|---|---|---|---|---|
+| sky130A | met1 | 0.14 µm | met1.1 | `width *m1,rm1 140` |
+| sky130A | met2 | 0.14 µm | met2.1 | `width allm2,m2fill 140` |
+| sky130A | met4 | 0.30 µm | met4.1 | `width allm4,m4fill 300` |
+| ihp-sg13g2 | Metal1 | 0.16 µm | M1.a | `width *m1,rm1,iprobe,diffprobe,sealv1 160` |
+| ihp-sg13g2 | Metal2 | 0.20 µm | M2.a | `width allm2,sealv2 200` |
+| ihp-sg13g2 | TopMetal1 | 1.64 µm | TM1.a | `width allm6,sealv6 1640` |
+
+Magic's DRC was run on a 10 µm wire of each layer, one 5 nm grid step under the width and at the width. Every wire under the width gave exactly one error, which named the rule in the table (for example `Metal6 width < 1.64 (TM1.a)` at 1.635 µm and `Metal4 width < 0.3um (met4.1)` at 0.295 µm), and no wire at the width gave an error. The ihp-sg13g2 wires were also checked 10 nm under the width with the same result. The box given to `drc check` must reach past the wire, because with the box on the wire itself `drc listall why` returned no error even under the width.
 
 ## Running
 
-A recipe is run in batch from a scratch folder and writes one `.ext` file per piece and a `NET.pieces` manifest with the piece geometry:
+A recipe is run in batch from a scratch folder and writes one `.ext` file per piece and a `NET.pieces` manifest with the piece geometry and the style asked for. The style is taken from the environment variable `NEROMA_EXTRACT_STYLE` and is `ngspice()` when the variable is unset:
 
 ```
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc neroma/layout/long_m2.tcl
+NEROMA_EXTRACT_STYLE='ngspice(hrhc)' magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc neroma/layout/ihp-sg13g2/long_m2.tcl
 ```
 
-The whole flow, from Magic to the netlist, is run with
+The recipes are in `neroma/layout/KIT/NET.tcl`, and every one of them sources the shared `wire.tcl`. The whole flow for one net, from Magic to the netlist, is run with
 
 ```
-python -m neroma.layout.extract --kit sky130A --net long_m2 --out tests/cases/nets/sky130A/long_m2.spice
+python -m neroma.layout.extract --kit ihp-sg13g2 --net long_m2 --variant hrhc
 ```
 
-The scratch folder is `build/layout/KIT/NET` and is emptied before every run. Magic returns exit status 0 even after a Tcl error in the recipe, so the extractor also requires the manifest, which the recipe writes last, and an `.ext` file for every piece. A missing file or an unreadable record stops the run with the file name and line number.
+which writes `tests/cases/nets/ihp-sg13g2/long_m2.hrhc.spice` unless `--out` names another file. `--variant` takes `nominal` (the default), `hrhc` or `lrlc`. All 24 netlists are regenerated from the repository root with
+
+```
+make nets
+```
+
+The scratch folder is `build/layout/KIT/NET/VARIANT` and is emptied before every run. Magic returns exit status 0 even after a Tcl error in the recipe, so the extractor also requires the manifest, which the recipe writes last, and an `.ext` file for every piece. Magic's `extract style` raises no Tcl error on a style name it does not know and keeps the style it had, so the extractor requires the `style` record of every `.ext` file to be the style of the variant. A missing file, an unreadable record or another style stops the run with the file name and line number.
+
+`make nets` was run with Magic 8.3.629 and PDK_ROOT=/opt/pdk. Each Magic run took 0.3 s to 0.6 s and the 24 runs 14 s in all. The sky130A nominal netlists came out byte for byte as committed before the recipes were moved into the kit folders, apart from the `* recipe` line, which now names `neroma/layout/sky130A/NET.tcl`.
 
 ## Extraction route
 
-Every net uses the per-piece fallback because `extresist` gave no distributed network on the met1 and met2 wires. On a bare met2 wire with a port at each end, `extresist all` and `extract do resistance` both ended Magic with a segmentation fault after the warning that the two ports are electrically shorted. The same crash was seen on the met1 wire. With plain labels instead of ports, `extresist all` ran but reported `Nets extracted: 0` and wrote an empty `.res.ext` file. The recipes therefore use plain `extract all` and a single label per piece. `extresist` was not tried on the met4 wire or on the tree. The variant with kit cells at both ends of the wire was not run here.
+Every net uses the per-piece fallback because `extresist` gave no distributed network on the sky130A met1 and met2 wires. On a bare met2 wire with a port at each end, `extresist all` and `extract do resistance` both ended Magic with a segmentation fault after the warning that the two ports are electrically shorted. The same crash was seen on the met1 wire. With plain labels instead of ports, `extresist all` ran but reported `Nets extracted: 0` and wrote an empty `.res.ext` file. The recipes therefore use plain `extract all` and a single label per piece. `extresist` was not tried on the met4 wire, on the tree or on any ihp-sg13g2 wire, where it is known to crash on antenna diodes. The variant with kit cells at both ends of the wire was not run here.
 
 ## Limits
 
-Magic writes the lumped resistance of a node in whole ohms. The `short_m1` piece is therefore carried as 89 Ω, while its sheet resistance (0.125 Ω/sq over 714.3 squares) gives 89.3 Ω, the `long_m2` piece as 893 Ω against 892.857 Ω (6250/7), and the `top_long` piece as 313 Ω against 313.333 Ω (0.047 Ω/sq over 6666.7 squares); the resistance check allows this half ohm and no more. The capacitance is written with six significant digits. It is the area and fringe capacitance to substrate only, because every piece is extracted alone and has no neighbours to couple to.
+Magic writes the lumped resistance of a node in whole ohms. The sky130A `long_m2` piece is therefore carried as 893 Ω against 892.857 Ω (6250/7) and the ihp-sg13g2 `top_long` piece as 22 Ω against 21.951 Ω. The resistance check allows this half ohm and no more. On ihp-sg13g2 the `fork_m2` pieces at hrhc and lrlc fall on exact half ohms (257.5 Ω, 154.5 Ω, 182.5 Ω and 109.5 Ω), which Magic rounded up and which sit on that limit. The capacitance is written with six significant digits. It is the area and fringe capacitance to substrate only, because every piece is extracted alone and has no neighbours to couple to.
