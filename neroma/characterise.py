@@ -195,7 +195,7 @@ def pin_capacitance(kit, corner, cell, folder):
 
 def kit_tables(kit, corner, jobs=None, folder=None, progress=None):
     """Lumped-load runs at Liberty table points of every kit cell, one row a figure."""
-    folder = Path(folder) if folder else Path("build") / "kit_tables" / corner / "runs"
+    folder = Path(folder) if folder else Path("build") / "kit_tables" / kit.name / corner / "runs"
     path = kit.liberty(corner)
     limits = liberty.thresholds(path)
 
@@ -237,11 +237,13 @@ def kit_tables(kit, corner, jobs=None, folder=None, progress=None):
 
 
 def summary(rows):
-    """Median and worst absolute error in %, nan when any figure is missing."""
-    errors = [abs(row.error_pct) for row in rows]
+    """Median and worst absolute error and median signed error in %, nan when any figure is missing."""
+    signed = [row.error_pct for row in rows]
+    errors = [abs(error) for error in signed]
     if not errors or any(math.isnan(error) for error in errors):
-        return {"median": math.nan, "worst": math.nan}
-    return {"median": statistics.median(errors), "worst": max(errors)}
+        return {"median": math.nan, "worst": math.nan, "signed_median": math.nan}
+    return {"median": statistics.median(errors), "worst": max(errors),
+            "signed_median": statistics.median(signed)}
 
 
 def write_csv(rows, path):
@@ -257,7 +259,7 @@ def write_csv(rows, path):
                              f"{row.error_pct:.4f}", row.folder])
 
 
-def bench_kit_tables(kit_name="sky130A", corner=None, jobs=None, out=None):
+def bench_kit_tables(kit_name, corner=None, jobs=None, out=None):
     """Print the median table error of the kit cells at one corner. Returns the exit status."""
     out = out or sys.stdout
 
@@ -274,7 +276,7 @@ def bench_kit_tables(kit_name="sky130A", corner=None, jobs=None, out=None):
         base = Path(os.environ["SIGNOFF_DIR"])
         runs, table = base / "runs" / "kit_tables", base / "kit_tables.csv"
     else:
-        base = Path("build") / "kit_tables" / corner
+        base = Path("build") / "kit_tables" / kit_name / corner
         runs, table = base / "runs", base / "kit_tables.csv"
 
     try:

@@ -14,19 +14,43 @@ def rows(errors):
 
 def test_median_of_even_count_either_order():
     errors = [-4.0, 1.0, 30.0, 2.0]
-    assert characterise.summary(rows(errors)) == {"median": 3.0, "worst": 30.0}
-    assert characterise.summary(rows(errors[::-1])) == {"median": 3.0, "worst": 30.0}
+    expected = {"median": 3.0, "worst": 30.0, "signed_median": 1.5}
+    assert characterise.summary(rows(errors)) == expected
+    assert characterise.summary(rows(errors[::-1])) == expected
 
 
 def test_value_past_the_line_is_reported_as_is():
     figures = characterise.summary(rows([25.01, -25.02]))
     assert figures["median"] == pytest.approx(25.015, rel=1e-6, abs=0)
     assert figures["worst"] == pytest.approx(25.02, rel=1e-6, abs=0)
+    assert figures["signed_median"] == pytest.approx(-0.005, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("errors, signed, median", [
+    ([-10.0, 7.0, -2.0], -2.0, 7.0),
+    ([10.0, -7.0, 2.0], 2.0, 7.0),
+])
+def test_signed_median_of_unequal_values_either_order(errors, signed, median):
+    for order in (errors, errors[::-1]):
+        figures = characterise.summary(rows(order))
+        assert figures["signed_median"] == signed and figures["median"] == median
+
+
+@pytest.mark.parametrize("errors, signed", [
+    ([5.0, -0.001, -6.0], -0.001),
+    ([-5.0, 0.001, 6.0], 0.001),
+])
+def test_signed_median_just_past_zero(errors, signed):
+    for order in (errors, errors[::-1]):
+        figures = characterise.summary(rows(order))
+        assert figures["signed_median"] == signed
+        assert figures["median"] == 5.0
 
 
 def test_missing_figure_gives_nan():
     figures = characterise.summary(rows([1.0, math.nan, 2.0]))
     assert math.isnan(figures["median"]) and math.isnan(figures["worst"])
+    assert math.isnan(figures["signed_median"])
 
 
 def test_ramp_follows_derate(monkeypatch):
