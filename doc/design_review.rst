@@ -67,19 +67,31 @@ the part.
      - ihp-sg13g2 has ``hrhc`` and ``lrlc`` extraction variants too, which the first plan missed.
      - moderate
      - Both kits pair slow with ``hrhc`` and fast with ``lrlc``.
-     - Not built yet (``todo:rc-corners``, ``todo:kit-ihp-sg13g2``).
+     - Every net of both kits is extracted at the nominal, ``hrhc`` and ``lrlc`` variants and committed beside its
+       recipe. ``tests/test_layout.py::test_ihp_long_m2_resistance`` holds ihp-sg13g2 ``long_m2`` at 440, 515 and
+       365 Ω, ``test_corners_order_resistance_and_capacitance`` orders R and C of every net by variant, and
+       ``test_extraction_regenerates_the_committed_netlist`` runs Magic on ``long_m2`` at ``hrhc``.
+       ``tests/test_study.py::test_ci_sample_runs_both_kits_with_their_corners_and_variants`` pairs each corner
+       of the CI sample with its variant.
    * - 8
      - A uniform 1 ps step over the 50 ns lossy-line run or a long ``kit_tables`` window breaks the 1 MB raw-file
        budget.
      - moderate
      - 1 ps maximum step in the stage and bus benches only, one fiftieth of the input ramp elsewhere.
-     - The step rule is in the stage deck and the lumped-load deck. The budget line of the study report is not
-       built yet (``todo:report``).
+     - The step rule is in the stage, lumped-load and lossy-line decks
+       (``tests/test_paper.py::test_deck_steps_at_a_fiftieth_of_the_ramp``). ``results.csv`` carries each run's
+       raw-file size, and the study report gives the largest per kit against 1 MB and the lossy line's against
+       2 MB. ``test_full_line_run_stays_under_the_raw_budget`` holds the line's run under 2 MB, and a run is held
+       to the points that fit 1.9 MB (``test_run_stopped_at_its_point_budget_is_read_to_its_last_point``).
    * - 9
      - The lossy-line verdict has no value when ngspice stops on a diverging Padé model.
      - moderate
      - The waveform up to the stop is read, and |v| > 2·VDD before 50 ns or the stop is unbounded.
-     - Not built yet (``todo:lossy-line``).
+     - ``tests/test_paper.py::test_one_pole_at_plus_1e9_is_unbounded`` and the tests of ``paper.bounded``: just
+       past and just under 2·VDD, the excess on either port, after the stop, and a missing or garbled waveform,
+       which has no value. ngspice stops the run at the first point past 2·VDD
+       (``test_watched_node_stops_the_run_where_it_passes_the_level``), and a run that ngspice gives up is read
+       to its stop (``test_run_that_ngspice_gives_up_is_read_to_its_stop``).
    * - 10
      - Two ports on one node, or two ports with no resistor path, make G singular and ``splu`` stops with no
        line named.
@@ -121,7 +133,8 @@ the part.
      - Each entry's moments are scaled by that entry's own rate before the Hankel matrix is formed, and the limit
        of 1e14 is judged after that scaling.
      - ``tests/test_awe.py::test_condition_is_taken_at_the_entry_rate`` holds the rule on an entry at 1e-11 s and
-       at 1 s. The lossy line is not built yet (``todo:lossy-line``).
+       at 1 s, and ``tests/test_paper.py::test_awe_fits_five_poles_to_every_entry_below_the_limit`` fits the lossy
+       line at five poles per entry below the limit. The study report gives its worst condition.
    * - 15
      - The check that the first unmatched block moment differs fails on correct code at high order, because on
        ``long_m2`` that moment agrees to 2e−13 once q ≥ 16, and ``short_m1`` is smaller than q_max.

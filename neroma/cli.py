@@ -13,15 +13,16 @@ def _bench(arguments):
     from neroma import characterise, study
 
     if arguments.name == "single":
-        study.bench_single(corner=arguments.corner, jobs=arguments.jobs)
+        study.bench_single(arguments.kit, corner=arguments.corner, jobs=arguments.jobs)
         return 0
-    return characterise.bench_kit_tables("sky130A", arguments.corner, arguments.jobs)
+    return characterise.bench_kit_tables(arguments.kit, arguments.corner, arguments.jobs)
 
 
 def _study(arguments):
     from neroma import study
 
-    study.run(arguments.sample, arguments.run, arguments.jobs, arguments.corner, keep=arguments.keep)
+    study.run(arguments.sample, arguments.run, arguments.jobs, arguments.corner, keep=arguments.keep,
+              kit_names=arguments.kit)
     return 0
 
 
@@ -99,6 +100,7 @@ def main(argv=None):
 
     bench = commands.add_parser("bench", help="a signoff bench: prints 'name = value' lines only")
     bench.add_argument("name", choices=["single", "kit_tables"])
+    bench.add_argument("--kit", required=True, help="the kit whose cells and nets the bench runs (sky130A, ihp-sg13g2)")
     bench.add_argument("--corner")
     bench.add_argument("--jobs", type=int)
     bench.set_defaults(handler=_bench)
@@ -106,7 +108,8 @@ def main(argv=None):
     study = commands.add_parser("study", help="run a sample of cases and write results.csv and report.md")
     study.add_argument("--sample", default="ci")
     study.add_argument("--run", default="ci")
-    study.add_argument("--corner", nargs="*")
+    study.add_argument("--kit", nargs="*", help="some kits of the sample (default: every kit)")
+    study.add_argument("--corner", nargs="*", help="some corners of the kits chosen (default: every corner)")
     study.add_argument("--jobs", type=int)
     study.add_argument("--keep", action="store_true", help="keep the raw files in the run folders")
     study.set_defaults(handler=_study)

@@ -30,6 +30,7 @@ class Run:
     message: str
     folder: Path
     vectors: dict
+    raw_bytes: int = 0
 
 
 def run(deck, folder, keep=False):
@@ -66,13 +67,14 @@ def run(deck, folder, keep=False):
         return Run(False, first, folder, {})
     if not raw.is_file():
         return Run(False, first or f"ngspice wrote no raw file in {folder}", folder, {})
+    size = raw.stat().st_size
     try:
         vectors = read_raw(raw)
     except RawError as problem:
-        return Run(False, str(problem), folder, {})
+        return Run(False, str(problem), folder, {}, size)
     if not keep:
         raw.unlink()
-    return Run(True, "", folder, vectors)
+    return Run(True, "", folder, vectors, size)
 
 
 def cores():

@@ -13,7 +13,7 @@ BINS = np.logspace(-7, 3, 41)
 FLOOR = 1e-7
 
 # the window case of the design review: ss, nand3_1 falling into top_long
-WINDOW_CASE = ("ss", "top_long", "nand3_1", "fall")
+WINDOW_CASES = {"sky130A": ("ss", "top_long", "nand3_1", "fall")}
 
 
 def worst(rows, figure):
@@ -60,15 +60,16 @@ def histograms(rows, folder):
 
 
 def _order_table(kit, nets):
-    lines = ["| net | as read | PRIMA | block Arnoldi | AWE | PRIMA order search |", "|---|---|---|---|---|---|"]
-    for net in nets:
-        prepared, models = stage.prepare(kit, net), stage.net_models(kit, net)
+    lines = ["| net | variant | as read | PRIMA | block Arnoldi | AWE | PRIMA order search |",
+             "|---|---|---|---|---|---|---|"]
+    for net, variant in nets:
+        prepared, models = stage.prepare(kit, net, variant), stage.net_models(kit, net, variant)
         read = prepared.network.describe().split(": ", 1)[1]
         cells = []
         for method in ("prima", "arnoldi", "awe"):
             model = models[method]
             cells.append(str(model.order) if model.text else f"none ({model.problem})")
-        lines.append(f"| {net} | {read} | {' | '.join(cells)} | {prepared.search.describe()} |")
+        lines.append(f"| {net} | {variant} | {read} | {' | '.join(cells)} | {prepared.search.describe()} |")
     return lines
 
 
@@ -115,26 +116,27 @@ def _findings(rows):
 
 def _awe_lines(kit, nets):
     lines = []
-    for net in nets:
-        model = stage.net_models(kit, net)["awe"]
+    for net, variant in nets:
+        model = stage.net_models(kit, net, variant)["awe"]
         chosen = f"played back at {model.order} poles per entry" if model.text else f"no model ({model.problem})"
-        lines.append(f"* {net}: {chosen}")
+        lines.append(f"* {net} ({variant}): {chosen}")
         lines += [f"  * {note}" for note in model.notes]
     return lines
 
 
 def _passivity_lines(kit, nets, rows):
     lines = []
-    for net in nets:
-        prepared, models = stage.prepare(kit, net), stage.net_models(kit, net)
+    for net, variant in nets:
+        prepared, models = stage.prepare(kit, net, variant), stage.net_models(kit, net, variant)
+        where = f"* {net} ({variant}), "
         for method in ("prima", "arnoldi", "awe"):
             model = models[method]
             if model.record:
-                lines.append(f"* {net}, " + "; ".join(model.record.lines()))
+                lines.append(where + "; ".join(model.record.lines()))
             elif method == "prima" and prepared.itself:
-                lines.append(f"* {net}, prima: delivered as itself ({prepared.itself}), a network of positive R, C and L")
+                lines.append(where + f"prima: delivered as itself ({prepared.itself}), a network of positive R, C and L")
             else:
-                lines.append(f"* {net}, {method}: no model, {model.problem}")
+                lines.append(where + f"{method}: no model, {model.problem}")
     seen = set()
     for row in rows:
         if row["model"] != "elmore":
@@ -161,25 +163,114 @@ def _cell_lines(kit):
     return lines
 
 
-def _window_lines(rows):
-    corner, net, driver, edge = WINDOW_CASE
-    chosen = [row for row in rows if row["model"] == "full" and (row["corner"], row["net"], row["driver"],
-                                                                  row["edge"]) == WINDOW_CASE]
-    if not chosen:
-        return [f"The window case ({corner}, {driver} {edge} into {net}) is not in this sample."]
-    return [f"* {row['key']}: far-end delay {row['full_delay_ps']:.1f} ps, slew {row['full_slew_ps']:.1f} ps, "
-            f"window {row['window_ns'] * 1e3:.0f} ps" for row in chosen]
+def _window_lines(kit, rows):
+    """The design review's window case of the kit, where it has one, and the case with the longest window."""
+    lines = []
+    full = [row for row in rows if row["model"] == "full"]
+    if kit in WINDOW_CASES:
+        corner, net, driver, edge = WINDOW_CASES[kit]
+        chosen = [row for row in full if (row["corner"], row["net"], row["driver"], row["edge"]) == WINDOW_CASES[kit]]
+        if not chosen:
+            lines.append(f"* The window case ({corner}, {driver} {edge} into {net}) is not in this sample.")
+        lines += [f"* window case {row['key']}: far-end delay {row['full_delay_ps']:.1f} ps, "
+                  f"slew {row['full_slew_ps']:.1f} ps, window {row['window_ns'] * 1e3:.0f} ps" for row in chosen]
+    if full:
+        row = max(full, key=lambda row: row["window_ns"])
+        lines.append(f"* longest window {row['key']}: far-end delay {row['full_delay_ps']:.1f} ps, "
+                     f"slew {row['full_slew_ps']:.1f} ps, window {row['window_ns'] * 1e3:.0f} ps")
+    return lines
 
 
-def write(rows, folder, run, command, seconds):
+def _side_by_side(rows):
+    """Worst delay and slew share per method and process corner, one pair of columns per kit."""
+    kits = list(dict.fromkeys(row["kit"] for row in rows))
+    corners = {kit: _corner_order(kit, {row["corner"] for row in rows if row["kit"] == kit}) for kit in kits}
+    head = "| method | corner | " + " | ".join(f"{kit} delay | {kit} slew" for kit in kits) + " |"
+    lines = [head, "|---|---|" + "---|---|" * len(kits)]
+    for method in methods_of(rows):
+        for place in range(max(len(names) for names in corners.values())):
+            named, cells = [], []
+            for kit in kits:
+                corner = corners[kit][place] if place < len(corners[kit]) else None
+                chosen = [row for row in rows if row["kit"] == kit and row["corner"] == corner and row["model"] == method]
+                if not chosen:
+                    cells += ["", ""]
+                    continue
+                named.append(corner)
+                cells += [f"{worst(chosen, column)[column]:.3g}" for column in FIGURES.values()]
+            if named:
+                lines.append(f"| {method} | {' / '.join(named)} | {' | '.join(cells)} |")
+    return lines
+
+
+RAW_BUDGET = 1_000_000
+
+
+def _budget_lines(rows):
+    """The largest raw file of the stage runs against its budget of 1 MB."""
+    sized = [row for row in rows if row.get("raw_bytes")]
+    if not sized:
+        return ["* no raw file size was recorded in these rows"]
+    row = max(sized, key=lambda row: row["raw_bytes"])
+    over = sum(1 for row in sized if row["raw_bytes"] > RAW_BUDGET)
+    return [f"* largest raw file of a stage run: {row['raw_bytes'] / 1e6:.3g} MB, {row['model']} of {row['key']} "
+            f"({row['folder']}), against a budget of {RAW_BUDGET / 1e6:g} MB; {over} of {len(sized)} rows over it"]
+
+
+def _corner_order(kit, names):
+    """The corners named, in the kit's own order (typical, slow, fast)."""
+    from neroma import kits
+
+    order = list(kits.load(kit).corners)
+    unknown = sorted(names - set(order))
+    if unknown:
+        raise kits.KitError(f"kit {kit} has no corner {', '.join(unknown)}")
+    return [name for name in order if name in names]
+
+
+def _kit_table_lines(tables):
+    lines = ["| kit | corner | figures | signed median (%) | median of absolute errors (%) | worst (%) | worst point |",
+             "|---|---|---|---|---|---|---|"]
+    for (kit, corner), figures in tables.items():
+        row = figures["worst_row"]
+        point = (f"{stage.short(row.cell)} {row.edge} {row.kind}, input {row.transition * 1e12:.4g} ps, "
+                 f"load {row.load * 1e15:.4g} fF: table {row.table * 1e12:.4g} ps, ngspice {row.simulated * 1e12:.4g} ps")
+        lines.append(f"| {kit} | {corner} | {figures['count']} | {figures['signed_median']:.4g} | "
+                     f"{figures['median']:.4g} | {figures['worst']:.4g} | {point} |")
+    return lines
+
+
+def _picture_table(pictures, kits):
+    lines = ["| method | " + " | ".join(kits) + " |", "|---|" + "---|" * len(kits)]
+    for method in ("elmore", "awe", "arnoldi", "prima"):
+        names = [f"{kit}_{method}_shares.png" for kit in kits]
+        if any(name in pictures for name in names):
+            lines.append(f"| {method} | " + " | ".join(f"![{name}]({name})" if name in pictures else "none"
+                                                      for name in names) + " |")
+    return lines
+
+
+def write(rows, folder, run, command, seconds, tables=None, sections=()):
+    """report.md of a study: both kits side by side first, then each kit's own detail, then further sections
+    as (title, lines)."""
+    kits = list(dict.fromkeys(row["kit"] for row in rows))
     lines = [f"# Neroma study {run}", "", f"Made by `{command}` in {seconds:.0f} s.", "",
              "A share is the error of a model's figure against the full net's, over max(5 % of the full-net "
              "figure, 2 ps), so the bound is 1 for every case. PRIMA's shares are gated by the `single` bench. "
-             "Elmore, AWE and block Arnoldi are not gated, and their misses are findings.", ""]
-    for kit in dict.fromkeys(row["kit"] for row in rows):
-        nets = list(dict.fromkeys(row["net"] for row in rows if row["kit"] == kit))
+             "Elmore, AWE and block Arnoldi are not gated, and their misses are findings.", "",
+             "## Worst share per method and corner, kit beside kit", ""] + _side_by_side(rows)
+    pictures = histograms(rows, folder)
+    lines += ["", "## Share histograms", "", "Delay and slew shares on the same logarithmic bins for every method "
+              "and kit, with the bound at 1.", ""] + _picture_table(pictures, kits)
+    if tables:
+        lines += ["", "## Cells against the kits' tables", "",
+                  "Each cell arc into a lumped load at 3 x 3 points of its own Liberty table, delay and transition, "
+                  "as the `kit_tables` bench runs it. The signed error is (ngspice - table) / table, so a negative "
+                  "median means cells faster than their tables.", ""] + _kit_table_lines(tables)
+    for kit in kits:
+        nets = list(dict.fromkeys((row["net"], row.get("variant", "nominal")) for row in rows if row["kit"] == kit))
         chosen = [row for row in rows if row["kit"] == kit]
-        lines += [f"## {kit}", "", "### Orders", ""] + _order_table(kit, nets)
+        lines += ["", f"## {kit}", "", "### Orders", ""] + _order_table(kit, nets)
         lines += ["", "### Worst share per method and corner", ""] + _worst_table(chosen)
         lines += ["", "### Worst case of each method", ""] + _worst_folders(chosen)
         lines += ["", "### Findings", ""] + _findings(chosen)
@@ -187,13 +278,12 @@ def write(rows, folder, run, command, seconds):
         lines += ["", "### Cells as measured", "",
                   "The pin capacitance (charge over swing) loads the Elmore models and the window, and the drive "
                   "resistance (from lumped-load runs) sets the window.", ""] + _cell_lines(kit)
-        lines += ["", "### Window", ""] + _window_lines(chosen)
+        lines += ["", "### Window and raw files", ""] + _window_lines(kit, chosen) + _budget_lines(chosen)
         failed = [row for row in chosen if row["model"] != "full" and row["message"]]
         if failed:
             lines += ["", "### Model runs without a value", ""]
             lines += [f"* {row['model']} {row['key']}: {row['message']}" for row in failed]
         lines += ["", "### Passivity", ""] + _passivity_lines(kit, nets, chosen)
-    pictures = histograms(rows, folder)
-    if pictures:
-        lines += ["", "## Share histograms", ""] + [f"![{name}]({name})" for name in pictures]
+    for title, section in sections:
+        lines += ["", f"## {title}", ""] + list(section)
     (folder / "report.md").write_text("\n".join(lines) + "\n")

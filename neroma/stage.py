@@ -7,6 +7,7 @@ import threading
 from pathlib import Path
 
 from neroma import characterise, delivery, liberty, measure, ngspice, passivity, realise, testbench
+from neroma.layout import extract
 from neroma.parasitics import spice
 from neroma.reduction import awe, elmore, prima
 
@@ -34,6 +35,7 @@ class Case:
     receiver: str
     rising: bool
     slew: float
+    variant: str = "nominal"
 
     @property
     def edge(self):
@@ -45,19 +47,25 @@ class Case:
 
 
 def short(cell):
-    return cell.split("__")[-1]
+    """A cell's name without its library prefix: buf_2 for sky130_fd_sc_hd__buf_2, buf_4 for sg13g2_buf_4."""
+    return cell.split("__")[-1].removeprefix("sg13g2_")
 
 
 def share(model, full):
     return abs(model - full) / max(SHARE_PERCENT * abs(full), SHARE_FLOOR)
 
 
-def net_file(kit, net):
+def net_file(kit, net, variant="nominal"):
+    """The extracted netlist of a net at one extraction variant, which its header must name."""
+    name = f"{net}.spice" if variant == "nominal" else f"{net}.{variant}.spice"
     for base in (ROOT, Path.cwd()):
-        path = base / "tests" / "cases" / "nets" / kit / f"{net}.spice"
+        path = base / "tests" / "cases" / "nets" / kit / name
         if path.is_file():
+            named = extract.read_variant(path.read_text(), path)
+            if named != variant:
+                raise extract.ExtractError(f"{path}: its header names variant {named}, not {variant}")
             return path
-    raise FileNotFoundError(f"no extracted netlist for {net} of {kit} under tests/cases/nets/{kit}/")
+    raise FileNotFoundError(f"no extracted netlist {name} of {kit} under tests/cases/nets/{kit}/")
 
 
 @dataclasses.dataclass
@@ -88,18 +96,20 @@ def once(key, make):
         return _made[key]
 
 
-def prepare(kit, net):
-    """The net of a kit with its delivered PRIMA model, once per process."""
-    return once(("prima", kit, net), lambda: delivery.deliver(spice.read(net_file(kit, net)), f"{net}_prima"))
+def prepare(kit, net, variant="nominal"):
+    """The net of a kit at one extraction variant with its delivered PRIMA model, once per process."""
+    return once(("prima", kit, net, variant),
+                lambda: delivery.deliver(spice.read(net_file(kit, net, variant)), f"{net}_prima"))
 
 
-def net_models(kit, net):
-    """The models of a net that serve every driver, receiver and corner: AWE, block Arnoldi and PRIMA."""
-    return once(("models", kit, net), lambda: _net_models(kit, net))
+def net_models(kit, net, variant="nominal"):
+    """The models of a net that serve every driver, receiver and corner of its variant: AWE, block Arnoldi and
+    PRIMA."""
+    return once(("models", kit, net, variant), lambda: _net_models(kit, net, variant))
 
 
-def _net_models(kit, net):
-    prepared = prepare(kit, net)
+def _net_models(kit, net, variant):
+    prepared = prepare(kit, net, variant)
     delivered = "itself" if prepared.itself else prepared.order
     found = {"prima": Playback("prima", prepared.name, prepared.text, delivered if prepared.ok else "",
                                prepared.record, prepared.problem)}
@@ -137,7 +147,7 @@ def awe_model(prepared, name):
 def elmore_model(kit, case, folder):
     """The Elmore model of the case's net, loaded by the pin capacitance of its receiver cell at its corner."""
     def make():
-        network = prepare(case.kit, case.net).network
+        network = prepare(case.kit, case.net, case.variant).network
         pin = pin_capacitance(kit, case.corner, case.receiver, folder)
         return elmore_playback(network, pin, f"{case.net}_elmore_{short(case.receiver)}_{case.corner}")
 
@@ -195,19 +205,29 @@ def _deck(kit, case, prepared, model, stop, thresholds, playback=None):
         end_level=vdd if case.rising else 0, ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
         driver=kit.instance("drv", case.driver, {driver.input: "in", driver.output: "drv"}),
         ports=nodes, net_name=net_name, receivers=receivers, receiver_load=RECEIVER_LOAD, net_text=net_text,
-        saved=["v(in)", "v(drv)", *(f"v({node})" for node in nodes[1:])], step=STEP, stop=stop), ramp
+        saved=["v(drv)", *(f"v({node})" for node in nodes[1:])], step=STEP, stop=stop), ramp
 
 
 def receiver_nodes(network):
     return [f"rcv{k}" for k in range(1, len(network.ports))]
 
 
+def input_crossing(ramp, share, rising):
+    """Time at which the ideal input ramp of the stage deck passes the given share of the supply.
+
+    The source is a straight PWL segment, so its crossing is known exactly and v(in) is not saved, which keeps a
+    slow corner's longest window under the raw-file budget.
+    """
+    return RAMP_START + ramp * (share if rising else 1 - share)
+
+
 def _figures(case, kit, vectors, thresholds, network):
     """Delay, wire delay and slew at every receiver port, keyed by the port's name in the net."""
     out_rising = characterise.output_rising(kit, case.driver, case.rising)
-    levels = thresholds.levels(kit.supply(case.corner), case.rising, out_rising)
-    time, source, driven = (vectors[name] for name in ("time", "v(in)", "v(drv)"))
-    start = measure.crossing(time, source, levels["input"], case.rising)
+    vdd = kit.supply(case.corner)
+    levels = thresholds.levels(vdd, case.rising, out_rising)
+    time, driven = vectors["time"], vectors["v(drv)"]
+    start = input_crossing(thresholds.ramp(case.slew, case.rising), levels["input"] / vdd, case.rising)
     leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
     found = {}
     for sink, node in zip(network.ports[1:], receiver_nodes(network)):
@@ -238,12 +258,12 @@ def window(kit, case, prepared, folder, thresholds, ramp):
 def playback(kit, case, method, folder):
     if method == "elmore":
         return elmore_model(kit, case, folder)
-    return net_models(case.kit, case.net)[method]
+    return net_models(case.kit, case.net, case.variant)[method]
 
 
 def run_case(kit, case, folder, keep=False, methods=METHODS):
     """The full net, then each model, all in the same window. Returns a row per model and receiver port."""
-    prepared = prepare(case.kit, case.net)
+    prepared = prepare(case.kit, case.net, case.variant)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
     base = Path(folder) / case.key
     shared = Path(folder) / case.kit / case.corner
@@ -264,7 +284,8 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
     else:
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
-    rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full") for sink in full]
+    rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full", result.raw_bytes)
+            for sink in full]
 
     # models, a failed or silent run being that model's outcome
     for method in methods:
@@ -281,28 +302,30 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
                 message = "a crossing was never found"
         else:
             figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
-        rows += [_row(case, model.order, method, sink, figures[sink], full[sink], stop, message, base / method)
-                 for sink in full]
+        rows += [_row(case, model.order, method, sink, figures[sink], full[sink], stop, message, base / method,
+                      result.raw_bytes) for sink in full]
     return rows
 
 
-def _row(case, order, model, sink, figures, full, stop, message, folder):
+def _row(case, order, model, sink, figures, full, stop, message, folder, raw_bytes=0):
     return {
-        "kit": case.kit, "corner": case.corner, "net": case.net, "driver": short(case.driver),
+        "kit": case.kit, "corner": case.corner, "variant": case.variant, "net": case.net,
+        "driver": short(case.driver),
         "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12, "sink": sink,
         "role": "receiver", "model": model, "order": order,
         "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
         "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
         "slew_share": share(figures["slew"], full["slew"]), "window_ns": stop * 1e9, "message": message,
-        "folder": str(folder), "key": f"{case.key}/{sink}",
+        "folder": str(folder), "key": f"{case.key}/{sink}", "raw_bytes": raw_bytes,
     }
 
 
 def cases(kit, corner, nets, drivers, receivers, slews=(50e-12,)):
     if isinstance(drivers, str):
         drivers = [drivers]
-    return [Case(kit.name, corner, net, driver, receiver, rising, slew)
+    variant = kit.corner(corner).rc
+    return [Case(kit.name, corner, net, driver, receiver, rising, slew, variant)
             for net in nets for driver in drivers for receiver in receivers for rising in (True, False)
             for slew in slews]
 

@@ -7,33 +7,60 @@ from pathlib import Path
 from neroma import kits, pending, report, stage
 
 SAMPLES = {
-    "ci": {
-        "kit": "sky130A",
-        "corners": ["tt", "ss", "ff"],
-        "nets": ["short_m1", "long_m2", "fork_m2", "top_long"],
-        "drivers": ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"],
-        "receivers": ["sky130_fd_sc_hd__nand3_1"],
-        "slews": [50e-12],
-    },
+    "ci": [
+        {
+            "kit": "sky130A",
+            "corners": ["tt", "ss", "ff"],
+            "nets": ["short_m1", "long_m2", "fork_m2", "top_long"],
+            "drivers": ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"],
+            "receivers": ["sky130_fd_sc_hd__nand3_1"],
+            "slews": [50e-12],
+        },
+        {
+            "kit": "ihp-sg13g2",
+            "corners": ["typ", "slow", "fast"],
+            "nets": ["short_m1", "long_m2", "fork_m2", "top_long"],
+            "drivers": ["sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_nor2_2"],
+            "receivers": ["sg13g2_nor2_2"],
+            "slews": [50e-12],
+        },
+    ],
 }
-COLUMNS = ["key", "kit", "corner", "net", "driver", "receiver", "edge", "slew_ps", "sink", "role", "model", "order",
+COLUMNS = ["key", "kit", "corner", "variant", "net", "driver", "receiver", "edge", "slew_ps", "sink", "role", "model", "order",
            "delay_ps", "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps", "delay_share", "slew_share",
-           "window_ns", "message", "folder"]
+           "window_ns", "raw_bytes", "message", "folder"]
 
 
 class StudyError(Exception):
     pass
 
 
-def sample_cases(name, corners=None):
+def sample_cases(name, kit_names=None, corners=None):
+    """[(kit, cases)] of a sample, narrowed to some kits and to the corners among theirs that are named."""
     if name not in SAMPLES:
         raise StudyError(f"unknown sample {name!r} (known: {', '.join(SAMPLES)})")
-    sample = SAMPLES[name]
-    kit = kits.load(sample["kit"])
-    chosen = []
-    for corner in corners or sample["corners"]:
-        chosen += stage.cases(kit, corner, sample["nets"], sample["drivers"], sample["receivers"], sample["slews"])
-    return kit, chosen
+    parts = SAMPLES[name]
+    known = [part["kit"] for part in parts]
+    for kit_name in kit_names or ():
+        if kit_name not in known:
+            raise StudyError(f"sample {name} has no kit {kit_name!r} (it has {', '.join(known)})")
+    found, named = [], set()
+    for part in parts:
+        if kit_names and part["kit"] not in kit_names:
+            continue
+        kit = kits.load(part["kit"])
+        chosen = []
+        for corner in part["corners"]:
+            if corners and corner not in corners:
+                continue
+            named.add(corner)
+            chosen += stage.cases(kit, corner, part["nets"], part["drivers"], part["receivers"], part["slews"])
+        if chosen:
+            found.append((kit, chosen))
+    unknown = sorted(set(corners or ()) - named)
+    if unknown:
+        raise StudyError(f"sample {name} has no corner {', '.join(unknown)} in the kits chosen")
+    return found
 
 
 def write_results(rows, path):
@@ -45,30 +72,54 @@ def write_results(rows, path):
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
 
 
-def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False):
+def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, kit_names=None):
+    """The sample's stages on every kit, the cells against their tables, the model sets and the lossy line."""
+    from neroma import characterise, modelsets, paper
+
     started = time.time()
-    kit, chosen = sample_cases(sample, corners)
     folder = out / name
-    rows = stage.run_all(kit, chosen, folder / "runs", jobs, keep)
+    rows, tables, sections = [], {}, []
+    for kit, chosen in sample_cases(sample, kit_names, corners):
+        rows += stage.run_all(kit, chosen, folder / "runs", jobs, keep)
+        write_results(rows, folder / "results.csv")
+        named = list(dict.fromkeys(case.corner for case in chosen))
+        for corner in named:
+            where = folder / "kit_tables" / kit.name / corner
+            found = characterise.kit_tables(kit, corner, jobs, where / "runs", _progress)
+            characterise.write_csv(found, where / "kit_tables.csv")
+            tables[(kit.name, corner)] = dict(characterise.summary(found), count=len(found),
+                                              worst_row=max(found, key=lambda row: abs(row.error_pct)))
+        try:
+            compared = modelsets.report_lines(modelsets.compare(kit, named, folder / "modelsets" / kit.name, jobs))
+        except modelsets.NothingToCompare as reason:
+            compared = [f"Not run: {reason}"]
+        sections.append((f"Model sets of {kit.name}", compared))
+    print("neroma: the paper's lossy line", file=sys.stderr)
+    sections.append(("The paper's lossy line", paper.report_lines(paper.run(folder / "paper", jobs))))
     write_results(rows, folder / "results.csv")
-    command = f"neroma study --sample {sample} --run {name}" + (f" --corner {' '.join(corners)}" if corners else "")
-    report.write(rows, folder, name, command, time.time() - started)
+    command = (f"neroma study --sample {sample} --run {name}" + (f" --kit {' '.join(kit_names)}" if kit_names else "")
+               + (f" --corner {' '.join(corners)}" if corners else ""))
+    report.write(rows, folder, name, command, time.time() - started, tables, sections)
     print(f"neroma: wrote {folder / 'results.csv'} and {folder / 'report.md'}", file=sys.stderr)
     return rows
 
 
+def _progress(text):
+    print(f"neroma: {text}", file=sys.stderr)
+
+
 def sink_keys(case):
-    return [f"{case.key}/{sink}" for sink in stage.prepare(case.kit, case.net).network.ports[1:]]
+    return [f"{case.key}/{sink}" for sink in stage.prepare(case.kit, case.net, case.variant).network.ports[1:]]
 
 
-def bench_single(out=None, corner=None, jobs=None, folder=None):
-    """One corner of the CI sample; prints the shares of the gated receiver ports only."""
+def bench_single(kit_name, out=None, corner=None, jobs=None, folder=None):
+    """One corner of one kit of the CI sample; prints the shares of the gated receiver ports only."""
     out = out or sys.stdout
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise StudyError("bench single: no corner (set SIGNOFF_CORNER or give --corner)")
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or f"build/bench/single/{corner}")
-    kit, chosen = sample_cases("ci", [corner])
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or f"build/bench/single/{kit_name}/{corner}")
+    [(kit, chosen)] = sample_cases("ci", [kit_name], [corner])
     rows = pending.read(pending.LIST)
     gated = {key for case in chosen for key in sink_keys(case) if not pending.excluded(rows, key)}
     results = stage.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],

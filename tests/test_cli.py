@@ -105,14 +105,21 @@ def test_study_with_an_unknown_sample(capsys):
 
 def test_study_with_an_unknown_corner(capsys):
     status, _, err = run(capsys, "study", "--corner", "xx")
-    assert status == 2 and "no corner 'xx'" in err
+    assert status == 2 and "sample ci has no corner xx" in err
+    status, _, err = run(capsys, "study", "--kit", "ihp-sg13g2", "--corner", "tt")
+    assert status == 2 and "no corner tt in the kits chosen" in err
+
+
+def test_study_with_an_unknown_kit(capsys):
+    status, _, err = run(capsys, "study", "--kit", "nokit")
+    assert status == 2 and "sample ci has no kit 'nokit' (it has sky130A, ihp-sg13g2)" in err
 
 
 def test_bench_without_a_corner(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    status, out, err = run(capsys, "bench", "single")
+    status, out, err = run(capsys, "bench", "single", "--kit", "sky130A")
     assert status == 2 and "no corner" in err and out == ""
-    status, out, err = run(capsys, "bench", "kit_tables")
+    status, out, err = run(capsys, "bench", "kit_tables", "--kit", "sky130A")
     assert status == 1 and "no corner" in err and out == "median_error_pct = nan\n"
 
 
@@ -137,3 +144,29 @@ def test_entry_point_prints_no_traceback(tmp_path):
     done = subprocess.run([sys.executable, "-m", "neroma", "model", str(net)], capture_output=True, text=True)
     assert done.returncode == 2
     assert "Traceback" not in done.stderr and "unknown unit" in done.stderr
+
+
+def test_bench_needs_its_kit(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["bench", "kit_tables", "--corner", "typ"])
+    assert stop.value.code == 2 and "--kit" in capsys.readouterr().err
+
+
+def test_bench_at_a_corner_of_another_kit(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    status, out, err = run(capsys, "bench", "kit_tables", "--kit", "ihp-sg13g2", "--corner", "tt")
+    assert status == 1 and out == "median_error_pct = nan\n"
+    assert "kit ihp-sg13g2 has no corner 'tt' (it has typ, slow, fast)" in err
+    status, out, err = run(capsys, "bench", "single", "--kit", "ihp-sg13g2", "--corner", "tt")
+    assert status == 2 and out == "" and "no corner tt" in err
+
+
+@pytest.mark.ngspice
+def test_kit_tables_bench_of_ihp_at_one_corner(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    status, out, err = run(capsys, "bench", "kit_tables", "--kit", "ihp-sg13g2", "--corner", "fast", "--jobs", "2")
+    assert status == 0
+    [line] = out.splitlines()
+    name, value = line.split(" = ")
+    assert name == "median_error_pct" and 0 < float(value) < 100
+    assert (tmp_path / "build" / "kit_tables" / "ihp-sg13g2" / "fast" / "kit_tables.csv").is_file()

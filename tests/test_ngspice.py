@@ -105,3 +105,13 @@ def test_last_plot_and_unpadded(tmp_path):
     assert list(ngspice.read_raw(raw)["v(a)"]) == [5, 6]
     assert list(ngspice.read_raw(raw)["time"]) == [0, 1, 2]
     assert list(ngspice.read_raw(raw, plot="first")["v(a)"]) == [1, 2, 3]
+
+
+@pytest.mark.ngspice
+def test_raw_size_is_recorded_whether_the_file_is_kept_or_not(tmp_path):
+    kept = ngspice.run(RC.format(control=""), tmp_path / "kept", keep=True)
+    dropped = ngspice.run(RC.format(control=""), tmp_path / "dropped")
+    assert kept.raw_bytes == (tmp_path / "kept" / "run.raw").stat().st_size > 0
+    # time plus two node voltages and one branch current as doubles, one row a time point
+    assert kept.raw_bytes > 4 * 8 * len(kept.vectors["time"])
+    assert dropped.raw_bytes == kept.raw_bytes and not (tmp_path / "dropped" / "run.raw").exists()

@@ -18,7 +18,7 @@ def made_kit(folder, body):
     cells.write_text(f"* made cells\n.subckt made_cell A X VGND VPWR\n{body}\n.ends\n")
     corner = kits.Corner("tt", "tt", 1.8, 25, "none", "nominal")
     cell = kits.Cell("made_cell", "A", "X", "positive_unate", {}, ("A", "X", "VGND", "VPWR"))
-    return kits.Kit("made", "made", str(models), str(cells), str(folder / "missing_{liberty}.lib"), [],
+    return kits.Kit("made", "made", str(models), str(cells), str(folder / "missing_{liberty}.lib"),
                     {"VPWR": "vdd", "VGND": "0"}, {"tt": corner}, {"made_cell": cell})
 
 

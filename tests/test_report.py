@@ -49,8 +49,8 @@ def test_histograms_one_figure_per_method_and_kit(tmp_path):
 def test_window_case_is_named_or_said_missing():
     rows = [dict(row("full", math.nan), corner="ss", net="top_long", driver="nand3_1", edge="fall",
                  full_slew_ps=2000.0, window_ns=27.0)]
-    assert "window 27000 ps" in report._window_lines(rows)[0]
-    assert "not in this sample" in report._window_lines([row("full", math.nan)])[0]
+    assert "window 27000 ps" in report._window_lines("sky130A", rows)[0]
+    assert "not in this sample" in report._window_lines("sky130A", [row("full", math.nan)])[0]
 
 
 @pytest.mark.parametrize("method", ["elmore", "awe", "arnoldi", "prima"])
@@ -77,3 +77,58 @@ def test_elmore_rows_without_a_model_of_this_process_are_said(monkeypatch):
     monkeypatch.setattr(stage, "_made", {})
     lines = report._passivity_lines("sky130A", [], [row("elmore", 0.5)])
     assert lines == ["* short_m1, tt, into nand3_1, elmore: no record, the model was not built by this process"]
+
+
+def test_side_by_side_pairs_the_corners_of_each_kit_and_takes_the_worst_in_either_order():
+    rows = [row("prima", 0.2, 0.1), row("prima", 0.4, 0.3, corner="ss"), row("prima", 0.6, 0.05, corner="ss"),
+            dict(row("prima", 0.01, 0.7), kit="ihp-sg13g2", corner="typ"),
+            dict(row("prima", math.nan, 0.02), kit="ihp-sg13g2", corner="slow"),
+            dict(row("prima", 0.03, 0.04), kit="ihp-sg13g2", corner="slow")]
+    table = report._side_by_side(rows)
+    assert table[0] == "| method | corner | sky130A delay | sky130A slew | ihp-sg13g2 delay | ihp-sg13g2 slew |"
+    # a missing value counts as the worst
+    assert table[2:] == ["| prima | tt / typ | 0.2 | 0.1 | 0.01 | 0.7 |", "| prima | ss / slow | 0.6 | 0.3 | nan | 0.04 |"]
+    reversed_table = report._side_by_side(rows[::-1])
+    assert reversed_table[0] == "| method | corner | ihp-sg13g2 delay | ihp-sg13g2 slew | sky130A delay | sky130A slew |"
+    assert reversed_table[2:] == ["| prima | typ / tt | 0.01 | 0.7 | 0.2 | 0.1 |",
+                                  "| prima | slow / ss | nan | 0.04 | 0.6 | 0.3 |"]
+
+
+def test_side_by_side_with_a_corner_the_kit_lacks_fails():
+    with pytest.raises(Exception, match="no corner typ"):
+        report._side_by_side([row("prima", 0.2, corner="typ")])
+
+
+def test_side_by_side_with_a_kit_short_of_a_corner():
+    rows = [row("awe", 0.2), row("awe", 0.3, corner="ss"), dict(row("awe", 0.5), kit="ihp-sg13g2", corner="typ")]
+    table = report._side_by_side(rows)
+    assert table[2:] == ["| awe | tt / typ | 0.2 | 0.1 | 0.5 | 0.1 |", "| awe | ss | 0.3 | 0.1 |  |  |"]
+
+
+def test_kit_table_lines_give_both_medians_and_the_worst_point():
+    from neroma.characterise import Row
+
+    worst = Row("sky130_fd_sc_hd__inv_8", "fall", 650e-12, 1.8e-15, "delay", 3e-12, -10e-12, -433.3, "")
+    tables = {("sky130A", "ss"): {"count": 108, "signed_median": -20.79, "median": 20.79, "worst": 433.3,
+                                  "worst_row": worst}}
+    line = report._kit_table_lines(tables)[2]
+    assert line.startswith("| sky130A | ss | 108 | -20.79 | 20.79 | 433.3 | inv_8 fall delay, input 650 ps, load 1.8 fF")
+    assert line.endswith("table 3 ps, ngspice -10 ps |")
+
+
+def test_picture_table_puts_kits_side_by_side_and_says_a_missing_one():
+    pictures = ["sky130A_prima_shares.png", "ihp-sg13g2_prima_shares.png", "sky130A_elmore_shares.png"]
+    table = report._picture_table(pictures, ["sky130A", "ihp-sg13g2"])
+    assert table[2] == "| elmore | ![sky130A_elmore_shares.png](sky130A_elmore_shares.png) | none |"
+    assert table[3] == ("| prima | ![sky130A_prima_shares.png](sky130A_prima_shares.png) | "
+                        "![ihp-sg13g2_prima_shares.png](ihp-sg13g2_prima_shares.png) |")
+    assert len(table) == 4
+
+
+def test_budget_line_names_the_largest_raw_file_in_either_order():
+    rows = [dict(row("full", 0.0), raw_bytes=400_000, key="small"), dict(row("prima", 0.1), raw_bytes=1_000_001, key="big"),
+            dict(row("awe", 0.1), raw_bytes=999_999, key="under")]
+    for ordered in (rows, rows[::-1]):
+        [line] = report._budget_lines(ordered)
+        assert "1 MB, prima of big (runs/prima), against a budget of 1 MB; 1 of 3 rows over it" in line
+    assert "no raw file size" in report._budget_lines([row("full", 0.0)])[0]

@@ -105,6 +105,8 @@ def test_figures_agree_with_ngspice_meas(tmp_path, rising):
     deck, _ = stage._deck(KIT, case, prepared, "full", 3e-9, thresholds)
     vdd = KIT.corner("tt").vdd
     edge = "rise" if rising else "fall"
+    # the stage saves no v(in), since its crossing is known from the ramp, so ngspice's own meas of it is the check
+    deck = deck.replace(".save ", ".save v(in) ")
     deck = deck.replace(".end\n", MEASURES.format(half=0.5 * vdd, low=0.2 * vdd, high=0.8 * vdd, edge=edge) + ".end\n")
     meas, vectors = _measured(deck, tmp_path / edge, ("tin", "tfar", "tdrv", "tlow", "thigh"))
     figures = stage._figures(case, KIT, vectors, thresholds, prepared.network)["far"]
@@ -163,7 +165,7 @@ def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsy
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False: ngspice.Run(False, "singular matrix", Path(folder), {}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cli.main(["bench", "single", "--corner", "tt", "--jobs", "1"]) == 1
+    assert cli.main(["bench", "single", "--kit", "sky130A", "--corner", "tt", "--jobs", "1"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "reference run failed (singular matrix)" in captured.err
@@ -187,7 +189,8 @@ FORK = Path(__file__).parent / "cases" / "stage" / "fork3.spice"
 @pytest.fixture
 def fork(monkeypatch):
     real = stage.net_file
-    monkeypatch.setattr(stage, "net_file", lambda kit, net: FORK if net == "fork3" else real(kit, net))
+    monkeypatch.setattr(stage, "net_file",
+                        lambda kit, net, variant="nominal": FORK if net == "fork3" else real(kit, net, variant))
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
     return _case("fork3")
 
@@ -213,6 +216,7 @@ def test_second_sink_agrees_with_ngspice_meas(fork, tmp_path):
     measures = (".control\nrun\n"
                 f"meas tran tin when v(in)={half} rise=1\nmeas tran tnear when v(rcv1)={half} rise=1\n"
                 f"meas tran tfar when v(rcv2)={half} rise=1\nwrite meas.raw v(in) v(drv) v(rcv1) v(rcv2)\n.endc\n")
+    deck = deck.replace(".save ", ".save v(in) ")
     meas, vectors = _measured(deck.replace(".end\n", measures + ".end\n"), tmp_path / "meas", ("tin", "tnear", "tfar"))
     figures = stage._figures(fork, KIT, vectors, thresholds, prepared.network)
     assert figures["near"]["delay"] == pytest.approx(meas["tnear"] - meas["tin"], abs=0.5e-12)
@@ -239,7 +243,8 @@ def test_row_figures_in_picoseconds():
 def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeypatch, tmp_path, capsys):
     from neroma import pending, study
 
-    monkeypatch.setattr(study, "SAMPLES", {"ci": dict(study.SAMPLES["ci"], nets=["fork3"], drivers=[BUF], receivers=[NAND])})
+    sky130 = next(part for part in study.SAMPLES["ci"] if part["kit"] == "sky130A")
+    monkeypatch.setattr(study, "SAMPLES", {"ci": [dict(sky130, nets=["fork3"], drivers=[BUF], receivers=[NAND])]})
     listed = tmp_path / "pending"
     listed.write_text("miss:sky130A/tt/fork3/buf_2/nand3_1/fall/50ps/near  delay share 1.4 measured\n")
     monkeypatch.setattr(pending, "LIST", listed)
@@ -254,7 +259,7 @@ def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeyp
         return rows
 
     monkeypatch.setattr(stage, "run_all", results)
-    study.bench_single(corner="tt", folder=tmp_path / "bench")
+    study.bench_single("sky130A", corner="tt", folder=tmp_path / "bench")
     captured = capsys.readouterr()
     printed = [line.split(" = ")[1] for line in captured.out.splitlines() if line.startswith("prima_delay_share")]
     # rise: near printed, far missing; fall: near is listed, far printed
@@ -327,3 +332,15 @@ def test_method_without_a_model_is_nan_with_its_problem(monkeypatch, tmp_path):
     rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
     assert [row["model"] for row in rows] == ["full", "awe"]
     assert math.isnan(rows[1]["slew_share"]) and rows[1]["message"] == "no order fits" and rows[1]["folder"] == ""
+
+
+@pytest.mark.parametrize("rising, expected", [(True, 0.3), (False, 0.7)])
+def test_input_crossing_of_the_ideal_ramp(rising, expected):
+    assert stage.input_crossing(100e-12, 0.3, rising) == pytest.approx(stage.RAMP_START + expected * 100e-12,
+                                                                        rel=1e-12, abs=0)
+
+
+def test_stage_deck_saves_the_driver_output_and_the_receiver_ports_only():
+    prepared = stage.prepare("sky130A", "long_m2")
+    deck, _ = stage._deck(KIT, _case("long_m2"), prepared, "full", 3e-9, liberty.thresholds(KIT.liberty("tt")))
+    assert [line for line in deck.splitlines() if line.startswith(".save")] == [".save v(drv) v(rcv1)"]

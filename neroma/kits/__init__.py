@@ -40,10 +40,11 @@ class Kit:
     models: str
     cells_file: str
     liberty_pattern: str
-    spiceinit: list
     supplies: dict
     corners: dict
     cells: dict
+    section: str = "{process}"
+    osdi: tuple = ()
 
     def corner(self, name):
         if name not in self.corners:
@@ -69,11 +70,17 @@ class Kit:
         return self.corner(corner).vdd
 
     def header(self, corner):
-        """Model and cell includes of one corner. Under signoff, the files that it hands the bench."""
+        """Model and cell includes of one corner. Under signoff, the files that it hands the bench.
+
+        Compiled device models are loaded in a control block ahead of the circuit, in either case, since
+        signoff's header carries no osdi command and a .spiceinit in the run folder is not read under it.
+        """
+        loads = [".control", *(f"pre_osdi {path}" for path in self.osdi), ".endc"] if self.osdi else []
         if self.under_signoff(corner):
-            return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+            return loads + [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
         point = self.corner(corner)
-        return [*library_section(os.path.expandvars(self.models), point.process),
+        section = self.section.format(process=point.process)
+        return [*loads, *library_section(os.path.expandvars(self.models), section),
                 f".include {os.path.expandvars(self.cells_file)}",
                 f".temp {point.temp}",
                 f".param vdd={point.vdd}"]
@@ -134,6 +141,28 @@ def _rail(level):
     return {"vdd": "vdd", "0": "0"}[level]
 
 
+def osdi_commands(path, kit):
+    """The compiled models that a kit's own .spiceinit loads, with $PDK_ROOT and $PDK filled in."""
+    path = Path(os.path.expandvars(path))
+    if not path.is_file():
+        raise KitError(f"{path}: no such ngspice init file")
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words[:1] != ["osdi"]:
+            continue
+        if len(words) != 2:
+            raise KitError(f"{path}: osdi line without a file: {line!r}")
+        target = words[1].strip().strip(QUOTES).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
+        target = Path(target.replace("$PDK", kit))
+        if not target.is_file():
+            raise KitError(f"{path}: compiled model {target} is missing")
+        found.append(str(target))
+    if not found:
+        raise KitError(f"{path}: no osdi line")
+    return tuple(found)
+
+
 def _pins(path, name):
     text = Path(os.path.expandvars(path)).read_text()
     match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)", text)
@@ -147,11 +176,21 @@ def load(name):
     if not path.is_file():
         known = sorted(file.stem for file in HERE.glob("*.toml"))
         raise KitError(f"unknown kit {name!r} (known: {', '.join(known)})")
-    data = tomllib.loads(path.read_text())
+    return load_file(path)
+
+
+def load_file(path):
+    data = tomllib.loads(Path(path).read_text())
     corners = {entry["name"]: Corner(**entry) for entry in data["corner"]}
     cells = {}
     for cell, entry in data["cell"].items():
         pins = _pins(data["cells"], cell)
-        cells[cell] = Cell(cell, entry["input"], entry["output"], entry["sense"], entry.get("side", {}), pins)
+        side = entry.get("side", {})
+        for role, pin in [("input", entry["input"]), ("output", entry["output"])] + [("side input", pin) for pin in side]:
+            if pin not in pins:
+                raise KitError(f"{path}: {role} {pin} of {cell} is not a pin of its subcircuit in {data['cells']} "
+                               f"(it has {' '.join(pins)})")
+        cells[cell] = Cell(cell, entry["input"], entry["output"], entry["sense"], side, pins)
+    osdi = osdi_commands(data["osdi_from"], data["name"]) if "osdi_from" in data else ()
     return Kit(data["name"], data["signoff_kit"], data["models"], data["cells"], data["liberty"],
-               data.get("spiceinit", []), data["supplies"], corners, cells)
+               data["supplies"], corners, cells, data.get("section", "{process}"), osdi)

@@ -1,0 +1,54 @@
+import pytest
+
+from neroma import stage, study
+from neroma.layout import extract
+
+
+def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
+    found = study.sample_cases("ci")
+    assert [kit.name for kit, _ in found] == ["sky130A", "ihp-sg13g2"]
+    for kit, chosen in found:
+        assert len(chosen) == 72 and len({case.key for case in chosen}) == 72
+        assert {case.net for case in chosen} == {"short_m1", "long_m2", "fork_m2", "top_long"}
+        assert {case.driver for case in chosen} == set(kit.cells)
+    variants = {(case.kit, case.corner, case.variant) for _, chosen in found for case in chosen}
+    assert variants == {("sky130A", "tt", "nominal"), ("sky130A", "ss", "hrhc"), ("sky130A", "ff", "lrlc"),
+                        ("ihp-sg13g2", "typ", "nominal"), ("ihp-sg13g2", "slow", "hrhc"),
+                        ("ihp-sg13g2", "fast", "lrlc")}
+
+
+def test_sample_narrowed_to_one_kit_and_corner():
+    [(kit, chosen)] = study.sample_cases("ci", ["ihp-sg13g2"], ["slow"])
+    assert kit.name == "ihp-sg13g2" and len(chosen) == 24
+    assert {(case.corner, case.variant, case.receiver) for case in chosen} == {("slow", "hrhc", "sg13g2_nor2_2")}
+
+
+def test_each_variant_reads_its_own_netlist():
+    nominal = stage.prepare("ihp-sg13g2", "long_m2").network
+    high = stage.prepare("ihp-sg13g2", "long_m2", "hrhc").network
+    low = stage.prepare("ihp-sg13g2", "long_m2", "lrlc").network
+
+    def total(network, kind):
+        return sum(element.value for element in network.of_kind(kind))
+
+    assert total(nominal, "R") == pytest.approx(440, rel=1e-9, abs=0)
+    assert total(high, "R") == pytest.approx(515, rel=1e-9, abs=0)
+    assert total(low, "R") == pytest.approx(365, rel=1e-9, abs=0)
+    assert total(low, "C") < total(nominal, "C") < total(high, "C")
+
+
+def test_a_netlist_whose_header_names_another_variant_fails(tmp_path, monkeypatch):
+    real = (stage.ROOT / "tests" / "cases" / "nets" / "ihp-sg13g2" / "short_m1.spice").read_text()
+    folder = tmp_path / "tests" / "cases" / "nets" / "nokit"
+    folder.mkdir(parents=True)
+    (folder / "short_m1.hrhc.spice").write_text(real)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(extract.ExtractError, match="names variant nominal, not hrhc"):
+        stage.net_file("nokit", "short_m1", "hrhc")
+    with pytest.raises(FileNotFoundError, match="short_m1.lrlc.spice of nokit"):
+        stage.net_file("nokit", "short_m1", "lrlc")
+
+
+def test_short_names_drop_each_kit_prefix():
+    assert stage.short("sky130_fd_sc_hd__nand3_1") == "nand3_1"
+    assert stage.short("sg13g2_nor2_2") == "nor2_2"

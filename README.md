@@ -7,12 +7,14 @@ transistor-level kit cells beside the full net. The figure of merit is the measu
 delay and slew against the full net on real extracted wires, drivers and corners. PRIMA's errors are gated by
 signoff, and the other methods' errors are reported as findings.
 
-This release covers sky130A. Everything else that the requirements ask for is listed in `signoff/pending`, which CI
-prints on every run.
+This release covers two kits, sky130A and ihp-sg13g2, each at three device corners paired with Magic's wire RC
+variants, and the PRIMA paper's 40-section lossy line. Everything else that the requirements ask for is listed in
+`signoff/pending`, which CI prints on every run.
 
 ## Commands
 
-On a fresh machine of the project's kind (ngspice 45, Magic 8.3, the sky130A PDK in `$PDK_ROOT`, and `signoff`), the
+On a fresh machine of the project's kind (ngspice 45, Magic 8.3, the sky130A and ihp-sg13g2 PDKs in `$PDK_ROOT`, and
+`signoff`), the
 make targets install Neroma and its packages into a virtual environment, `build/venv`, because a Debian system
 Python refuses pip installs into itself. Python's `venv` module is needed (Debian's `python3-venv`).
 
@@ -20,7 +22,8 @@ Python refuses pip installs into itself. Python's `venv` module is needed (Debia
 |---|---|
 | `make study` | installs Neroma and runs the CI sample, writing `build/study/ci/results.csv` and `build/study/ci/report.md` |
 | `make test` | installs Neroma with pytest and runs the tests |
-| `make signoff` | `signoff run signoff/neroma_sky130.toml` |
+| `make signoff` | `signoff run` on `signoff/neroma_sky130.toml` and on `signoff/neroma_sg13g2.toml` |
+| `make nets` | draws and extracts every net of both kits at every variant with Magic |
 | `make pending` | `neroma pending --check` against the last CI study |
 | `make benchmark` | the PRIMA reduction benchmark of a 100 000-node RC ladder |
 
@@ -32,21 +35,45 @@ when no model can be delivered or the passivity record fails (the model is still
 ## Sign-off
 
 The project needs the `signoff` command, installed and tested on the machine. It is the project's sign-off, and
-only a last line of `SIGNOFF PASS` is signed off. `signoff/neroma_sky130.toml` includes the specification's locked
-limits, `signoff/neroma_sky130.limits.toml`, and runs two benches at the tt, ss and ff corners:
+only a last line of `SIGNOFF PASS` is signed off. There is one configuration per kit, `signoff/neroma_sky130.toml`
+(corners tt, ss and ff) and `signoff/neroma_sg13g2.toml` (typ, slow and fast). Each includes the specification's
+locked limits of its kit (`signoff/neroma_sky130.limits.toml`, `signoff/neroma_sg13g2.limits.toml`) and runs two
+benches at each corner, with the device models and cell netlists that signoff hands them:
 
 | Bench | Command | Printed figures | Bound |
 |---|---|---|---|
-| `single` | `python3 -m neroma bench single` | `prima_delay_share`, `prima_slew_share` for every gated case | 1.0 |
-| `kit_tables` | `python3 -m neroma bench kit_tables` | `median_error_pct` of the three cells against their own Liberty tables | 25 % |
+| `single` | `python -m neroma bench single --kit KIT` | `prima_delay_share`, `prima_slew_share` for every gated case | 1.0 |
+| `kit_tables` | `python -m neroma bench kit_tables --kit KIT` | `median_error_pct` of the three cells against their own Liberty tables | 25 % |
 
-A share is |model − full| / max(0.05·|full|, 2 ps). The `single` bench plays back PRIMA alone. Two planted faults
-are `[[fault]]` entries of the same configuration, each a patch under `tests/faults/` that signoff applies to a copy:
+A share is |model − full| / max(0.05·|full|, 2 ps). The `single` bench plays back PRIMA alone. CI runs both
+configurations whole and fails unless each ends with `SIGNOFF PASS`. Two planted faults are `[[fault]]` entries of
+both configurations, each a patch under `tests/faults/` that signoff applies to a copy:
 
 | Fault | Caught by |
 |---|---|
 | `flip_current_rows`: the branch rows of G and C are not negated | `tests/test_mna.py`, which prints `stamp differs` |
 | `skip_orthogonalisation`: the first new block of the block Arnoldi loop is not orthogonalised against the first | `tests/test_moments.py`, which prints `block moments differ` |
+
+## Kits and corners
+
+| Kit | Cells (input → output) | Supplies | Corner | Process, V, °C | Liberty | Wire RC variant |
+|---|---|---|---|---|---|---|
+| sky130A | `sky130_fd_sc_hd__buf_2` (A → X), `sky130_fd_sc_hd__inv_8` (A → Y), `sky130_fd_sc_hd__nand3_1` (A → Y, B and C high) | VPWR, VPB, VGND, VNB | tt | tt, 1.80, 25 | `tt_025C_1v80` | nominal |
+| | | | ss | ss, 1.60, 100 | `ss_100C_1v60` | `hrhc` |
+| | | | ff | ff, 1.95, −40 | `ff_n40C_1v95` | `lrlc` |
+| ihp-sg13g2 | `sg13g2_buf_4` (A → X), `sg13g2_inv_1` (A → Y), `sg13g2_nor2_2` (A → Y, B low) | VDD, VSS | typ | tt, 1.20, 25 | `typ_1p20V_25C` | nominal |
+| | | | slow | ss, 1.08, 125 | `slow_1p08V_125C` | `hrhc` |
+| | | | fast | ff, 1.32, −40 | `fast_1p32V_m40C` | `lrlc` |
+
+The kits are described in `neroma/kits/`. Run on its own, Neroma writes the corner's section of the kit's model
+library into every deck (sky130A's `libs.tech/combined` library, ihp-sg13g2's `cornerMOSlv.lib`) and includes the
+kit's plain SPICE cell netlist. ihp-sg13g2's PSP models are compiled OSDI libraries, which the kit's own ngspice
+`.spiceinit` loads with `osdi` lines. Neroma reads those lines and loads the same files with `pre_osdi` in a control
+block at the head of each deck, also under signoff, whose header carries no `osdi` command. The thresholds, units and
+nominal voltage of each corner come from the header of its Liberty file.
+
+Every corner plays back the nets extracted at its wire RC variant, so the slow corners see the high-resistance,
+high-capacitance wires and the fast ones the low ones. The delivered order and every model are computed per variant.
 
 ## Method
 
@@ -62,6 +89,8 @@ are `[[fault]]` entries of the same configuration, each a patch under `tests/fau
 | Liberty header and tables | `neroma/liberty.py` |
 | Lumped-load runs, pin capacitance and `kit_tables` | `neroma/characterise.py` |
 | Study and open items | `neroma/study.py`, `neroma/pending.py` |
+| Model sets of sky130A at one table point | `neroma/modelsets.py` |
+| The paper's lossy line | `neroma/paper.py` |
 
 The reader drops zero-valued capacitors and joins the two nodes of a zero-ohm resistor into one, as real extractions
 need (OpenRCX writes many zero capacitors), and says how many of each in its summary. The full-net deck is written
@@ -106,36 +135,75 @@ AWE scales each entry's moments by that entry's own rate, |m1/m2|, before the Ha
 the condition there. The block moments come from the Krylov code in scaled time, because their SI powers underflow.
 AWE is also tried at the PRIMA order, and its Hankel conditions there are written into the report.
 
-The CI sample runs every net below with each of the three cells as driver and `sky130_fd_sc_hd__nand3_1` as the
-receiver on every receiver port, rising and falling, with a 50 ps input slew, at tt, ss and ff: 72 cases, each with
-the full net and the four models.
+The CI sample runs, on each kit, every net below with each of the kit's three cells as driver and one receiver cell
+(`sky130_fd_sc_hd__nand3_1` on sky130A, `sg13g2_nor2_2` on ihp-sg13g2) on every receiver port, rising and falling,
+with a 50 ps input slew, at the kit's three corners: 72 cases per kit, each with the full net and the four models.
 
-The study report (`build/study/RUN/report.md`) gives each method's orders, its worst share per corner with the case
-and run folder, the Elmore, AWE and block Arnoldi misses as findings, AWE's conditions at every order, the passivity
-record of every model, and one histogram of delay and slew shares per method and kit, all on the same logarithmic
-bins.
+The study report (`build/study/RUN/report.md`) opens with both kits side by side: the worst share of each method per
+corner and one histogram of delay and slew shares per method and kit, all on the same logarithmic bins. It then gives
+the `kit_tables` medians of every kit and corner, signed and absolute, from the study's own runs of the bench's
+points. Each kit's own part gives the orders per net and variant, the worst share per corner with the case and run
+folder, the Elmore, AWE and block Arnoldi misses as findings, AWE's conditions at every order, the measured pin
+capacitances and drive resistances, and the passivity record of every model. The last sections are the comparison
+of sky130A's two model sets and the paper's lossy line.
 
-Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of spicelib.
+A stage run saves the driver's output and the receiver ports only. The input is an ideal straight ramp, so its
+threshold crossing is computed from the ramp, which keeps the longest window of the slow corners (sky130A ss
+on `top_long`) under the 1 MB raw-file budget at the 1 ps maximum step. The study report gives the largest raw file of
+each kit. Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of
+spicelib.
+
+## The paper's lossy line
+
+`neroma/paper.py` writes the lossy line of PRIMA, Section V-A, to `tests/cases/paper/lossy_line_40.spice`
+(`python -m neroma.paper --write`): 40 RLC sections, 10 Ω, 5 nH and 15 pF in total, as a two-port with the near and
+far ends as ports. It builds AWE/Padé per entry at five poles, in the direct-term form, and PRIMA at q = 5 with the
+basis cut to five columns, each with its passivity record, and plays back the line and both models behind
+`sky130_fd_sc_hd__inv_8` at sky130A tt with the far end open (`python -m neroma.paper --run FOLDER`; the study runs
+it too). The delivered-order search does not serve this line, because the line's resonances fill the band up to
+50 GHz and no q up to 64 meets the 1 % criterion, so five poles is the paper's order.
+
+A run is unbounded when |v| at either port passes 2 · VDD before 50 ns or before ngspice stops. The deck holds a
+control block that stops ngspice at the first point past 2 · VDD either way, or after the number of points that fits
+1.9 MB of raw file, and writes the waveform it has, which is then judged. A diverging model would otherwise hold
+ngspice at steps near 1e-22 s for hours. The process's file-size limit stays on as a second guard. The report states,
+for each model, whether its poles are stable, whether its passivity record passes, and whether its run stays
+bounded, with the peak, the time it passed 2 · VDD, and where and why ngspice stopped.
 
 ## Nets
 
-The nets are drawn and extracted with Magic from the recipes in `neroma/layout/`, and the netlists are committed
-under `tests/cases/nets/sky130A/`. Magic's `extresist` gave no distributed network on these wires, so each straight
-piece is extracted on its own and divided into π sections of at most 10 µm (`neroma/layout/README.md`).
+The nets are drawn and extracted with Magic from the recipes in `neroma/layout/KIT/`, and the netlists are committed
+under `tests/cases/nets/KIT/`, one per variant (`NET.spice` for nominal, `NET.hrhc.spice`, `NET.lrlc.spice`). Each
+netlist says its extraction style and variant on its first lines, and the stage refuses a netlist whose header names
+another variant than the corner asks for. Magic's `extresist` gave no distributed network on these wires, so each
+straight piece is extracted on its own and divided into π sections of at most 10 µm (`neroma/layout/README.md`).
 
-R and C are the totals that Magic wrote (each netlist's header). Each piece's resistance is held against the kit's
-sheet resistance, read from its Magic technology file, times its squares, within Magic's rounding to whole ohms. The
-delivered orders are those of the report of `neroma study --sample ci --run ci`.
+| Net | sky130A | ihp-sg13g2 | Ports |
+|---|---|---|---|
+| `short_m1` | 100 µm of met1, 0.14 µm wide | 100 µm of Metal1, 0.16 µm wide | 2 |
+| `long_m2` | 1000 µm of met2, 0.14 µm wide | 1000 µm of Metal2, 0.20 µm wide | 2 |
+| `fork_m2` | 500 µm met2 trunk with branches of 300 µm and 600 µm | the same tree in Metal2 | 3 |
+| `top_long` | 2000 µm of met4, 0.30 µm wide | 2000 µm of TopMetal1, 1.64 µm wide | 2 |
 
-| Net | Geometry | Ports | R (Ω) | C (fF) | Delivered PRIMA order |
-|---|---|---|---|---|---|
-| `short_m1` | 100 µm of met1, 0.14 µm wide | 2 | 89 | 8.49 | 4 |
-| `long_m2` | 1000 µm of met2, 0.14 µm wide | 2 | 893 | 78.0 | 8 |
-| `fork_m2` | 500 µm met2 trunk with branches of 300 µm and 600 µm, 0.14 µm wide | 3 | 446 + 268 and 536 | 109.1 | 12 |
-| `top_long` | 2000 µm of met4, 0.30 µm wide | 2 | 313 | 151.8 | 8 |
+R and C are the totals that Magic wrote (each netlist's header), given as nominal / `hrhc` / `lrlc`. Each piece's
+resistance is held against the kit's sheet resistance of that variant, read from its Magic technology file, times
+its squares, within Magic's rounding to whole ohms. The delivered PRIMA orders are those of the report of the
+development run `neroma study --sample ci --run dev1`.
+
+| Kit | Net | R (Ω) | C (fF) | Delivered PRIMA order |
+|---|---|---|---|---|
+| sky130A | `short_m1` | 89 / 104 / 75 | 8.5 / 10.4 / 7.2 | 4 / 4 / 4 |
+| sky130A | `long_m2` | 893 / 1036 / 750 | 78.0 / 95.4 / 67.2 | 8 / 8 / 8 |
+| sky130A | `fork_m2` | 446 + 268 + 536 / 518 + 311 + 621 / 375 + 225 + 450 | 109.2 / 133.5 / 94.1 | 12 / 12 / 9 |
+| sky130A | `top_long` | 313 / 373 / 253 | 151.8 / 176.0 / 133.9 | 8 / 8 / 6 |
+| ihp-sg13g2 | `short_m1` | 69 / 84 / 53 | 8.5 / 9.2 / 7.8 | 4 / 4 / 4 |
+| ihp-sg13g2 | `long_m2` | 440 / 515 / 365 | 73.2 / 80.0 / 66.4 | 6 / 6 / 6 |
+| ihp-sg13g2 | `fork_m2` | 220 + 132 + 264 / 258 + 155 + 309 / 183 + 110 + 219 | 102.6 / 112.0 / 93.0 | 9 / 9 / 9 |
+| ihp-sg13g2 | `top_long` | 22 / 26 / 18 | 168.2 / 183.0 / 153.3 | 4 / 4 / 4 |
 
 Note that met4 is not sky130A's thickest metal. Its thickness is that of met3 in the kit's Magic technology file,
-and met5 is thicker, with a lower sheet resistance (29 against 47 mΩ/sq).
+and met5 is thicker, with a lower sheet resistance (29 against 47 mΩ/sq). On ihp-sg13g2, TopMetal1 is Magic's
+`metal6`.
 
 ## Tests
 
