@@ -132,12 +132,14 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
-    from neroma import characterise, liberty, realise, stage, study
+    from neroma import characterise, liberty, modelsets, realise, stage, study
+    from neroma.layout import extract
     from neroma.reduction import krylov
 
     try:
         return arguments.handler(arguments)
-    except (NetworkError, kits.KitError, liberty.LibertyError, study.StudyError, FileNotFoundError) as error:
+    except (NetworkError, kits.KitError, liberty.LibertyError, study.StudyError, extract.ExtractError,
+            modelsets.ModelSetError, FileNotFoundError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 2
     except (stage.ReferenceFailed, characterise.SimulationError, realise.RealisationError,

@@ -33,7 +33,8 @@ class Run:
     raw_bytes: int = 0
 
 
-def run(deck, folder, keep=False):
+def prepare(deck, folder):
+    """Writes run.sp, and the .spiceinit outside signoff, into a fresh run folder; returns ngspice's environment."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -46,11 +47,16 @@ def run(deck, folder, keep=False):
         init.write_text("\n".join(SPICEINIT) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    for name in ("run.raw", "run.log"):
+        (folder / name).unlink(missing_ok=True)
+    return environment
 
+
+def run(deck, folder, keep=False):
+    folder = Path(folder)
+    environment = prepare(deck, folder)
     raw = folder / "run.raw"
     log = folder / "run.log"
-    raw.unlink(missing_ok=True)
-    log.unlink(missing_ok=True)
     with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
         process = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, "run.sp"],
                                  cwd=folder, env=environment, stdin=subprocess.DEVNULL,

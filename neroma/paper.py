@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
 import resource
 import signal
@@ -276,20 +275,8 @@ def simulate(text, folder, budget=RAW_BUDGET, watched=(), level=None):
     The file-size limit of the process stays on as a second guard, in which case ngspice dies of SIGXFSZ.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    lines = control(text, budget, watched, level).splitlines()
-    init = folder / ".spiceinit"
-    if os.environ.get("SIGNOFF_HEADER"):
-        init.unlink(missing_ok=True)
-        lines = lines[:1] + ngspice.SIGNOFF_CONTROL + lines[1:]
-    else:
-        init.write_text("\n".join(ngspice.SPICEINIT) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    raw, log = folder / "run.raw", folder / "run.log"
-    raw.unlink(missing_ok=True)
-    log.unlink(missing_ok=True)
+    environment = ngspice.prepare(control(text, budget, watched, level), folder)
+    log = folder / "run.log"
 
     with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
         process = subprocess.Popen(["ngspice", "-b", "-o", log.name, "run.sp"], cwd=folder,

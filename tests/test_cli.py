@@ -170,3 +170,19 @@ def test_kit_tables_bench_of_ihp_at_one_corner(capsys, tmp_path, monkeypatch):
     name, value = line.split(" = ")
     assert name == "median_error_pct" and 0 < float(value) < 100
     assert (tmp_path / "build" / "kit_tables" / "ihp-sg13g2" / "fast" / "kit_tables.csv").is_file()
+
+
+@pytest.mark.parametrize("problem", ["extract", "modelsets"])
+def test_study_stops_with_a_clear_message_on_a_bad_netlist_or_model_set(capsys, monkeypatch, problem):
+    from neroma import modelsets, study
+    from neroma.layout import extract
+
+    error = {"extract": extract.ExtractError("long_m2.hrhc.spice: its header names variant nominal, not hrhc"),
+             "modelsets": modelsets.ModelSetError("no model set 'nokit'")}[problem]
+
+    def broken(*arguments, **keywords):
+        raise error
+
+    monkeypatch.setattr(study, "run", broken)
+    status, out, err = run(capsys, "study")
+    assert status == 2 and out == "" and err == f"neroma: {error}\n"

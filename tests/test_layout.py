@@ -592,8 +592,9 @@ def test_unknown_variant_on_the_command_line_stops(tmp_path, capsys):
         extract.main(["--kit", "ihp-sg13g2", "--net", "long_m2", "--variant", "typical",
                       "--out", str(tmp_path / "out.spice"), "--work", str(tmp_path / "work")])
     assert caught.value.code == 2
-    assert "argument --variant: invalid choice: 'typical' (choose from 'nominal', 'hrhc', 'lrlc')" \
-        in capsys.readouterr().err
+    # argparse quotes the choices on some Python versions and not on others
+    said = capsys.readouterr().err.replace("'", "")
+    assert "argument --variant: invalid choice: typical (choose from nominal, hrhc, lrlc)" in said
     assert not (tmp_path / "out.spice").exists()
     assert not (tmp_path / "work").exists()
 
