@@ -231,9 +231,6 @@ def _figures(case, kit, vectors, thresholds, network):
     leaving = measure.crossing(time, driven, levels["output"], out_rising, start)
     found = {}
     for sink, node in zip(network.ports[1:], receiver_nodes(network)):
-        if math.isnan(start):
-            found[sink] = dict(NO_FIGURES)
-            continue
         far = vectors[f"v({node})"]
         arrival = measure.crossing(time, far, levels["output"], out_rising, start)
         found[sink] = {"delay": arrival - start, "wire_delay": arrival - leaving,
