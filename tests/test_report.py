@@ -127,8 +127,9 @@ def test_picture_table_puts_kits_side_by_side_and_says_a_missing_one():
 
 def test_budget_line_names_the_largest_raw_file_in_either_order():
     rows = [dict(row("full", 0.0), raw_bytes=400_000, key="small"), dict(row("prima", 0.1), raw_bytes=1_000_001, key="big"),
-            dict(row("awe", 0.1), raw_bytes=999_999, key="under")]
+            dict(row("awe", 0.1), raw_bytes=999_999, key="under"), dict(row("arnoldi", 0.1), raw_bytes=1_000_000)]
     for ordered in (rows, rows[::-1]):
         [line] = report._budget_lines(ordered)
-        assert "1 MB, prima of big (runs/prima), against a budget of 1 MB; 1 of 3 rows over it" in line
+        # exactly the budget is within it
+        assert "1 MB, prima of big (runs/prima), against a budget of 1 MB; 1 of 4 rows over it" in line
     assert "no raw file size" in report._budget_lines([row("full", 0.0)])[0]

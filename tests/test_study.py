@@ -52,3 +52,37 @@ def test_a_netlist_whose_header_names_another_variant_fails(tmp_path, monkeypatc
 def test_short_names_drop_each_kit_prefix():
     assert stage.short("sky130_fd_sc_hd__nand3_1") == "nand3_1"
     assert stage.short("sg13g2_nor2_2") == "nor2_2"
+
+
+def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path, monkeypatch):
+    from neroma import characterise, modelsets, paper, report
+
+    calls, written = [], {}
+
+    def tables(kit, corner, jobs, folder, progress):
+        calls.append((kit.name, corner))
+        return [characterise.Row("cell", "rise", 1e-10, 1e-15, "delay", 1.0, 1.1, 10.0 * len(calls), str(folder))]
+
+    def compare(kit, corners, folder, jobs=None):
+        if kit.name != "sky130A":
+            raise modelsets.NothingToCompare(f"kit {kit.name} has one model set only")
+        return ["rows"]
+
+    monkeypatch.setattr(stage, "run_all", lambda kit, chosen, folder, jobs=None, keep=False: [])
+    monkeypatch.setattr(characterise, "kit_tables", tables)
+    monkeypatch.setattr(modelsets, "compare", compare)
+    monkeypatch.setattr(modelsets, "report_lines", lambda rows: ["model set lines"])
+    monkeypatch.setattr(paper, "run", lambda folder, jobs=None: "line")
+    monkeypatch.setattr(paper, "report_lines", lambda result: ["lossy line lines"])
+    monkeypatch.setattr(report, "write", lambda rows, folder, run, command, seconds, tables, sections:
+                        written.update(tables=tables, sections=sections, command=command))
+    study.run("ci", "unit", 1, out=tmp_path)
+    assert calls == [("sky130A", "tt"), ("sky130A", "ss"), ("sky130A", "ff"),
+                     ("ihp-sg13g2", "typ"), ("ihp-sg13g2", "slow"), ("ihp-sg13g2", "fast")]
+    assert [(key, figures["median"], figures["count"]) for key, figures in written["tables"].items()] == [
+        (call, 10.0 * number, 1) for number, call in enumerate(calls, 1)]
+    assert written["sections"] == [("Model sets of sky130A", ["model set lines"]),
+                                   ("Model sets of ihp-sg13g2", ["Not run: kit ihp-sg13g2 has one model set only"]),
+                                   ("The paper's lossy line", ["lossy line lines"])]
+    assert (tmp_path / "unit" / "kit_tables" / "ihp-sg13g2" / "slow" / "kit_tables.csv").is_file()
+    assert written["command"] == "neroma study --sample ci --run unit"
