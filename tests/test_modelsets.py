@@ -132,7 +132,8 @@ def test_report_table_either_order():
     assert lines[0].startswith("The gated kit_tables bench runs the combined models")
 
 
-@pytest.mark.parametrize("discrete, pace", [(100.001e-12, "slower than"), (99.999e-12, "faster than")])
+@pytest.mark.parametrize("discrete, pace", [(100.001e-12, "slower than"), (99.999e-12, "faster than"),
+                                            (100e-12, "as fast as")])
 def test_change_just_past_zero(discrete, pace):
     rows = [row("tt", "combined", "made_inv", "fall", kind, 100e-12, 100e-12) for kind in modelsets.KINDS]
     rows += [row("tt", "discrete", "made_inv", "fall", kind, 100e-12, discrete) for kind in modelsets.KINDS]
