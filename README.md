@@ -187,8 +187,8 @@ straight piece is extracted on its own and divided into π sections of at most 1
 
 R and C are the totals that Magic wrote (each netlist's header), given as nominal / `hrhc` / `lrlc`. Each piece's
 resistance is held against the kit's sheet resistance of that variant, read from its Magic technology file, times
-its squares, within Magic's rounding to whole ohms. The delivered PRIMA orders are those of the report of the
-development run `neroma study --sample ci --run dev1`.
+its squares, within Magic's rounding to whole ohms. The delivered PRIMA orders are those of the CI study's report
+(`neroma study --sample ci --run ci`) in the CI run of the commit that added ihp-sg13g2.
 
 | Kit | Net | R (Ω) | C (fF) | Delivered PRIMA order |
 |---|---|---|---|---|
