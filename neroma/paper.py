@@ -490,8 +490,10 @@ def _poles(poles):
     if len(poles) <= ORDER:
         ranked = sorted((pole for pole in poles if pole.imag >= 0), key=lambda pole: -pole.real)
         return ", ".join(_pole(pole) for pole in ranked)
-    rightmost = max(poles, key=lambda pole: (pole.real, abs(pole.imag)))
-    return f"{len(poles)}, rightmost {_pole(rightmost)}"
+    # the line's resonances share one real part to rounding, so no single pole is named as the rightmost
+    real, imaginary = np.real(poles), np.abs(np.imag(poles))
+    return (f"{len(poles)}, real parts {real.min():.3g} to {real.max():.3g}, largest imaginary part "
+            f"{imaginary.max():.3g}")
 
 
 def _cell(text):

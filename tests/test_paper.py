@@ -306,8 +306,13 @@ def test_report_lines_give_one_row_per_model(line):
     print("\n".join(lines))
     rows = [line for line in lines if line.startswith("| ") and not line.startswith("| Model")]
     assert len(rows) == 3
-    assert rows[0].startswith("| full line | 80 L and C | 79, rightmost") and "| yes | yes | yes |" in rows[0]
-    assert rows[1].startswith("| AWE/Padé | 5 per entry | 20, rightmost") and "| no (Re Y sweep) | no |" in rows[1]
+    # R/L of the whole line is 2e9 1/s, and half of it is the damping of every resonance; the highest resonance
+    # is 46.5 GHz
+    assert rows[0].startswith("| full line | 80 L and C | 79, real parts -2e+09 to -1e+09, largest imaginary part "
+                              "2.92e+11 |")
+    assert "| yes | yes | yes |" in rows[0]
+    assert rows[1].startswith("| AWE/Padé | 5 per entry | 20, real parts ") and "to -3.02e+08, " in rows[1]
+    assert "| no (Re Y sweep) | no |" in rows[1]
     assert "Timestep \\| too small" in rows[1] and "| 40 ns |" in rows[1]
     assert "| yes | yes | no value |" in rows[2]
     assert any("misses its band criterion" in line and "q from 4 to 64" in line for line in lines)
