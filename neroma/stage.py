@@ -57,7 +57,7 @@ def share(model, full):
 
 def net_file(kit, net, variant="nominal"):
     """The extracted netlist of a net at one extraction variant, which its header must name."""
-    name = f"{net}.spice" if variant == "nominal" else f"{net}.{variant}.spice"
+    name = extract.netlist_name(net, variant)
     for base in (ROOT, Path.cwd()):
         path = base / "tests" / "cases" / "nets" / kit / name
         if path.is_file():
