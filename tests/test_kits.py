@@ -118,6 +118,10 @@ def test_osdi_lines_of_an_init_file(tmp_path, monkeypatch):
         kits.osdi_commands(str(init), "nokit")
     with pytest.raises(kits.KitError, match="no such ngspice init file"):
         kits.osdi_commands(str(tmp_path / "none"), "nokit")
+    init.write_text("osdi '$PDK_ROOT/$PDK/psp.osdi'\n")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kits.KitError, match="needs PDK_ROOT, which is not set"):
+        kits.osdi_commands(str(init), "nokit")
 
 
 def test_ihp_liberty_header_units_and_thresholds():

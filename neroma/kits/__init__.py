@@ -153,7 +153,11 @@ def osdi_commands(path, kit):
             continue
         if len(words) != 2:
             raise KitError(f"{path}: osdi line without a file: {line!r}")
-        target = words[1].strip().strip(QUOTES).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
+        target = words[1].strip().strip(QUOTES)
+        if "$PDK_ROOT" in target:
+            if not os.environ.get("PDK_ROOT"):
+                raise KitError(f"{path}: {target} needs PDK_ROOT, which is not set")
+            target = target.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
         target = Path(target.replace("$PDK", kit))
         if not target.is_file():
             raise KitError(f"{path}: compiled model {target} is missing")
