@@ -246,6 +246,11 @@ def summary(rows):
             "signed_median": statistics.median(signed)}
 
 
+def worst_row(rows):
+    """The row with the largest absolute error. A row with no value counts as the worst, since its run failed."""
+    return max(rows, key=lambda row: math.inf if math.isnan(row.error_pct) else abs(row.error_pct))
+
+
 def write_csv(rows, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

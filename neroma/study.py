@@ -88,7 +88,7 @@ def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, k
             found = characterise.kit_tables(kit, corner, jobs, where / "runs", _progress)
             characterise.write_csv(found, where / "kit_tables.csv")
             tables[(kit.name, corner)] = dict(characterise.summary(found), count=len(found),
-                                              worst_row=max(found, key=lambda row: abs(row.error_pct)))
+                                              worst_row=characterise.worst_row(found))
         try:
             compared = modelsets.report_lines(modelsets.compare(kit, named, folder / "modelsets" / kit.name, jobs))
         except modelsets.NothingToCompare as reason:

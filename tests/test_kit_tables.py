@@ -79,3 +79,12 @@ def test_lumped_step_is_a_fiftieth_of_the_ramp():
                                                            if line.startswith(".tran")).split()[1:])
     assert step == most == pytest.approx(ramp / 50, rel=1e-6, abs=0)
     assert stop == pytest.approx(1e-9, rel=1e-6, abs=0)
+
+
+def test_worst_row_in_either_order_with_a_missing_figure_worst():
+    found = rows([-30.0, 20.0, 29.9])
+    assert characterise.worst_row(found).error_pct == -30.0
+    assert characterise.worst_row(found[::-1]).error_pct == -30.0
+    missing = rows([math.nan, -30.0, 20.0])
+    assert math.isnan(characterise.worst_row(missing).error_pct)
+    assert math.isnan(characterise.worst_row(missing[::-1]).error_pct)
