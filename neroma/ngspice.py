@@ -1,8 +1,11 @@
 import concurrent.futures
 import contextlib
 import dataclasses
+import math
 import os
 import re
+import resource
+import signal
 import subprocess
 from pathlib import Path
 
@@ -19,6 +22,10 @@ PROBLEM = re.compile(r"error|timestep too small|singular matrix|aborted|failed",
 FATAL = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|simulation interrupted",
                    re.IGNORECASE)
 
+# raw-file header room
+RAW_HEADER = 4096
+BINARY = b"Binary:\n"
+
 
 class RawError(Exception):
     pass
@@ -26,11 +33,18 @@ class RawError(Exception):
 
 @dataclasses.dataclass
 class Run:
+    """One ngspice run. status is the exit status, negative for a signal. stopped is the time of the last point
+    written where a breakpoint stopped the run (the point count or a watched level), None where it ran to the end
+    of its analysis. points counts the points read."""
+
     ok: bool
     message: str
     folder: Path
     vectors: dict
     raw_bytes: int = 0
+    status: int = 0
+    stopped: float | None = None
+    points: int = 0
 
 
 def prepare(deck, folder):
@@ -52,35 +66,148 @@ def prepare(deck, folder):
     return environment
 
 
-def run(deck, folder, keep=False):
+def run(deck, folder, keep=False, budget=None, watched=(), level=None):
+    """ngspice in batch mode on deck in a fresh folder, and the vectors of its raw file.
+
+    With a budget in bytes the run stops after the points that fit a raw file of that size, or where a watched
+    node passes the level either way, and the file-size limit of the process is set to the budget as a second
+    guard. A budgeted run is read to its last whole point whatever ended it.
+    """
     folder = Path(folder)
-    environment = prepare(deck, folder)
     raw = folder / "run.raw"
     log = folder / "run.log"
-    with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
-        process = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, "run.sp"],
-                                 cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                 stdout=out, stderr=err)
+    if budget is None:
+        environment = prepare(deck, folder)
+        with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
+            status = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, "run.sp"],
+                                    cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                    stdout=out, stderr=err).returncode
+    else:
+        environment = prepare(control(deck, budget, watched, level), folder)
+        status, refused = _limited(folder, environment, budget)
+        if refused:
+            return Run(False, refused, folder, {}, status=status)
 
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    problems = [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
+    said = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    met = []
+    if budget is not None:
+        # a breakpoint ends the run with "simulation interrupted", which is no error
+        said = [line for line in said if "interrupted" not in line]
+        met = [line.split("condition met:", 1)[1].split() for line in said if "condition met:" in line]
+    fatal = [line.strip() for line in said if FATAL.search(line)]
+    problems = [line.strip() for line in said if PROBLEM.search(line)]
     first = (fatal or problems or [""])[0]
 
-    if process.returncode != 0:
-        return Run(False, first or f"ngspice exited with status {process.returncode}", folder, {})
-    if fatal:
-        return Run(False, first, folder, {})
-    if not raw.is_file():
-        return Run(False, first or f"ngspice wrote no raw file in {folder}", folder, {})
-    size = raw.stat().st_size
-    try:
-        vectors = read_raw(raw)
-    except RawError as problem:
-        return Run(False, str(problem), folder, {}, size)
+    failure = ""
+    if status < 0:
+        failure = _joined(describe_signal(-status, budget), first)
+    elif status > 0:
+        failure = first or f"ngspice exited with status {status}"
+    elif fatal:
+        failure = first
+
+    if budget is None and failure:
+        return Run(False, failure, folder, {}, status=status)
+    if not failure and not raw.is_file():
+        return Run(False, first or f"ngspice wrote no raw file in {folder}", folder, {}, status=status)
+    size = raw.stat().st_size if raw.is_file() else 0
+    if budget is None:
+        try:
+            vectors, note = read_raw(raw), ""
+        except RawError as problem:
+            return Run(False, str(problem), folder, {}, size, status)
+    else:
+        vectors, note = read_waveforms(raw)
+    points = len(next(iter(vectors.values()), ()))
+    if budget is not None and not failure and not note and "time" not in vectors:
+        # with no analysis run, write puts the constants plot into the raw file
+        note = f"ngspice wrote no time vector to {raw}"
+    if failure or note:
+        return Run(False, _joined(failure, note), folder, vectors, size, status, points=points)
+
+    stopped, message = None, ""
+    if met:
+        stopped = float(vectors["time"][-1]) if points else math.nan
+        if met[0][:2] == ["stop", "after"]:
+            message = (f"ngspice stopped after {points} points at t = {stopped:.3g} s, the points that fit the "
+                       f"raw-file budget of {budget} bytes")
+        else:
+            message = "ngspice stopped at its breakpoint: " + " ".join(met[0])
+        message = _joined(message, first)
     if not keep:
         raw.unlink()
-    return Run(True, "", folder, vectors, size)
+    return Run(True, message, folder, vectors, size, status, stopped, points)
+
+
+def _limited(folder, environment, budget):
+    """(status, refusal) of ngspice under a file-size limit of budget bytes and with no core file."""
+    with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
+        process = subprocess.Popen(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+        try:
+            resource.prlimit(process.pid, resource.RLIMIT_CORE, (0, 0))
+            resource.prlimit(process.pid, resource.RLIMIT_FSIZE, (budget, budget))
+        except OSError as error:
+            # a run that is over already needs no limit, one that is still going must not run without it
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+                return -signal.SIGKILL, f"no file-size limit on ngspice ({error})"
+        return process.wait(), ""
+
+
+def describe_signal(number, budget=None):
+    """Plain words for ngspice ended by signal number, budget being the file-size limit set on it."""
+    if number == signal.SIGXFSZ:
+        if budget is not None:
+            return f"ngspice was stopped by the file-size limit of its process, the raw-file budget of {budget} bytes"
+        limit = resource.getrlimit(resource.RLIMIT_FSIZE)[0]
+        if limit == resource.RLIM_INFINITY:
+            return "ngspice was stopped by a file-size limit of its process"
+        return f"ngspice was stopped by the file-size limit of its process, {limit} bytes"
+    if number == signal.SIGXCPU:
+        return "ngspice was stopped by the CPU-time limit of its process"
+    if number == signal.SIGKILL:
+        return "ngspice was killed, for example by the memory limit or a user"
+    if number == signal.SIGSEGV:
+        return "ngspice crashed with a segmentation fault"
+    try:
+        name = signal.Signals(number).name
+    except ValueError:
+        name = signal.strsignal(number) or f"unknown signal {number}"
+    return f"ngspice was ended by {name}"
+
+
+def points_within(text, budget):
+    """Time points of a deck's saved vectors, time among them, that fit in budget bytes of binary raw file."""
+    saved = [line.split()[1:] for line in text.splitlines() if line.lower().startswith(".save")]
+    if len(saved) != 1 or not saved[0]:
+        raise ValueError("the deck needs exactly one .save line with its vectors to be held to a raw-file budget")
+    points = (budget - RAW_HEADER) // (8 * (len(saved[0]) + 1))
+    if points < 1:
+        raise ValueError(f"a raw-file budget of {budget} bytes holds no point after the header")
+    return points
+
+
+def control(text, budget, watched=(), level=None):
+    """The deck with a control block that runs it, stops it, and writes what it has.
+
+    ngspice keeps the running plot in memory here, where stop conditions can see it, and a breakpoint ends the
+    run at once: after the number of points that fits the raw-file budget, or where a watched node passes the
+    level either way. A diverging model would otherwise hold ngspice at steps near 1e-22 s for hours.
+    """
+    block = [".control", f"stop after {points_within(text, budget)}"]
+    for node in watched:
+        block += [f"stop when v({node}) > {level:.9g}", f"stop when v({node}) < {-level:.9g}"]
+    block += ["run", "write run.raw", ".endc"]
+    lines = text.rstrip("\n").splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise ValueError("the deck does not end with .end")
+    return "\n".join(lines[:-1] + block + [".end"]) + "\n"
+
+
+def _joined(*parts):
+    return "; ".join(part for part in parts if part)
 
 
 def cores():
@@ -250,3 +377,58 @@ def _ascii(data, position, lengths, complex_plot, path):
     position = min(position + consumed, len(data))
     dtype = complex if complex_plot else float
     return [np.array(column, dtype=dtype) for column in columns], position
+
+
+def partial_raw(path):
+    """Vectors of a real binary plot whose point count was never written (a killed run), or that ends early.
+
+    ngspice writes "No. Points: 0" until the run is over and appends points as they come, so every whole
+    point after the header is read.
+    """
+    path = Path(path)
+    data = path.read_bytes()
+    at = data.find(BINARY)
+    if at < 0:
+        raise RawError(f"{path}: no binary data")
+    names, listing, announced, flags = [], False, 0, ""
+    for line in data[:at].decode("latin-1").splitlines():
+        if listing and line[:1].isspace():
+            fields = line.split()
+            if len(fields) < 3:
+                raise RawError(f"{path}: bad variable line {line!r}")
+            names.append(fields[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        listing = key == "variables"
+        if key == "flags":
+            flags = value.lower()
+        elif key == "no. points":
+            try:
+                announced = int(value.split()[0])
+            except (IndexError, ValueError):
+                raise RawError(f"{path}: bad point count {value!r}") from None
+    if not names or "complex" in flags:
+        raise RawError(f"{path}: no real variables before the binary data")
+    body = data[at + len(BINARY):]
+    points = len(body) // (8 * len(names))
+    if 0 < announced <= points:
+        points = announced
+    values = np.frombuffer(body, dtype="<f8", count=points * len(names)).reshape(points, len(names))
+    return {name: values[:, k].copy() for k, name in enumerate(names)}, points
+
+
+def read_waveforms(path):
+    """(vectors, note) of whatever ngspice left in a raw file, with {} and the reason where nothing can be read."""
+    path = Path(path)
+    if not path.is_file():
+        return {}, "ngspice wrote no raw file"
+    try:
+        return read_raw(path), ""
+    except RawError as problem:
+        first = str(problem)
+    try:
+        vectors, points = partial_raw(path)
+    except RawError as problem:
+        return {}, _joined(first, str(problem))
+    return vectors, f"{points} whole points read of a raw file that ends early"

@@ -2,9 +2,6 @@ import argparse
 import dataclasses
 import math
 import re
-import resource
-import signal
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,12 +38,10 @@ STEPS_PER_RAMP = 50
 BOUND = 2.0
 RAW_LIMIT = 2_000_000
 RAW_BUDGET = 1_900_000
-RAW_HEADER = 4096
 FLIGHT_RAMP = 10e-12
 FLIGHT_STOP = 2e-9
 
 STOP_TIME = re.compile(r"\btime\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.IGNORECASE)
-BINARY = b"Binary:\n"
 
 
 def netlist_text():
@@ -172,61 +167,6 @@ def bounded(time, waveforms, vdd, stop=None, message="", end=END):
                    reached, message)
 
 
-def partial_raw(path):
-    """Vectors of a real binary plot whose point count was never written (a killed run), or that ends early.
-
-    ngspice writes "No. Points: 0" until the run is over and appends points as they come, so every whole
-    point after the header is read.
-    """
-    path = Path(path)
-    data = path.read_bytes()
-    at = data.find(BINARY)
-    if at < 0:
-        raise ngspice.RawError(f"{path}: no binary data")
-    names, listing, announced, flags = [], False, 0, ""
-    for line in data[:at].decode("latin-1").splitlines():
-        if listing and line[:1].isspace():
-            fields = line.split()
-            if len(fields) < 3:
-                raise ngspice.RawError(f"{path}: bad variable line {line!r}")
-            names.append(fields[1].lower())
-            continue
-        key, _, value = line.partition(":")
-        key = key.strip().lower()
-        listing = key == "variables"
-        if key == "flags":
-            flags = value.lower()
-        elif key == "no. points":
-            try:
-                announced = int(value.split()[0])
-            except (IndexError, ValueError):
-                raise ngspice.RawError(f"{path}: bad point count {value!r}") from None
-    if not names or "complex" in flags:
-        raise ngspice.RawError(f"{path}: no real variables before the binary data")
-    body = data[at + len(BINARY):]
-    points = len(body) // (8 * len(names))
-    if 0 < announced <= points:
-        points = announced
-    values = np.frombuffer(body, dtype="<f8", count=points * len(names)).reshape(points, len(names))
-    return {name: values[:, k].copy() for k, name in enumerate(names)}, points
-
-
-def read_waveforms(path):
-    """(vectors, note) of whatever ngspice left in a raw file, with {} and the reason where nothing can be read."""
-    path = Path(path)
-    if not path.is_file():
-        return {}, "ngspice wrote no raw file"
-    try:
-        return ngspice.read_raw(path), ""
-    except ngspice.RawError as problem:
-        first = str(problem)
-    try:
-        vectors, points = partial_raw(path)
-    except ngspice.RawError as problem:
-        return {}, _joined(first, str(problem))
-    return vectors, f"{points} whole points read of a raw file that ends early"
-
-
 @dataclasses.dataclass
 class Transient:
     verdict: Verdict
@@ -235,77 +175,9 @@ class Transient:
     points: int
 
 
-@dataclasses.dataclass
-class Simulation:
-    ok: bool
-    message: str
-    folder: Path
-    status: int
-
-
-def points_within(text, budget):
-    """Time points of a deck's saved vectors, time among them, that fit in budget bytes of binary raw file."""
-    saved = [line.split()[1:] for line in text.splitlines() if line.lower().startswith(".save")]
-    if len(saved) != 1 or not saved[0]:
-        raise ValueError("the deck needs exactly one .save line with its vectors")
-    return (budget - RAW_HEADER) // (8 * (len(saved[0]) + 1))
-
-
-def control(text, budget, watched=(), level=None):
-    """The deck with a control block that runs it, stops it, and writes what it has.
-
-    ngspice keeps the running plot in memory here, where stop conditions can see it, and a breakpoint ends the
-    run at once: after the number of points that fits the raw-file budget, or where a watched node passes the
-    level either way. A diverging model would otherwise hold ngspice at steps near 1e-22 s for hours.
-    """
-    block = [".control", f"stop after {points_within(text, budget)}"]
-    for node in watched:
-        block += [f"stop when v({node}) > {level:.9g}", f"stop when v({node}) < {-level:.9g}"]
-    block += ["run", "write run.raw", ".endc"]
-    lines = text.rstrip("\n").splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise ValueError("the deck does not end with .end")
-    return "\n".join(lines[:-1] + block + [".end"]) + "\n"
-
-
 def simulate(text, folder, budget=RAW_BUDGET, watched=(), level=None):
-    """ngspice in batch mode, set up as ngspice.run sets it up, its run held to the points that fit budget bytes
-    and stopped where a watched node passes the level.
-
-    The file-size limit of the process stays on as a second guard, in which case ngspice dies of SIGXFSZ.
-    """
-    folder = Path(folder)
-    environment = ngspice.prepare(control(text, budget, watched, level), folder)
-    log = folder / "run.log"
-
-    with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
-        process = subprocess.Popen(["ngspice", "-b", "-o", log.name, "run.sp"], cwd=folder,
-                                   env=environment, stdin=subprocess.DEVNULL, stdout=out, stderr=err)
-        try:
-            resource.prlimit(process.pid, resource.RLIMIT_CORE, (0, 0))
-            resource.prlimit(process.pid, resource.RLIMIT_FSIZE, (budget, budget))
-        except OSError as error:
-            # a run that is over already needs no limit, one that is still going must not run without it
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-                return Simulation(False, f"no file-size limit on ngspice ({error})", folder, -signal.SIGKILL)
-        status = process.wait()
-
-    said = log.read_text(errors="replace").splitlines() if log.is_file() else []
-    met = [line.split("condition met:", 1)[1].split() for line in said if "condition met:" in line]
-    fatal = [line.strip() for line in said if ngspice.FATAL.search(line) and "interrupted" not in line]
-    problems = [line.strip() for line in said if ngspice.PROBLEM.search(line) and "interrupted" not in line]
-    first = (fatal or problems or [""])[0]
-    if status == -signal.SIGXFSZ:
-        return Simulation(False, _joined(f"ngspice stopped at the file budget of {budget} bytes", first), folder,
-                          status)
-    if status != 0:
-        return Simulation(False, first or f"ngspice exited with status {status}", folder, status)
-    if met:
-        return Simulation(False, _joined("ngspice stopped at its breakpoint: " + " ".join(met[0]), first), folder,
-                          status)
-    return Simulation(not fatal, first if fatal else "", folder, status)
+    """A bounded ngspice run that keeps its raw file, so that the caller can size it and remove it."""
+    return ngspice.run(text, folder, keep=True, budget=budget, watched=watched, level=level)
 
 
 def deck(kit, corner, title, net_name, net_text, driver=DRIVER, rising=RISING, stop=END):
@@ -325,14 +197,14 @@ def outcome(run, vdd, keep=False):
     """The verdict of a finished simulation, from whatever ngspice left in its folder."""
     raw = run.folder / "run.raw"
     size = raw.stat().st_size if raw.is_file() else None
-    vectors, note = read_waveforms(raw)
     if not keep:
         raw.unlink(missing_ok=True)
 
-    # ngspice names the time at which it gave up; failing that, the last point it wrote
-    time = vectors.get("time")
-    stop = None
-    if not run.ok:
+    # a breakpoint stops at the last point written; a failed run is judged to the time at which ngspice gave up,
+    # failing that to the last point it wrote
+    time = run.vectors.get("time")
+    stop = run.stopped
+    if stop is None and not run.ok:
         said = STOP_TIME.search(run.message)
         if said:
             stop = float(said[1])
@@ -340,8 +212,8 @@ def outcome(run, vdd, keep=False):
             stop = float(time[-1])
         else:
             stop = math.nan
-    waves = {port: vectors.get(f"v({port})") for port in PORTS}
-    verdict = bounded(time, waves, vdd, stop, _joined(run.message, note))
+    waves = {port: run.vectors.get(f"v({port})") for port in PORTS}
+    verdict = bounded(time, waves, vdd, stop, run.message)
     return Transient(verdict, run.folder, size, 0 if time is None else len(time))
 
 
@@ -368,12 +240,14 @@ def flight(folder, text=None, keep=False):
         driver=[f"Rsource in {PORTS[0]} {number(impedance)}"], net_name=NAME, net_text=text.rstrip("\n"),
         step=number(FLIGHT_RAMP / STEPS_PER_RAMP), stop=number(FLIGHT_STOP))
     run = simulate(deck_text, folder)
-    raw = folder / "run.raw"
-    vectors, note = read_waveforms(raw) if run.ok else ({}, "")
     if not keep:
-        raw.unlink(missing_ok=True)
-    if not run.ok or not all(name in vectors for name in ("time", "v(in)", f"v({PORTS[1]})")):
-        return math.nan, _joined(run.message, note) or "no waveform of the far end"
+        (folder / "run.raw").unlink(missing_ok=True)
+
+    # a run stopped short of its end gives no delay
+    vectors = run.vectors
+    if not run.ok or run.stopped is not None or not all(
+            name in vectors for name in ("time", "v(in)", f"v({PORTS[1]})")):
+        return math.nan, run.message or "no waveform of the far end"
     delay = measure.delay(vectors["time"], vectors["v(in)"], vectors[f"v({PORTS[1]})"], 0.5, 0.5, True, True)
     return delay, "" if math.isfinite(delay) else "the far end never crossed 50 %"
 

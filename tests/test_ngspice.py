@@ -1,4 +1,6 @@
+import errno
 import math
+import signal
 
 import numpy as np
 import pytest
@@ -12,6 +14,19 @@ C1 out 0 1p
 {control}.tran 1p 5n
 .end
 """
+
+SAVED = """rc step, saved
+V1 in 0 PWL(0 0 1p 1)
+R1 in out 1k
+C1 out 0 1p
+.save v(in) v(out)
+.tran 1p 5n
+.end
+"""
+
+# time and two voltages at 24 bytes a point after the header room
+BUDGET = 20_000
+POINTS = (BUDGET - 4096) // 24
 
 AC = """rc filter
 V1 in 0 AC 1
@@ -115,3 +130,108 @@ def test_raw_size_is_recorded_whether_the_file_is_kept_or_not(tmp_path):
     # time plus two node voltages and one branch current as doubles, one row a time point
     assert kept.raw_bytes > 4 * 8 * len(kept.vectors["time"])
     assert dropped.raw_bytes == kept.raw_bytes and not (tmp_path / "dropped" / "run.raw").exists()
+
+
+@pytest.mark.ngspice
+def test_clean_exit_without_raw_file_names_it(tmp_path):
+    result = ngspice.run("no analysis\nR1 a 0 1k\n.end\n", tmp_path)
+    assert not result.ok and result.status == 0
+    assert "raw file" in result.message
+
+
+# runs held to a raw-file budget
+
+def test_point_count_comes_from_the_save_line():
+    assert ngspice.points_within(SAVED, BUDGET) == POINTS == 662
+    assert ngspice.points_within(SAVED.replace("v(in) v(out)", "v(out)"), 4096 + 16 * 10) == 10
+
+
+@pytest.mark.parametrize("deck, budget, message", [
+    (RC.format(control=""), BUDGET, "one .save line"),
+    (SAVED.replace(".save v(in) v(out)", ".save v(in)\n.save v(out)"), BUDGET, "one .save line"),
+    (SAVED, 4096, "holds no point"),
+])
+def test_deck_that_cannot_be_bounded_is_refused(tmp_path, deck, budget, message):
+    with pytest.raises(ValueError, match=message):
+        ngspice.run(deck, tmp_path, budget=budget)
+    assert not (tmp_path / "run.log").exists()
+
+
+@pytest.mark.ngspice
+def test_run_past_its_budget_stops_at_the_point_count(tmp_path):
+    result = ngspice.run(SAVED, tmp_path, keep=True, budget=BUDGET)
+    assert result.ok and result.status == 0, result.message
+    assert result.points == POINTS == len(result.vectors["time"])
+    assert result.stopped == result.vectors["time"][-1] < 5e-9
+    assert result.raw_bytes == (tmp_path / "run.raw").stat().st_size <= BUDGET
+    assert result.message == (f"ngspice stopped after {POINTS} points at t = {result.stopped:.3g} s, the points "
+                              f"that fit the raw-file budget of {BUDGET} bytes")
+
+
+@pytest.mark.ngspice
+def test_run_inside_its_budget_reaches_its_end(tmp_path):
+    result = ngspice.run(SAVED, tmp_path, budget=1_000_000)
+    assert result.ok and result.message == "" and result.stopped is None
+    assert result.vectors["time"][-1] == pytest.approx(5e-9, rel=1e-9, abs=0)
+    assert result.points == len(result.vectors["time"]) and not (tmp_path / "run.raw").exists()
+
+
+@pytest.mark.ngspice
+def test_watched_level_stops_the_run_where_it_is_passed(tmp_path):
+    result = ngspice.run(SAVED, tmp_path, budget=1_000_000, watched=("out",), level=0.5)
+    assert result.ok and result.message == "ngspice stopped at its breakpoint: stop when v(out) > 0.5"
+    out = result.vectors["v(out)"]
+    assert out[-1] > 0.5 and np.all(out[:-1] <= 0.5)
+    assert result.stopped == result.vectors["time"][-1] == pytest.approx(math.log(2) * 1e-9, rel=0.01, abs=0)
+
+
+@pytest.mark.ngspice
+def test_file_size_limit_is_reported_in_words(tmp_path, monkeypatch):
+    # header room taken as negative lets the point count outgrow the file budget, so the process limit ends ngspice
+    monkeypatch.setattr(ngspice, "RAW_HEADER", -200_000)
+    result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
+    assert not result.ok and result.status == -signal.SIGXFSZ and result.stopped is None
+    assert result.message.startswith(f"ngspice was stopped by the file-size limit of its process, the raw-file "
+                                     f"budget of {BUDGET} bytes")
+    assert 0 < result.points == len(result.vectors["time"]) and result.raw_bytes <= BUDGET
+
+
+@pytest.mark.ngspice
+def test_run_that_cannot_be_limited_is_killed(tmp_path, monkeypatch):
+    def refuse(*arguments):
+        raise OSError(errno.EPERM, "refused")
+
+    monkeypatch.setattr(ngspice.resource, "prlimit", refuse)
+    result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
+    assert not result.ok and result.status == -signal.SIGKILL
+    assert result.message.startswith("no file-size limit on ngspice")
+
+
+@pytest.mark.ngspice
+def test_budgeted_run_without_a_transient_fails(tmp_path):
+    result = ngspice.run("no analysis\nR1 a 0 1k\n.save v(a)\n.end\n", tmp_path, budget=BUDGET)
+    assert not result.ok and "no time vector" in result.message
+
+
+@pytest.mark.parametrize("number, words", [
+    (signal.SIGXFSZ, "file-size limit of its process, the raw-file budget of 20000 bytes"),
+    (signal.SIGXCPU, "CPU-time limit"),
+    (signal.SIGKILL, "killed, for example by the memory limit or a user"),
+    (signal.SIGSEGV, "crashed"),
+    (signal.SIGTERM, "ended by SIGTERM"),
+])
+def test_signals_are_named_in_words(number, words):
+    assert words in ngspice.describe_signal(number, BUDGET)
+
+
+@pytest.mark.ngspice
+def test_signoff_init_still_gives_binary_in_a_budgeted_run(tmp_path, monkeypatch):
+    given = tmp_path / "given"
+    given.mkdir()
+    (given / ".spiceinit").write_text("set filetype=ascii\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(given / "header.spice"))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
+    result = ngspice.run(SAVED, tmp_path / "run", keep=True, budget=BUDGET)
+    assert result.ok and result.points == POINTS, result.message
+    assert (tmp_path / "run" / "run.sp").read_text().count(".control") == 2
+    assert b"Binary:" in (tmp_path / "run" / "run.raw").read_bytes()

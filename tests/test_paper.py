@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from neroma import kits, mna, paper, realise
+from neroma import kits, mna, ngspice, paper, realise
 from neroma.parasitics import spice
 from neroma.reduction import awe, krylov, order, prima
 
@@ -177,6 +177,19 @@ def test_earliest_pass_and_greatest_peak_in_both_orders(first):
     assert verdict.peak == pytest.approx(LEVEL * 3.0, rel=1e-12, abs=0) and verdict.port == second
 
 
+@pytest.mark.parametrize("ports, port", [(("near", "far"), "near"), (("far", "near"), "far")])
+def test_tie_of_peaks_names_the_earlier_port(ports, port):
+    time = np.linspace(0.0, paper.END, 501)
+    near, far = np.zeros_like(time), np.zeros_like(time)
+    near[100], far[300] = 1.0, -1.0
+    waves = {"near": near, "far": far}
+    verdict = paper.bounded(time, {name: waves[name] for name in ports}, VDD)
+    assert verdict.peak == 1.0 and verdict.port == port
+    far[300] = -1.5
+    for names in ports, ports[::-1]:
+        assert paper.bounded(time, {name: waves[name] for name in names}, VDD).port == "far"
+
+
 def test_excess_after_the_stop_is_not_judged():
     time, wave = step(25e-9)
     message = "doAnalyses: TRAN:  Timestep too small; time = 2e-08"
@@ -252,7 +265,7 @@ def raw_bytes(points, announced, extra=b""):
 def test_raw_file_of_a_killed_run_is_read_to_its_last_whole_point(tmp_path):
     path = tmp_path / "run.raw"
     path.write_bytes(raw_bytes(10, 0, extra=b"\x00" * 12))
-    vectors, note = paper.read_waveforms(path)
+    vectors, note = ngspice.read_waveforms(path)
     assert len(vectors["time"]) == 10 and "10 whole points" in note
     assert vectors["v(far)"][-1] == pytest.approx(-0.9, rel=1e-12, abs=0)
 
@@ -260,7 +273,7 @@ def test_raw_file_of_a_killed_run_is_read_to_its_last_whole_point(tmp_path):
 def test_complete_raw_file_is_read_whole(tmp_path):
     path = tmp_path / "run.raw"
     path.write_bytes(raw_bytes(10, 10))
-    vectors, note = paper.read_waveforms(path)
+    vectors, note = ngspice.read_waveforms(path)
     assert len(vectors["time"]) == 10 and note == ""
 
 
@@ -269,7 +282,7 @@ def test_missing_or_garbled_raw_file_gives_nothing(tmp_path, content):
     path = tmp_path / "run.raw"
     if content is not None:
         path.write_bytes(content)
-    vectors, note = paper.read_waveforms(path)
+    vectors, note = ngspice.read_waveforms(path)
     assert vectors == {} and note
     verdict = paper.bounded(vectors.get("time"), {"near": None, "far": None}, VDD, math.nan, note)
     assert verdict.bounded is None
@@ -318,6 +331,13 @@ def test_report_lines_give_one_row_per_model(line):
     assert any("misses its band criterion" in line and "q from 4 to 64" in line for line in lines)
     assert lines[-1] == "* Raw files: full 0.001 MB, awe 0.001 MB, prima none, against a budget of 2 MB."
     assert not result.complete
+
+
+def test_result_gives_the_model_of_each_method():
+    built = [paper.Model(method, f"line_{method}", 5) for method in ("full", "awe", "prima")]
+    result = paper.Result("sky130A", "tt", paper.DRIVER, VDD, "folder", built, None, None)
+    assert result.model("full").method == "full" and result.model("prima").method == "prima"
+    assert result.model("awe") is built[1]
 
 
 # ngspice
@@ -379,7 +399,8 @@ def test_run_stopped_at_its_point_budget_is_read_to_its_last_point(tmp_path):
     # a stable state (pole at -3e10 s^-1) stays bounded, but 20 kB hold (20000 - 4096) / 32 = 497 points of
     # time and three voltages, so the run ends early
     run = paper.simulate(linear_deck(3e-5), tmp_path / "budget", budget=20_000)
-    assert not run.ok and run.message == "ngspice stopped at its breakpoint: stop after 497"
+    assert run.ok and run.message.startswith("ngspice stopped after 497 points at t = ")
+    assert run.message.endswith("the points that fit the raw-file budget of 20000 bytes")
     found = paper.outcome(run, VDD)
     verdict = found.verdict
     print(f"{verdict.said}, stop {verdict.stop}, {found.points} points, {verdict.message}")
@@ -391,9 +412,9 @@ def test_run_stopped_at_its_point_budget_is_read_to_its_last_point(tmp_path):
 def test_file_size_limit_stops_a_run_whose_points_outgrow_the_budget(tmp_path, monkeypatch):
     # with room for the header taken as negative, the point budget exceeds the file budget and the process
     # limit of the file size ends ngspice as it writes
-    monkeypatch.setattr(paper, "RAW_HEADER", -200_000)
+    monkeypatch.setattr(ngspice, "RAW_HEADER", -200_000)
     run = paper.simulate(linear_deck(3e-5), tmp_path / "budget", budget=20_000)
-    assert not run.ok and "file budget of 20000 bytes" in run.message
+    assert not run.ok and "file-size limit" in run.message and "budget of 20000 bytes" in run.message
     found = paper.outcome(run, VDD)
     assert found.raw_bytes <= 20_000 and found.verdict.bounded is True
 
@@ -402,11 +423,12 @@ def test_file_size_limit_stops_a_run_whose_points_outgrow_the_budget(tmp_path, m
 @pytest.mark.parametrize("conductance, node", [(-3e-5, "near"), (-3e-5, "far")])
 def test_watched_node_stops_the_run_where_it_passes_the_level(tmp_path, conductance, node):
     run = paper.simulate(linear_deck(conductance), tmp_path / node, watched=(node,), level=2 * VDD)
-    vectors, _ = paper.read_waveforms(run.folder / "run.raw")
+    vectors, _ = ngspice.read_waveforms(run.folder / "run.raw")
     found = paper.outcome(run, VDD)
     verdict = found.verdict
     print(f"{node}: {verdict.said}, passed {verdict.passed}, stop {verdict.stop}, {run.message}")
-    assert run.message.startswith(f"ngspice stopped at its breakpoint: stop when v({node})")
+    assert run.ok and run.message.startswith(f"ngspice stopped at its breakpoint: stop when v({node})")
+    assert run.stopped == vectors["time"][-1]
     assert verdict.bounded is False and verdict.passed <= verdict.stop == vectors["time"][-1]
     # the run ends on the first point past the level
     size = np.abs(vectors[f"v({node})"])
@@ -414,7 +436,7 @@ def test_watched_node_stops_the_run_where_it_passes_the_level(tmp_path, conducta
 
 
 def test_control_block_stops_on_either_sign_of_each_watched_node():
-    deck = paper.control(linear_deck(3e-5), 20_000, ("near", "far"), 3.6)
+    deck = ngspice.control(linear_deck(3e-5), 20_000, ("near", "far"), 3.6)
     block = deck.split(".control\n")[1].split(".endc")[0].splitlines()
     assert block == ["stop after 497", "stop when v(near) > 3.6", "stop when v(near) < -3.6",
                      "stop when v(far) > 3.6", "stop when v(far) < -3.6", "run", "write run.raw"]
@@ -429,7 +451,7 @@ def test_control_block_stops_on_either_sign_of_each_watched_node():
 ])
 def test_control_block_refuses_a_deck_it_cannot_bound(text, message):
     with pytest.raises(ValueError, match=message):
-        paper.control(text, 20_000)
+        ngspice.control(text, 20_000)
 
 
 @pytest.mark.ngspice
