@@ -1,10 +1,15 @@
 import dataclasses
+import math
 
 import numpy as np
 import scipy.linalg
 
 STATE_CAPACITANCE = 1e-15
 NILPOTENT = 1e-6
+ROUNDING = 1e-8
+GAP = 100.0
+NULL = 1e-9
+CANCELLED = 1e-12
 AGREEMENT = 1e-8
 NEGLIGIBLE = 1e-12
 BAND = (1e6, 50e9)
@@ -60,11 +65,40 @@ def _expansion_point(model):
 def split_limit(A):
     """Eigenvalues of A at or below this magnitude belong to the polynomial part D + sE.
 
-    The limit is taken against the norm of A and not against its largest eigenvalue, because a model
-    with no finite pole at all has only rounding-level eigenvalues. It stands well above the square
-    root of the machine precision, which is how far a Jordan block of two at zero spreads.
+    Every eigenvalue within ROUNDING of the norm of A joins it, since a Jordan block of two at zero
+    spreads to about the square root of the machine precision. Above that, up to NILPOTENT, an eigenvalue
+    joins only while it stays within GAP of the one below it, because a Ritz value of a Jordan block lies
+    close to its neighbours, while a real pole far above the band stands apart from them and must stay
+    finite: as part of D + sE its first-order term would leave E indefinite.
     """
-    return NILPOTENT * np.linalg.norm(A, 2) if A.size else 0.0
+    if not A.size:
+        return 0.0
+    norm = np.linalg.norm(A, 2)
+    top = None
+    for size in np.sort(np.abs(np.linalg.eigvals(A))):
+        if size <= ROUNDING * norm or (top is not None and size <= NILPOTENT * norm and size <= GAP * top):
+            top = size
+            continue
+        return 0.0 if top is None else float((top + size) / 2)
+    return math.inf
+
+
+def _charge_form(C, voltages, growing, first_order):
+    """E as V^T C V, V the state that the port voltages set directly, where the polynomial part is nilpotent.
+
+    There the state part that grows with s lies in the null space of C, the ports charge C only along V,
+    and E is a congruence of C, nonnegative definite as C is. The first-order term of the split's block is
+    the same E in exact arithmetic but can lose that to rounding. A block that holds finite eigenvalues (a
+    far pair whose terms cancel in the band) has no such form and keeps its first-order term, and so does
+    a congruence at rounding level, because the pencil holds that first-order term to rounding.
+    """
+    size = np.linalg.norm(C, 2)
+    if np.linalg.norm(C @ growing) > NULL * size * np.linalg.norm(growing):
+        return first_order
+    E = (voltages.conj().T @ C @ voltages).real
+    if np.linalg.norm(E, 2) <= CANCELLED * size * np.linalg.norm(voltages, 2) ** 2:
+        return first_order
+    return (E + E.T) / 2
 
 
 def pole_residue(model):
@@ -99,7 +133,11 @@ def pole_residue(model):
     left2, right2 = left_t[:, count:], right_t[count:, :]
     E = -(left2 @ T22 @ right2).real
     D = (left2 @ right2).real - shift * E
-    E = np.where(np.abs(E) * 2 * np.pi * BAND[1] > NEGLIGIBLE * reach, E, 0.0)
+    if model.congruence:
+        basis2 = (Z @ S)[:, count:]
+        E = _charge_form(model.C, basis2 @ right2, -basis2 @ T22 @ right2, E)
+    if np.abs(E).max(initial=0.0) * 2 * np.pi * BAND[1] <= NEGLIGIBLE * reach:
+        E = np.zeros_like(E)
 
     # finite part
     values, W = np.linalg.eig(T11)

@@ -1,12 +1,16 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 import scipy.linalg
 
-from neroma import mna, realise
+from neroma import mna, passivity, realise
 from neroma.parasitics import spice
 from neroma.reduction import prima
 from neroma.reduction.model import ReducedModel
 from models import ac_column
+
+ROUTED = Path(__file__).parent / "fixtures" / "routed"
 
 
 def dense(system):
@@ -142,20 +146,49 @@ def test_agreement_limit_just_past(monkeypatch, nets):
         realise.pole_residue(model)
 
 
-def _two_poles(ratio):
-    """Y = 1/(1 + s tau) + 1/(1 + s tau ratio): two real poles, the second `ratio` times as fast in A."""
-    tau = 1e-12
-    return ReducedModel("prima", 2, ["p"], np.eye(2), np.diag([tau, tau * ratio]), np.ones((2, 1)), np.ones((2, 1)),
-                        congruence=True)
+def _real_poles(*ratios):
+    """Y = sum of 1/(1 + s tau r) over r = 1 and the ratios: A = diag(tau r) has norm tau, and each real pole
+    lies at -1/(tau r)."""
+    tau, sizes = 1e-12, [1.0, *ratios]
+    size = len(sizes)
+    return ReducedModel("prima", size, ["p"], np.eye(size), np.diag([tau * r for r in sizes]), np.ones((size, 1)),
+                        np.ones((size, 1)), congruence=True)
+
+
+def _split(*ratios):
+    """(finite poles, D) of the realised model."""
+    realised = realise.pole_residue(_real_poles(*ratios))
+    return len(realised.poles), realised.D[0, 0]
+
+
+def test_split_at_rounding_just_past_on_each_side():
+    # a lone eigenvalue joins D + sE at 1e-8 of the norm and below, and stays a pole above
+    assert _split(1.1e-8) == (2, pytest.approx(0.0, abs=1e-9))
+    assert _split(0.9e-8) == (1, pytest.approx(1.0, rel=1e-6, abs=0))
+
+
+def test_split_gap_just_past_on_each_side():
+    # above the rounding level an eigenvalue joins only within a factor 100 of the one below it
+    assert _split(0.5e-8, 0.5e-8 * 99) == (1, pytest.approx(2.0, rel=1e-6, abs=0))
+    assert _split(0.5e-8, 0.5e-8 * 101) == (2, pytest.approx(1.0, rel=1e-6, abs=0))
+    assert _split(0.5e-8 * 101, 0.5e-8) == (2, pytest.approx(1.0, rel=1e-6, abs=0))
 
 
 def test_split_limit_just_past_on_each_side():
-    # A = diag(tau, tau ratio) has norm tau, so the limit of 1e-6 of the norm falls at ratio = 1e-6
-    above = realise.pole_residue(_two_poles(1.1e-6))
-    below = realise.pole_residue(_two_poles(0.9e-6))
-    assert len(above.poles) == 2 and above.D[0, 0] == pytest.approx(0.0, abs=1e-12)
-    assert len(below.poles) == 1 and below.D[0, 0] == pytest.approx(1.0, rel=1e-9, abs=0)
-    assert below.E[0, 0] == pytest.approx(-0.9e-18, rel=1e-6, abs=0)
+    # a chain of near neighbours stops at 1e-6 of the norm
+    assert _split(0.9e-8, 0.5e-6, 0.9e-6) == (1, pytest.approx(3.0, rel=1e-6, abs=0))
+    assert _split(0.9e-8, 0.5e-6, 1.1e-6) == (2, pytest.approx(2.0, rel=1e-6, abs=0))
+
+
+def test_isolated_fast_pole_of_a_routed_net_stays_finite():
+    # sky130hd net_1 at q = 46: a real pole at -5.7e19 rad/s, 1000 times above the Jordan blocks at zero;
+    # taken into D + sE its first-order term left E indefinite (least eigenvalue -6.2e-7 of the largest)
+    system = mna.stamp(spice.read(ROUTED / "sky130hd" / "net_1.spice"))
+    model = prima.prima(system, 46)
+    realised = realise.pole_residue(model)
+    assert realised.poles.real.min() == pytest.approx(-5.69e19, rel=1e-2)
+    record = passivity.check(model, realised)
+    assert record.e_definite is True and record.passed, record.lines()
 
 
 def test_split_of_a_rank_deficient_c():
@@ -192,3 +225,10 @@ def test_split_of_a_full_rank_c_with_a_far_pair():
     for frequency in (1e6, 1e9, 5e10):
         s = 2j * np.pi * frequency
         assert abs(realised.admittance(s) - model.admittance(s)).max() <= 1e-8 * abs(model.admittance(s)).max()
+
+
+def test_states_count_a_complex_pair_twice():
+    pair = realise.PoleResidue(["p"], np.zeros((1, 1)), np.zeros((1, 1)), np.array([complex(-1e9, 2e9), -3e9]),
+                               np.ones((2, 1), complex), np.ones((2, 1), complex))
+    assert pair.states == 3
+    assert len(pair.all_poles) == 3

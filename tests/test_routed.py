@@ -4,15 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from neroma import delivery, mna, passivity, pending, realise
+from neroma import delivery, mna, passivity, realise
 from neroma.parasitics import spice
 from neroma.reduction import prima
 from models import ac_column
 
 ROUTED = Path(__file__).parent / "fixtures" / "routed"
 NETS = sorted(ROUTED.glob("*/*.spice"))
-# the one routed model whose record fails, listed on signoff/pending
-E_MISS = ("sky130hd", "net_1")
 
 
 def _name(path):
@@ -45,13 +43,7 @@ def test_routed_prima_at_2n_is_judged_as_realised(path):
     system = mna.stamp(spice.read(path))
     model = prima.prima(system, 2 * len(system.ports))
     record = passivity.check(model)
-    assert record.stable and record.sweep_ok and record.g_definite and record.c_definite
-    if (path.parent.name, path.stem) == E_MISS:
-        # the split takes a real pole at 5.7e19 rad/s into D + sE, whose first-order term leaves E indefinite
-        assert record.failures() == ["E"]
-        assert any(row.key == "todo:split-e-sky130hd-net_1" for row in pending.read(pending.LIST))
-    else:
-        assert record.passed, record.lines()
+    assert record.passed, record.lines()
 
 
 @pytest.mark.ngspice
@@ -76,3 +68,24 @@ def test_rounding_level_e_is_taken_as_zero():
     realised = realise.pole_residue(model)
     assert not np.any(realised.E)
     assert passivity.check(model, realised).passed
+
+
+def test_arnoldi_right_half_plane_poles_are_ritz_values_of_the_jordan_blocks():
+    # at q = 2N the projected H holds Ritz values of the Jordan blocks at zero that the ports' sC terms give A;
+    # they lie far above rounding, so the split keeps them as real poles of the model, of either sign
+    system = mna.stamp(spice.read(ROUTED / "ihp-sg13g2" / "clk.spice"))
+    below = prima.block_arnoldi(system, 4)
+    A = below.C
+    sizes = np.sort(np.abs(np.linalg.eigvals(A))) / np.linalg.norm(A, 2)
+    assert 1e-5 < sizes[0] < 1e-4 and 1e-3 < sizes[1] < 1e-2
+    record = passivity.check(below)
+    assert record.failures() == ["poles"]
+    assert sorted(pole.real for pole in record.poles if pole.real > 0) == pytest.approx([4.4e15, 1.0e17], rel=0.05)
+    assert passivity.check(prima.prima(system, 4)).passed
+
+    # where the Krylov space closes, the same Ritz values fall to rounding and join D + sE
+    closed = prima.block_arnoldi(system, 6)
+    sizes = np.sort(np.abs(np.linalg.eigvals(closed.C))) / np.linalg.norm(closed.C, 2)
+    assert np.all(sizes[:4] < 1e-8)
+    record = passivity.check(closed)
+    assert record.passed and len(record.poles) == 2
