@@ -45,8 +45,10 @@ def internal_states(network):
 def deliver(network, name=None, q_max=None):
     """Delivered order, model, realisation and passivity record of one net.
 
-    A net is delivered as itself where its Krylov space closes within the search, or where the
-    realised model would hold at least as many states as the net has of its own.
+    A net is delivered as itself where its Krylov space closes within the search, where the delivered
+    order reaches the net's own state count, or where the model has no pole-residue form. The order is
+    compared before any realisation, so the outcome does not turn on whether a model of that size
+    realises, and a realised model never has more states than its order.
     """
     name = name or f"{network.name}_prima"
     system = mna_module.stamp(network)
@@ -60,15 +62,14 @@ def deliver(network, name=None, q_max=None):
         found.problem = f"no order up to q_max = {search.q_max} meets the band criterion{last}"
         return found
 
+    own = internal_states(network)
+    if search.order >= own:
+        return _itself(found, f"a q={search.order} model would hold at least the net's own {own} states")
     found.model = prima.congruence(system, search.basis.X[:, :search.order], search.order)
     try:
         found.realised = realise.pole_residue(found.model)
     except realise.RealisationError as error:
-        found.problem = str(error)
-        return found
-    own = internal_states(network)
-    if found.realised.states >= own:
-        return _itself(found, f"the q={search.order} model has {found.realised.states} states and the net {own}")
+        return _itself(found, f"the q={search.order} model has no pole-residue form ({error})")
     found.record = passivity.check(found.model, found.realised)
     found.text = realise.subcircuit(found.realised, name)
     return found

@@ -1,10 +1,12 @@
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from neroma import cli, delivery, passivity
 
+FIXTURES = Path(__file__).parent / "fixtures"
 ONE_R_ONE_C = ".subckt x a b\nR1 a b 10\nC1 b 0 1f\n.ends\n"
 
 
@@ -88,14 +90,23 @@ def test_model_whose_record_fails_is_written_and_exits_non_zero(nets, tmp_path, 
     assert (tmp_path / "m.sp").is_file()
 
 
-def test_model_whose_realisation_misses_names_the_net(nets, capsys, monkeypatch):
+def test_model_whose_realisation_misses_is_delivered_as_itself(nets, capsys, monkeypatch, tmp_path):
     def refuse(model):
         raise delivery.realise.RealisationError("prima q=4: the pole-residue form differs from the model by 2.5e-08")
 
     monkeypatch.setattr(delivery.realise, "pole_residue", refuse)
-    status, _, err = run(capsys, "model", str(nets / "short_m1.spice"))
-    assert status == 1
-    assert "short_m1: prima q=4: the pole-residue form differs from the model by 2.5e-08" in err
+    status, out, _ = run(capsys, "model", str(nets / "short_m1.spice"), "--out", str(tmp_path / "m.sp"))
+    assert status == 0
+    assert ("short_m1: delivered as itself, the q=4 model has no pole-residue form (prima q=4: the pole-residue form "
+            "differs from the model by 2.5e-08)") in out
+    assert "R" in (tmp_path / "m.sp").read_text()
+
+
+def test_net_in_either_node_order_is_delivered_as_itself(capsys):
+    for path in (FIXTURES / "routed" / "ihp-sg13g2" / "net143.spice", FIXTURES / "ihp-sg13g2_gcd_net143_spef_order.spice"):
+        status, out, err = run(capsys, "model", str(path))
+        assert status == 0, err
+        assert "net143: delivered as itself, a q=18 model would hold at least the net's own 8 states" in out
 
 
 def test_study_with_an_unknown_sample(capsys):

@@ -224,7 +224,7 @@ def test_model_with_more_states_than_the_net_is_the_net():
     lines += [f"C{k} {node} 0 {1 + 0.3 * k}f" for k, node in enumerate(["p1", "p2", "p3", "p4", "p5", "p6", "i1", "i2", "i3"])]
     found = delivery.deliver(spice.parse("\n".join(lines + [".ends"])))
     assert found.itself and found.model is None
-    assert "states and the net 3" in found.itself
+    assert found.itself == "a q=12 model would hold at least the net's own 3 states"
 
 
 def test_space_closing_exactly_at_2n_is_delivered_as_itself():
@@ -233,3 +233,13 @@ def test_space_closing_exactly_at_2n_is_delivered_as_itself():
     found = delivery.deliver(spice.parse(".subckt y a b\nR1 a b 10\nC1 b 0 1f\nC2 a 0 2f\n.ends\n"))
     assert found.search.dimension == 4 and found.search.tried == []
     assert found.itself == "its Krylov space closes at 4 columns"
+
+
+def test_entry_zero_over_the_band_has_no_error():
+    # two ports with no path between them: Y12 is zero at every frequency in both models
+    full = np.array([[[1.0, 0.0], [0.0, 2.0]], [[1.5, 0.0], [0.0, 2.5]]], dtype=complex)
+    reduced = full.copy()
+    reduced[1, 0, 0] = 1.503
+    entry, rows = order.errors(full, reduced)
+    assert entry == pytest.approx(0.002, rel=1e-6, abs=0)
+    assert np.isfinite(rows)
