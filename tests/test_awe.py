@@ -263,3 +263,15 @@ def test_record_says_whether_its_poles_are_stable(line):
                                              (math.inf, "over 1e+16 (rounding level)")])
 def test_conditions_past_rounding_are_not_given_as_figures(condition, said):
     assert awe.stated(condition) == said
+
+
+def test_overflowing_hankel_fails_the_entry():
+    # the entry's own rate is 1e200, so the scaled moments overflow and the Hankel matrix is not finite
+    entry = awe.fit_entry([0, 1, 1e-200, 1, 1], 2)
+    assert not entry.fitted
+    assert entry.condition == math.inf and "Hankel condition" in entry.reason
+
+
+def test_entries_past_nine_ports_are_named_by_row_and_column():
+    fit = awe.EntryFit(14, 14, 2, condition=1e15, reason="Hankel condition 1e+15")
+    assert "failed Y(15,15) Hankel condition 1e+15" in awe.OrderRecord(2, [fit]).describe()

@@ -675,3 +675,11 @@ def test_style_that_magic_ignores_stops(tmp_path, monkeypatch):
     with pytest.raises(extract.ExtractError, match=r"long_m2_p1\.ext: Magic extracted with style ngspice\(\), but"
                                                    r" variant hrhc needs ngspice\(bogus\)"):
         extract.run_magic("ihp-sg13g2", "long_m2", tmp_path / "work", "hrhc")
+
+
+@pytest.mark.parametrize("value, text", [(1.000000000004, "1.000000000004e+00"), (8.93e2, "8.93e+02"),
+                                         (0.1 + 0.2, "3e-01"), (-2.5e-16, "-2.5e-16")])
+def test_spice_number_is_shortest_within_its_claim(value, text):
+    written = extract.spice_number(value)
+    assert written == text
+    assert abs(float(written) - value) <= 1e-12 * abs(value)

@@ -129,3 +129,18 @@ def test_charge_agrees_with_ac(tmp_path):
 
     # the output swings against the input, so gate-to-output charge counts twice in the swing, once at a rail
     assert 1.0 <= swing / (sum(figures) / 2) < 2.0
+
+
+@pytest.mark.parametrize("rise, fall", [(1000.0, 3000.0), (3000.0, 1000.0)])
+def test_drive_resistance_against_a_linear_driver(monkeypatch, tmp_path, rise, fall):
+    # a linear driver R reaches 50 % of its swing after R C ln 2, so the slope of delay with load is R ln 2
+    buffer = "sky130_fd_sc_hd__buf_2"
+
+    def lumped(kit, corner, cell, input_rising, transition, load, folder, extra=()):
+        resistance = rise if input_rising else fall
+        return {"delay": 20e-12 + resistance * load * math.log(2), "output_rising": input_rising, "run": None}
+
+    monkeypatch.setattr(characterise, "lumped_run", lumped)
+    thresholds = characterise.liberty.thresholds(KIT.liberty("tt"))
+    assert thresholds.output_threshold_pct_rise == thresholds.output_threshold_pct_fall == 50
+    assert characterise.drive_resistance(KIT, "tt", buffer, tmp_path) == pytest.approx(2000.0, rel=1e-9, abs=0)

@@ -339,8 +339,11 @@ def join(pieces):
 
 
 def spice_number(value):
-    """Shortest exponent form within 1e-12 of value, which drops float noise."""
-    for digits in range(12):
+    """Shortest exponent form within 1e-12 of value, which drops float noise.
+
+    Seventeen significant digits always give the value back, so the loop ends within its claim.
+    """
+    for digits in range(17):
         text = f"{value:.{digits}e}"
         if abs(float(text) - value) <= 1e-12 * abs(value):
             break

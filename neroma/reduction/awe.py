@@ -60,7 +60,7 @@ class OrderRecord:
     def describe(self):
         worst = self.condition
         said = f"q={self.order}: worst condition {stated(worst)}" if worst is not None else f"q={self.order}: no poles"
-        failed = "; ".join(f"Y{row + 1}{column + 1} {reason}" for row, column, _, reason in self.failed)
+        failed = "; ".join(f"Y({row + 1},{column + 1}) {reason}" for row, column, _, reason in self.failed)
         if failed:
             return said + f", failed {failed}"
         poles = [pole for entry in self.fits for pole in entry.poles]
@@ -120,8 +120,10 @@ def _normalised(series):
     """
     rho = abs(series[0] / series[1])
     c = np.array(series, dtype=float)
-    for k in range(1, len(c)):
-        c[k:] *= rho
+    # an overflow leaves inf, which the Hankel condition then reports
+    with np.errstate(over="ignore"):
+        for k in range(1, len(c)):
+            c[k:] *= rho
     return c / abs(series[0]), rho
 
 
