@@ -35,7 +35,7 @@ class RawError(Exception):
 class Run:
     """One ngspice run. status is the exit status, negative for a signal. stopped is the time of the last point
     written where a breakpoint stopped the run (the point count or a watched level), None where it ran to the end
-    of its analysis. points counts the points read."""
+    of its analysis, and passed says that a watched node passed its level. points counts the points read."""
 
     ok: bool
     message: str
@@ -45,6 +45,7 @@ class Run:
     status: int = 0
     stopped: float | None = None
     points: int = 0
+    passed: bool = False
 
 
 def prepare(deck, folder):
@@ -84,7 +85,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None):
                                     stdout=out, stderr=err).returncode
     else:
         environment = prepare(control(deck, budget, watched, level), folder)
-        status, refused = _limited(folder, environment, budget)
+        status, refused = _limited(folder, environment, file_limit(folder, budget))
         if refused:
             return Run(False, refused, folder, {}, status=status)
 
@@ -100,7 +101,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None):
 
     failure = ""
     if status < 0:
-        failure = _joined(describe_signal(-status, budget), first)
+        failure = _joined(describe_signal(-status, None if budget is None else file_limit(folder, budget)), first)
     elif status > 0:
         failure = first or f"ngspice exited with status {status}"
     elif fatal:
@@ -125,28 +126,35 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None):
     if failure or note:
         return Run(False, _joined(failure, note), folder, vectors, size, status, points=points)
 
-    stopped, message = None, ""
+    stopped, message, passed = None, "", False
     if met:
         stopped = float(vectors["time"][-1]) if points else math.nan
         if met[0][:2] == ["stop", "after"]:
             message = (f"ngspice stopped after {points} points at t = {stopped:.3g} s, the points that fit the "
                        f"raw-file budget of {budget} bytes")
         else:
-            message = "ngspice stopped at its breakpoint: " + " ".join(met[0])
+            passed = True
+            message = f"ngspice stopped at its breakpoint: {' '.join(met[0])} at t = {stopped:.3g} s"
         message = _joined(message, first)
     if not keep:
         raw.unlink()
-    return Run(True, message, folder, vectors, size, status, stopped, points)
+    return Run(True, message, folder, vectors, size, status, stopped, points, passed)
 
 
-def _limited(folder, environment, budget):
-    """(status, refusal) of ngspice under a file-size limit of budget bytes and with no core file."""
+def file_limit(folder, budget):
+    """The file-size limit of a budgeted run: the raw-file budget, and room for twice the deck, because ngspice
+    writes a copy of the deck to a temporary file and a playback of thousands of cards outgrows the budget."""
+    return budget + 2 * (Path(folder) / "run.sp").stat().st_size
+
+
+def _limited(folder, environment, limit):
+    """(status, refusal) of ngspice under a file-size limit of limit bytes and with no core file."""
     with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
         process = subprocess.Popen(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=out, stderr=err)
         try:
             resource.prlimit(process.pid, resource.RLIMIT_CORE, (0, 0))
-            resource.prlimit(process.pid, resource.RLIMIT_FSIZE, (budget, budget))
+            resource.prlimit(process.pid, resource.RLIMIT_FSIZE, (limit, limit))
         except OSError as error:
             # a run that is over already needs no limit, one that is still going must not run without it
             if process.poll() is None:
@@ -156,12 +164,11 @@ def _limited(folder, environment, budget):
         return process.wait(), ""
 
 
-def describe_signal(number, budget=None):
-    """Plain words for ngspice ended by signal number, budget being the file-size limit set on it."""
+def describe_signal(number, limit=None):
+    """Plain words for ngspice ended by signal number, limit being the file-size limit set on it."""
     if number == signal.SIGXFSZ:
-        if budget is not None:
-            return f"ngspice was stopped by the file-size limit of its process, the raw-file budget of {budget} bytes"
-        limit = resource.getrlimit(resource.RLIMIT_FSIZE)[0]
+        if limit is None:
+            limit = resource.getrlimit(resource.RLIMIT_FSIZE)[0]
         if limit == resource.RLIM_INFINITY:
             return "ngspice was stopped by a file-size limit of its process"
         return f"ngspice was stopped by the file-size limit of its process, {limit} bytes"

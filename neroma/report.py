@@ -26,37 +26,56 @@ def missed(rows, figure):
     return [row for row in rows if not row[figure] <= BOUND]
 
 
+PARTS = {"drawn": "drawn nets", "routed": "routed nets of the gcd flow"}
+
+
+def part_of(row):
+    return "routed" if row.get("variant") == stage.ROUTED_VARIANT else "drawn"
+
+
+def parts_of(rows):
+    """(part, its rows) for each part that has rows, drawn nets first."""
+    return [(part, chosen) for part in PARTS if (chosen := [row for row in rows if part_of(row) == part])]
+
+
 def methods_of(rows):
     return [method for method in ("elmore", "awe", "arnoldi", "prima") if any(row["model"] == method for row in rows)]
 
 
 def histograms(rows, folder):
-    """One figure per method and kit, delay and slew shares on the same logarithmic bins for every method."""
+    """One figure per method, kit and part, delay and slew shares on the same logarithmic bins for every method."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     made = []
-    for kit in dict.fromkeys(row["kit"] for row in rows):
-        for method in methods_of(rows):
-            chosen = [row for row in rows if row["kit"] == kit and row["model"] == method]
-            fig, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
-            for axis, (figure, column) in zip(axes, FIGURES.items()):
-                values = np.array([row[column] for row in chosen], dtype=float)
-                found = values[~np.isnan(values)]
-                axis.hist(np.clip(found, FLOOR, BINS[-1]), bins=BINS)
-                axis.axvline(BOUND, color="red", linewidth=1)
-                axis.set_xscale("log")
-                axis.set_xlabel(f"{figure} share (bound 1)")
-                axis.set_title(f"{figure}: {found.size} values, {values.size - found.size} without")
-            axes[0].set_ylabel("receiver ports")
-            fig.suptitle(f"{kit} {method}")
-            fig.tight_layout()
-            name = f"{kit}_{method}_shares.png"
-            fig.savefig(folder / name, dpi=90)
-            plt.close(fig)
-            made.append(name)
+    for part, rows_of_part in parts_of(rows):
+        for kit in dict.fromkeys(row["kit"] for row in rows_of_part):
+            for method in methods_of(rows_of_part):
+                chosen = [row for row in rows_of_part if row["kit"] == kit and row["model"] == method]
+                if not chosen:
+                    continue
+                fig, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
+                for axis, (figure, column) in zip(axes, FIGURES.items()):
+                    values = np.array([row[column] for row in chosen], dtype=float)
+                    found = values[~np.isnan(values)]
+                    axis.hist(np.clip(found, FLOOR, BINS[-1]), bins=BINS)
+                    axis.axvline(BOUND, color="red", linewidth=1)
+                    axis.set_xscale("log")
+                    axis.set_xlabel(f"{figure} share (bound 1)")
+                    axis.set_title(f"{figure}: {found.size} values, {values.size - found.size} without")
+                axes[0].set_ylabel("receiver ports")
+                fig.suptitle(f"{kit} {method}, {PARTS[part]}")
+                fig.tight_layout()
+                name = picture_name(kit, method, part)
+                fig.savefig(folder / name, dpi=90)
+                plt.close(fig)
+                made.append(name)
     return made
+
+
+def picture_name(kit, method, part):
+    return f"{kit}_{method}_{part}_shares.png"
 
 
 def _order_table(kit, nets):
@@ -240,28 +259,81 @@ def _kit_table_lines(tables):
     return lines
 
 
-def _picture_table(pictures, kits):
+def _picture_table(pictures, kits, part):
     lines = ["| method | " + " | ".join(kits) + " |", "|---|" + "---|" * len(kits)]
     for method in ("elmore", "awe", "arnoldi", "prima"):
-        names = [f"{kit}_{method}_shares.png" for kit in kits]
+        names = [picture_name(kit, method, part) for kit in kits]
         if any(name in pictures for name in names):
             lines.append(f"| {method} | " + " | ".join(f"![{name}]({name})" if name in pictures else "none"
                                                       for name in names) + " |")
     return lines
 
 
+def _size_table(rows):
+    """States and cards of every model that was played back, beside its worst shares."""
+    lines = ["| net | variant | method | order | states | cards | worst delay share | worst slew share |",
+             "|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["net"], row.get("variant", ""), row["model"]), []).append(row)
+    for (net, variant, method), chosen in groups.items():
+        first = chosen[0]
+        delay, slew = worst(chosen, "delay_share"), worst(chosen, "slew_share")
+        lines.append(f"| {net} | {variant} | {method} | {first['order']} | {first.get('states', '')} | "
+                     f"{first.get('cards', '')} | {delay['delay_share']:.3g} | {slew['slew_share']:.3g} |")
+    return lines
+
+
+def _record_counts(kit, nets):
+    """How many nets of a part have a model of each method whose record passes."""
+    lines = ["| method | nets | record passes | record fails | no model | checks failed (nets) |",
+             "|---|---|---|---|---|---|"]
+    for method in ("prima", "arnoldi", "awe"):
+        passes, fails, none, checks = 0, 0, 0, {}
+        for net, variant in nets:
+            model = stage.net_models(kit, net, variant)[method]
+            if method == "prima" and stage.prepare(kit, net, variant).itself:
+                passes += 1
+            elif model.record is None:
+                none += 1
+            elif model.record.passed:
+                passes += 1
+            else:
+                fails += 1
+                for check in model.record.failures():
+                    checks[check] = checks.get(check, 0) + 1
+        said = ", ".join(f"{check} {count}" for check, count in checks.items()) or "none"
+        lines.append(f"| {method} | {len(nets)} | {passes} | {fails} | {none} | {said} |")
+    return lines
+
+
+def _failed_runs(rows):
+    """One line per model run without a value, its receiver ports counted."""
+    runs = {}
+    for row in rows:
+        if row["model"] != "full" and row["message"]:
+            case = row["key"].rsplit("/", 1)[0]
+            runs.setdefault((row["model"], case, row["message"]), []).append(row)
+    return [f"* {model} {case} ({len(chosen)} ports): {message}" for (model, case, message), chosen in runs.items()]
+
+
 def write(rows, folder, run, command, seconds, tables=None, sections=()):
     """report.md of a study: both kits side by side first, then each kit's own detail, then further sections
     as (title, lines)."""
     kits = list(dict.fromkeys(row["kit"] for row in rows))
+    parts = parts_of(rows)
     lines = [f"# Neroma study {run}", "", f"Made by `{command}` in {seconds:.0f} s.", "",
              "A share is the error of a model's figure against the full net's, over max(5 % of the full-net "
-             "figure, 2 ps), so the bound is 1 for every case. PRIMA's shares are gated by the `single` bench. "
-             "Elmore, AWE and block Arnoldi are not gated, and their misses are findings.", "",
-             "## Worst share per method and corner, kit beside kit", ""] + _side_by_side(rows)
+             "figure, 2 ps), so the bound is 1 for every case. PRIMA's shares are gated by the `single` bench, on "
+             "the drawn nets and on the routed nets of the gcd flow alike. Elmore, AWE and block Arnoldi are not "
+             "gated, and their misses are findings."]
+    for part, chosen in parts:
+        lines += ["", f"## Worst share per method and corner, {PARTS[part]}, kit beside kit", ""] + _side_by_side(chosen)
     pictures = histograms(rows, folder)
-    lines += ["", "## Share histograms", "", "Delay and slew shares on the same logarithmic bins for every method "
-              "and kit, with the bound at 1.", ""] + _picture_table(pictures, kits)
+    for part, chosen in parts:
+        lines += ["", f"## Share histograms, {PARTS[part]}", "",
+                  "Delay and slew shares on the same logarithmic bins for every method and kit, with the bound at 1.",
+                  ""] + _picture_table(pictures, list(dict.fromkeys(row["kit"] for row in chosen)), part)
     if tables:
         lines += ["", "## Cells against the kits' tables", "",
                   "Each cell arc into a lumped load at 3 x 3 points of its own Liberty table, delay and transition, "
@@ -271,18 +343,30 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
         nets = list(dict.fromkeys((row["net"], row.get("variant", "nominal")) for row in rows if row["kit"] == kit))
         chosen = [row for row in rows if row["kit"] == kit]
         lines += ["", f"## {kit}", "", "### Orders", ""] + _order_table(kit, nets)
-        lines += ["", "### Worst share per method and corner", ""] + _worst_table(chosen)
-        lines += ["", "### Worst case of each method", ""] + _worst_folders(chosen)
-        lines += ["", "### Findings", ""] + _findings(chosen)
+        for part, rows_of_part in parts_of(chosen):
+            named = PARTS[part]
+            nets_of_part = [net for net in nets if part_of({"variant": net[1]}) == part]
+            lines += ["", f"### Worst share per method and corner, {named}", ""] + _worst_table(rows_of_part)
+            lines += ["", f"### Worst case of each method, {named}", ""] + _worst_folders(rows_of_part)
+            lines += ["", f"### Findings, {named}", ""] + _findings(rows_of_part)
+            lines += ["", f"### Passivity records, {named}", "",
+                      "A net that PRIMA delivers as itself counts as passing, since it is a network of positive R, "
+                      "C and L.", ""] + _record_counts(kit, nets_of_part)
+        lines += ["", "### Model size", "",
+                  "States and element cards of each model as played back, the full net's own internal nodes and "
+                  "cards beside them.", ""] + _size_table(chosen)
         lines += ["", "### AWE orders and Hankel conditions", ""] + _awe_lines(kit, nets)
         lines += ["", "### Cells as measured", "",
                   "The pin capacitance (charge over swing) loads the Elmore models and the window, and the drive "
                   "resistance (from lumped-load runs) sets the window.", ""] + _cell_lines(kit)
         lines += ["", "### Window and raw files", ""] + _window_lines(kit, chosen) + _budget_lines(chosen)
-        failed = [row for row in chosen if row["model"] != "full" and row["message"]]
+        failed = _failed_runs(row for row in chosen if math.isnan(row["delay_share"]) or math.isnan(row["slew_share"]))
         if failed:
-            lines += ["", "### Model runs without a value", ""]
-            lines += [f"* {row['model']} {row['key']}: {row['message']}" for row in failed]
+            lines += ["", "### Model runs without a value", ""] + failed
+        stopped = _failed_runs(row for row in chosen if row.get("stopped_ns") not in (None, "")
+                               and not (math.isnan(row["delay_share"]) or math.isnan(row["slew_share"])))
+        if stopped:
+            lines += ["", "### Runs measured up to a stop", ""] + stopped
         lines += ["", "### Passivity", ""] + _passivity_lines(kit, nets, chosen)
     for title, section in sections:
         lines += ["", f"## {title}", ""] + list(section)

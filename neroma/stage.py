@@ -6,12 +6,16 @@ import sys
 import threading
 from pathlib import Path
 
-from neroma import characterise, delivery, liberty, measure, ngspice, passivity, realise, testbench
+from neroma import characterise, delivery, kits, liberty, measure, ngspice, passivity, realise, testbench
 from neroma.layout import extract
 from neroma.parasitics import spice
 from neroma.reduction import awe, elmore, prima
 
 ROOT = Path(__file__).resolve().parent.parent
+ROUTED = Path("tests") / "fixtures" / "routed"
+ROUTED_VARIANT = "routed"
+RAW_BUDGET = 1_000_000
+UNBOUNDED = 2.0
 RECEIVER_LOAD = characterise.RECEIVER_LOAD
 STEP = 1e-12
 RAMP_START = 20e-12
@@ -56,7 +60,9 @@ def share(model, full):
 
 
 def net_file(kit, net, variant="nominal"):
-    """The extracted netlist of a net at one extraction variant, which its header must name."""
+    """The extracted netlist of a net at one extraction variant, which its header must name, or a routed net."""
+    if variant == ROUTED_VARIANT:
+        return routed_file(kit, net)
     name = extract.netlist_name(net, variant)
     for base in (ROOT, Path.cwd()):
         path = base / "tests" / "cases" / "nets" / kit / name
@@ -66,6 +72,37 @@ def net_file(kit, net, variant="nominal"):
                 raise extract.ExtractError(f"{path}: its header names variant {named}, not {variant}")
             return path
     raise FileNotFoundError(f"no extracted netlist {name} of {kit} under tests/cases/nets/{kit}/")
+
+
+def routed_folder(kit):
+    """The routed nets of the flow platform of a kit, as committed under tests/fixtures/routed/."""
+    platform = kits.load(kit).platform
+    if not platform:
+        raise FileNotFoundError(f"kit {kit} names no flow platform, so it has no routed nets")
+    for base in (ROOT, Path.cwd()):
+        folder = base / ROUTED / platform
+        if folder.is_dir():
+            return folder
+    raise FileNotFoundError(f"no routed nets of {kit} under {ROUTED / platform}/")
+
+
+def routed_nets(kit):
+    found = sorted(path.stem for path in routed_folder(kit).glob("*.spice"))
+    if not found:
+        raise FileNotFoundError(f"no routed nets of {kit} in {routed_folder(kit)}")
+    return found
+
+
+def routed_file(kit, net):
+    path = routed_folder(kit) / f"{net}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"no routed net {net} of {kit} in {routed_folder(kit)}")
+    return path
+
+
+def cards(text):
+    """Element cards of a netlist's text."""
+    return sum(1 for line in text.splitlines() if line[:1].isalpha())
 
 
 @dataclasses.dataclass
@@ -79,6 +116,11 @@ class Playback:
     record: object = None
     problem: str = ""
     notes: list = dataclasses.field(default_factory=list)
+    states: int | None = None
+
+    @property
+    def cards(self):
+        return cards(self.text) if self.text else None
 
 
 _locks = collections.defaultdict(threading.Lock)
@@ -111,8 +153,10 @@ def net_models(kit, net, variant="nominal"):
 def _net_models(kit, net, variant):
     prepared = prepare(kit, net, variant)
     delivered = "itself" if prepared.itself else prepared.order
+    states = (delivery.internal_states(prepared.network) if prepared.itself else
+              prepared.realised.states if prepared.realised is not None else None)
     found = {"prima": Playback("prima", prepared.name, prepared.text, delivered if prepared.ok else "",
-                               prepared.record, prepared.problem)}
+                               prepared.record, prepared.problem, states=states)}
     found["arnoldi"] = arnoldi_model(prepared, f"{net}_arnoldi")
     found["awe"] = awe_model(prepared, f"{net}_awe")
     return found
@@ -128,7 +172,8 @@ def arnoldi_model(prepared, name):
         realised = realise.pole_residue(model)
     except realise.RealisationError as error:
         return Playback("arnoldi", name, order=q, problem=str(error))
-    return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised))
+    return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised),
+                    states=realised.states)
 
 
 def awe_model(prepared, name):
@@ -141,7 +186,8 @@ def awe_model(prepared, name):
         return Playback("awe", name, problem=fitted.problem, notes=notes)
     realised = fitted.realised
     record = passivity.judge("awe", fitted.order, realised, "no pencil", "no pencil")
-    return Playback("awe", name, realise.subcircuit(realised, name), fitted.order, record, notes=notes)
+    return Playback("awe", name, realise.subcircuit(realised, name), fitted.order, record, notes=notes,
+                    states=realised.states)
 
 
 def elmore_model(kit, case, folder):
@@ -157,7 +203,8 @@ def elmore_model(kit, case, folder):
 def elmore_playback(network, pin, name):
     """The Elmore model of a net with the same pin capacitance on every receiver port."""
     built = elmore.model(network, {port: pin for port in network.ports[1:]})
-    return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built))
+    return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built),
+                    states=built.order)
 
 
 def elmore_recorded(kit, corner, net, receiver):
@@ -258,8 +305,19 @@ def playback(kit, case, method, folder):
     return net_models(case.kit, case.net, case.variant)[method]
 
 
+def bounded(kit, case, network, deck, folder, keep):
+    """A stage run held to the raw-file budget and stopped where a saved node passes twice the supply either way,
+    as a diverging model does long before the window ends."""
+    return ngspice.run(deck, folder, keep, budget=RAW_BUDGET, watched=["drv", *receiver_nodes(network)],
+                       level=UNBOUNDED * kit.supply(case.corner))
+
+
 def run_case(kit, case, folder, keep=False, methods=METHODS):
-    """The full net, then each model, all in the same window. Returns a row per model and receiver port."""
+    """The full net, then each model, all in the same window. Returns a row per model and receiver port.
+
+    Every run stops after the points that fit the raw-file budget, so a run that crawls ends with its message
+    and its stop time as the outcome of its model. A model run that passes twice the supply has no figures.
+    """
     prepared = prepare(case.kit, case.net, case.variant)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
     base = Path(folder) / case.key
@@ -270,58 +328,70 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
     # reference
     for attempt in range(DOUBLINGS + 1):
         deck, _ = _deck(kit, case, prepared, "full", stop, thresholds)
-        result = ngspice.run(deck, base / "full", keep)
-        if not result.ok:
+        result = bounded(kit, case, prepared.network, deck, base / "full", keep)
+        if not result.ok or result.passed:
             raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
         full = _figures(case, kit, result.vectors, thresholds, prepared.network)
         if not _missing(full):
             break
+        if result.stopped is not None:
+            raise ReferenceFailed(f"the far end never crossed its thresholds before {result.message}, in "
+                                  f"{result.folder}")
         if attempt < DOUBLINGS:
             stop *= 2
     else:
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
-    rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full", result.raw_bytes)
+    size = {"states": delivery.internal_states(prepared.network), "cards": cards(spice.write(prepared.network))}
+    rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full", result, size)
             for sink in full]
 
     # models, a failed or silent run being that model's outcome
     for method in methods:
         model = playback(kit, case, method, shared)
+        size = {"states": model.states, "cards": model.cards}
         if not model.text:
-            rows += [_row(case, model.order, method, sink, NO_FIGURES, full[sink], stop, model.problem, "")
-                     for sink in full]
+            rows += [_row(case, model.order, method, sink, NO_FIGURES, full[sink], stop, model.problem, "", None,
+                          size) for sink in full]
             continue
         deck, _ = _deck(kit, case, prepared, method, stop, thresholds, model)
-        result = ngspice.run(deck, base / method, keep)
-        if result.ok:
-            figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), ""
+        result = bounded(kit, case, prepared.network, deck, base / method, keep)
+        if result.ok and not result.passed:
+            figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), result.message
             if _missing(figures):
-                message = "a crossing was never found"
+                message = "; ".join(part for part in ("a crossing was never found", message) if part)
         else:
             figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
         rows += [_row(case, model.order, method, sink, figures[sink], full[sink], stop, message, base / method,
-                      result.raw_bytes) for sink in full]
+                      result, size) for sink in full]
     return rows
 
 
-def _row(case, order, model, sink, figures, full, stop, message, folder, raw_bytes=0):
+def _row(case, order, model, sink, figures, full, stop, message, folder, result=None, size=None):
+    size = size or {}
+    stopped = result.stopped if result is not None else None
     return {
         "kit": case.kit, "corner": case.corner, "variant": case.variant, "net": case.net,
         "driver": short(case.driver),
         "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12, "sink": sink,
         "role": "receiver", "model": model, "order": order,
+        "states": "" if size.get("states") is None else size["states"],
+        "cards": "" if size.get("cards") is None else size["cards"],
         "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
         "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
-        "slew_share": share(figures["slew"], full["slew"]), "window_ns": stop * 1e9, "message": message,
-        "folder": str(folder), "key": f"{case.key}/{sink}", "raw_bytes": raw_bytes,
+        "slew_share": share(figures["slew"], full["slew"]), "window_ns": stop * 1e9,
+        "stopped_ns": "" if stopped is None else stopped * 1e9, "message": message,
+        "folder": str(folder), "key": f"{case.key}/{sink}", "raw_bytes": result.raw_bytes if result is not None else 0,
     }
 
 
-def cases(kit, corner, nets, drivers, receivers, slews=(50e-12,)):
+def cases(kit, corner, nets, drivers, receivers, slews=(50e-12,), variant=None):
+    """Every case of the nets, drivers, receivers, slews and both edges at one corner, on the nets of the corner's
+    own extraction variant unless another is named (routed nets have one extraction for every corner)."""
     if isinstance(drivers, str):
         drivers = [drivers]
-    variant = kit.corner(corner).rc
+    variant = variant or kit.corner(corner).rc
     return [Case(kit.name, corner, net, driver, receiver, rising, slew, variant)
             for net in nets for driver in drivers for receiver in receivers for rising in (True, False)
             for slew in slews]

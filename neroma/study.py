@@ -15,6 +15,7 @@ SAMPLES = {
             "drivers": ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"],
             "receivers": ["sky130_fd_sc_hd__nand3_1"],
             "slews": [50e-12],
+            "routed": {"corners": ["tt"], "driver": "sky130_fd_sc_hd__buf_2"},
         },
         {
             "kit": "ihp-sg13g2",
@@ -23,12 +24,13 @@ SAMPLES = {
             "drivers": ["sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_nor2_2"],
             "receivers": ["sg13g2_nor2_2"],
             "slews": [50e-12],
+            "routed": {"corners": ["typ"], "driver": "sg13g2_buf_4"},
         },
     ],
 }
 COLUMNS = ["key", "kit", "corner", "variant", "net", "driver", "receiver", "edge", "slew_ps", "sink", "role", "model", "order",
-           "delay_ps", "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps", "delay_share", "slew_share",
-           "window_ns", "raw_bytes", "message", "folder"]
+           "states", "cards", "delay_ps", "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps",
+           "delay_share", "slew_share", "window_ns", "stopped_ns", "raw_bytes", "message", "folder"]
 
 
 class StudyError(Exception):
@@ -55,6 +57,12 @@ def sample_cases(name, kit_names=None, corners=None):
                 continue
             named.add(corner)
             chosen += stage.cases(kit, corner, part["nets"], part["drivers"], part["receivers"], part["slews"])
+        routed = part.get("routed")
+        for corner in routed["corners"] if routed else ():
+            if corners and corner not in corners:
+                continue
+            chosen += stage.cases(kit, corner, stage.routed_nets(kit.name), routed["driver"], part["receivers"],
+                                  part["slews"], stage.ROUTED_VARIANT)
         if chosen:
             found.append((kit, chosen))
     unknown = sorted(set(corners or ()) - named)

@@ -162,7 +162,7 @@ def test_run_past_its_budget_stops_at_the_point_count(tmp_path):
     result = ngspice.run(SAVED, tmp_path, keep=True, budget=BUDGET)
     assert result.ok and result.status == 0, result.message
     assert result.points == POINTS == len(result.vectors["time"])
-    assert result.stopped == result.vectors["time"][-1] < 5e-9
+    assert result.stopped == result.vectors["time"][-1] < 5e-9 and not result.passed
     assert result.raw_bytes == (tmp_path / "run.raw").stat().st_size <= BUDGET
     assert result.message == (f"ngspice stopped after {POINTS} points at t = {result.stopped:.3g} s, the points "
                               f"that fit the raw-file budget of {BUDGET} bytes")
@@ -179,8 +179,9 @@ def test_run_inside_its_budget_reaches_its_end(tmp_path):
 @pytest.mark.ngspice
 def test_watched_level_stops_the_run_where_it_is_passed(tmp_path):
     result = ngspice.run(SAVED, tmp_path, budget=1_000_000, watched=("out",), level=0.5)
-    assert result.ok and result.message == "ngspice stopped at its breakpoint: stop when v(out) > 0.5"
     out = result.vectors["v(out)"]
+    assert result.ok and result.passed
+    assert result.message == f"ngspice stopped at its breakpoint: stop when v(out) > 0.5 at t = {result.stopped:.3g} s"
     assert out[-1] > 0.5 and np.all(out[:-1] <= 0.5)
     assert result.stopped == result.vectors["time"][-1] == pytest.approx(math.log(2) * 1e-9, rel=0.01, abs=0)
 
@@ -191,9 +192,9 @@ def test_file_size_limit_is_reported_in_words(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "RAW_HEADER", -200_000)
     result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
     assert not result.ok and result.status == -signal.SIGXFSZ and result.stopped is None
-    assert result.message.startswith(f"ngspice was stopped by the file-size limit of its process, the raw-file "
-                                     f"budget of {BUDGET} bytes")
-    assert 0 < result.points == len(result.vectors["time"]) and result.raw_bytes <= BUDGET
+    limit = BUDGET + 2 * (tmp_path / "run.sp").stat().st_size
+    assert result.message.startswith(f"ngspice was stopped by the file-size limit of its process, {limit} bytes")
+    assert 0 < result.points == len(result.vectors["time"]) and result.raw_bytes <= limit
 
 
 @pytest.mark.ngspice
@@ -214,7 +215,7 @@ def test_budgeted_run_without_a_transient_fails(tmp_path):
 
 
 @pytest.mark.parametrize("number, words", [
-    (signal.SIGXFSZ, "file-size limit of its process, the raw-file budget of 20000 bytes"),
+    (signal.SIGXFSZ, "file-size limit of its process, 20000 bytes"),
     (signal.SIGXCPU, "CPU-time limit"),
     (signal.SIGKILL, "killed, for example by the memory limit or a user"),
     (signal.SIGSEGV, "crashed"),
@@ -235,3 +236,13 @@ def test_signoff_init_still_gives_binary_in_a_budgeted_run(tmp_path, monkeypatch
     assert result.ok and result.points == POINTS, result.message
     assert (tmp_path / "run" / "run.sp").read_text().count(".control") == 2
     assert b"Binary:" in (tmp_path / "run" / "run.raw").read_bytes()
+
+
+@pytest.mark.ngspice
+def test_file_limit_leaves_room_for_the_copy_of_a_large_deck(tmp_path):
+    # ngspice copies the deck to a temporary file, which a limit of the budget alone would cut off
+    filler = "".join(f"Rfill{k} out 0 1e12\n" for k in range(20000))
+    result = ngspice.run(SAVED.replace(".save", filler + ".save"), tmp_path, budget=BUDGET)
+    assert len((tmp_path / "run.sp").read_bytes()) > 10 * BUDGET
+    assert result.ok, result.message
+    assert ngspice.file_limit(tmp_path, BUDGET) == BUDGET + 2 * (tmp_path / "run.sp").stat().st_size

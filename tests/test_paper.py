@@ -414,9 +414,10 @@ def test_file_size_limit_stops_a_run_whose_points_outgrow_the_budget(tmp_path, m
     # limit of the file size ends ngspice as it writes
     monkeypatch.setattr(ngspice, "RAW_HEADER", -200_000)
     run = paper.simulate(linear_deck(3e-5), tmp_path / "budget", budget=20_000)
-    assert not run.ok and "file-size limit" in run.message and "budget of 20000 bytes" in run.message
+    limit = ngspice.file_limit(tmp_path / "budget", 20_000)
+    assert not run.ok and f"file-size limit of its process, {limit} bytes" in run.message
     found = paper.outcome(run, VDD)
-    assert found.raw_bytes <= 20_000 and found.verdict.bounded is True
+    assert found.raw_bytes <= limit and found.verdict.bounded is True
 
 
 @pytest.mark.ngspice

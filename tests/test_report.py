@@ -39,11 +39,35 @@ def test_worst_folders_name_the_run_of_the_worst_row():
         assert "| prima | delay | 0.02 | runs/b/prima |" in table
 
 
-def test_histograms_one_figure_per_method_and_kit(tmp_path):
+def test_histograms_one_figure_per_method_kit_and_part(tmp_path):
     rows = [row(method, share) for method in ("elmore", "prima") for share in (0.5, 2e-5, math.nan, 0.0)]
+    rows.append(dict(row("awe", 0.2), variant="routed", net="net_1"))
     made = report.histograms(rows, tmp_path)
-    assert made == ["sky130A_elmore_shares.png", "sky130A_prima_shares.png"]
+    assert made == ["sky130A_elmore_drawn_shares.png", "sky130A_prima_drawn_shares.png",
+                    "sky130A_awe_routed_shares.png"]
     assert all((tmp_path / name).stat().st_size > 1000 for name in made)
+
+
+def test_rows_split_into_drawn_and_routed_parts():
+    drawn, routed = dict(row("prima", 0.1), variant="hrhc"), dict(row("prima", 0.2), variant="routed")
+    for ordered in ([drawn, routed], [routed, drawn]):
+        assert report.parts_of(ordered) == [("drawn", [drawn]), ("routed", [routed])]
+    assert report.parts_of([routed]) == [("routed", [routed])]
+
+
+def test_size_table_gives_states_cards_and_the_worst_share_in_either_order():
+    rows = [dict(row("awe", 0.2, key="a"), variant="routed", net="net_1", order=5, states=1445, cards=52877),
+            dict(row("awe", math.nan, key="b"), variant="routed", net="net_1", order=5, states=1445, cards=52877)]
+    for ordered in (rows, rows[::-1]):
+        [line] = report._size_table(ordered)[2:]
+        assert line == "| net_1 | routed | awe | 5 | 1445 | 52877 | nan | 0.1 |"
+
+
+def test_failed_runs_are_one_line_per_run():
+    rows = [dict(row("awe", math.nan, key="case/a"), message="ngspice stopped at its breakpoint"),
+            dict(row("awe", math.nan, key="case/b"), message="ngspice stopped at its breakpoint"),
+            dict(row("full", 0.0, key="case/a"), message="")]
+    assert report._failed_runs(rows) == ["* awe case (2 ports): ngspice stopped at its breakpoint"]
 
 
 def test_window_case_is_named_or_said_missing():
@@ -117,11 +141,12 @@ def test_kit_table_lines_give_both_medians_and_the_worst_point():
 
 
 def test_picture_table_puts_kits_side_by_side_and_says_a_missing_one():
-    pictures = ["sky130A_prima_shares.png", "ihp-sg13g2_prima_shares.png", "sky130A_elmore_shares.png"]
-    table = report._picture_table(pictures, ["sky130A", "ihp-sg13g2"])
-    assert table[2] == "| elmore | ![sky130A_elmore_shares.png](sky130A_elmore_shares.png) | none |"
-    assert table[3] == ("| prima | ![sky130A_prima_shares.png](sky130A_prima_shares.png) | "
-                        "![ihp-sg13g2_prima_shares.png](ihp-sg13g2_prima_shares.png) |")
+    pictures = ["sky130A_prima_routed_shares.png", "ihp-sg13g2_prima_routed_shares.png",
+                "sky130A_elmore_routed_shares.png", "sky130A_awe_drawn_shares.png"]
+    table = report._picture_table(pictures, ["sky130A", "ihp-sg13g2"], "routed")
+    assert table[2] == "| elmore | ![sky130A_elmore_routed_shares.png](sky130A_elmore_routed_shares.png) | none |"
+    assert table[3] == ("| prima | ![sky130A_prima_routed_shares.png](sky130A_prima_routed_shares.png) | "
+                        "![ihp-sg13g2_prima_routed_shares.png](ihp-sg13g2_prima_routed_shares.png) |")
     assert len(table) == 4
 
 

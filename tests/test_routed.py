@@ -89,3 +89,28 @@ def test_arnoldi_right_half_plane_poles_are_ritz_values_of_the_jordan_blocks():
     assert np.all(sizes[:4] < 1e-8)
     record = passivity.check(closed)
     assert record.passed and len(record.poles) == 2
+
+
+SPLIT = Path(__file__).parent / "fixtures" / "split" / "ihp-sg13g2"
+
+
+@pytest.mark.parametrize("name", ["_009_", "net136"])
+def test_split_keeps_e_nonnegative_on_nets_whose_record_failed_on_e(name):
+    # the earlier split took a real pole of these models into D + sE, whose first-order term left E indefinite
+    system = mna.stamp(spice.read(SPLIT / f"{name}.spice"))
+    model = prima.prima(system, 2 * len(system.ports))
+    realised = realise.pole_residue(model)
+    assert np.any(realised.E)
+    record = passivity.check(model, realised)
+    assert record.e_definite is True and record.passed, record.lines()
+
+
+def test_net_whose_model_misses_the_agreement_is_itself():
+    # listed as todo:realise-ihp-sg13g2-_019_ until its q = 10 model realises within the limit
+    system = mna.stamp(spice.read(SPLIT / "_019_.spice"))
+    with pytest.raises(realise.RealisationError, match="differs from the model by 2.66e-08 at 1e\\+06 Hz"):
+        realise.pole_residue(prima.prima(system, 10))
+    found = delivery.deliver(spice.read(SPLIT / "_019_.spice"))
+    assert found.ok and found.itself
+    from neroma import pending
+    assert any(row.key == "todo:realise-ihp-sg13g2-_019_" for row in pending.read(pending.LIST))

@@ -48,7 +48,7 @@ def _case(net="short_m1", rising=True, corner="tt"):
 
 def test_failed_reference_stops(monkeypatch, tmp_path):
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False: ngspice.Run(False, "Timestep too small", Path(folder), {}))
+    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False, **options: ngspice.Run(False, "Timestep too small", Path(folder), {}))
     with pytest.raises(stage.ReferenceFailed, match="Timestep too small.*full"):
         stage.run_case(KIT, _case(), tmp_path)
 
@@ -57,10 +57,10 @@ def test_failed_reference_stops(monkeypatch, tmp_path):
 def test_failed_model_run_is_nan(monkeypatch, tmp_path):
     real = ngspice.run
 
-    def run(deck, folder, keep=False):
+    def run(deck, folder, keep=False, **options):
         if Path(folder).name == "prima":
             return ngspice.Run(False, "doAnalyses: TRAN:  Timestep too small", Path(folder), {})
-        return real(deck, folder, keep)
+        return real(deck, folder, keep, **options)
 
     monkeypatch.setattr(stage.ngspice, "run", run)
     rows = stage.run_case(KIT, _case(), tmp_path)
@@ -132,7 +132,7 @@ def _flat_run(crossing_at):
     """A fake ngspice run whose far end crosses only when the window reaches crossing_at."""
     stops = []
 
-    def run(deck, folder, keep=False):
+    def run(deck, folder, keep=False, **options):
         stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
         stops.append(stop)
         time = np.linspace(0, stop, 2001)
@@ -163,7 +163,7 @@ def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsy
     from neroma import cli
 
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False: ngspice.Run(False, "singular matrix", Path(folder), {}))
+    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False, **options: ngspice.Run(False, "singular matrix", Path(folder), {}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cli.main(["bench", "single", "--kit", "sky130A", "--corner", "tt", "--jobs", "1"]) == 1
     captured = capsys.readouterr()
@@ -244,7 +244,8 @@ def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeyp
     from neroma import pending, study
 
     sky130 = next(part for part in study.SAMPLES["ci"] if part["kit"] == "sky130A")
-    monkeypatch.setattr(study, "SAMPLES", {"ci": [dict(sky130, nets=["fork3"], drivers=[BUF], receivers=[NAND])]})
+    monkeypatch.setattr(study, "SAMPLES", {"ci": [dict(sky130, nets=["fork3"], drivers=[BUF], receivers=[NAND],
+                                                         routed=None)]})
     listed = tmp_path / "pending"
     listed.write_text("miss:sky130A/tt/fork3/buf_2/nand3_1/fall/50ps/near  delay share 1.4 measured\n")
     monkeypatch.setattr(pending, "LIST", listed)
@@ -310,7 +311,7 @@ def test_model_that_never_crosses_is_nan_with_its_reason(monkeypatch, tmp_path):
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     full, _ = _flat_run(0.5e-9)
 
-    def run(deck, folder, keep=False):
+    def run(deck, folder, keep=False, **options):
         found = full(deck, folder, keep)
         if Path(folder).name != "full":
             found.vectors["v(rcv1)"] = np.zeros_like(found.vectors["time"])
@@ -344,3 +345,65 @@ def test_stage_deck_saves_the_driver_output_and_the_receiver_ports_only():
     prepared = stage.prepare("sky130A", "long_m2")
     deck, _ = stage._deck(KIT, _case("long_m2"), prepared, "full", 3e-9, liberty.thresholds(KIT.liberty("tt")))
     assert [line for line in deck.splitlines() if line.startswith(".save")] == [".save v(drv) v(rcv1)"]
+
+
+def _stopped_run(crossing_at, stop_at, passed):
+    """A fake bounded run that ends at stop_at, by the point count or by a node passing its level."""
+    full, _ = _flat_run(crossing_at)
+
+    def run(deck, folder, keep=False, **options):
+        found = full(deck, folder, keep)
+        kept = found.vectors["time"] <= stop_at
+        vectors = {name: values[kept] for name, values in found.vectors.items()}
+        what = "stop when v(rcv1) > 3.6" if passed else "stop after 12448"
+        return ngspice.Run(True, f"ngspice stopped at {what}", Path(folder), vectors, 1000, 0, stop_at,
+                           int(kept.sum()), passed)
+
+    return run
+
+
+def test_reference_stopped_before_its_crossings_fails_without_doubling(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
+    monkeypatch.setattr(stage.ngspice, "run", _stopped_run(0.8e-9, 0.5e-9, False))
+    with pytest.raises(stage.ReferenceFailed, match="never crossed its thresholds before ngspice stopped at stop after"):
+        stage.run_case(KIT, _case(), tmp_path)
+
+
+def test_reference_that_passes_twice_the_supply_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
+    monkeypatch.setattr(stage.ngspice, "run", _stopped_run(0.3e-9, 0.9e-9, True))
+    with pytest.raises(stage.ReferenceFailed, match="v\\(rcv1\\) > 3.6"):
+        stage.run_case(KIT, _case(), tmp_path)
+
+
+@pytest.mark.parametrize("passed", [False, True])
+def test_model_stopped_after_its_crossings(monkeypatch, tmp_path, passed):
+    # a stop by the point count keeps the figures measured before it, one past twice the supply has none
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
+    full, _ = _flat_run(0.3e-9)
+    stopped = _stopped_run(0.3e-9, 0.9e-9, passed)
+    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False, **options: (
+        full(deck, folder, keep) if Path(folder).name == "full" else stopped(deck, folder, keep)))
+    full_row, model = stage.run_case(KIT, _case(), tmp_path, methods=("prima",))
+    assert model["stopped_ns"] == pytest.approx(0.9, rel=1e-9, abs=0) and full_row["stopped_ns"] == ""
+    assert "ngspice stopped at" in model["message"]
+    assert math.isnan(model["delay_share"]) == passed
+    if not passed:
+        assert model["delay_ps"] == pytest.approx(full_row["delay_ps"], rel=1e-9, abs=0)
+
+
+def test_every_stage_run_is_bounded_by_count_and_by_twice_the_supply(monkeypatch, tmp_path):
+    asked = []
+
+    def run(deck, folder, keep=False, **options):
+        asked.append(options)
+        return ngspice.Run(False, "singular matrix", Path(folder), {})
+
+    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage.ngspice, "run", run)
+    with pytest.raises(stage.ReferenceFailed):
+        stage.run_case(KIT, _case("fork_m2"), tmp_path)
+    assert asked == [{"budget": 1_000_000, "watched": ["drv", "rcv1", "rcv2"], "level": pytest.approx(3.6)}]

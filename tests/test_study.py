@@ -2,19 +2,40 @@ import pytest
 
 from neroma import stage, study
 from neroma.layout import extract
+from neroma.parasitics import spice
 
 
 def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
     found = study.sample_cases("ci")
     assert [kit.name for kit, _ in found] == ["sky130A", "ihp-sg13g2"]
     for kit, chosen in found:
-        assert len(chosen) == 72 and len({case.key for case in chosen}) == 72
-        assert {case.net for case in chosen} == {"short_m1", "long_m2", "fork_m2", "top_long"}
-        assert {case.driver for case in chosen} == set(kit.cells)
+        drawn = [case for case in chosen if case.variant != stage.ROUTED_VARIANT]
+        assert len(drawn) == 72 and len({case.key for case in chosen}) == len(chosen)
+        assert {case.net for case in drawn} == {"short_m1", "long_m2", "fork_m2", "top_long"}
+        assert {case.driver for case in drawn} == set(kit.cells)
     variants = {(case.kit, case.corner, case.variant) for _, chosen in found for case in chosen}
     assert variants == {("sky130A", "tt", "nominal"), ("sky130A", "ss", "hrhc"), ("sky130A", "ff", "lrlc"),
                         ("ihp-sg13g2", "typ", "nominal"), ("ihp-sg13g2", "slow", "hrhc"),
-                        ("ihp-sg13g2", "fast", "lrlc")}
+                        ("ihp-sg13g2", "fast", "lrlc"), ("sky130A", "tt", "routed"), ("ihp-sg13g2", "typ", "routed")}
+
+
+@pytest.mark.parametrize("kit, platform, corner, buffer", [("sky130A", "sky130hd", "tt", "sky130_fd_sc_hd__buf_2"),
+                                                           ("ihp-sg13g2", "ihp-sg13g2", "typ", "sg13g2_buf_4")])
+def test_routed_part_drives_every_routed_net_with_the_buffer(kit, platform, corner, buffer):
+    [(_, chosen)] = study.sample_cases("ci", [kit])
+    routed = [case for case in chosen if case.variant == stage.ROUTED_VARIANT]
+    files = sorted((stage.ROOT / "tests" / "fixtures" / "routed" / platform).glob("*.spice"))
+    assert len(files) == 13
+    assert sorted({case.net for case in routed}) == sorted(path.stem for path in files)
+    assert len(routed) == 2 * len(files)
+    assert {(case.corner, case.driver) for case in routed} == {(corner, buffer)}
+    assert stage.prepare(kit, "net_1", stage.ROUTED_VARIANT).network.ports == spice.read(
+        stage.ROOT / "tests" / "fixtures" / "routed" / platform / "net_1.spice").ports
+
+
+def test_a_routed_net_that_is_not_there_fails():
+    with pytest.raises(FileNotFoundError, match="no routed net nonet of sky130A"):
+        stage.net_file("sky130A", "nonet", stage.ROUTED_VARIANT)
 
 
 def test_sample_narrowed_to_one_kit_and_corner():
@@ -86,3 +107,21 @@ def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path
                                    ("The paper's lossy line", ["lossy line lines"])]
     assert (tmp_path / "unit" / "kit_tables" / "ihp-sg13g2" / "slow" / "kit_tables.csv").is_file()
     assert written["command"] == "neroma study --sample ci --run unit"
+
+
+def test_kit_without_a_flow_platform_has_no_routed_nets(monkeypatch):
+    import dataclasses
+
+    from neroma import kits
+
+    real = kits.load("sky130A")
+    monkeypatch.setattr(stage.kits, "load", lambda name: dataclasses.replace(real, platform=""))
+    with pytest.raises(FileNotFoundError, match="kit sky130A names no flow platform"):
+        stage.routed_nets("sky130A")
+
+
+def test_routed_nets_of_nokit_fail():
+    from neroma import kits
+
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        stage.routed_nets("nokit")

@@ -45,6 +45,7 @@ class Kit:
     cells: dict
     section: str = "{process}"
     osdi: tuple = ()
+    platform: str = ""
 
     def corner(self, name):
         if name not in self.corners:
@@ -197,4 +198,4 @@ def load_file(path):
         cells[cell] = Cell(cell, entry["input"], entry["output"], entry["sense"], side, pins)
     osdi = osdi_commands(data["osdi_from"], data["name"]) if "osdi_from" in data else ()
     return Kit(data["name"], data["signoff_kit"], data["models"], data["cells"], data["liberty"],
-               data["supplies"], corners, cells, data.get("section", "{process}"), osdi)
+               data["supplies"], corners, cells, data.get("section", "{process}"), osdi, data.get("platform", ""))

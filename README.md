@@ -8,7 +8,7 @@ delay and slew against the full net on real extracted wires, drivers and corners
 signoff, and the other methods' errors are reported as findings.
 
 This release covers two kits, sky130A and ihp-sg13g2, each at three device corners paired with Magic's wire RC
-variants, and the PRIMA paper's 40-section lossy line. Everything else that the requirements ask for is listed in
+variants, the routed nets of the `gcd` design on both kits, and the PRIMA paper's 40-section lossy line. Everything else that the requirements ask for is listed in
 `signoff/pending`, which CI prints on every run.
 
 ## Commands
@@ -101,13 +101,21 @@ below 1e-12 of its own norm before orthogonalisation. The delivered order is the
 q_max = max(64, 4N) for which every entry of Ŷ(jω) lies within 1 % of the full Y(jω), relative to that entry's
 largest magnitude over 40 points from 1 MHz to 50 GHz, and every row sum of Ŷ(jω) lies within 1 % of the full row
 sum at each frequency. The search starts at 2N because at q = N the common-mode direction can leave a wide wire's
-model with no capacitance to ground. A net whose Krylov space closes within the search, or whose model would hold
-at least as many states as the net has internal nodes and inductors, gains nothing from reduction and is delivered
-as itself, which the report and `neroma model` say.
+model with no capacitance to ground. A net whose Krylov space closes within the search, or whose delivered order reaches
+the number of its internal nodes and inductors, gains nothing from reduction and is delivered as itself, which the
+report and `neroma model` say. The order is compared with the net's own states before any realisation, so the outcome
+does not depend on the node order of the netlist. A model that has no pole-residue form within the agreement limit
+also gives the net itself, with the realisation's message.
 
-The model is split into its finite poles and a polynomial part D + sE by one rule (an eigenvalue of
-(G + s0·C)⁻¹C at or below 1e-6 of its norm belongs to D + sE), checked against the pencil at 1 MHz, 1 GHz and
-50 GHz. The passivity record judges the model as realised from that split: its poles, a symmetric nonnegative
+The model is split into its finite poles and a polynomial part D + sE by one rule on the eigenvalues of
+A = (G + s0·C)⁻¹C, checked against the pencil at 1 MHz, 1 GHz and 50 GHz. An eigenvalue at or below 1e-8 of the norm
+of A belongs to D + sE, because a Jordan block of two at zero (the sC term of a port) spreads to about the square
+root of the machine precision. Above that, up to 1e-6 of the norm, an eigenvalue joins only while it lies within a
+factor of 100 of the one below it. A real pole far above the band that stands apart from the Jordan blocks
+(−5.7e19 rad/s on the routed sky130hd `net_1` at q = 46) therefore stays finite. Where the polynomial part is
+nilpotent, E is formed as the congruence VᵀĈV of the reduced capacitance with the state V that the port voltages
+set directly, so it keeps Ĉ's nonnegative definiteness. A polynomial part that holds finite eigenvalues, such as a
+stable pair far above the band whose terms cancel there, keeps the first-order term of its block. The passivity record judges the model as realised from that split: its poles, a symmetric nonnegative
 definite E, and Re Y on 200 points plus one at each complex pole. Negative capacitance is written as a C card.
 
 The stage measures every receiver port of a net, each as a row of `results.csv` keyed by the port's name, and the
@@ -138,19 +146,36 @@ AWE is also tried at the PRIMA order, and its Hankel conditions there are writte
 The CI sample runs, on each kit, every net below with each of the kit's three cells as driver and one receiver cell
 (`sky130_fd_sc_hd__nand3_1` on sky130A, `sg13g2_nor2_2` on ihp-sg13g2) on every receiver port, rising and falling,
 with a 50 ps input slew, at the kit's three corners: 72 cases per kit, each with the full net and the four models.
+Its routed part adds the 13 routed nets of each kit (see Routed nets), driven by the kit's buffer
+(`sky130_fd_sc_hd__buf_2`, `sg13g2_buf_4`) into the same receiver on every sink, rising and falling, at the typical
+corner: 26 more cases per kit. PRIMA's shares on the routed nets are gated by the `single` bench like those of the drawn
+nets. Elmore, AWE and block Arnoldi are not gated there, and their misses and failed records are findings.
 
-The study report (`build/study/RUN/report.md`) opens with both kits side by side: the worst share of each method per
-corner and one histogram of delay and slew shares per method and kit, all on the same logarithmic bins. It then gives
+The study report (`build/study/RUN/report.md`) opens with both kits side by side, for the drawn nets and for the routed
+nets apart: the worst share of each method per corner and one histogram of delay and slew shares per method and kit,
+all on the same logarithmic bins. It then gives
 the `kit_tables` medians of every kit and corner, signed and absolute, from the study's own runs of the bench's
-points. Each kit's own part gives the orders per net and variant, the worst share per corner with the case and run
-folder, the Elmore, AWE and block Arnoldi misses as findings, AWE's conditions at every order, the measured pin
-capacitances and drive resistances, and the passivity record of every model. The last sections are the comparison
+points. Each kit's own part gives the orders per net and variant, then for the drawn and the routed nets apart the worst share
+per corner with the case and run folder, the Elmore, AWE and block Arnoldi misses as findings, and how many nets of
+each method pass their passivity record. It then gives the states and element cards of every model beside its worst
+shares (also the `states` and `cards` columns of `results.csv`), AWE's conditions at every order, the measured pin
+capacitances and drive resistances, the runs without a value or stopped early, and the passivity record of every
+model. The last sections are the comparison
 of sky130A's two model sets and the paper's lossy line.
 
 A stage run saves the driver's output and the receiver ports only. The input is an ideal straight ramp, so its
 threshold crossing is computed from the ramp, which keeps the longest window of the slow corners (sky130A ss
 on `top_long`) under the 1 MB raw-file budget at the 1 ps maximum step. The study report gives the largest raw file of
-each kit. Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of
+each kit.
+
+Every stage run is bounded by count. A control block stops ngspice after the number of points that fits the 1 MB
+raw-file budget, or at the first point where a saved node passes twice the supply either way, and ngspice runs under
+a file-size limit of the budget plus twice the deck as a second guard (ngspice copies the deck to a temporary file,
+and an AWE model of a routed net runs to 52 000 cards). A model run stopped by the count keeps the figures measured
+before the stop, and one stopped past twice the supply has none. Either way the message and the stop time
+(`stopped_ns`) stand in `results.csv`, so a model that diverges or crawls at steps near 1e-22 s ends as its own
+outcome. A reference run that is stopped before its far ends cross, or that passes twice the supply, stops the
+bench. A process ended by a signal is named in plain words, such as the file-size limit with its byte count. Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of
 spicelib.
 
 ## The paper's lossy line
@@ -204,6 +229,20 @@ its squares, within Magic's rounding to whole ohms. The delivered PRIMA orders a
 Note that met4 is not sky130A's thickest metal. Its thickness is that of met3 in the kit's Magic technology file,
 and met5 is thicker, with a lower sheet resistance (29 against 47 mΩ/sq). On ihp-sg13g2, TopMetal1 is Magic's
 `metal6`.
+
+## Routed nets
+
+The routed nets are those of the `gcd` design of OpenROAD-flow-scripts on the kit's platform (sky130hd for sky130A,
+ihp-sg13g2 for ihp-sg13g2, named by `platform` in each kit's TOML file), extracted by OpenRCX and converted to SPICE
+cards under `tests/fixtures/routed/PLATFORM/` (`tests/fixtures/routed/README.md`). They have one extraction, which
+every corner plays back. Coupling capacitors to other nets are grounded at full value.
+
+The block Arnoldi model fails its record on most of them, on poles with Re(p) > 0 between 1e15 and 1e19 s⁻¹ and on E.
+These are real poles of the model and not the polynomial part. At the delivered order the Krylov space holds only part
+of each Jordan chain that a port's sC term gives A, and the Hessenberg matrix H carries Ritz values of those blocks
+of either sign, at 1e-5 to 1e-3 of its norm, far above rounding. Where the space closes, the same Ritz values fall
+below 1e-8 of the norm and the split takes them into D + sE (the routed ihp-sg13g2 `clk` at q = 4 and q = 6 is the
+test). E of the Arnoldi model is not symmetric, because H is not. PRIMA's congruence keeps both.
 
 ## Tests
 
