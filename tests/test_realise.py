@@ -232,3 +232,12 @@ def test_states_count_a_complex_pair_twice():
                                np.ones((2, 1), complex), np.ones((2, 1), complex))
     assert pair.states == 3
     assert len(pair.all_poles) == 3
+
+
+def test_e_of_a_nilpotent_part_is_the_congruence_of_c():
+    # the first-order term of the split's block is symmetric only to rounding, the congruence exactly
+    system = mna.stamp(spice.read(ROUTED / "sky130hd" / "net_1.spice"))
+    model = prima.prima(system, 46)
+    E = realise.pole_residue(model).E
+    assert np.any(E) and np.array_equal(E, E.T)
+    assert np.linalg.eigvalsh(E).min() >= -1e-15 * np.abs(E).max()

@@ -158,3 +158,22 @@ def test_budget_line_names_the_largest_raw_file_in_either_order():
         # exactly the budget is within it
         assert "1 MB, prima of big (runs/prima), against a budget of 1 MB; 1 of 4 rows over it" in line
     assert "no raw file size" in report._budget_lines([row("full", 0.0)])[0]
+
+
+def test_record_counts_take_a_net_delivered_as_itself_as_passing(monkeypatch):
+    from types import SimpleNamespace
+
+    from neroma import stage
+
+    def record(failures):
+        return SimpleNamespace(passed=not failures, failures=lambda: failures)
+
+    made = {"itself": (True, None), "passes": (False, record([])), "fails": (False, record(["poles", "E"])),
+            "none": (False, None)}
+    monkeypatch.setattr(stage, "prepare", lambda kit, net, variant: SimpleNamespace(itself=made[net][0]))
+    monkeypatch.setattr(stage, "net_models", lambda kit, net, variant: {
+        method: SimpleNamespace(record=made[net][1]) for method in ("prima", "arnoldi", "awe")})
+    nets = [(net, "routed") for net in made]
+    table = report._record_counts("sky130A", nets)
+    assert table[2] == "| prima | 4 | 2 | 1 | 1 | poles 1, E 1 |"
+    assert table[3] == "| arnoldi | 4 | 1 | 1 | 2 | poles 1, E 1 |"
