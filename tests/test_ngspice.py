@@ -69,16 +69,20 @@ def test_ac_corner_frequency(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_signoff_init_still_gives_binary(tmp_path, monkeypatch):
+@pytest.mark.parametrize("budget", [None, BUDGET])
+def test_signoff_init_still_gives_binary(tmp_path, monkeypatch, budget):
     given = tmp_path / "given"
     given.mkdir()
     (given / ".spiceinit").write_text("set filetype=ascii\nset ngbehavior=hsa\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(given / "header.spice"))
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
-    result = ngspice.run(RC.format(control=""), tmp_path / "run", keep=True)
+    result = ngspice.run(RC.format(control="") if budget is None else SAVED, tmp_path / "run", keep=True, budget=budget)
     assert result.ok, result.message
     assert not (tmp_path / "run" / ".spiceinit").exists()
     assert b"Binary:" in (tmp_path / "run" / "run.raw").read_bytes()
+    if budget is not None:
+        assert result.points == POINTS
+        assert (tmp_path / "run" / "run.sp").read_text().count(".control") == 2
 
 
 @pytest.mark.ngspice
@@ -225,17 +229,6 @@ def test_signals_are_named_in_words(number, words):
     assert words in ngspice.describe_signal(number, BUDGET)
 
 
-@pytest.mark.ngspice
-def test_signoff_init_still_gives_binary_in_a_budgeted_run(tmp_path, monkeypatch):
-    given = tmp_path / "given"
-    given.mkdir()
-    (given / ".spiceinit").write_text("set filetype=ascii\nset ngbehavior=hsa\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(given / "header.spice"))
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
-    result = ngspice.run(SAVED, tmp_path / "run", keep=True, budget=BUDGET)
-    assert result.ok and result.points == POINTS, result.message
-    assert (tmp_path / "run" / "run.sp").read_text().count(".control") == 2
-    assert b"Binary:" in (tmp_path / "run" / "run.raw").read_bytes()
 
 
 @pytest.mark.ngspice

@@ -362,19 +362,16 @@ def _stopped_run(crossing_at, stop_at, passed):
     return run
 
 
-def test_reference_stopped_before_its_crossings_fails_without_doubling(monkeypatch, tmp_path):
+@pytest.mark.parametrize("crossing, stop, passed, said", [
+    (0.8e-9, 0.5e-9, False, "never crossed its thresholds before ngspice stopped at stop after"),
+    (0.3e-9, 0.9e-9, True, "v\\(rcv1\\) > 3.6"),
+])
+def test_reference_stopped_early_or_past_twice_the_supply_fails(monkeypatch, tmp_path, crossing, stop, passed, said):
+    # a reference stopped by the count before its crossings fails at once, since a longer window would stop there too
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
-    monkeypatch.setattr(stage.ngspice, "run", _stopped_run(0.8e-9, 0.5e-9, False))
-    with pytest.raises(stage.ReferenceFailed, match="never crossed its thresholds before ngspice stopped at stop after"):
-        stage.run_case(KIT, _case(), tmp_path)
-
-
-def test_reference_that_passes_twice_the_supply_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
-    monkeypatch.setattr(stage.ngspice, "run", _stopped_run(0.3e-9, 0.9e-9, True))
-    with pytest.raises(stage.ReferenceFailed, match="v\\(rcv1\\) > 3.6"):
+    monkeypatch.setattr(stage.ngspice, "run", _stopped_run(crossing, stop, passed))
+    with pytest.raises(stage.ReferenceFailed, match=said):
         stage.run_case(KIT, _case(), tmp_path)
 
 
