@@ -67,11 +67,11 @@ def prepare(deck, folder):
     return environment
 
 
-def run(deck, folder, keep=False, budget=None, watched=(), level=None):
+def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=None):
     """ngspice in batch mode on deck in a fresh folder, and the vectors of its raw file.
 
-    With a budget in bytes the run stops after the points that fit a raw file of that size, or where a watched
-    node passes the level either way, and the file-size limit of the process is set to the budget as a second
+    With a budget in bytes the run stops after the points that fit a raw file of that size, or after limit points
+    where that is fewer, or where a watched node passes the level either way, and the file-size limit of the process is set to the budget as a second
     guard. A budgeted run is read to its last whole point whatever ended it.
     """
     folder = Path(folder)
@@ -84,7 +84,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None):
                                     cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                     stdout=out, stderr=err).returncode
     else:
-        environment = prepare(control(deck, budget, watched, level), folder)
+        environment = prepare(control(deck, budget, watched, level, limit), folder)
         status, refused = _limited(folder, environment, file_limit(folder, budget))
         if refused:
             return Run(False, refused, folder, {}, status=status)
@@ -130,8 +130,10 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None):
     if met:
         stopped = float(vectors["time"][-1]) if points else math.nan
         if met[0][:2] == ["stop", "after"]:
-            message = (f"ngspice stopped after {points} points at t = {stopped:.3g} s, the points that fit the "
-                       f"raw-file budget of {budget} bytes")
+            fitting = points_within(deck, budget)
+            why = (f"the points that fit the raw-file budget of {budget} bytes" if limit is None or limit >= fitting
+                   else f"the limit of {limit} points set on the run")
+            message = f"ngspice stopped after {points} points at t = {stopped:.3g} s, {why}"
         else:
             passed = True
             message = f"ngspice stopped at its breakpoint: {' '.join(met[0])} at t = {stopped:.3g} s"
@@ -196,14 +198,15 @@ def points_within(text, budget):
     return points
 
 
-def control(text, budget, watched=(), level=None):
+def control(text, budget, watched=(), level=None, limit=None):
     """The deck with a control block that runs it, stops it, and writes what it has.
 
     ngspice keeps the running plot in memory here, where stop conditions can see it, and a breakpoint ends the
     run at once: after the number of points that fits the raw-file budget, or where a watched node passes the
     level either way. A diverging model would otherwise hold ngspice at steps near 1e-22 s for hours.
     """
-    block = [".control", f"stop after {points_within(text, budget)}"]
+    fitting = points_within(text, budget)
+    block = [".control", f"stop after {fitting if limit is None else max(1, min(fitting, limit))}"]
     for node in watched:
         block += [f"stop when v({node}) > {level:.9g}", f"stop when v({node}) < {-level:.9g}"]
     block += ["run", "write run.raw", ".endc"]

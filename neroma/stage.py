@@ -16,6 +16,8 @@ ROUTED = Path("tests") / "fixtures" / "routed"
 ROUTED_VARIANT = "routed"
 RAW_BUDGET = 1_000_000
 UNBOUNDED = 2.0
+# a model that needs more points than this many times the full net's in the same window is crawling
+CRAWL = 3
 RECEIVER_LOAD = characterise.RECEIVER_LOAD
 STEP = 1e-12
 RAMP_START = 20e-12
@@ -305,18 +307,19 @@ def playback(kit, case, method, folder):
     return net_models(case.kit, case.net, case.variant)[method]
 
 
-def bounded(kit, case, network, deck, folder, keep):
-    """A stage run held to the raw-file budget and stopped where a saved node passes twice the supply either way,
-    as a diverging model does long before the window ends."""
+def bounded(kit, case, network, deck, folder, keep, limit=None):
+    """A stage run held to the raw-file budget, and to limit points where given, and stopped where a saved node
+    passes twice the supply either way, as a diverging model does long before the window ends."""
     return ngspice.run(deck, folder, keep, budget=RAW_BUDGET, watched=["drv", *receiver_nodes(network)],
-                       level=UNBOUNDED * kit.supply(case.corner))
+                       level=UNBOUNDED * kit.supply(case.corner), limit=limit)
 
 
 def run_case(kit, case, folder, keep=False, methods=METHODS):
     """The full net, then each model, all in the same window. Returns a row per model and receiver port.
 
-    Every run stops after the points that fit the raw-file budget, so a run that crawls ends with its message
-    and its stop time as the outcome of its model. A model run that passes twice the supply has no figures.
+    Every run stops after the points that fit the raw-file budget, and a model run after CRAWL times the points
+    of the full-net run, so a run that crawls ends with its message and its stop time as the outcome of its model.
+    A model run that passes twice the supply has no figures.
     """
     prepared = prepare(case.kit, case.net, case.variant)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
@@ -342,6 +345,7 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
     else:
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
+    points = result.points
     size = {"states": delivery.internal_states(prepared.network), "cards": cards(spice.write(prepared.network))}
     rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full", result, size)
             for sink in full]
@@ -355,7 +359,7 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
                           size) for sink in full]
             continue
         deck, _ = _deck(kit, case, prepared, method, stop, thresholds, model)
-        result = bounded(kit, case, prepared.network, deck, base / method, keep)
+        result = bounded(kit, case, prepared.network, deck, base / method, keep, CRAWL * points)
         if result.ok and not result.passed:
             figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), result.message
             if _missing(figures):

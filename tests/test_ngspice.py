@@ -239,3 +239,12 @@ def test_file_limit_leaves_room_for_the_copy_of_a_large_deck(tmp_path):
     assert len((tmp_path / "run.sp").read_bytes()) > 10 * BUDGET
     assert result.ok, result.message
     assert ngspice.file_limit(tmp_path, BUDGET) == BUDGET + 2 * (tmp_path / "run.sp").stat().st_size
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("limit, points, why", [(POINTS - 1, POINTS - 1, f"the limit of {POINTS - 1} points set on the run"),
+                                                (POINTS, POINTS, f"the points that fit the raw-file budget of {BUDGET} bytes")])
+def test_point_limit_below_the_budget_stops_the_run_first(tmp_path, limit, points, why):
+    result = ngspice.run(SAVED, tmp_path, budget=BUDGET, limit=limit)
+    assert result.ok and result.points == points and not result.passed
+    assert result.message.endswith(why)

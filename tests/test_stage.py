@@ -393,14 +393,18 @@ def test_model_stopped_after_its_crossings(monkeypatch, tmp_path, passed):
 
 
 def test_every_stage_run_is_bounded_by_count_and_by_twice_the_supply(monkeypatch, tmp_path):
-    asked = []
+    # the full net's run is held to the raw-file budget, each model's also to three times the full net's points
+    asked, full = {}, _flat_run(0.3e-9)[0]
 
     def run(deck, folder, keep=False, **options):
-        asked.append(options)
-        return ngspice.Run(False, "singular matrix", Path(folder), {})
+        asked[Path(folder).name] = options
+        found = full(deck, folder, keep)
+        found.points = 2001
+        return found
 
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     monkeypatch.setattr(stage.ngspice, "run", run)
-    with pytest.raises(stage.ReferenceFailed):
-        stage.run_case(KIT, _case("fork_m2"), tmp_path)
-    assert asked == [{"budget": 1_000_000, "watched": ["drv", "rcv1", "rcv2"], "level": pytest.approx(3.6)}]
+    stage.run_case(KIT, _case(), tmp_path, methods=("prima",))
+    bounds = {"budget": 1_000_000, "watched": ["drv", "rcv1"], "level": pytest.approx(3.6)}
+    assert asked == {"full": dict(bounds, limit=None), "prima": dict(bounds, limit=6003)}

@@ -4,12 +4,12 @@ Neroma reads the parasitic network of an on-chip net, stamps it into the MNA mat
 Section II, equation (2)), and builds four reduced models of it: Elmore, AWE/Padé per entry, block Arnoldi and PRIMA.
 Each model gets its passivity record, is written as a SPICE subcircuit, and is played back in ngspice between
 transistor-level kit cells beside the full net. The figure of merit is the measured error of each model's far-end
-delay and slew against the full net on real extracted wires, drivers and corners. PRIMA's errors are gated by
-signoff, and the other methods' errors are reported as findings.
+delay and slew against the full net on real extracted wires, drivers and corners. PRIMA's errors are gated by signoff,
+and the other methods' errors are reported as findings.
 
 This release covers two kits, sky130A and ihp-sg13g2, each at three device corners paired with Magic's wire RC
-variants, the routed nets of the `gcd` design on both kits, and the PRIMA paper's 40-section lossy line. Everything else that the requirements ask for is listed in
-`signoff/pending`, which CI prints on every run.
+variants, the routed nets of the `gcd` design on both kits, and the PRIMA paper's 40-section lossy line. Everything
+else that the requirements ask for is listed in `signoff/pending`, which CI prints on every run.
 
 ## Commands
 
@@ -97,26 +97,27 @@ need (OpenRCX writes many zero capacitors), and says how many of each in its sum
 from that merged network. A negative value is an error that names its line.
 
 The Krylov basis costs one sparse LU of G and one back-substitution per column. A column is deflated when it falls
-below 1e-12 of its own norm before orthogonalisation. The delivered order is the smallest q in 2N, 3N, … up to
-q_max = max(64, 4N) for which every entry of Ŷ(jω) lies within 1 % of the full Y(jω), relative to that entry's
-largest magnitude over 40 points from 1 MHz to 50 GHz, and every row sum of Ŷ(jω) lies within 1 % of the full row
-sum at each frequency. The search starts at 2N because at q = N the common-mode direction can leave a wide wire's
-model with no capacitance to ground. A net whose Krylov space closes within the search, or whose delivered order reaches
-the number of its internal nodes and inductors, gains nothing from reduction and is delivered as itself, which the
-report and `neroma model` say. The order is compared with the net's own states before any realisation, so the outcome
-does not depend on the node order of the netlist. A model that has no pole-residue form within the agreement limit
-also gives the net itself, with the realisation's message.
+below 1e-12 of its own norm before orthogonalisation. The delivered order is the smallest q in 2N, 3N, … up to q_max
+= max(64, 4N) for which every entry of Ŷ(jω) lies within 1 % of the full Y(jω), relative to that entry's largest
+magnitude over 40 points from 1 MHz to 50 GHz, and every row sum of Ŷ(jω) lies within 1 % of the full row sum at each
+frequency. The search starts at 2N because at q = N the common-mode direction can leave a wide wire's model with no
+capacitance to ground. A net whose Krylov space closes within the search, or whose delivered order reaches the number
+of its internal nodes and inductors, gains nothing from reduction and is delivered as itself, which the report and
+`neroma model` say. The order is compared with the net's own states before any realisation, so the outcome does not
+depend on the node order of the netlist. A model that has no pole-residue form within the agreement limit also gives
+the net itself, with the realisation's message.
 
-The model is split into its finite poles and a polynomial part D + sE by one rule on the eigenvalues of
-A = (G + s0·C)⁻¹C, checked against the pencil at 1 MHz, 1 GHz and 50 GHz. An eigenvalue at or below 1e-8 of the norm
-of A belongs to D + sE, because a Jordan block of two at zero (the sC term of a port) spreads to about the square
-root of the machine precision. Above that, up to 1e-6 of the norm, an eigenvalue joins only while it lies within a
-factor of 100 of the one below it. A real pole far above the band that stands apart from the Jordan blocks
-(−5.7e19 rad/s on the routed sky130hd `net_1` at q = 46) therefore stays finite. Where the polynomial part is
-nilpotent, E is formed as the congruence VᵀĈV of the reduced capacitance with the state V that the port voltages
-set directly, so it keeps Ĉ's nonnegative definiteness. A polynomial part that holds finite eigenvalues, such as a
-stable pair far above the band whose terms cancel there, keeps the first-order term of its block. The passivity record judges the model as realised from that split: its poles, a symmetric nonnegative
-definite E, and Re Y on 200 points plus one at each complex pole. Negative capacitance is written as a C card.
+The model is split into its finite poles and a polynomial part D + sE by one rule on the eigenvalues of A = (G
++ s0·C)⁻¹C, checked against the pencil at 1 MHz, 1 GHz and 50 GHz. An eigenvalue at or below 1e-8 of the norm of A
+belongs to D + sE, because a Jordan block of two at zero (the sC term of a port) spreads to about the square root of
+the machine precision. Above that, up to 1e-6 of the norm, an eigenvalue joins only while it lies within a factor of
+100 of the one below it. A real pole far above the band that stands apart from the Jordan blocks (−5.7e19 rad/s on the
+routed sky130hd `net_1` at q = 46) therefore stays finite. Where the polynomial part is nilpotent, E is formed as the
+congruence VᵀĈV of the reduced capacitance with the state V that the port voltages set directly, so it keeps Ĉ's
+nonnegative definiteness. A polynomial part that holds finite eigenvalues, such as a stable pair far above the band
+whose terms cancel there, keeps the first-order term of its block. The passivity record judges the model as realised
+from that split: its poles, a symmetric nonnegative definite E, and Re Y on 200 points plus one at each complex pole.
+Negative capacitance is written as a C card.
 
 The stage measures every receiver port of a net, each as a row of `results.csv` keyed by the port's name, and the
 bench and the report take every one of them.
@@ -164,19 +165,22 @@ model. The last sections are the comparison
 of sky130A's two model sets and the paper's lossy line.
 
 A stage run saves the driver's output and the receiver ports only. The input is an ideal straight ramp, so its
-threshold crossing is computed from the ramp, which keeps the longest window of the slow corners (sky130A ss
-on `top_long`) under the 1 MB raw-file budget at the 1 ps maximum step. The study report gives the largest raw file of
-each kit.
+threshold crossing is computed from the ramp, which keeps the longest window of the slow corners (sky130A ss on
+`top_long`) under the 1 MB raw-file budget at the 1 ps maximum step. The study report gives the largest raw file of
+each kit. Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of
+spicelib.
 
 Every stage run is bounded by count. A control block stops ngspice after the number of points that fits the 1 MB
-raw-file budget, or at the first point where a saved node passes twice the supply either way, and ngspice runs under
-a file-size limit of the budget plus twice the deck as a second guard (ngspice copies the deck to a temporary file,
-and an AWE model of a routed net runs to 52 000 cards). A model run stopped by the count keeps the figures measured
-before the stop, and one stopped past twice the supply has none. Either way the message and the stop time
-(`stopped_ns`) stand in `results.csv`, so a model that diverges or crawls at steps near 1e-22 s ends as its own
-outcome. A reference run that is stopped before its far ends cross, or that passes twice the supply, stops the
-bench. A process ended by a signal is named in plain words, such as the file-size limit with its byte count. Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of
-spicelib.
+raw-file budget, a model run also after three times the points of its full-net run, or at the first point where a
+saved node passes twice the supply either way. ngspice runs under a file-size limit of the budget plus twice the deck
+as a second guard, because ngspice copies the deck to a temporary file and an AWE model of a routed net runs to 52 000
+cards. A model that stands for the net needs about as many points as the net in the same window (at most 1.44 times as
+many, by raw-file size, over every case of the CI study in the clean-clone CI run of commit 064c84c), while one that
+crawls at steps near 1e-22 s needs several times more. A model run stopped by a count keeps the figures measured
+before the stop, and one stopped past twice the supply has none. Either way its message and stop time (`stopped_ns`)
+stand in `results.csv` as the model's outcome. A reference run that is stopped before its far ends cross, or that
+passes twice the supply, stops the bench. A process ended by a signal is named in plain words, such as the file-size
+limit with its byte count.
 
 ## The paper's lossy line
 
@@ -237,12 +241,13 @@ ihp-sg13g2 for ihp-sg13g2, named by `platform` in each kit's TOML file), extract
 cards under `tests/fixtures/routed/PLATFORM/` (`tests/fixtures/routed/README.md`). They have one extraction, which
 every corner plays back. Coupling capacitors to other nets are grounded at full value.
 
-The block Arnoldi model fails its record on most of them, on poles with Re(p) > 0 between 1e15 and 1e19 s⁻¹ and on E.
-These are real poles of the model and not the polynomial part. At the delivered order the Krylov space holds only part
-of each Jordan chain that a port's sC term gives A, and the Hessenberg matrix H carries Ritz values of those blocks
-of either sign, at 1e-5 to 1e-3 of its norm, far above rounding. Where the space closes, the same Ritz values fall
-below 1e-8 of the norm and the split takes them into D + sE (the routed ihp-sg13g2 `clk` at q = 4 and q = 6 is the
-test). E of the Arnoldi model is not symmetric, because H is not. PRIMA's congruence keeps both.
+The block Arnoldi model fails its record on most of them, on E and on poles with Re(p) > 0, the largest of each net
+between 4.7e16 and 8.5e18 s⁻¹ in the CI run of commit 064c84c. These are real poles of the model and not the
+polynomial part. At the delivered order the Krylov space holds only part of each Jordan chain that a port's sC term
+gives A, and the Hessenberg matrix H carries Ritz values of those blocks of either sign, at 1e-5 to 1e-3 of its norm,
+far above rounding. Where the space closes, the same Ritz values fall below 1e-8 of the norm and the split takes them
+into D + sE (the routed ihp-sg13g2 `clk` at q = 4 and q = 6 is the test). E of the Arnoldi model is not symmetric,
+because H is not. PRIMA's congruence keeps both.
 
 ## Tests
 
