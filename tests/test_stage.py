@@ -408,3 +408,22 @@ def test_every_stage_run_is_bounded_by_count_and_by_twice_the_supply(monkeypatch
     stage.run_case(KIT, _case(), tmp_path, methods=("prima",))
     bounds = {"budget": 1_000_000, "watched": ["drv", "rcv1"], "level": pytest.approx(3.6)}
     assert asked == {"full": dict(bounds, limit=None), "prima": dict(bounds, limit=6003)}
+
+
+@pytest.mark.parametrize("corner, routed", [("tt", 26), ("ss", 0)])
+def test_bench_gates_the_routed_nets_at_the_typical_corner(monkeypatch, tmp_path, capsys, corner, routed):
+    from neroma import study
+
+    chosen = []
+
+    def results(kit, cases, folder, jobs=None, keep=False, methods=stage.METHODS):
+        chosen.extend(cases)
+        return [{"key": key, "model": "prima", "delay_share": 0.0, "slew_share": 0.0}
+                for case in cases for key in study.sink_keys(case)]
+
+    monkeypatch.setattr(stage, "run_all", results)
+    study.bench_single("sky130A", corner=corner, folder=tmp_path / "bench")
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("prima_delay_share")]
+    assert sum(case.variant == stage.ROUTED_VARIANT for case in chosen) == routed
+    sinks = sum(len(stage.prepare("sky130A", case.net, case.variant).network.ports) - 1 for case in chosen)
+    assert len(printed) == sinks == 30 + (218 if routed else 0)
