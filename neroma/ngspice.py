@@ -101,7 +101,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
 
     failure = ""
     if status < 0:
-        failure = _joined(describe_signal(-status, None if budget is None else file_limit(folder, budget)), first)
+        failure = joined(describe_signal(-status, None if budget is None else file_limit(folder, budget)), first)
     elif status > 0:
         failure = first or f"ngspice exited with status {status}"
     elif fatal:
@@ -124,7 +124,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
         # with no analysis run, write puts the constants plot into the raw file
         note = f"ngspice wrote no time vector to {raw}"
     if failure or note:
-        return Run(False, _joined(failure, note), folder, vectors, size, status, points=points)
+        return Run(False, joined(failure, note), folder, vectors, size, status, points=points)
 
     stopped, message, passed = None, "", False
     if met:
@@ -137,7 +137,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
         else:
             passed = True
             message = f"ngspice stopped at its breakpoint: {' '.join(met[0])} at t = {stopped:.3g} s"
-        message = _joined(message, first)
+        message = joined(message, first)
     if not keep:
         raw.unlink()
     return Run(True, message, folder, vectors, size, status, stopped, points, passed)
@@ -216,7 +216,8 @@ def control(text, budget, watched=(), level=None, limit=None):
     return "\n".join(lines[:-1] + block + [".end"]) + "\n"
 
 
-def _joined(*parts):
+def joined(*parts):
+    """Non-empty messages joined with semicolons."""
     return "; ".join(part for part in parts if part)
 
 
@@ -440,5 +441,5 @@ def read_waveforms(path):
     try:
         vectors, points = partial_raw(path)
     except RawError as problem:
-        return {}, _joined(first, str(problem))
+        return {}, joined(first, str(problem))
     return vectors, f"{points} whole points read of a raw file that ends early"

@@ -96,10 +96,6 @@ class Verdict:
         return "no value" if self.bounded is None else "yes" if self.bounded else "no"
 
 
-def _joined(*parts):
-    return "; ".join(part for part in parts if part)
-
-
 def bounded(time, waveforms, vdd, stop=None, message="", end=END):
     """Unbounded where |v| at any port passes BOUND x vdd before end or before stop, whichever is first.
 
@@ -107,7 +103,7 @@ def bounded(time, waveforms, vdd, stop=None, message="", end=END):
     An infinite value counts as past the bound.
     """
     def nothing(reason):
-        return Verdict(None, stop=stop, message=_joined(message, reason))
+        return Verdict(None, stop=stop, message=ngspice.joined(message, reason))
 
     if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
         return nothing(f"no supply voltage ({vdd!r})")
@@ -162,7 +158,7 @@ def bounded(time, waveforms, vdd, stop=None, message="", end=END):
 
     reached = float(time[-1])
     if stop is None and last < end * (1 - 1e-9):
-        message = _joined(message, f"the waveform ends at {last:.4g} s, before {end:.4g} s")
+        message = ngspice.joined(message, f"the waveform ends at {last:.4g} s, before {end:.4g} s")
     return Verdict(not math.isfinite(passed), peak, where, passed if math.isfinite(passed) else math.nan, stop,
                    reached, message)
 
@@ -298,7 +294,7 @@ def prima_model(system):
     try:
         realised = realise.pole_residue(reduced)
     except realise.RealisationError as error:
-        model.problem = _joined(model.problem, str(error))
+        model.problem = ngspice.joined(model.problem, str(error))
         return model
     model.record = passivity.check(reduced, realised)
     model.poles = model.record.poles
@@ -393,7 +389,7 @@ def _row(model):
             stop = f"ran to {verdict.reached * 1e9:.4g} ns" if math.isfinite(verdict.reached) else ""
         else:
             stop = f"{verdict.stop * 1e9:.4g} ns" if math.isfinite(verdict.stop) else "unknown"
-        cells = [verdict.said, peak, passed, stop, _cell(_joined(model.problem, verdict.message))]
+        cells = [verdict.said, peak, passed, stop, _cell(ngspice.joined(model.problem, verdict.message))]
     return "| " + " | ".join([label, str(order_said), poles, stable, passive] + cells) + " |"
 
 

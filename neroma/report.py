@@ -222,7 +222,7 @@ def _side_by_side(rows):
     return lines
 
 
-RAW_BUDGET = 1_000_000
+RAW_BUDGET = stage.RAW_BUDGET
 
 
 def _budget_lines(rows):
@@ -307,8 +307,8 @@ def _record_counts(kit, nets):
     return lines
 
 
-def _failed_runs(rows):
-    """One line per model run without a value, its receiver ports counted."""
+def _run_lines(rows):
+    """One line per model run and message, its receiver ports counted."""
     runs = {}
     for row in rows:
         if row["model"] != "full" and row["message"]:
@@ -360,10 +360,10 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
                   "The pin capacitance (charge over swing) loads the Elmore models and the window, and the drive "
                   "resistance (from lumped-load runs) sets the window.", ""] + _cell_lines(kit)
         lines += ["", "### Window and raw files", ""] + _window_lines(kit, chosen) + _budget_lines(chosen)
-        failed = _failed_runs(row for row in chosen if math.isnan(row["delay_share"]) or math.isnan(row["slew_share"]))
+        failed = _run_lines(row for row in chosen if math.isnan(row["delay_share"]) or math.isnan(row["slew_share"]))
         if failed:
             lines += ["", "### Model runs without a value", ""] + failed
-        stopped = _failed_runs(row for row in chosen if row.get("stopped_ns") not in (None, "")
+        stopped = _run_lines(row for row in chosen if row.get("stopped_ns") not in (None, "")
                                and not (math.isnan(row["delay_share"]) or math.isnan(row["slew_share"])))
         if stopped:
             lines += ["", "### Runs measured up to a stop", ""] + stopped

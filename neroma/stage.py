@@ -363,7 +363,7 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
         if result.ok and not result.passed:
             figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), result.message
             if _missing(figures):
-                message = "; ".join(part for part in ("a crossing was never found", message) if part)
+                message = ngspice.joined("a crossing was never found", message)
         else:
             figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
         rows += [_row(case, model.order, method, sink, figures[sink], full[sink], stop, message, base / method,

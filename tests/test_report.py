@@ -63,11 +63,11 @@ def test_size_table_gives_states_cards_and_the_worst_share_in_either_order():
         assert line == "| net_1 | routed | awe | 5 | 1445 | 52877 | nan | 0.1 |"
 
 
-def test_failed_runs_are_one_line_per_run():
+def test_run_lines_are_one_line_per_run_and_message():
     rows = [dict(row("awe", math.nan, key="case/a"), message="ngspice stopped at its breakpoint"),
             dict(row("awe", math.nan, key="case/b"), message="ngspice stopped at its breakpoint"),
             dict(row("full", 0.0, key="case/a"), message="")]
-    assert report._failed_runs(rows) == ["* awe case (2 ports): ngspice stopped at its breakpoint"]
+    assert report._run_lines(rows) == ["* awe case (2 ports): ngspice stopped at its breakpoint"]
 
 
 def test_window_case_is_named_or_said_missing():
