@@ -32,7 +32,7 @@ benchmark: install
 .PHONY: nets
 nets: $(PYTHON)
 	for kit in sky130A ihp-sg13g2; do \
-	  for net in short_m1 long_m2 fork_m2 top_long; do \
+	  for net in short_m1 long_m2 fork_m2 top_long bus2_m2; do \
 	    for variant in nominal hrhc lrlc; do \
 	      $(PYTHON) -m neroma.layout.extract --kit $$kit --net $$net --variant $$variant || exit 1; \
 	    done; \

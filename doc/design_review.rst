@@ -172,8 +172,11 @@ the part.
        a missing value counts as the worst wherever it stands.
      - ``tests/test_stage.py::test_report_worst_in_both_orders_and_nan_first`` and
        ``tests/test_passivity.py::test_sweep_counts_a_missing_value_as_the_worst_first_or_last``. Every sink of a
-       single net is a row (``tests/test_stage.py::test_every_sink_is_a_row``). The victim role waits for the bus
-       bench (``todo:bus-bench``).
+       single net is a row (``tests/test_stage.py::test_every_sink_is_a_row``). On the bus the aggressor's row is
+       judged on delay and slew and the victim's on its glitch alone
+       (``tests/test_bus.py::test_a_victim_row_is_judged_on_its_glitch_alone``,
+       ``test_worst_glitch_counts_a_missing_value_first_or_last``), and the ``bus`` bench prints each role's figures
+       (``test_bus_bench_prints_each_figure_by_role``).
 
 The skip-orthogonalisation fault was also worked in the review. Skipping the step of the first new block against
 the first block leaves X spanning the same Krylov space, so PRIMA's matched moments survive it, while the block

@@ -15,6 +15,9 @@ def _bench(arguments):
     if arguments.name == "single":
         study.bench_single(arguments.kit, corner=arguments.corner, jobs=arguments.jobs)
         return 0
+    if arguments.name == "bus":
+        study.bench_bus(arguments.kit, corner=arguments.corner, jobs=arguments.jobs)
+        return 0
     return characterise.bench_kit_tables(arguments.kit, arguments.corner, arguments.jobs)
 
 
@@ -26,8 +29,18 @@ def _study(arguments):
     return 0
 
 
+def _nets(text):
+    try:
+        counts = tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of port counts such as 2,2") from None
+    if not counts or min(counts) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r}: every net has one port or more")
+    return counts
+
+
 def _model(arguments):
-    network = spice.read(arguments.netlist)
+    network = spice.read(arguments.netlist, nets=arguments.nets or ())
     print(network.describe())
     if arguments.method == "elmore":
         if arguments.pin_capacitance is None:
@@ -99,7 +112,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="a signoff bench: prints 'name = value' lines only")
-    bench.add_argument("name", choices=["single", "kit_tables"])
+    bench.add_argument("name", choices=["single", "bus", "kit_tables"])
     bench.add_argument("--kit", required=True, help="the kit whose cells and nets the bench runs (sky130A, ihp-sg13g2)")
     bench.add_argument("--corner")
     bench.add_argument("--jobs", type=int)
@@ -122,6 +135,9 @@ def main(argv=None):
                             "order, or Elmore")
     model.add_argument("--pin-capacitance", type=float, metavar="F",
                        help="pin capacitance of the receiver on every receiver port, in farads (Elmore only)")
+    model.add_argument("--nets", type=_nets, metavar="COUNTS",
+                       help="ports of each net in turn, driver first, where the netlist holds several nets "
+                            "(a two-wire bus: 2,2)")
     model.add_argument("--q-max", type=int, help=f"highest order tried (default: max({order.Q_MAX}, 4N))")
     model.set_defaults(handler=_model)
 

@@ -56,3 +56,16 @@ def slew(time, wave, low, high, rising, after=-math.inf, derate=1.0):
         first = crossing(time, wave, high, False, after)
         second = crossing(time, wave, low, False, first) if not math.isnan(first) else math.nan
     return (second - first) / derate
+
+
+def glitch(time, wave, rail, after=-math.inf):
+    """Largest excursion of wave from rail at or after `after`, signed as wave - rail at that sample.
+
+    A wave with no sample in that span, or one that is not a number there, has no glitch (nan).
+    """
+    time, (wave,) = _arrays(time, wave)
+    span = wave[time >= after]
+    if span.size == 0 or not np.all(np.isfinite(span)):
+        return math.nan
+    excursion = span - rail
+    return float(excursion[np.argmax(np.abs(excursion))])

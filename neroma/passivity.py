@@ -129,12 +129,13 @@ def judge(method, order, realised, g_definite, c_definite):
 
 def check_elmore(model):
     """Elmore's receiver ports are controlled sources with no admittance of their own, so only the poles of its
-    RC stages and the driver port's lumped capacitor are judged."""
+    RC stages and the driver ports' lumped capacitors are judged."""
     found = model.poles
     frequencies = sweep_frequencies(found)
-    driver = realise.PoleResidue(model.ports[:1], np.zeros((1, 1)), np.array([[model.capacitance]]),
-                                 np.array([]), np.zeros((0, 1)), np.zeros((0, 1)))
+    count = len(model.loads)
+    driver = realise.PoleResidue(list(model.loads), np.zeros((count, count)), np.diag(list(model.loads.values())),
+                                 np.array([]), np.zeros((0, count)), np.zeros((0, count)))
     worst, where = worst_hermitian(driver, frequencies)
     reason = "controlled sources"
     return Record(model.method, model.order, found, bool(np.all(found.real < 0)), reason, reason,
-                  len(frequencies), worst, where, symmetric_nonnegative(driver.E), 0, scope="driver port only")
+                  len(frequencies), worst, where, symmetric_nonnegative(driver.E), 0, scope="driver port only" if count == 1 else "driver ports only")

@@ -75,10 +75,29 @@ def _covers_accuracy(row, specs):
     return False
 
 
+# figures of a row by its role, each with the specification's bound: shares of 1, and the victim glitch error
+# in mV, one figure for both kits
+BOUNDS = {"receiver": {"delay_share": 1.0, "slew_share": 1.0}, "aggressor": {"delay_share": 1.0, "slew_share": 1.0},
+          "victim": {"glitch_error_mv": 10.0}}
+
+
+def _value(row, name):
+    try:
+        return float(row[name]) if row.get(name) not in ("", None) else math.nan
+    except ValueError:
+        raise PendingError(f"{row.get('key', 'a row')}: {name} {row[name]!r} is not a number") from None
+
+
 def failed(row):
-    """A PRIMA row that misses its bound, or has no value."""
-    shares = [float(row[name]) if row[name] not in ("", None) else math.nan for name in ("delay_share", "slew_share")]
-    return any(math.isnan(value) or value > 1.0 for value in shares)
+    """A PRIMA row that misses a bound of its role, or has no value."""
+    role = row.get("role") or "receiver"
+    if role not in BOUNDS:
+        raise PendingError(f"{row.get('key', 'a row')}: unknown role {role!r}")
+    return any(not _value(row, name) <= bound for name, bound in BOUNDS[role].items())
+
+
+def describe(row):
+    return ", ".join(f"{name.replace('_', ' ')} {row.get(name, '')}" for name in BOUNDS[row.get("role") or "receiver"])
 
 
 def load_results(path):
@@ -113,6 +132,6 @@ def check(rows, results, specs):
     for key, models in sorted(cases.items()):
         if ("prima" not in models or failed(models["prima"])) and not excluded(rows, key):
             why = "has no PRIMA model (order criterion missed)" if "prima" not in models else (
-                f"misses its bound (delay share {models['prima']['delay_share']}, slew share {models['prima']['slew_share']})")
+                f"misses its bound ({describe(models['prima'])})")
             problems.append(f"{key} {why} and is outside the gated sample with no miss: row")
     return problems

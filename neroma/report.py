@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from neroma import stage
+from neroma import pending, stage
 
 FIGURES = {"delay": "delay_share", "slew": "slew_share"}
 SIGNED = {"delay": ("delay_ps", "full_delay_ps"), "slew": ("slew_out_ps", "full_slew_ps")}
@@ -11,6 +11,10 @@ BOUND = 1.0
 # shares from 1e-7 to 1e3 of the bound, the same bins for every method so the plots compare
 BINS = np.logspace(-7, 3, 41)
 FLOOR = 1e-7
+GLITCH_BOUND = pending.BOUNDS["victim"]["glitch_error_mv"]
+# glitch errors from 1e-6 mV to 1 V
+GLITCH_BINS = np.logspace(-6, 3, 37)
+GLITCH_FLOOR = 1e-6
 
 # the window case of the design review: ss, nand3_1 falling into top_long
 WINDOW_CASES = {"sky130A": ("ss", "top_long", "nand3_1", "fall")}
@@ -26,11 +30,22 @@ def missed(rows, figure):
     return [row for row in rows if not row[figure] <= BOUND]
 
 
-PARTS = {"drawn": "drawn nets", "routed": "routed nets of the gcd flow"}
+PARTS = {"drawn": "drawn nets", "routed": "routed nets of the gcd flow", "bus": "coupled bus with a quiet victim"}
 
 
 def part_of(row):
+    if row.get("victim") or row.get("net") in stage.BUSES:
+        return "bus"
     return "routed" if row.get("variant") == stage.ROUTED_VARIANT else "drawn"
+
+
+def switching(rows):
+    """Rows whose receiver switches, which alone have a delay and a slew: every row but the quiet victim's."""
+    return [row for row in rows if row.get("role") != "victim"]
+
+
+def victims(rows):
+    return [row for row in rows if row.get("role") == "victim"]
 
 
 def parts_of(rows):
@@ -50,6 +65,28 @@ def histograms(rows, folder):
 
     made = []
     for part, rows_of_part in parts_of(rows):
+        glitches = victims(rows_of_part)
+        rows_of_part = switching(rows_of_part)
+        for kit in dict.fromkeys(row["kit"] for row in glitches):
+            for method in methods_of(glitches):
+                chosen = [row for row in glitches if row["kit"] == kit and row["model"] == method]
+                if not chosen:
+                    continue
+                values = np.array([row["glitch_error_mv"] for row in chosen], dtype=float)
+                found = values[~np.isnan(values)]
+                fig, axis = plt.subplots(figsize=(4.5, 3))
+                axis.hist(np.clip(found, GLITCH_FLOOR, GLITCH_BINS[-1]), bins=GLITCH_BINS)
+                axis.axvline(GLITCH_BOUND, color="red", linewidth=1)
+                axis.set_xscale("log")
+                axis.set_xlabel(f"glitch error (mV, bound {GLITCH_BOUND:g})")
+                axis.set_ylabel("victim far ends")
+                axis.set_title(f"{found.size} values, {values.size - found.size} without")
+                fig.suptitle(f"{kit} {method}, {PARTS[part]}")
+                fig.tight_layout()
+                name = picture_name(kit, method, part, "glitch")
+                fig.savefig(folder / name, dpi=90)
+                plt.close(fig)
+                made.append(name)
         for kit in dict.fromkeys(row["kit"] for row in rows_of_part):
             for method in methods_of(rows_of_part):
                 chosen = [row for row in rows_of_part if row["kit"] == kit and row["model"] == method]
@@ -64,7 +101,7 @@ def histograms(rows, folder):
                     axis.set_xscale("log")
                     axis.set_xlabel(f"{figure} share (bound 1)")
                     axis.set_title(f"{figure}: {found.size} values, {values.size - found.size} without")
-                axes[0].set_ylabel("receiver ports")
+                axes[0].set_ylabel("aggressor far ends" if part == "bus" else "receiver ports")
                 fig.suptitle(f"{kit} {method}, {PARTS[part]}")
                 fig.tight_layout()
                 name = picture_name(kit, method, part)
@@ -74,8 +111,8 @@ def histograms(rows, folder):
     return made
 
 
-def picture_name(kit, method, part):
-    return f"{kit}_{method}_{part}_shares.png"
+def picture_name(kit, method, part, figure="shares"):
+    return f"{kit}_{method}_{part}_{figure}.png"
 
 
 def _order_table(kit, nets):
@@ -130,6 +167,62 @@ def _findings(rows):
             lines.append(f"* {method} {figure}: {len(over)} of {len(chosen)} receiver ports over the bound, "
                          f"worst share {found[column]:.3g} ({found['key']}); the model's {figure} is below the full "
                          f"net's on {below} of the {len(chosen)}")
+    return lines
+
+
+def _glitch_table(rows):
+    """Worst glitch error per method and corner over the victims, with the full net's largest glitch."""
+    lines = ["| method | corner | victims | worst glitch error (mV) | case | largest full-net glitch (mV) |",
+             "|---|---|---|---|---|---|"]
+    for method in methods_of(rows):
+        for corner in dict.fromkeys(row["corner"] for row in rows):
+            chosen = [row for row in rows if row["corner"] == corner and row["model"] == method]
+            if not chosen:
+                continue
+            found = worst(chosen, "glitch_error_mv")
+            largest = max(chosen, key=lambda row: abs(row["full_glitch_mv"]))
+            lines.append(f"| {method} | {corner} | {len(chosen)} | {found['glitch_error_mv']:.3g} | {found['key']} | "
+                         f"{largest['full_glitch_mv']:.4g} |")
+    return lines
+
+
+def _glitch_folders(rows):
+    lines = ["| method | glitch error (mV) | model glitch (mV) | full-net glitch (mV) | run folder |",
+             "|---|---|---|---|---|"]
+    for method in methods_of(rows):
+        row = worst([row for row in rows if row["model"] == method], "glitch_error_mv")
+        lines.append(f"| {method} | {row['glitch_error_mv']:.3g} | {row['glitch_mv']:.4g} | "
+                     f"{row['full_glitch_mv']:.4g} | {row['folder'] or row['message']} |")
+    return lines
+
+
+def _bus_findings(rows):
+    """Elmore's glitch, every method's glitch misses, and the aggressor's delay against the full net's."""
+    lines = []
+    quiet, moving = victims(rows), switching(rows)
+    elmore = [row for row in quiet if row["model"] == "elmore"]
+    if elmore:
+        held = [row for row in elmore if row["glitch_mv"] == row["glitch_mv"]]
+        largest = max((abs(row["glitch_mv"]) for row in held), default=math.nan)
+        full = max((abs(row["full_glitch_mv"]) for row in elmore), default=math.nan)
+        lines.append(f"* elmore glitch: Elmore grounds the coupling, so its victim far end has no path from the "
+                     f"aggressor. The largest excursion of its victim from the rail is {largest:.3g} mV on "
+                     f"{len(held)} of {len(elmore)} victims, against full-net glitches of up to {full:.4g} mV, so its "
+                     f"glitch error is the whole glitch.")
+    for method in methods_of(quiet):
+        chosen = [row for row in quiet if row["model"] == method]
+        over = [row for row in chosen if not row["glitch_error_mv"] <= GLITCH_BOUND]
+        found = worst(chosen, "glitch_error_mv")
+        lines.append(f"* {method} glitch: {len(over)} of {len(chosen)} victims over {GLITCH_BOUND:g} mV, worst "
+                     f"{found['glitch_error_mv']:.3g} mV ({found['key']})")
+    for method in methods_of(moving):
+        chosen = [row for row in moving if row["model"] == method]
+        over = missed(chosen, "delay_share")
+        found = worst(chosen, "delay_share")
+        longer = sum(1 for row in chosen if row["delay_ps"] > row["full_delay_ps"])
+        lines.append(f"* {method} aggressor delay: {len(over)} of {len(chosen)} aggressor far ends over the bound, "
+                     f"worst share {found['delay_share']:.3g} ({found['key']}); the model's delay is longer than the "
+                     f"full net's on {longer} of the {len(chosen)}")
     return lines
 
 
@@ -200,12 +293,21 @@ def _window_lines(kit, rows):
     return lines
 
 
-def _side_by_side(rows):
-    """Worst delay and slew share per method and process corner, one pair of columns per kit."""
+def _without_value(row):
+    """A row whose figures of its role have no value."""
+    if row.get("role") == "victim":
+        return math.isnan(row["glitch_error_mv"])
+    return math.isnan(row["delay_share"]) or math.isnan(row["slew_share"])
+
+
+def _side_by_side(rows, figures=None):
+    """Worst figure per method and process corner (delay and slew shares unless others are named), a column of
+    each figure per kit."""
+    figures = figures or FIGURES
     kits = list(dict.fromkeys(row["kit"] for row in rows))
     corners = {kit: _corner_order(kit, {row["corner"] for row in rows if row["kit"] == kit}) for kit in kits}
-    head = "| method | corner | " + " | ".join(f"{kit} delay | {kit} slew" for kit in kits) + " |"
-    lines = [head, "|---|---|" + "---|---|" * len(kits)]
+    head = "| method | corner | " + " | ".join(f"{kit} {figure}" for kit in kits for figure in figures) + " |"
+    lines = [head, "|---|---|" + "---|" * (len(figures) * len(kits))]
     for method in methods_of(rows):
         for place in range(max(len(names) for names in corners.values())):
             named, cells = [], []
@@ -213,10 +315,10 @@ def _side_by_side(rows):
                 corner = corners[kit][place] if place < len(corners[kit]) else None
                 chosen = [row for row in rows if row["kit"] == kit and row["corner"] == corner and row["model"] == method]
                 if not chosen:
-                    cells += ["", ""]
+                    cells += [""] * len(figures)
                     continue
                 named.append(corner)
-                cells += [f"{worst(chosen, column)[column]:.3g}" for column in FIGURES.values()]
+                cells += [f"{worst(chosen, column)[column]:.3g}" for column in figures.values()]
             if named:
                 lines.append(f"| {method} | {' / '.join(named)} | {' | '.join(cells)} |")
     return lines
@@ -259,10 +361,10 @@ def _kit_table_lines(tables):
     return lines
 
 
-def _picture_table(pictures, kits, part):
+def _picture_table(pictures, kits, part, figure="shares"):
     lines = ["| method | " + " | ".join(kits) + " |", "|---|" + "---|" * len(kits)]
     for method in ("elmore", "awe", "arnoldi", "prima"):
-        names = [picture_name(kit, method, part) for kit in kits]
+        names = [picture_name(kit, method, part, figure) for kit in kits]
         if any(name in pictures for name in names):
             lines.append(f"| {method} | " + " | ".join(f"![{name}]({name})" if name in pictures else "none"
                                                       for name in names) + " |")
@@ -328,12 +430,26 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
              "the drawn nets and on the routed nets of the gcd flow alike. Elmore, AWE and block Arnoldi are not "
              "gated, and their misses are findings."]
     for part, chosen in parts:
-        lines += ["", f"## Worst share per method and corner, {PARTS[part]}, kit beside kit", ""] + _side_by_side(chosen)
+        lines += ["", f"## Worst share per method and corner, {PARTS[part]}, kit beside kit", ""]
+        if part == "bus":
+            lines += ["The aggressor's far end switches and has the delay and slew shares, and the quiet victim's far "
+                      "end has the glitch.", ""]
+        lines += _side_by_side(switching(chosen))
+        if victims(chosen):
+            lines += ["", f"## Worst glitch error per method and corner, {PARTS[part]}, kit beside kit", "",
+                      f"The glitch is the largest excursion of the victim's far-end pin from its quiet rail, and its "
+                      f"error is |model - full| in mV, with the bound at {GLITCH_BOUND:g} mV for both kits.", ""]
+            lines += _side_by_side(victims(chosen), {"glitch error (mV)": "glitch_error_mv"})
     pictures = histograms(rows, folder)
     for part, chosen in parts:
+        named = list(dict.fromkeys(row["kit"] for row in chosen))
         lines += ["", f"## Share histograms, {PARTS[part]}", "",
                   "Delay and slew shares on the same logarithmic bins for every method and kit, with the bound at 1.",
-                  ""] + _picture_table(pictures, list(dict.fromkeys(row["kit"] for row in chosen)), part)
+                  ""] + _picture_table(pictures, named, part)
+        if victims(chosen):
+            lines += ["", f"## Glitch histograms, {PARTS[part]}", "",
+                      f"Glitch errors in mV on the same logarithmic bins for every method and kit, with the bound at "
+                      f"{GLITCH_BOUND:g} mV.", ""] + _picture_table(pictures, named, part, "glitch")
     if tables:
         lines += ["", "## Cells against the kits' tables", "",
                   "Each cell arc into a lumped load at 3 x 3 points of its own Liberty table, delay and transition, "
@@ -345,26 +461,34 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
         lines += ["", f"## {kit}", "", "### Orders", ""] + _order_table(kit, nets)
         for part, rows_of_part in parts_of(chosen):
             named = PARTS[part]
-            nets_of_part = [net for net in nets if part_of({"variant": net[1]}) == part]
-            lines += ["", f"### Worst share per method and corner, {named}", ""] + _worst_table(rows_of_part)
-            lines += ["", f"### Worst case of each method, {named}", ""] + _worst_folders(rows_of_part)
-            lines += ["", f"### Findings, {named}", ""] + _findings(rows_of_part)
+            nets_of_part = [net for net in nets if part_of({"net": net[0], "variant": net[1]}) == part]
+            moving = switching(rows_of_part)
+            lines += ["", f"### Worst share per method and corner, {named}", ""] + _worst_table(moving)
+            lines += ["", f"### Worst case of each method, {named}", ""] + _worst_folders(moving)
+            if part == "bus":
+                lines += ["", f"### Worst glitch error per method and corner, {named}", ""]
+                lines += _glitch_table(victims(rows_of_part))
+                lines += ["", f"### Worst glitch case of each method, {named}", ""]
+                lines += _glitch_folders(victims(rows_of_part))
+                lines += ["", f"### Findings, {named}", ""] + _bus_findings(rows_of_part)
+            else:
+                lines += ["", f"### Findings, {named}", ""] + _findings(moving)
             lines += ["", f"### Passivity records, {named}", "",
                       "A net that PRIMA delivers as itself counts as passing, since it is a network of positive R, "
                       "C and L.", ""] + _record_counts(kit, nets_of_part)
         lines += ["", "### Model size", "",
                   "States and element cards of each model as played back, the full net's own internal nodes and "
-                  "cards beside them.", ""] + _size_table(chosen)
+                  "cards beside them.", ""] + _size_table(switching(chosen))
         lines += ["", "### AWE orders and Hankel conditions", ""] + _awe_lines(kit, nets)
         lines += ["", "### Cells as measured", "",
                   "The pin capacitance (charge over swing) loads the Elmore models and the window, and the drive "
                   "resistance (from lumped-load runs) sets the window.", ""] + _cell_lines(kit)
-        lines += ["", "### Window and raw files", ""] + _window_lines(kit, chosen) + _budget_lines(chosen)
-        failed = _run_lines(row for row in chosen if math.isnan(row["delay_share"]) or math.isnan(row["slew_share"]))
+        lines += ["", "### Window and raw files", ""] + _window_lines(kit, switching(chosen)) + _budget_lines(chosen)
+        failed = _run_lines(row for row in chosen if _without_value(row))
         if failed:
             lines += ["", "### Model runs without a value", ""] + failed
         stopped = _run_lines(row for row in chosen if row.get("stopped_ns") not in (None, "")
-                               and not (math.isnan(row["delay_share"]) or math.isnan(row["slew_share"])))
+                             and not _without_value(row))
         if stopped:
             lines += ["", "### Runs measured up to a stop", ""] + stopped
         lines += ["", "### Passivity", ""] + _passivity_lines(kit, nets, chosen)

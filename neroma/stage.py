@@ -24,8 +24,11 @@ RAMP_START = 20e-12
 DOUBLINGS = 2
 SHARE_PERCENT = 0.05
 SHARE_FLOOR = 2e-12
-NO_FIGURES = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan}
+NO_FIGURES = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan, "glitch": math.nan}
 METHODS = ("elmore", "awe", "arnoldi", "prima")
+# nets that hold more than one net: ports of each, driver first
+BUSES = {"bus2_m2": (2, 2)}
+VICTIM_STATES = ("low", "high")
 
 
 class ReferenceFailed(Exception):
@@ -42,6 +45,8 @@ class Case:
     rising: bool
     slew: float
     variant: str = "nominal"
+    # the quiet level of a bus's victim far end, low or high; empty for a single net
+    victim: str = ""
 
     @property
     def edge(self):
@@ -49,7 +54,8 @@ class Case:
 
     @property
     def key(self):
-        return f"{self.kit}/{self.corner}/{self.net}/{short(self.driver)}/{short(self.receiver)}/{self.edge}/{self.slew * 1e12:g}ps"
+        key = f"{self.kit}/{self.corner}/{self.net}/{short(self.driver)}/{short(self.receiver)}/{self.edge}/{self.slew * 1e12:g}ps"
+        return f"{key}/victim-{self.victim}" if self.victim else key
 
 
 def short(cell):
@@ -143,7 +149,8 @@ def once(key, make):
 def prepare(kit, net, variant="nominal"):
     """The net of a kit at one extraction variant with its delivered PRIMA model, once per process."""
     return once(("prima", kit, net, variant),
-                lambda: delivery.deliver(spice.read(net_file(kit, net, variant)), f"{net}_prima"))
+                lambda: delivery.deliver(spice.read(net_file(kit, net, variant), nets=BUSES.get(net, ())),
+                                         f"{net}_prima"))
 
 
 def net_models(kit, net, variant="nominal"):
@@ -204,7 +211,7 @@ def elmore_model(kit, case, folder):
 
 def elmore_playback(network, pin, name):
     """The Elmore model of a net with the same pin capacitance on every receiver port."""
-    built = elmore.model(network, {port: pin for port in network.ports[1:]})
+    built = elmore.model(network, {port: pin for port in network.receivers})
     return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built),
                     states=built.order)
 
@@ -288,17 +295,23 @@ def _figures(case, kit, vectors, thresholds, network):
     return found
 
 
-def _missing(figures):
-    return any(math.isnan(value) for sink in figures.values() for value in sink.values())
+# figures that each role must have
+NEEDED = {"receiver": ("delay", "wire_delay", "slew"), "aggressor": ("delay", "wire_delay", "slew"),
+          "victim": ("glitch",)}
+
+
+def _missing(figures, roles):
+    """A port whose role's figures are not all there."""
+    return any(math.isnan(figures[port][name]) for port, role in roles.items() for name in NEEDED[role])
 
 
 def window(kit, case, prepared, folder, thresholds, ramp):
     """10 x (ramp + R_drive C_total + largest Elmore delay), with the driver's resistance and the receiver's pin
     capacitance from their own runs."""
     pin = pin_capacitance(kit, case.corner, case.receiver, folder)
-    lumped = elmore.model(prepared.network, {port: pin for port in prepared.network.ports[1:]})
+    lumped = elmore.model(prepared.network, {port: pin for port in prepared.network.receivers})
     resistance = drive_resistance(kit, case.corner, case.driver, folder)
-    return 10 * (RAMP_START + ramp + resistance * lumped.capacitance + max(lumped.delays.values()))
+    return 10 * (RAMP_START + ramp + resistance * max(lumped.loads.values()) + max(lumped.delays.values()))
 
 
 def playback(kit, case, method, folder):
@@ -307,35 +320,59 @@ def playback(kit, case, method, folder):
     return net_models(case.kit, case.net, case.variant)[method]
 
 
-def bounded(kit, case, network, deck, folder, keep, limit=None):
-    """A stage run held to the raw-file budget, and to limit points where given, and stopped where a saved node
+def bounded(kit, case, watched, deck, folder, keep, limit=None):
+    """A stage run held to the raw-file budget, and to limit points where given, and stopped where a watched node
     passes twice the supply either way, as a diverging model does long before the window ends."""
-    return ngspice.run(deck, folder, keep, budget=RAW_BUDGET, watched=["drv", *receiver_nodes(network)],
+    return ngspice.run(deck, folder, keep, budget=RAW_BUDGET, watched=watched,
                        level=UNBOUNDED * kit.supply(case.corner), limit=limit)
 
 
+@dataclasses.dataclass
+class Bench:
+    """What the run loop needs of a testbench: its deck of the full net or of a model, its figures of a run, the
+    role of each port that it measures, the nodes to watch, and a check of the reference run."""
+
+    deck: object
+    figures: object
+    roles: dict
+    watched: list
+    check: object = None
+
+
 def run_case(kit, case, folder, keep=False, methods=METHODS):
-    """The full net, then each model, all in the same window. Returns a row per model and receiver port.
+    """The full net, then each model, all in the same window. Returns a row per model and receiver port."""
+    prepared = prepare(case.kit, case.net, case.variant)
+    network = prepared.network
+    thresholds = liberty.thresholds(kit.liberty(case.corner))
+    bench = Bench(lambda model, stop, built=None: _deck(kit, case, prepared, model, stop, thresholds, built)[0],
+                  lambda vectors: _figures(case, kit, vectors, thresholds, network),
+                  dict.fromkeys(network.receivers, "receiver"), ["drv", *receiver_nodes(network)])
+    _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
+    return play(kit, case, prepared, bench, window(kit, case, prepared, Path(folder) / case.kit / case.corner,
+                                                   thresholds, ramp), folder, keep, methods)
+
+
+def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
+    """The full net in a window doubled at most DOUBLINGS times until its ports have their figures, then each model
+    in that window.
 
     Every run stops after the points that fit the raw-file budget, and a model run after CRAWL times the points
     of the full-net run, so a run that crawls ends with its message and its stop time as the outcome of its model.
     A model run that passes twice the supply has no figures.
     """
-    prepared = prepare(case.kit, case.net, case.variant)
-    thresholds = liberty.thresholds(kit.liberty(case.corner))
     base = Path(folder) / case.key
     shared = Path(folder) / case.kit / case.corner
-    _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
-    stop = window(kit, case, prepared, shared, thresholds, ramp)
+    network = prepared.network
 
     # reference
     for attempt in range(DOUBLINGS + 1):
-        deck, _ = _deck(kit, case, prepared, "full", stop, thresholds)
-        result = bounded(kit, case, prepared.network, deck, base / "full", keep)
+        result = bounded(kit, case, bench.watched, bench.deck("full", stop), base / "full", keep)
         if not result.ok or result.passed:
             raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
-        full = _figures(case, kit, result.vectors, thresholds, prepared.network)
-        if not _missing(full):
+        if bench.check:
+            bench.check(result)
+        full = bench.figures(result.vectors)
+        if not _missing(full, bench.roles):
             break
         if result.stopped is not None:
             raise ReferenceFailed(f"the far end never crossed its thresholds before {result.message}, in "
@@ -346,45 +383,47 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
     points = result.points
-    size = {"states": delivery.internal_states(prepared.network), "cards": cards(spice.write(prepared.network))}
-    rows = [_row(case, "", "full", sink, full[sink], full[sink], stop, "", base / "full", result, size)
-            for sink in full]
+    size = {"states": delivery.internal_states(network), "cards": cards(spice.write(network))}
+    rows = [_row(case, "", "full", port, full[port], full[port], stop, "", base / "full", result, size, role)
+            for port, role in bench.roles.items()]
 
     # models, a failed or silent run being that model's outcome
     for method in methods:
         model = playback(kit, case, method, shared)
         size = {"states": model.states, "cards": model.cards}
         if not model.text:
-            rows += [_row(case, model.order, method, sink, NO_FIGURES, full[sink], stop, model.problem, "", None,
-                          size) for sink in full]
+            rows += [_row(case, model.order, method, port, NO_FIGURES, full[port], stop, model.problem, "", None,
+                          size, role) for port, role in bench.roles.items()]
             continue
-        deck, _ = _deck(kit, case, prepared, method, stop, thresholds, model)
-        result = bounded(kit, case, prepared.network, deck, base / method, keep, CRAWL * points)
+        result = bounded(kit, case, bench.watched, bench.deck(method, stop, model), base / method, keep,
+                         CRAWL * points)
         if result.ok and not result.passed:
-            figures, message = _figures(case, kit, result.vectors, thresholds, prepared.network), result.message
-            if _missing(figures):
+            figures, message = bench.figures(result.vectors), result.message
+            if _missing(figures, bench.roles):
                 message = ngspice.joined("a crossing was never found", message)
         else:
-            figures, message = {sink: dict(NO_FIGURES) for sink in full}, result.message
-        rows += [_row(case, model.order, method, sink, figures[sink], full[sink], stop, message, base / method,
-                      result, size) for sink in full]
+            figures, message = {port: dict(NO_FIGURES) for port in bench.roles}, result.message
+        rows += [_row(case, model.order, method, port, figures[port], full[port], stop, message, base / method,
+                      result, size, role) for port, role in bench.roles.items()]
     return rows
 
 
-def _row(case, order, model, sink, figures, full, stop, message, folder, result=None, size=None):
+def _row(case, order, model, sink, figures, full, stop, message, folder, result=None, size=None, role="receiver"):
     size = size or {}
     stopped = result.stopped if result is not None else None
+    glitch, full_glitch = figures.get("glitch", math.nan) * 1e3, full.get("glitch", math.nan) * 1e3
     return {
         "kit": case.kit, "corner": case.corner, "variant": case.variant, "net": case.net,
         "driver": short(case.driver),
-        "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12, "sink": sink,
-        "role": "receiver", "model": model, "order": order,
+        "receiver": short(case.receiver), "edge": case.edge, "slew_ps": case.slew * 1e12, "victim": case.victim,
+        "sink": sink, "role": role, "model": model, "order": order,
         "states": "" if size.get("states") is None else size["states"],
         "cards": "" if size.get("cards") is None else size["cards"],
         "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
         "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
-        "slew_share": share(figures["slew"], full["slew"]), "window_ns": stop * 1e9,
+        "slew_share": share(figures["slew"], full["slew"]), "glitch_mv": glitch, "full_glitch_mv": full_glitch,
+        "glitch_error_mv": abs(glitch - full_glitch), "window_ns": stop * 1e9,
         "stopped_ns": "" if stopped is None else stopped * 1e9, "message": message,
         "folder": str(folder), "key": f"{case.key}/{sink}", "raw_bytes": result.raw_bytes if result is not None else 0,
     }
@@ -401,11 +440,21 @@ def cases(kit, corner, nets, drivers, receivers, slews=(50e-12,), variant=None):
             for slew in slews]
 
 
+def bus_cases(kit, corner, nets, drivers, receivers, slews=(50e-12,), variant=None):
+    """Every case of the buses with the aggressor switching both ways, once with the victim held low and once
+    held high."""
+    return [dataclasses.replace(case, victim=state) for case in cases(kit, corner, nets, drivers, receivers, slews,
+                                                                      variant) for state in VICTIM_STATES]
+
+
 def run_all(kit, chosen, folder, jobs=None, keep=False, methods=METHODS):
     """Every case, in a pool of ngspice workers. A failed reference run stops everything."""
+    from neroma import bus
+
     rows, done = [], 0
     with ngspice.pool(jobs or jobs_default()) as pool:
-        futures = [pool.submit(run_case, kit, case, folder, keep, methods) for case in chosen]
+        futures = [pool.submit(bus.run_case if case.victim else run_case, kit, case, folder, keep, methods)
+                   for case in chosen]
         for future in futures:
             rows.extend(future.result())
             done += 1

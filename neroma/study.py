@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from neroma import kits, pending, report, stage
+from neroma import bus, kits, pending, report, stage
 
 SAMPLES = {
     "ci": [
@@ -16,6 +16,7 @@ SAMPLES = {
             "receivers": ["sky130_fd_sc_hd__nand3_1"],
             "slews": [50e-12],
             "routed": {"corners": ["tt"], "driver": "sky130_fd_sc_hd__buf_2"},
+            "buses": ["bus2_m2"],
         },
         {
             "kit": "ihp-sg13g2",
@@ -25,12 +26,14 @@ SAMPLES = {
             "receivers": ["sg13g2_nor2_2"],
             "slews": [50e-12],
             "routed": {"corners": ["typ"], "driver": "sg13g2_buf_4"},
+            "buses": ["bus2_m2"],
         },
     ],
 }
-COLUMNS = ["key", "kit", "corner", "variant", "net", "driver", "receiver", "edge", "slew_ps", "sink", "role", "model", "order",
-           "states", "cards", "delay_ps", "wire_delay_ps", "slew_out_ps", "full_delay_ps", "full_slew_ps",
-           "delay_share", "slew_share", "window_ns", "stopped_ns", "raw_bytes", "message", "folder"]
+COLUMNS = ["key", "kit", "corner", "variant", "net", "driver", "receiver", "edge", "slew_ps", "victim", "sink", "role",
+           "model", "order", "states", "cards", "delay_ps", "wire_delay_ps", "slew_out_ps", "full_delay_ps",
+           "full_slew_ps", "delay_share", "slew_share", "glitch_mv", "full_glitch_mv", "glitch_error_mv", "window_ns",
+           "stopped_ns", "raw_bytes", "message", "folder"]
 
 
 class StudyError(Exception):
@@ -57,6 +60,8 @@ def sample_cases(name, kit_names=None, corners=None):
                 continue
             named.add(corner)
             chosen += stage.cases(kit, corner, part["nets"], part["drivers"], part["receivers"], part["slews"])
+            chosen += stage.bus_cases(kit, corner, part.get("buses", ()), part["drivers"], part["receivers"],
+                                      part["slews"])
         routed = part.get("routed")
         for corner in routed["corners"] if routed else ():
             if corners and corner not in corners:
@@ -116,30 +121,60 @@ def _progress(text):
     print(f"neroma: {text}", file=sys.stderr)
 
 
+def sink_roles(case):
+    """{row key: role} of the receiver ports of a case: the aggressor's and the victim's far end on a bus."""
+    network = stage.prepare(case.kit, case.net, case.variant).network
+    if case.victim:
+        aggressor, victim = bus.roles(network)
+        return {f"{case.key}/{aggressor}": "aggressor", f"{case.key}/{victim}": "victim"}
+    return {f"{case.key}/{sink}": "receiver" for sink in network.receivers}
+
+
 def sink_keys(case):
-    return [f"{case.key}/{sink}" for sink in stage.prepare(case.kit, case.net, case.variant).network.ports[1:]]
+    return list(sink_roles(case))
 
 
-def bench_single(kit_name, out=None, corner=None, jobs=None, folder=None):
-    """One corner of one kit of the CI sample; prints the shares of the gated receiver ports only."""
+# figures that a bench prints of a PRIMA row, by the row's role
+PRINTED = {"receiver": ("delay_share", "slew_share"), "aggressor": ("delay_share", "slew_share"),
+           "victim": ("glitch_error_mv",)}
+
+
+def _bench(name, kit_name, buses, out=None, corner=None, jobs=None, folder=None):
+    """One corner of one kit of the CI sample, its single nets or its buses; prints the PRIMA figures of the
+    gated ports only."""
     out = out or sys.stdout
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
-        raise StudyError("bench single: no corner (set SIGNOFF_CORNER or give --corner)")
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or f"build/bench/single/{kit_name}/{corner}")
+        raise StudyError(f"bench {name}: no corner (set SIGNOFF_CORNER or give --corner)")
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or f"build/bench/{name}/{kit_name}/{corner}")
     [(kit, chosen)] = sample_cases("ci", [kit_name], [corner])
+    chosen = [case for case in chosen if bool(case.victim) == buses]
+    if not chosen:
+        raise StudyError(f"bench {name}: the CI sample has no such case of {kit_name} at {corner}")
     rows = pending.read(pending.LIST)
-    gated = {key for case in chosen for key in sink_keys(case) if not pending.excluded(rows, key)}
+    gated = {key: role for case in chosen for key, role in sink_roles(case).items()
+             if not pending.excluded(rows, key)}
     results = stage.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
                             folder / "runs", jobs, methods=("prima",))
-    write_results(results, folder / "single.csv")
-    printed = set()
+    write_results(results, folder / f"{name}.csv")
+    printed = {}
     for result in results:
         if result["model"] == "prima" and result["key"] in gated:
-            print(f"prima_delay_share = {result['delay_share']:.6g}", file=out)
-            print(f"prima_slew_share = {result['slew_share']:.6g}", file=out)
-            printed.add(result["key"])
-    for key in sorted(gated - printed):
+            for column in PRINTED[gated[result["key"]]]:
+                print(f"prima_{column} = {result[column]:.6g}", file=out)
+            printed[result["key"]] = gated[result["key"]]
+    for key in sorted(set(gated) - set(printed)):
         print(f"neroma: {key} has no PRIMA model and no miss: row", file=sys.stderr)
-        print("prima_delay_share = nan", file=out)
-        print("prima_slew_share = nan", file=out)
+        for column in PRINTED[gated[key]]:
+            print(f"prima_{column} = nan", file=out)
+
+
+def bench_single(kit_name, out=None, corner=None, jobs=None, folder=None):
+    """The single nets of one corner of one kit of the CI sample; prints the shares of the gated receiver ports."""
+    _bench("single", kit_name, False, out, corner, jobs, folder)
+
+
+def bench_bus(kit_name, out=None, corner=None, jobs=None, folder=None):
+    """The buses of one corner of one kit of the CI sample; prints the aggressor's delay and slew shares and the
+    victim's glitch error in mV of the gated cases."""
+    _bench("bus", kit_name, True, out, corner, jobs, folder)

@@ -197,3 +197,27 @@ def test_study_stops_with_a_clear_message_on_a_bad_netlist_or_model_set(capsys, 
     monkeypatch.setattr(study, "run", broken)
     status, out, err = run(capsys, "study")
     assert status == 2 and out == "" and err == f"neroma: {error}\n"
+
+
+def test_model_of_the_bus_takes_its_nets(nets, tmp_path, capsys):
+    bus = str(nets / "bus2_m2.spice")
+    status, _, err = run(capsys, "model", bus)
+    assert status == 2 and "agg_near and vic_near have no resistor path" in err and "names its nets' ports" in err
+    status, out, _ = run(capsys, "model", bus, "--nets", "2,2", "--out", str(tmp_path / "bus.sp"))
+    assert status == 0 and "bus2_m2: 4 ports, 202 nodes, 200 R, 303 C, 0 L" in out
+    assert (tmp_path / "bus.sp").read_text().splitlines()[1].startswith(".subckt bus2_m2_prima")
+    status, out, _ = run(capsys, "model", bus, "--nets", "2,2", "--method", "elmore", "--pin-capacitance", "2e-15",
+                         "--out", str(tmp_path / "elmore.sp"))
+    assert status == 0 and "driver ports only" in out
+    drives = [float(line.split()[-1]) for line in (tmp_path / "elmore.sp").read_text().splitlines()
+              if line.startswith("Cdrive")]
+    # each wire's own C to substrate, the whole coupling grounded on it, and one pin
+    assert drives == pytest.approx([4.13975e-14 + 1.13636e-13 + 2e-15] * 2, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("counts", ["2,x", "4,0", ""])
+def test_model_with_garbled_nets_fails(nets, capsys, counts):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["model", str(nets / "bus2_m2.spice"), "--nets", counts])
+    assert stopped.value.code == 2
+    assert "--nets" in capsys.readouterr().err

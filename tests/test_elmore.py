@@ -59,7 +59,7 @@ def test_record_judges_the_poles_and_the_driver_port():
     record = passivity.check_elmore(built)
     assert record.passed and record.g_definite == "controlled sources"
     assert "driver port only" in record.lines()[-1]
-    built.capacitance = -1 * FEMTO
+    built.loads["d"] = -1 * FEMTO
     assert not passivity.check_elmore(built).passed
 
 

@@ -17,7 +17,7 @@ SNIPPETS = Path(__file__).parent / "cases" / "layout"
 KITS = ("sky130A", "ihp-sg13g2")
 PIECE = re.compile(r"\* piece (\S+) (\S+) length (\S+) um width (\S+) um segments (\d+) R (\S+) C (\S+)"
                    r" sheet (\S+) expected (\S+)$")
-EXPECTED_SEGMENTS = {"short_m1": 10, "long_m2": 100, "fork_m2": 140, "top_long": 200}
+EXPECTED_SEGMENTS = {"short_m1": 10, "long_m2": 100, "fork_m2": 140, "top_long": 200, "bus2_m2": 200}
 # the pieces from near to each receiver port, in port order
 PATHS = {
     "short_m1": {"far": ["p1"]},
@@ -25,6 +25,9 @@ PATHS = {
     "fork_m2": {"far1": ["p1", "p2"], "far2": ["p1", "p3"]},
     "top_long": {"far": ["p1"]},
 }
+BUS = "bus2_m2"
+# .subckt pins of every net, in order
+PORTS = {net: ["near", *paths] for net, paths in PATHS.items()} | {BUS: ["agg_near", "agg_far", "vic_near", "vic_far"]}
 # layer, length and width of every piece as drawn by the recipe
 GEOMETRY = {
     "sky130A": {
@@ -32,12 +35,14 @@ GEOMETRY = {
         "long_m2": {"p1": ("metal2", 1000, 0.14)},
         "fork_m2": {"p1": ("metal2", 500, 0.14), "p2": ("metal2", 300, 0.14), "p3": ("metal2", 600, 0.14)},
         "top_long": {"p1": ("metal4", 2000, 0.3)},
+        "bus2_m2": {"agg": ("metal2", 1000, 0.14), "vic": ("metal2", 1000, 0.14)},
     },
     "ihp-sg13g2": {
         "short_m1": {"p1": ("metal1", 100, 0.16)},
         "long_m2": {"p1": ("metal2", 1000, 0.2)},
         "fork_m2": {"p1": ("metal2", 500, 0.2), "p2": ("metal2", 300, 0.2), "p3": ("metal2", 600, 0.2)},
         "top_long": {"p1": ("metal6", 2000, 1.64)},
+        "bus2_m2": {"agg": ("metal2", 1000, 0.2), "vic": ("metal2", 1000, 0.2)},
     },
 }
 # minimum width rule of every drawn layer, as Magic's DRC names it
@@ -45,8 +50,13 @@ WIDTH_RULES = {
     "sky130A": {"metal1": "met1.1", "metal2": "met2.1", "metal4": "met4.1"},
     "ihp-sg13g2": {"metal1": "M1.a", "metal2": "M2.a", "metal6": "TM1.a"},
 }
+# minimum spacing of metal2 to metal2 in um, and the rule that Magic's DRC names
+SPACING_RULES = {"sky130A": (0.14, "met2.2"), "ihp-sg13g2": (0.21, "M2.b")}
 TECH_VERSIONS = {"sky130A": "1.0.493", "ihp-sg13g2": "1.0.0"}
 CASES = [(kit, net, variant) for kit in KITS for net in sorted(EXPECTED_SEGMENTS) for variant in extract.VARIANTS]
+TREE_CASES = [case for case in CASES if case[1] in PATHS]
+BUS_CASES = [(kit, variant) for kit in KITS for variant in extract.VARIANTS]
+COUPLING = re.compile(r"\* coupling (\S+) (\S+) spacing (\S+) um C (\S+)$")
 
 GOOD_EXT = """timestamp 1797718155
 version 8.3
@@ -113,6 +123,13 @@ def kit_sheet(kit, style, layer):
 
 
 def read_netlist(kit, net, variant="nominal"):
+    header, pieces, resistors, capacitors, couplings = read_cards(kit, net, variant)
+    assert net == BUS or not couplings, f"{net}: capacitors between two nets"
+    return header, pieces, resistors, capacitors
+
+
+def read_cards(kit, net, variant="nominal"):
+    """Header, pieces, resistors, capacitors to ground by node, and capacitors between two nodes."""
     path = netlist_path(kit, net, variant)
     lines = path.read_text().splitlines()
     header = [line for line in lines if line.startswith("*")]
@@ -122,20 +139,21 @@ def read_netlist(kit, net, variant="nominal"):
     pieces = {match[1]: (float(match[3]), int(match[5]), float(match[6]), float(match[7])) for match in pieces}
 
     body = lines[len(header):]
-    assert body[0] == f".subckt {net} {' '.join(['near', *PATHS[net]])}"
+    assert body[0] == f".subckt {net} {' '.join(PORTS[net])}"
     assert body[-1] == ".ends"
-    resistors, capacitors = [], {}
+    resistors, capacitors, couplings = [], {}, []
     for line in body[1:-1]:
         fields = line.split()
         assert len(fields) == 4, f"{path}: unexpected card {line!r}"
         if fields[0].startswith("R"):
             resistors.append((fields[1], fields[2], float(fields[3])))
-        elif fields[0].startswith("C"):
-            assert fields[2] == "0"
+        elif fields[0].startswith("C") and fields[2] == "0":
             capacitors[fields[1]] = capacitors.get(fields[1], 0.0) + float(fields[3])
+        elif fields[0].startswith("C"):
+            couplings.append((fields[1], fields[2], float(fields[3])))
         else:
             pytest.fail(f"{path}: unexpected card {line!r}")
-    return header, pieces, resistors, capacitors
+    return header, pieces, resistors, capacitors, couplings
 
 
 @pytest.mark.parametrize("kit, net, variant", CASES)
@@ -159,7 +177,7 @@ def test_header_variant_matches_the_file_name(kit, net, variant):
 def test_every_committed_netlist_is_known():
     found = sorted(str(path.relative_to(NETS)) for path in NETS.glob("*/*.spice"))
     assert found == sorted(str(netlist_path(*case).relative_to(NETS)) for case in CASES)
-    assert len(found) == 24
+    assert len(found) == 30
 
 
 @pytest.mark.parametrize("kit, net, variant", CASES)
@@ -180,7 +198,7 @@ def test_totals_match_extraction(kit, net, variant):
     assert math.isclose(sum(capacitors.values()), sum(piece[3] for piece in pieces.values()), rel_tol=1e-9)
 
 
-@pytest.mark.parametrize("kit, net, variant", CASES)
+@pytest.mark.parametrize("kit, net, variant", TREE_CASES)
 def test_pi_sections(kit, net, variant):
     _, pieces, resistors, capacitors = read_netlist(kit, net, variant)
 
@@ -363,7 +381,7 @@ def path_resistance(network, port):
     return found[port]
 
 
-@pytest.mark.parametrize("kit, net, variant", CASES)
+@pytest.mark.parametrize("kit, net, variant", TREE_CASES)
 def test_committed_net_reads_back(kit, net, variant):
     network = spice.read(netlist_path(kit, net, variant))
     _, pieces, _, _ = read_netlist(kit, net, variant)
@@ -420,6 +438,259 @@ def test_corners_order_resistance_and_capacitance(kit, net):
         high, nominal, low = (pieces[variant][name] for variant in ("hrhc", "nominal", "lrlc"))
         assert high[2] > nominal[2] > low[2], name
         assert high[3] > nominal[3] > low[3], name
+
+
+# the coupled two-bit bus
+
+# bus2_m2_bus.ext as Magic 8.3.629 wrote it for sky130A (a backslash joins the long lines)
+BUS_EXT = """timestamp 1797771200
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000
+resistclasses 4400000 2200000 950000 3050000 120000 197000 114000 191000 120000 197000 114000 191000 48200 \
+319800 2000000 48200 48200 12800 125 125 47 47 29 5
+node "agg" 893 41397.5 0 -14 m2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 \
+5600000 400056 0 0 0 0 0 0 0 0
+node "vic" 893 41397.5 0 42 m2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 \
+5600000 400056 0 0 0 0 0 0 0 0
+substrate "VSUBS" 0 0 -1073741817 -1073741817 space 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 \
+0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+cap "agg" "vic" 113636
+"""
+BUS_CAP = 'cap "agg" "vic" 113636'
+
+
+def bus_coupling(kit, variant):
+    """The coupling line of the committed bus and its C cards between the two wires."""
+    header, pieces, _, _, couplings = read_cards(kit, BUS, variant)
+    found = [COUPLING.match(line) for line in header if line.startswith("* coupling ")]
+    assert len(found) == 1 and found[0], header
+    return found[0], pieces, couplings
+
+
+@pytest.mark.parametrize("kit, variant", BUS_CASES)
+def test_bus_ports_in_order(kit, variant):
+    lines = netlist_path(kit, BUS, variant).read_text().splitlines()
+    assert [line for line in lines if line.startswith(".subckt")] == \
+        [".subckt bus2_m2 agg_near agg_far vic_near vic_far"]
+
+
+@pytest.mark.parametrize("kit, variant", BUS_CASES)
+def test_bus_wires_are_chains_of_100_segments(kit, variant):
+    _, pieces, resistors, capacitors, _ = read_cards(kit, BUS, variant)
+    assert len(resistors) == 200
+    for wire in ("agg", "vic"):
+        chain = [f"{wire}_near", *(f"{wire}_n{index}" for index in range(1, 100)), f"{wire}_far"]
+        own = [resistor for resistor in resistors if resistor[0].startswith(f"{wire}_")]
+        assert [(first, second) for first, second, _ in own] == list(zip(chain, chain[1:]))
+        length, segments, resistance, capacitance = pieces[wire]
+        assert (length, segments) == (1000, 100)
+        assert math.isclose(sum(value for *_, value in own), resistance, rel_tol=1e-9)
+        for index, node in enumerate(chain):
+            share = capacitance / segments / (2 if index in (0, segments) else 1)
+            assert math.isclose(capacitors[node], share, rel_tol=1e-9), node
+
+
+@pytest.mark.parametrize("kit, variant", BUS_CASES)
+def test_bus_coupling_pi_sections(kit, variant):
+    line, _, couplings = bus_coupling(kit, variant)
+    assert line.group(1, 2) == ("agg", "vic")
+    total = float(line[4])
+    assert len(couplings) == 101
+    for index, (first, second, value) in enumerate(couplings):
+        suffix = "near" if index == 0 else "far" if index == 100 else f"n{index}"
+        assert (first, second) == (f"agg_{suffix}", f"vic_{suffix}")
+        assert math.isclose(value, total / 100 / (2 if index in (0, 100) else 1), rel_tol=1e-9), first
+    assert math.isclose(sum(value for *_, value in couplings), total, rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("kit, variant", BUS_CASES)
+def test_bus_coupling_by_hand(kit, variant):
+    # Magic couples two facing edges of length L at spacing s by value * L / (s + offset) for every
+    # sidewall line of the layer, value in aF/um and offset in um (units microns)
+    line, pieces, couplings = bus_coupling(kit, variant)
+    spacing = SPACING_RULES[kit][0]
+    assert float(line[3]) == spacing
+    rules = techfile.sidewalls(kit_tech(kit), extract.STYLES[variant], "metal2")
+    estimate = pieces["agg"][0] * sum(rule.per_length(spacing) for rule in rules) * 1e-18
+    assert sum(value for *_, value in couplings) == pytest.approx(estimate, rel=0.25, abs=0)
+
+
+@pytest.mark.parametrize("kit, variant", BUS_CASES)
+def test_bus_coupling_takes_the_offset_on_the_grid(kit, variant):
+    # Magic's figures match the offset cut toward zero to whole 5 nm grid steps (-0.033 um as -0.030 um)
+    line, pieces, _ = bus_coupling(kit, variant)
+    [rule] = techfile.sidewalls(kit_tech(kit), extract.STYLES[variant], "metal2")
+    offset = int(round(rule.offset * 1000) / 5) * 5 / 1000
+    expected = pieces["agg"][0] * rule.attofarads / (SPACING_RULES[kit][0] + offset) * 1e-18
+    assert float(line[4]) == pytest.approx(expected, rel=5e-6, abs=0)
+
+
+@pytest.mark.parametrize("kit, variant", BUS_CASES)
+def test_bus_neighbour_shields_the_substrate(kit, variant):
+    # a bare wire's C is mostly fringe off its two long sides, and the neighbour takes most of one side
+    _, bus, _, _, _ = read_cards(kit, BUS, variant)
+    _, alone, _, _ = read_netlist(kit, "long_m2", variant)
+    assert bus["agg"][3] == bus["vic"][3]
+    assert 0.5 * alone["p1"][3] < bus["vic"][3] < 0.6 * alone["p1"][3]
+
+
+def test_sidewall_rules_from_the_kit_files():
+    sky130A = techfile.sidewalls(kit_tech("sky130A"), "ngspice()", "metal2")
+    assert [(rule.attofarads, rule.offset) for rule in sky130A] == [(50.0, 0.3)]
+    assert "sky130A.tech:" in sky130A[0].where
+    ihp = techfile.sidewalls(kit_tech("ihp-sg13g2"), "ngspice(hrhc)", "metal2")
+    assert [(rule.attofarads, rule.offset) for rule in ihp] == [(45.307, -0.032)]
+    assert "ihp-sg13g2-extract.tech:" in ihp[0].where
+    assert ihp[0].per_length(0.21) == pytest.approx(45.307 / 0.178)
+
+
+def test_sidewall_rules_need_microns_and_a_rule(tmp_path):
+    with pytest.raises(techfile.TechError, match=r"mini\.tech: style ngspice\(\) does not give its capacitance in"
+                                                 r" microns"):
+        techfile.sidewalls(SNIPPETS / "mini.tech", "ngspice()", "metal2")
+    tech, _ = snippet_copy(tmp_path, " cscale 1\n", " cscale 1\n units microns\n")
+    with pytest.raises(techfile.TechError, match="has no sidewall line for metal2 facing metal2"):
+        techfile.sidewalls(tech, "ngspice()", "metal2")
+
+
+@pytest.mark.parametrize("line, found", [
+    ("defaultsidewall allm2 metal2 50 0.3", [(50.0, 0.3)]),
+    ("defaultsidewall allm2 metal2 40", [(40.0, 0.0)]),
+    ("defaultsidewall allm1 metal1 44 0.25", []),
+    ("sidewall allm2 ~(allm2)/metal2 allm2 allm2 30 -0.02", [(30.0, -0.02)]),
+    ("sidewall allm2 ~(allm2)/metal2 allm1 allm1 30", []),
+])
+def test_sidewall_line_for_the_layer(tmp_path, line, found):
+    added = f" units microns\n {line}\n defaultsidewall m3 metal3 9\n"
+    tech, _ = snippet_copy(tmp_path, " cscale 1\n", " cscale 1\n" + added)
+    if found:
+        assert [(rule.attofarads, rule.offset) for rule in techfile.sidewalls(tech, "ngspice()", "metal2")] == found
+    else:
+        with pytest.raises(techfile.TechError, match="no sidewall line"):
+            techfile.sidewalls(tech, "ngspice()", "metal2")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("defaultsidewall allm2 metal2 5x0", "cannot read defaultsidewall line"),
+    ("defaultsidewall allm2 metal9 50", "unknown plane 'metal9'"),
+    ("defaultsidewall allm2 metal2 50 0.3 1", "cannot read defaultsidewall line"),
+    ("sidewall allm2 space allm2 50", "cannot read sidewall line"),
+])
+def test_garbled_sidewall_line_fails(tmp_path, line, message):
+    tech, where = snippet_copy(tmp_path, " cscale 1\n", f" cscale 1\n units microns\n {line}\n")
+    number = int(where.rsplit(":", 1)[1]) + 2
+    with pytest.raises(techfile.TechError, match=rf"mini-extract\.tech:{number}: .*{re.escape(message)}"):
+        techfile.sidewalls(tech, "ngspice()", "metal2")
+
+
+def test_bus_ext_units():
+    ext = extract.parse_ext(BUS_EXT, "bus2_m2_bus.ext")
+    assert list(ext.nodes) == ["agg", "vic"]
+    assert ext.nodes["vic"] == (pytest.approx(893.0), pytest.approx(41397.5e-18))
+    assert ext.couplings == {("agg", "vic"): pytest.approx(113636e-18)}
+    assert extract.cell_couplings(ext, "bus2_m2_bus.ext", ["agg", "vic"]) == \
+        [("agg", "vic", pytest.approx(113636e-18))]
+    sheet = extract.layer_sheet(ext, "bus2_m2_bus.ext", kit_tech("sky130A"), "metal2")
+    extract.check_resistance(long_m2_piece(ext.nodes["vic"][0], sheet.ohms), sheet.where)
+
+
+@pytest.mark.parametrize("record, number, message", [
+    ('cap "agg" "vic" 1136x36', 10, "coupling capacitance '1136x36' is not a number"),
+    ('cap "agg" "vic" nan', 10, "coupling capacitance 'nan' is not finite"),
+    ('cap "agg" "vic"', 10, "a cap record needs two nodes and a value"),
+    ('cap "agg" "vic" 113636 0', 10, "a cap record needs two nodes and a value"),
+    ('cap "agg" "vic" -113636', 10, "coupling capacitance -113636 between agg and vic is not positive"),
+    ('cap "agg" "vic" 0', 10, "coupling capacitance 0 between agg and vic is not positive"),
+    ('cap "agg" "vic 113636', 10, "No closing quotation"),
+    ('cap "agg" "vox" 113636', 10, "cap record couples vox, which is no node of the file"),
+    ('cap "agg" "agg" 113636', 10, "cap record couples node agg to itself"),
+    (BUS_CAP + '\ncap "vic" "agg" 5', 11, r"a second cap record between vic and agg \(first at bus2_m2_bus\.ext:10\)"),
+])
+def test_garbled_cap_record_names_the_line(record, number, message):
+    text = BUS_EXT.replace(BUS_CAP, record)
+    with pytest.raises(extract.ExtractError, match=rf"^bus2_m2_bus\.ext:{number}: {message}"):
+        extract.parse_ext(text, "bus2_m2_bus.ext")
+
+
+def test_coupled_cell_without_cap_record_names_the_node_line():
+    ext = extract.parse_ext(BUS_EXT.replace(BUS_CAP + "\n", ""), "bus2_m2_bus.ext")
+    assert ext.couplings == {}
+    with pytest.raises(extract.ExtractError, match=r"^bus2_m2_bus\.ext:7: node agg shares its cell with vic, but no"
+                                                   r" cap record couples it"):
+        extract.cell_couplings(ext, "bus2_m2_bus.ext", ["agg", "vic"])
+
+
+BUS_MANIFEST = ["tech /pdk/sky130A.tech", "techversion 1.0.493", "style ngspice()",
+                "piece bus2_m2_bus.ext agg metal2 0 0 1000 0 0.14",
+                "piece bus2_m2_bus.ext vic metal2 0 0.28 1000 0.28 0.14",
+                "cell bus2_m2_bus.ext agg vic"]
+
+
+def test_manifest_records_the_shared_cell(tmp_path):
+    manifest = tmp_path / "bus2_m2.pieces"
+    manifest.write_text("\n".join(BUS_MANIFEST) + "\n")
+    _, _, _, entries, cells = extract.read_manifest(manifest)
+    assert cells == {"bus2_m2_bus.ext": ["agg", "vic"]}
+    assert [entry[:2] for entry in entries] == [("bus2_m2_bus.ext", "agg"), ("bus2_m2_bus.ext", "vic")]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (BUS_MANIFEST[:5], "pieces agg, vic share bus2_m2_bus.ext, but no cell line lists them"),
+    (BUS_MANIFEST[:5] + ["cell bus2_m2_bus.ext agg vix"],
+     r"bus2_m2\.pieces:6: cell bus2_m2_bus\.ext lists agg, vix, but the pieces drawn in it are agg, vic"),
+    (BUS_MANIFEST + ["cell bus2_m2_bus.ext agg vic"], r"bus2_m2\.pieces:7: a second cell line"),
+    (BUS_MANIFEST + ["piece bus2_m2_p3.ext p3 metal2 0 5 1000 5 0.14"], "piece p3 has a cell of its own"),
+    (BUS_MANIFEST[:5] + ["cell bus2_m2_bus.ext agg"], "cannot read"),
+])
+def test_manifest_with_a_wrong_cell_line_fails(tmp_path, lines, message):
+    manifest = tmp_path / "bus2_m2.pieces"
+    manifest.write_text("\n".join(lines) + "\n")
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.read_manifest(manifest)
+
+
+def bus_piece(name, start, end, resistance, capacitance):
+    return extract.Piece(name, "metal2", start, end, 0.14, resistance, capacitance, 0.125, "hand_bus.ext")
+
+
+def test_bus_netlist_by_hand():
+    aggressor = bus_piece("agg", (0.0, 0.0), (20.0, 0.0), 20.0, 2e-15)
+    victim = bus_piece("vic", (0.0, 0.28), (20.0, 0.28), 22.0, 4e-15)
+    coupling = extract.side_by_side(aggressor, victim, 6e-15)
+    assert coupling.spacing == pytest.approx(0.14)
+    text = extract.netlist("hand", [aggressor, victim], HAND_CONTEXT | {"couplings": (coupling,)})
+    lines = text.splitlines()
+    assert lines[7] == "* coupling agg vic spacing 0.14 um C 6e-15"
+    assert lines[8:] == [
+        ".subckt hand agg_near agg_far vic_near vic_far",
+        "R1 agg_near agg_n1 1e+01", "R2 agg_n1 agg_far 1e+01",
+        "R3 vic_near vic_n1 1.1e+01", "R4 vic_n1 vic_far 1.1e+01",
+        "C1 agg_near 0 5e-16", "C2 agg_n1 0 1e-15", "C3 agg_far 0 5e-16",
+        "C4 vic_near 0 1e-15", "C5 vic_n1 0 2e-15", "C6 vic_far 0 1e-15",
+        "C7 agg_near vic_near 1.5e-15", "C8 agg_n1 vic_n1 3e-15", "C9 agg_far vic_far 1.5e-15",
+        ".ends"]
+
+
+def test_coupling_needs_shared_cells():
+    aggressor, victim = HAND_TREE[0], hand_piece("p9", (0.0, 0.28), (25.0, 0.28), 30.0, 3e-15)
+    coupling = extract.Coupling("p1", "p9", 1e-15, 0.14)
+    with pytest.raises(extract.ExtractError, match="every piece must be in a shared cell"):
+        extract.netlist("hand", [aggressor, victim], HAND_CONTEXT | {"couplings": (coupling,)})
+
+
+@pytest.mark.parametrize("start, end, message", [
+    ((5.0, 0.28), (20.0, 0.28), "do not run side by side"),
+    ((20.0, 0.28), (0.0, 0.28), "do not run side by side"),
+    ((0.0, 0.28), (0.0, 20.28), "do not run side by side"),
+    ((0.0, 0.0), (20.0, 0.0), "do not run side by side"),
+    ((0.0, 0.1), (20.0, 0.1), "overlap"),
+])
+def test_coupled_pieces_must_run_side_by_side(start, end, message):
+    aggressor = bus_piece("agg", (0.0, 0.0), (20.0, 0.0), 20.0, 2e-15)
+    with pytest.raises(extract.ExtractError, match=f"pieces agg and vic .*{message}"):
+        extract.side_by_side(aggressor, bus_piece("vic", start, end, 20.0, 2e-15), 1e-15)
 
 
 @pytest.mark.parametrize("layer", ["metal1", "metal2", "met1", "met2"])
@@ -657,7 +928,71 @@ def test_drawn_widths_are_the_drc_minimum(kit, tmp_path):
             assert re.fullmatch(r"\{\{\w+ width < [0-9.]+(um)? \(" + re.escape(rule) + r"\)\}\}", found[case]), case
 
 
-@pytest.mark.parametrize("kit, net, variant", [("ihp-sg13g2", "long_m2", "hrhc"), ("sky130A", "fork_m2", "lrlc")])
+# one pair of wires per {layer width spacing length} in NEROMA_SPACING_CASES
+SPACING_DRC = """drc on
+set index 0
+foreach {layer width spacing length} $::env(NEROMA_SPACING_CASES) {
+    incr index
+    load pair$index -silent
+    set pitch [expr {$width + $spacing}]
+    box 0um 0um ${length}um ${width}um
+    paint $layer
+    box 0um [format %.3f $pitch]um ${length}um [format %.3f [expr {$pitch + $width}]]um
+    paint $layer
+    box -1um -1um [expr {$length + 1}]um [format %.3f [expr {$pitch + $width + 1}]]um
+    drc check
+    drc catchup
+    puts "spacing $layer $spacing [list [lmap {why boxes} [drc listall why] {set why}]]"
+}
+quit -noprompt
+"""
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_bus_spacing_is_the_drc_minimum(kit, tmp_path):
+    # the pair as drawn, one 5 nm grid step closer and, on ihp-sg13g2, two steps closer
+    spacing, rule = SPACING_RULES[kit]
+    layer, length, width = GEOMETRY[kit][BUS]["agg"]
+    expected = {f"{spacing:.3f}": None, f"{spacing - 0.005:.3f}": rule}
+    if kit == "ihp-sg13g2":
+        expected[f"{spacing - 0.010:.3f}"] = rule
+    script = tmp_path / "spacing_drc.tcl"
+    script.write_text(SPACING_DRC)
+    output = magic_run(kit, script, tmp_path,
+                       NEROMA_SPACING_CASES=" ".join(f"{layer} {width} {gap} {length}" for gap in expected))
+    found = {}
+    for line in output.splitlines():
+        if line.startswith("spacing "):
+            _, drawn, gap, errors = line.split(" ", 3)
+            assert drawn == layer
+            found[gap] = errors
+    assert set(found) == set(expected)
+    for gap, named in expected.items():
+        if named is None:
+            assert found[gap] == "{}", gap
+        else:
+            assert re.fullmatch(r"\{\{Metal2 spacing < [0-9.]+(um)? \(" + re.escape(named) + r"\)\}\}", found[gap]), gap
+
+
+def test_wires_too_far_apart_to_couple_stop(tmp_path, monkeypatch):
+    # at 20 um apart Magic writes the shared cell without a cap record
+    recipes = tmp_path / "recipes"
+    (recipes / "sky130A").mkdir(parents=True)
+    wire = Path(extract.__file__).parent / "wire.tcl"
+    (recipes / "sky130A" / "far_bus.tcl").write_text(
+        "set net far_bus\n"
+        "set pieces {\n    {agg metal2 0 0 100 0 0.14}\n    {vic metal2 0 20 100 20 0.14}\n}\n"
+        "set cells {\n    {bus agg vic}\n}\n"
+        f"source {wire}\n")
+    monkeypatch.setattr(extract, "HERE", recipes)
+    with pytest.raises(extract.ExtractError, match=r"far_bus_bus\.ext:7: node agg shares its cell with vic, but no cap"
+                                                   r" record couples it"):
+        extract.run_magic("sky130A", "far_bus", tmp_path / "work")
+    assert "\ncap " not in (tmp_path / "work" / "far_bus_bus.ext").read_text()
+
+
+@pytest.mark.parametrize("kit, net, variant", [("ihp-sg13g2", "long_m2", "hrhc"), ("sky130A", "fork_m2", "lrlc"),
+                                               ("ihp-sg13g2", BUS, "nominal"), ("sky130A", BUS, "hrhc")])
 def test_extraction_regenerates_the_committed_netlist(kit, net, variant, tmp_path, capsys):
     out = tmp_path / extract.netlist_name(net, variant)
     status = extract.main(["--kit", kit, "--net", net, "--variant", variant, "--out", str(out),

@@ -9,10 +9,17 @@ def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
     found = study.sample_cases("ci")
     assert [kit.name for kit, _ in found] == ["sky130A", "ihp-sg13g2"]
     for kit, chosen in found:
-        drawn = [case for case in chosen if case.variant != stage.ROUTED_VARIANT]
+        drawn = [case for case in chosen if case.variant != stage.ROUTED_VARIANT and not case.victim]
+        buses = [case for case in chosen if case.victim]
         assert len(drawn) == 72 and len({case.key for case in chosen}) == len(chosen)
         assert {case.net for case in drawn} == {"short_m1", "long_m2", "fork_m2", "top_long"}
         assert {case.driver for case in drawn} == set(kit.cells)
+        # three drivers, both edges, victim low and high, three corners
+        assert len(buses) == 36 and {case.net for case in buses} == {"bus2_m2"}
+        assert {case.driver for case in buses} == set(kit.cells)
+        assert {(case.corner, case.variant) for case in buses} == {(name, corner.rc) for name, corner in kit.corners.items()}
+        assert {(case.rising, case.victim) for case in buses} == {(True, "low"), (True, "high"), (False, "low"),
+                                                                  (False, "high")}
     variants = {(case.kit, case.corner, case.variant) for _, chosen in found for case in chosen}
     assert variants == {("sky130A", "tt", "nominal"), ("sky130A", "ss", "hrhc"), ("sky130A", "ff", "lrlc"),
                         ("ihp-sg13g2", "typ", "nominal"), ("ihp-sg13g2", "slow", "hrhc"),
@@ -40,7 +47,7 @@ def test_a_routed_net_that_is_not_there_fails():
 
 def test_sample_narrowed_to_one_kit_and_corner():
     [(kit, chosen)] = study.sample_cases("ci", ["ihp-sg13g2"], ["slow"])
-    assert kit.name == "ihp-sg13g2" and len(chosen) == 24
+    assert kit.name == "ihp-sg13g2" and len(chosen) == 24 + 12
     assert {(case.corner, case.variant, case.receiver) for case in chosen} == {("slow", "hrhc", "sg13g2_nor2_2")}
 
 

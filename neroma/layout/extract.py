@@ -23,7 +23,7 @@ RESISTANCE_UNIT = 1000
 ROUNDING = 0.5
 FLOAT_MARGIN = 1e-9
 EXT_RECORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses",
-               "node", "substrate", "equiv", "port"}
+               "node", "substrate", "equiv", "port", "cap"}
 
 
 class ExtractError(Exception):
@@ -37,6 +37,16 @@ class Ext:
     nodes: dict
     resistclasses: tuple = ()   # milliohms per square of each resist class, in Magic's order
     rscale: float = RESISTANCE_UNIT
+    couplings: dict = dataclasses.field(default_factory=dict)   # (node, node) to F, in Magic's order
+    lines: dict = dataclasses.field(default_factory=dict)       # node or node pair to "file:line"
+
+
+@dataclasses.dataclass(frozen=True)
+class Coupling:
+    first: str
+    second: str
+    capacitance: float
+    spacing: float    # um from edge to edge
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,6 +59,7 @@ class Piece:
     resistance: float
     capacitance: float
     sheet: float      # ohm per square of the layer, from the kit's technology file
+    cell: str = ""    # .ext file of the cell that the piece shares with other wires
 
     @property
     def length(self):
@@ -78,10 +89,10 @@ def _number(token, where, what):
 
 
 def parse_ext(text, source):
-    """Lumped R (ohm) and C to ground (F) of every node in a Magic .ext file."""
+    """Lumped R (ohm) and C to ground (F) of every node in a Magic .ext file, and the coupling C (F) between nodes."""
     tech = style = scale = None
     resistclasses = ()
-    nodes = {}
+    nodes, couplings, lines = {}, {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{source}:{number}"
         try:
@@ -114,9 +125,48 @@ def parse_ext(text, source):
                 raise ExtractError(f"{where}: node {fields[1]} has no resistance or capacitance")
             # rscale is in milliohm, cscale in attofarad
             nodes[fields[1]] = (resistance * scale[0] * 1e-3, capacitance * scale[1] * 1e-18)
+            lines[fields[1]] = where
+        elif record == "cap":
+            if scale is None:
+                raise ExtractError(f"{where}: cap before the scale line")
+            if len(fields) != 4:
+                raise ExtractError(f"{where}: a cap record needs two nodes and a value, found {line.strip()!r}")
+            first, second = fields[1:3]
+            value = _number(fields[3], where, "coupling capacitance")
+            if value <= 0:
+                raise ExtractError(f"{where}: coupling capacitance {fields[3]} between {first} and {second} is not"
+                                   f" positive")
+            if first == second:
+                raise ExtractError(f"{where}: cap record couples node {first} to itself")
+            for pair in ((first, second), (second, first)):
+                if pair in couplings:
+                    raise ExtractError(f"{where}: a second cap record between {first} and {second}"
+                                       f" (first at {lines[pair]})")
+            couplings[first, second] = value * scale[1] * 1e-18
+            lines[first, second] = where
     if tech is None or style is None or scale is None:
         raise ExtractError(f"{source}: tech, style or scale line missing or malformed")
-    return Ext(tech, style, nodes, resistclasses, scale[0])
+    for pair in couplings:
+        for name in pair:
+            if name not in nodes:
+                raise ExtractError(f"{lines[pair]}: cap record couples {name}, which is no node of the file")
+    return Ext(tech, style, nodes, resistclasses, scale[0], couplings, lines)
+
+
+def cell_couplings(ext, source, members):
+    """The cap records of ext between the wires of a shared cell, each wire coupled to at least one other.
+
+    A wire without a record would leave the bus uncoupled, so its node line is named.
+    """
+    found = [(first, second, value) for (first, second), value in ext.couplings.items()
+             if first in members and second in members]
+    for name in members:
+        if not any(name in (first, second) for first, second, _ in found):
+            where = ext.lines.get(name, str(source))
+            others = ", ".join(other for other in members if other != name)
+            raise ExtractError(f"{where}: node {name} shares its cell with {others}, but no cap record couples it"
+                               f" to them")
+    return found
 
 
 def read_variant(text, source):
@@ -143,7 +193,7 @@ def netlist_name(net, variant):
 
 def read_manifest(path):
     tech = version = style = None
-    entries = []
+    entries, cells = [], {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         where = f"{path}:{number}"
         fields = line.split()
@@ -159,11 +209,32 @@ def read_manifest(path):
             if width <= 0:
                 raise ExtractError(f"{where}: piece {name} has width {width:g}")
             entries.append((ext, name, layer, (x0, y0), (x1, y1), width))
+        elif fields[:1] == ["cell"] and len(fields) >= 4:
+            if fields[1] in cells:
+                raise ExtractError(f"{where}: a second cell line for {fields[1]}")
+            cells[fields[1]] = (fields[2:], where)
         else:
             raise ExtractError(f"{where}: cannot read {line!r}")
     if tech is None or version is None or style is None or not entries:
         raise ExtractError(f"{path}: tech, techversion, style or pieces missing")
-    return tech, version, style, entries
+
+    # shared cells
+    held = {}
+    for ext, name, *_ in entries:
+        held.setdefault(ext, []).append(name)
+    for ext, (members, where) in cells.items():
+        if sorted(members) != sorted(held.get(ext, [])):
+            raise ExtractError(f"{where}: cell {ext} lists {', '.join(members)}, but the pieces drawn in it are"
+                               f" {', '.join(held.get(ext, [])) or 'none'}")
+    for ext, names in held.items():
+        if len(names) > 1 and ext not in cells:
+            raise ExtractError(f"{path}: pieces {', '.join(names)} share {ext}, but no cell line lists them")
+    if cells:
+        alone = [names[0] for ext, names in held.items() if ext not in cells]
+        if alone:
+            raise ExtractError(f"{path}: piece {alone[0]} has a cell of its own, but a net with shared cells must"
+                               f" put every piece in one")
+    return tech, version, style, entries, {ext: members for ext, (members, _) in cells.items()}
 
 
 def layer_sheet(ext, source, tech, layer):
@@ -261,42 +332,81 @@ def run_magic(kit, net, work, variant="nominal"):
     manifest = work / f"{net}.pieces"
     if not manifest.is_file():
         raise ExtractError(f"magic wrote no {manifest} (log {log}):\n{_complaints(log)}")
-    tech, version, asked, entries = read_manifest(manifest)
+    tech, version, asked, entries, cells = read_manifest(manifest)
     if asked != style:
         raise ExtractError(f"{manifest}: the recipe asked for style {asked}, not {style}")
-    pieces = []
+    pieces, read = [], {}
     for ext_name, name, layer, start, end, width in entries:
         ext_path = work / ext_name
-        if not ext_path.is_file():
-            raise ExtractError(f"magic wrote no {ext_path} (log {log}):\n{_complaints(log)}")
-        ext = parse_ext(ext_path.read_text(), ext_path)
-        if ext.tech != kit:
-            raise ExtractError(f"{ext_path}: technology {ext.tech}, expected {kit}")
-        if ext.style != style:
-            raise ExtractError(f"{ext_path}: Magic extracted with style {ext.style}, but variant {variant} needs"
-                               f" {style} (log {log}):\n{_complaints(log)}")
-        if list(ext.nodes) != [name]:
-            raise ExtractError(f"{ext_path}: expected the single node {name}, found {list(ext.nodes)}")
+        if ext_name not in read:
+            if not ext_path.is_file():
+                raise ExtractError(f"magic wrote no {ext_path} (log {log}):\n{_complaints(log)}")
+            ext = parse_ext(ext_path.read_text(), ext_path)
+            if ext.tech != kit:
+                raise ExtractError(f"{ext_path}: technology {ext.tech}, expected {kit}")
+            if ext.style != style:
+                raise ExtractError(f"{ext_path}: Magic extracted with style {ext.style}, but variant {variant}"
+                                   f" needs {style} (log {log}):\n{_complaints(log)}")
+            if ext_name in cells:
+                if sorted(ext.nodes) != sorted(cells[ext_name]):
+                    raise ExtractError(f"{ext_path}: expected the nodes {', '.join(cells[ext_name])}, found"
+                                       f" {list(ext.nodes)}")
+            elif list(ext.nodes) != [name]:
+                raise ExtractError(f"{ext_path}: expected the single node {name}, found {list(ext.nodes)}")
+            read[ext_name] = ext
+        ext = read[ext_name]
         resistance, capacitance = ext.nodes[name]
         sheet = layer_sheet(ext, ext_path, tech, layer)
-        piece = Piece(name, layer, start, end, width, resistance, capacitance, sheet.ohms)
+        piece = Piece(name, layer, start, end, width, resistance, capacitance, sheet.ohms,
+                      ext_name if ext_name in cells else "")
         check_resistance(piece, sheet.where)
         pieces.append(piece)
+
+    # coupling within shared cells
+    # Magic orders a cap record's nodes by position, the netlist by the recipe
+    order = {piece.name: index for index, piece in enumerate(pieces)}
+    couplings = []
+    for ext_name, members in cells.items():
+        for first, second, value in cell_couplings(read[ext_name], work / ext_name, members):
+            first, second = sorted((first, second), key=order.get)
+            couplings.append(side_by_side(pieces[order[first]], pieces[order[second]], value))
     context = {"magic": magic, "tech": tech, "techversion": version, "style": style, "variant": variant,
-               "recipe": recipe, "seconds": elapsed}
+               "recipe": recipe, "seconds": elapsed, "couplings": tuple(couplings)}
     return pieces, context
+
+
+def side_by_side(first, second, capacitance):
+    """The coupling between two straight pieces that run parallel from the same start to the same end.
+
+    The coupling is shared out segment by segment, so the segments of the two pieces must face each other.
+    """
+    def axis(piece):
+        return 0 if piece.start[1] == piece.end[1] else 1
+
+    along = axis(first)
+    across = 1 - along
+    if (axis(second) != along or first.start[along] != second.start[along]
+            or first.end[along] != second.end[along] or first.start[across] == second.start[across]):
+        raise ExtractError(f"pieces {first.name} and {second.name} couple, but do not run side by side from the"
+                           f" same start to the same end ({_point(first.start)} to {_point(first.end)} and"
+                           f" {_point(second.start)} to {_point(second.end)})")
+    spacing = abs(first.start[across] - second.start[across]) - (first.width + second.width) / 2
+    if spacing <= 0:
+        raise ExtractError(f"pieces {first.name} and {second.name} overlap, {spacing:g} um apart")
+    return Coupling(first.name, second.name, capacitance, spacing)
 
 
 def _point(point):
     return f"({point[0]:g}, {point[1]:g})"
 
 
-def join(pieces):
+def join(pieces, prefix=""):
     """Ports, nodes and segments (from, to, R, C) of the pieces joined into a tree at their end points.
 
     A piece joins the net where the first piece starts or where an earlier piece
     ends. The first start is the near port, and every end that no later piece
-    starts from is a receiver port, in the order of the pieces.
+    starts from is a receiver port, in the order of the pieces. A prefix goes in
+    front of every node name (agg_near, agg_n1), for nets that share a netlist.
     """
     if not pieces:
         raise ExtractError("the net has no pieces")
@@ -305,13 +415,15 @@ def join(pieces):
         if pieces[index].end not in later:
             leaves.add(index)
         later.add(pieces[index].start)
+    lead = f"{prefix}_" if prefix else ""
     receivers = ["far"] if len(leaves) == 1 else [f"far{number}" for number in range(1, len(leaves) + 1)]
+    receivers = [lead + name for name in receivers]
     names = dict(zip(sorted(leaves), receivers))
 
     origin = pieces[0].start
-    known = {origin: "near"}
+    known = {origin: lead + "near"}
     ended = {}
-    nodes, segments, inner = ["near"], [], 0
+    nodes, segments, inner = [lead + "near"], [], 0
     for index, piece in enumerate(pieces):
         if piece.start not in known:
             raise ExtractError(f"piece {piece.name} starts at {_point(piece.start)}, which is neither the start of"
@@ -329,13 +441,13 @@ def join(pieces):
                 following = names[index]
             else:
                 inner += 1
-                following = f"n{inner}"
+                following = f"{lead}n{inner}"
             segments.append((node, following, resistance, capacitance))
             nodes.append(following)
             node = following
         known[piece.end] = node
         ended[piece.end] = piece.name
-    return ["near"] + receivers, nodes, segments
+    return [lead + "near"] + receivers, nodes, segments
 
 
 def spice_number(value):
@@ -351,7 +463,17 @@ def spice_number(value):
 
 
 def netlist(net, pieces, context):
-    ports, nodes, segments = join(pieces)
+    # every piece of a shared cell is a net of its own, named after the piece
+    couplings = context.get("couplings", ())
+    if couplings and not all(piece.cell for piece in pieces):
+        raise ExtractError(f"net {net} has coupling, so every piece must be in a shared cell")
+    if any(piece.cell for piece in pieces):
+        joined = {piece.name: join([piece], piece.name) for piece in pieces}
+    else:
+        joined = {"": join(pieces)}
+    ports = [port for own, _, _ in joined.values() for port in own]
+    nodes = [node for _, own, _ in joined.values() for node in own]
+    segments = [segment for _, _, own in joined.values() for segment in own]
     grounded = dict.fromkeys(nodes, 0.0)
     for first, second, _, capacitance in segments:
         grounded[first] += capacitance / 2
@@ -376,11 +498,22 @@ def netlist(net, pieces, context):
         lines.append(f"* piece {piece.name} {piece.layer} length {piece.length:g} um width {piece.width:g} um"
                      f" segments {piece.segments} R {spice_number(piece.resistance)}"
                      f" C {spice_number(piece.capacitance)} sheet {piece.sheet:g} expected {piece.expected:.1f}")
+    for coupling in couplings:
+        lines.append(f"* coupling {coupling.first} {coupling.second} spacing {coupling.spacing:g} um"
+                     f" C {spice_number(coupling.capacitance)}")
     lines.append(f".subckt {net} {' '.join(ports)}")
     for index, (first, second, resistance, _) in enumerate(segments, 1):
         lines.append(f"R{index} {first} {second} {spice_number(resistance)}")
-    for index, (node, capacitance) in enumerate(grounded.items(), 1):
-        lines.append(f"C{index} {node} 0 {spice_number(capacitance)}")
+    cards = [(node, "0", capacitance) for node, capacitance in grounded.items()]
+
+    # coupling as pi sections between facing nodes, so the end nodes take half a segment's share
+    for coupling in couplings:
+        first, second = joined[coupling.first][1], joined[coupling.second][1]
+        share = coupling.capacitance / (len(first) - 1)
+        for index, (node, other) in enumerate(zip(first, second)):
+            cards.append((node, other, share / 2 if index in (0, len(first) - 1) else share))
+    for index, (node, other, capacitance) in enumerate(cards, 1):
+        lines.append(f"C{index} {node} {other} {spice_number(capacitance)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -412,6 +545,9 @@ def main(argv=None):
     for piece in pieces:
         print(f"{args.kit} {args.net} {args.variant} {piece.name}: R {piece.resistance:g} ohm,"
               f" C {piece.capacitance:g} F, {piece.segments} segments")
+    for coupling in context["couplings"]:
+        print(f"{args.kit} {args.net} {args.variant} {coupling.first} to {coupling.second}:"
+              f" C {coupling.capacitance:g} F at {coupling.spacing:g} um")
     print(f"{args.kit} {args.net} {args.variant}: magic took {context['seconds']:.2f} s, wrote {args.out}")
     return 0
 

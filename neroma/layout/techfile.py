@@ -28,6 +28,18 @@ class Sheet:
         return self.milliohms / 1000
 
 
+@dataclasses.dataclass(frozen=True)
+class Sidewall:
+    """A sidewall line that couples two facing edges of a layer in one extraction style."""
+    attofarads: float  # aF per um of facing edge at 1 um separation
+    offset: float      # um added to the separation
+    where: str         # file and line of the sidewall line
+
+    def per_length(self, spacing):
+        """Coupling in aF per um of facing edge between edges spacing um apart."""
+        return self.attofarads / (spacing + self.offset)
+
+
 def _tokens(text):
     """Magic's token rules: blanks separate, a leading double quote runs to the next one, a backslash escapes."""
     tokens = []
@@ -257,3 +269,46 @@ def sheet_resistance(path, style, layer):
         raise TechError(f"{path}: style {style} has no resist value for layer {layer}")
     milliohms, position, where = found
     return Sheet(milliohms, position, index, where)
+
+
+def sidewalls(path, style, layer):
+    """The defaultsidewall and sidewall lines of style that couple an edge of layer to a facing edge of layer.
+
+    Magic adds up every line that matches, so all of them are returned. Values
+    are read as microns, and a style in lambda units is refused.
+    """
+    tech = Tech(path)
+    kind = tech.types.get(layer)
+    if kind is None:
+        raise TechError(f"{path}: layer {layer} is not a type of the technology")
+    lines = tech.style_lines(style)
+    units = [line for line in lines if line.tokens[0] == "units"]
+    if not units or units[-1].tokens[1:] != ("microns",):
+        where = units[-1].where if units else str(path)
+        raise TechError(f"{where}: style {style} does not give its capacitance in microns")
+
+    found = []
+    for line in lines:
+        keyword, tokens = line.tokens[0], line.tokens
+        if keyword == "defaultsidewall" and len(tokens) in (4, 5):
+            types, values = (tokens[1],), tokens[3:]
+            if tokens[2] not in tech.planes:
+                raise TechError(f"{line.where}: unknown plane {tokens[2]!r} in {' '.join(tokens)!r}")
+            plane = tech.planes[tokens[2]]
+        elif keyword == "sidewall" and len(tokens) in (6, 7):
+            types, values, plane = (tokens[1], tokens[4]), tokens[5:], None
+        elif keyword in ("defaultsidewall", "sidewall"):
+            raise TechError(f"{line.where}: cannot read {keyword} line {' '.join(tokens)!r}")
+        else:
+            continue
+        try:
+            holds = all(tech.holds(names, kind) for names in types)
+            attofarads = float(values[0])
+            offset = float(values[1]) if len(values) == 2 else 0.0
+        except (TechError, ValueError) as error:
+            raise TechError(f"{line.where}: cannot read {keyword} line {' '.join(tokens)!r}: {error}") from None
+        if holds and (plane is None or tech.home[kind] == plane):
+            found.append(Sidewall(attofarads, offset, line.where))
+    if not found:
+        raise TechError(f"{path}: style {style} has no sidewall line for {layer} facing {layer}")
+    return tuple(found)

@@ -47,9 +47,52 @@ class Network:
     source: str = ""
     port_lines: dict = dataclasses.field(default_factory=dict)
     summary: Summary = dataclasses.field(default_factory=Summary)
+    # ports of each net in turn, its driver first; empty for a single net
+    nets: tuple = ()
 
     def describe(self):
         return self.summary.describe(self)
+
+    @property
+    def groups(self):
+        """The ports of each net, driver first: one group for a single net, the aggressor's and the victim's for
+        a bus."""
+        counts = self.nets or (len(self.ports),)
+        groups, start = [], 0
+        for count in counts:
+            groups.append(list(self.ports[start:start + count]))
+            start += count
+        return groups
+
+    @property
+    def drivers(self):
+        return [group[0] for group in self.groups]
+
+    @property
+    def receivers(self):
+        return [port for group in self.groups for port in group[1:]]
+
+    def driver_of(self, port):
+        for group in self.groups:
+            if port in group:
+                return group[0]
+        raise KeyError(port)
+
+    def islands(self):
+        """The node that stands for each node's conductive island (R and L paths), ground its own."""
+        parent = {node: node for node in self.nodes}
+        parent[GROUND] = GROUND
+
+        def root(node):
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        for element in self.elements:
+            if element.kind in "RL":
+                parent[root(element.a)] = root(element.b)
+        return {node: root(node) for node in parent}
 
     @property
     def nodes(self):
@@ -81,20 +124,13 @@ class Network:
                                + (f", lines {', '.join(map(str, lines))}" if lines else ""))
         if GROUND in self.ports:
             raise NetworkError(f"{self.source}: a port is on ground")
+        if self.nets and (sum(self.nets) != len(self.ports) or min(self.nets) < 1):
+            raise NetworkError(f"{self.source}: nets of {'+'.join(map(str, self.nets))} ports do not share out the "
+                               f"{len(self.ports)} ports")
 
         # conductive islands
-        parent = {node: node for node in self.nodes}
-        parent[GROUND] = GROUND
-
-        def root(node):
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
-        for element in self.elements:
-            if element.kind in "RL":
-                parent[root(element.a)] = root(element.b)
+        island = self.islands()
+        root = island.__getitem__
 
         # dangling nodes
         touches = collections.Counter(node for element in self.elements for node in (element.a, element.b))
@@ -111,16 +147,24 @@ class Network:
             raise NetworkError(f"{self.source}: node {loose[0]} has no resistor or inductor path to a port or to ground "
                                f"(floating, {len(loose)} nodes), lines {', '.join(map(str, lines[:12]))}")
 
-        # ports of one net
-        groups = collections.defaultdict(list)
-        for port in self.ports:
-            groups[root(port)].append(port)
-        if len(groups) > 1:
-            first, second = [ports[0] for ports in groups.values()][:2]
-            lines = [str(line) for port in (first, second) for line in self.port_lines.get(port, [])]
-            raise NetworkError(f"{self.source}: ports {first} and {second} have no resistor path between them"
-                               + (f", lines {', '.join(lines)}" if lines else ""))
+        # ports of one net, and nets apart
+        held = {}
+        for group in self.groups:
+            for port in group[1:]:
+                if root(port) != root(group[0]):
+                    hint = "" if self.nets else " (a netlist of several nets, such as a bus, names its nets' ports)"
+                    raise NetworkError(f"{self.source}: ports {group[0]} and {port} have no resistor path between "
+                                       f"them" + self._lines(group[0], port) + hint)
+            if root(group[0]) in held:
+                other = held[root(group[0])]
+                raise NetworkError(f"{self.source}: ports {other} and {group[0]} drive separate nets but a resistor "
+                                   f"path joins them" + self._lines(other, group[0]))
+            held[root(group[0])] = group[0]
         return self
+
+    def _lines(self, *ports):
+        lines = [str(line) for port in ports for line in self.port_lines.get(port, [])]
+        return f", lines {', '.join(lines)}" if lines else ""
 
 
 def merge_zero_values(elements, ports, source=""):

@@ -39,8 +39,12 @@ def _node(word):
     return GROUND if word.lower() in GROUNDS else word
 
 
-def parse(text, source="<text>", ports=None, name=None):
-    """A Network from R, C and L cards, in or out of one .subckt whose pins are the ports."""
+def parse(text, source="<text>", ports=None, name=None, nets=()):
+    """A Network from R, C and L cards, in or out of one .subckt whose pins are the ports.
+
+    nets gives the number of ports of each net in turn, driver first, where the netlist holds more than one
+    (a bus: (2, 2)).
+    """
     elements, pins, subckt, ended, pin_line, names = [], None, None, False, 0, {}
     for number, words in _cards(text):
         where = f"{source}:{number}"
@@ -103,11 +107,11 @@ def parse(text, source="<text>", ports=None, name=None):
             raise NetworkError(f"{source}: port {port} touches no element")
     port_lines = {port: [line for line in numbers if line] for port, numbers in lines.items()}
     elements, summary = merge_zero_values(elements, ports, source)
-    network = Network(name or subckt or Path(source).stem, elements, ports, source, port_lines, summary)
+    network = Network(name or subckt or Path(source).stem, elements, ports, source, port_lines, summary, tuple(nets))
     return network.check()
 
 
-def read(path, ports=None):
+def read(path, ports=None, nets=()):
     path = Path(path)
     if not path.is_file():
         raise NetworkError(f"{path}: no such file")
@@ -115,7 +119,7 @@ def read(path, ports=None):
         text = path.read_text()
     except UnicodeDecodeError as error:
         raise NetworkError(f"{path}: not a text netlist (byte {error.start} is not UTF-8)") from None
-    return parse(text, str(path), ports)
+    return parse(text, str(path), ports, nets=nets)
 
 
 def write(network, path=None, header=()):

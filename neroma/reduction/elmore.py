@@ -22,31 +22,41 @@ def grounded(network):
 
 
 def delays(network, loads=None):
-    """Elmore delay T_D from the driver port (ports[0], driven) to each receiver port (open).
+    """Elmore delay T_D from each net's driver port (driven) to each of its receiver ports (open).
 
     loads maps a receiver port to its pin capacitance, in farads. T_D = -m1 of the voltage transfer,
-    with coupling capacitors grounded at full value.
+    with coupling capacitors grounded at full value, so the nets of a bus are apart and each driver port's
+    source reaches its own receivers only.
     """
     network = grounded(network)
     extra = [Element("C", f"Cload_{port}", port, GROUND, value) for port, value in (loads or {}).items() if value > 0]
-    driven = dataclasses.replace(network, elements=list(network.elements) + extra, ports=[network.ports[0]])
+    driven = dataclasses.replace(network, elements=list(network.elements) + extra, ports=network.drivers, nets=())
     system = mna_module.stamp(driven)
     lu = sparse_linalg.splu(system.G.tocsc())
-    steady = lu.solve(system.B[:, 0])
-    first = lu.solve(system.C @ steady)
     index = {node: k for k, node in enumerate(system.nodes)}
-    return {port: float(first[index[port]]) for port in network.ports[1:]}
+    found = {}
+    for column, group in enumerate(network.groups):
+        steady = lu.solve(system.B[:, column])
+        first = lu.solve(system.C @ steady)
+        found.update((port, float(first[index[port]])) for port in group[1:])
+    return found
 
 
 @dataclasses.dataclass
 class ElmoreModel:
-    """A lumped load on the driver port, and every receiver port following it through one RC stage."""
+    """A lumped load on each driver port, and every receiver port following its driver through one RC stage."""
 
     ports: list
-    capacitance: float
+    loads: dict
     delays: dict
     pins: dict
+    followers: dict
     method: str = "elmore"
+
+    @property
+    def capacitance(self):
+        """The lumped load of the first net's driver port."""
+        return self.loads[self.ports[0]]
 
     @property
     def order(self):
@@ -59,24 +69,35 @@ class ElmoreModel:
 
 def model(network, pins):
     """pins maps each receiver port to the pin capacitance of the cell on it, in farads."""
-    missing = [port for port in network.ports[1:] if port not in pins]
+    missing = [port for port in network.receivers if port not in pins]
     if missing:
         raise ValueError(f"no pin capacitance for receiver ports {', '.join(missing)} of {network.name}")
-    total = grounded(network).total_capacitance() + sum(pins[port] for port in network.ports[1:])
-    return ElmoreModel(list(network.ports), total, delays(network, pins), dict(pins))
+    island = network.islands()
+    wire = dict.fromkeys(network.drivers, 0.0)
+    owner = {island[driver]: driver for driver in network.drivers}
+    for element in grounded(network).of_kind("C"):
+        node = element.a if element.a != GROUND else element.b
+        wire[owner[island[node]]] += element.value
+    loads = {group[0]: wire[group[0]] + sum(pins[port] for port in group[1:]) for group in network.groups}
+    followers = {port: group[0] for group in network.groups for port in group[1:]}
+    return ElmoreModel(list(network.ports), loads, delays(network, pins), dict(pins), followers)
 
 
 def subcircuit(model, name):
-    """The driver port's capacitor, and a VCVS on each receiver port after an RC stage of time constant T_D."""
+    """A capacitor on each driver port, and a VCVS on each receiver port after an RC stage of time constant T_D
+    fed by its own driver port."""
     number = "{:.12e}".format
-    ports = [f"p{k + 1}" for k in range(len(model.ports))]
-    lines = [f".subckt {name} {' '.join(ports)}", f"Cdrive p1 0 {number(model.capacitance)}"]
-    for k, (port, delay) in enumerate(zip(ports[1:], model.delays.values()), 2):
+    pins = {port: f"p{k + 1}" for k, port in enumerate(model.ports)}
+    lines = [f".subckt {name} {' '.join(pins.values())}"]
+    for k, (driver, load) in enumerate(model.loads.items(), 1):
+        lines.append(f"Cdrive{'' if k == 1 else k} {pins[driver]} 0 {number(load)}")
+    for port, delay in model.delays.items():
+        k = pins[port][1:]
         if not delay > 0:
-            raise ValueError(f"Elmore delay {delay!r} of port {model.ports[k - 1]} is not positive")
-        lines += [f"Ein{k} a{k} 0 p1 0 1",
+            raise ValueError(f"Elmore delay {delay!r} of port {port} is not positive")
+        lines += [f"Ein{k} a{k} 0 {pins[model.followers[port]]} 0 1",
                   f"Rst{k} a{k} x{k} {number(delay / STATE_CAPACITANCE)}",
                   f"Cst{k} x{k} 0 {number(STATE_CAPACITANCE)}",
-                  f"Eout{k} {port} 0 x{k} 0 1"]
+                  f"Eout{k} {pins[port]} 0 x{k} 0 1"]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -227,7 +227,7 @@ C77 n76 0 6.64233333333e-16
 C78 n77 0 6.64233333333e-16
 C79 n78 0 6.64233333333e-16
 C80 n79 0 6.64233333333e-16
-C81 far1 0 3.32116666667e-16
+C81 far1 0 3.321166666667e-16
 C82 n80 0 6.64023333333e-16
 C83 n81 0 6.64023333333e-16
 C84 n82 0 6.64023333333e-16
@@ -287,5 +287,5 @@ C137 n135 0 6.64023333333e-16
 C138 n136 0 6.64023333333e-16
 C139 n137 0 6.64023333333e-16
 C140 n138 0 6.64023333333e-16
-C141 far2 0 3.32011666667e-16
+C141 far2 0 3.320116666667e-16
 .ends

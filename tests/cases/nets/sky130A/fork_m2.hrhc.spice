@@ -57,36 +57,36 @@ R47 n46 n47 1.036e+01
 R48 n47 n48 1.036e+01
 R49 n48 n49 1.036e+01
 R50 n49 n50 1.036e+01
-R51 n50 n51 1.03666666667e+01
-R52 n51 n52 1.03666666667e+01
-R53 n52 n53 1.03666666667e+01
-R54 n53 n54 1.03666666667e+01
-R55 n54 n55 1.03666666667e+01
-R56 n55 n56 1.03666666667e+01
-R57 n56 n57 1.03666666667e+01
-R58 n57 n58 1.03666666667e+01
-R59 n58 n59 1.03666666667e+01
-R60 n59 n60 1.03666666667e+01
-R61 n60 n61 1.03666666667e+01
-R62 n61 n62 1.03666666667e+01
-R63 n62 n63 1.03666666667e+01
-R64 n63 n64 1.03666666667e+01
-R65 n64 n65 1.03666666667e+01
-R66 n65 n66 1.03666666667e+01
-R67 n66 n67 1.03666666667e+01
-R68 n67 n68 1.03666666667e+01
-R69 n68 n69 1.03666666667e+01
-R70 n69 n70 1.03666666667e+01
-R71 n70 n71 1.03666666667e+01
-R72 n71 n72 1.03666666667e+01
-R73 n72 n73 1.03666666667e+01
-R74 n73 n74 1.03666666667e+01
-R75 n74 n75 1.03666666667e+01
-R76 n75 n76 1.03666666667e+01
-R77 n76 n77 1.03666666667e+01
-R78 n77 n78 1.03666666667e+01
-R79 n78 n79 1.03666666667e+01
-R80 n79 far1 1.03666666667e+01
+R51 n50 n51 1.036666666667e+01
+R52 n51 n52 1.036666666667e+01
+R53 n52 n53 1.036666666667e+01
+R54 n53 n54 1.036666666667e+01
+R55 n54 n55 1.036666666667e+01
+R56 n55 n56 1.036666666667e+01
+R57 n56 n57 1.036666666667e+01
+R58 n57 n58 1.036666666667e+01
+R59 n58 n59 1.036666666667e+01
+R60 n59 n60 1.036666666667e+01
+R61 n60 n61 1.036666666667e+01
+R62 n61 n62 1.036666666667e+01
+R63 n62 n63 1.036666666667e+01
+R64 n63 n64 1.036666666667e+01
+R65 n64 n65 1.036666666667e+01
+R66 n65 n66 1.036666666667e+01
+R67 n66 n67 1.036666666667e+01
+R68 n67 n68 1.036666666667e+01
+R69 n68 n69 1.036666666667e+01
+R70 n69 n70 1.036666666667e+01
+R71 n70 n71 1.036666666667e+01
+R72 n71 n72 1.036666666667e+01
+R73 n72 n73 1.036666666667e+01
+R74 n73 n74 1.036666666667e+01
+R75 n74 n75 1.036666666667e+01
+R76 n75 n76 1.036666666667e+01
+R77 n76 n77 1.036666666667e+01
+R78 n77 n78 1.036666666667e+01
+R79 n78 n79 1.036666666667e+01
+R80 n79 far1 1.036666666667e+01
 R81 n50 n80 1.035e+01
 R82 n80 n81 1.035e+01
 R83 n81 n82 1.035e+01

@@ -1,0 +1,100 @@
+from pathlib import Path
+
+from neroma import characterise, liberty, measure, testbench
+from neroma.parasitics import spice
+from neroma.stage import (METHODS, NO_FIGURES, RAMP_START, RECEIVER_LOAD, STEP, Bench, ReferenceFailed, input_crossing,
+                          play, prepare, window)
+
+# deck nodes of the aggressor's and the victim's ports, in the bus's port order
+NODES = ("adrv", "arcv", "vdrv", "vrcv")
+# a victim far end further than this share of the supply from its rail before the aggressor moves is not quiet
+QUIET = 0.01
+
+
+def roles(network):
+    """(aggressor far-end port, victim far-end port) of a two-wire bus, or an error naming what it holds."""
+    groups = network.groups
+    if [len(group) for group in groups] != [2, 2]:
+        raise ReferenceFailed(f"{network.name}: the bus bench takes two nets of a driver and a receiver each, "
+                              f"not nets of {'+'.join(str(len(group)) for group in groups)} ports")
+    return groups[0][1], groups[1][1]
+
+
+def quiet_input(kit, case):
+    """The victim driver's input level that holds the victim's far end at its quiet rail."""
+    vdd = kit.supply(case.corner)
+    high = characterise.output_rising(kit, case.driver, True) == (case.victim == "high")
+    return vdd if high else 0.0
+
+
+def rail(kit, case):
+    if case.victim not in ("low", "high"):
+        raise ValueError(f"{case.key}: victim state {case.victim!r}, expected low or high")
+    return kit.supply(case.corner) if case.victim == "high" else 0.0
+
+
+def deck(kit, case, network, model, stop, thresholds, built=None, measures=()):
+    """The bus deck of the full net (model "full") or of a model played back, and the input ramp's 0 to 100 %
+    time."""
+    vdd = kit.supply(case.corner)
+    driver, receiver = kit.cell(case.driver), kit.cell(case.receiver)
+    ramp = thresholds.ramp(case.slew, case.rising)
+    if model == "full":
+        net_name, net_text = network.name, spice.write(network)
+    else:
+        net_name, net_text = built.name, built.text
+    receivers = [{"instance": kit.instance(f"r{k}", case.receiver, {receiver.input: node, receiver.output: f"out{k}"}),
+                  "output": f"out{k}"} for k, node in enumerate(NODES[1::2], 1)]
+    return testbench.render("bus.sp.j2",
+        title=f"{case.key} {model}", header=kit.header(case.corner), start_level=0 if case.rising else vdd,
+        end_level=vdd if case.rising else 0, ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
+        quiet_level=quiet_input(kit, case),
+        aggressor=kit.instance("agg", case.driver, {driver.input: "in", driver.output: NODES[0]}),
+        victim=kit.instance("vic", case.driver, {driver.input: "quiet", driver.output: NODES[2]}),
+        ports=NODES, net_name=net_name, receivers=receivers, receiver_load=RECEIVER_LOAD, net_text=net_text,
+        saved=[f"v({node})" for node in NODES], measures=list(measures), step=STEP, stop=stop), ramp
+
+
+def figures(kit, case, vectors, thresholds, network):
+    """The aggressor far end's delay, wire delay and slew, and the victim far end's glitch, keyed by port."""
+    aggressor, victim = roles(network)
+    out_rising = characterise.output_rising(kit, case.driver, case.rising)
+    vdd = kit.supply(case.corner)
+    levels = thresholds.levels(vdd, case.rising, out_rising)
+    time = vectors["time"]
+    start = input_crossing(thresholds.ramp(case.slew, case.rising), levels["input"] / vdd, case.rising)
+    leaving = measure.crossing(time, vectors["v(adrv)"], levels["output"], out_rising, start)
+    far = vectors["v(arcv)"]
+    arrival = measure.crossing(time, far, levels["output"], out_rising, start)
+    switching = dict(NO_FIGURES, delay=arrival - start, wire_delay=arrival - leaving,
+                     slew=measure.slew(time, far, levels["lower"], levels["upper"], out_rising, start,
+                                       thresholds.slew_derate_from_library))
+    quiet = dict(NO_FIGURES, glitch=measure.glitch(time, vectors["v(vrcv)"], rail(kit, case)))
+    return {aggressor: switching, victim: quiet}
+
+
+def run_case(kit, case, folder, keep=False, methods=METHODS):
+    """The full coupled net, then each model, all in the same window. Returns the aggressor's and the victim's
+    row for every model.
+
+    The runs are bounded as the stage's are. The victim far end must sit at its rail before the aggressor moves,
+    since the glitch is measured from the rail.
+    """
+    prepared = prepare(case.kit, case.net, case.variant)
+    network = prepared.network
+    aggressor, victim = roles(network)
+    thresholds = liberty.thresholds(kit.liberty(case.corner))
+    level = rail(kit, case)
+
+    def check(result):
+        start = float(result.vectors["v(vrcv)"][0])
+        if abs(start - level) > QUIET * kit.supply(case.corner):
+            raise ReferenceFailed(f"the victim's far end starts at {start:.4g} V, not at its {case.victim} rail of "
+                                  f"{level:.4g} V, in {result.folder}")
+
+    bench = Bench(lambda model, stop, built=None: deck(kit, case, network, model, stop, thresholds, built)[0],
+                  lambda vectors: figures(kit, case, vectors, thresholds, network),
+                  {aggressor: "aggressor", victim: "victim"}, list(NODES), check)
+    _, ramp = deck(kit, case, network, "full", 1e-9, thresholds)
+    stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
+    return play(kit, case, prepared, bench, stop, folder, keep, methods)

@@ -4,11 +4,13 @@ Neroma reads the parasitic network of an on-chip net, stamps it into the MNA mat
 Section II, equation (2)), and builds four reduced models of it: Elmore, AWE/Padé per entry, block Arnoldi and PRIMA.
 Each model gets its passivity record, is written as a SPICE subcircuit, and is played back in ngspice between
 transistor-level kit cells beside the full net. The figure of merit is the measured error of each model's far-end
-delay and slew against the full net on real extracted wires, drivers and corners. PRIMA's errors are gated by signoff,
+delay and slew, and of a quiet victim's glitch on a coupled bus, against the full net on real extracted wires, drivers
+and corners. PRIMA's errors are gated by signoff,
 and the other methods' errors are reported as findings.
 
 This release covers two kits, sky130A and ihp-sg13g2, each at three device corners paired with Magic's wire RC
-variants, the routed nets of the `gcd` design on both kits, and the PRIMA paper's 40-section lossy line. Everything
+variants, a coupled two-bit bus on both kits, the routed nets of the `gcd` design on both kits, and the PRIMA paper's
+40-section lossy line. Everything
 else that the requirements ask for is listed in `signoff/pending`, which CI prints on every run.
 
 ## Commands
@@ -29,7 +31,9 @@ Python refuses pip installs into itself. Python's `venv` module is needed (Debia
 
 `build/venv/bin/neroma model NET.spice --out MODEL.sp` prints what the reader kept, the order search, the delivered
 model and its passivity record, and writes the subcircuit. `--method arnoldi`, `--method awe` and `--method elmore`
-(with `--pin-capacitance` in farads) write the other models instead. It exits with 2 on a netlist that can't be read, with 1
+(with `--pin-capacitance` in farads) write the other models instead. A netlist of several nets, such as the bus, names
+the ports of each net in turn with `--nets` (`--nets 2,2` for `bus2_m2`), since its nets have no resistor path between
+them. It exits with 2 on a netlist that can't be read, with 1
 when no model can be delivered or the passivity record fails (the model is still written), and with 0 otherwise.
 
 ## Sign-off
@@ -37,15 +41,20 @@ when no model can be delivered or the passivity record fails (the model is still
 The project needs the `signoff` command, installed and tested on the machine. It is the project's sign-off, and
 only a last line of `SIGNOFF PASS` is signed off. There is one configuration per kit, `signoff/neroma_sky130.toml`
 (corners tt, ss and ff) and `signoff/neroma_sg13g2.toml` (typ, slow and fast). Each includes the specification's
-locked limits of its kit (`signoff/neroma_sky130.limits.toml`, `signoff/neroma_sg13g2.limits.toml`) and runs two
+locked limits of its kit (`signoff/neroma_sky130.limits.toml`, `signoff/neroma_sg13g2.limits.toml`) and runs three
 benches at each corner, with the device models and cell netlists that signoff hands them:
 
 | Bench | Command | Printed figures | Bound |
 |---|---|---|---|
 | `single` | `python -m neroma bench single --kit KIT` | `prima_delay_share`, `prima_slew_share` for every gated case | 1.0 |
+| `bus` | `python -m neroma bench bus --kit KIT` | `prima_delay_share`, `prima_slew_share` of the aggressor and `prima_glitch_error_mv` of the victim for every gated case | 1.0, 1.0 and 10 mV |
 | `kit_tables` | `python -m neroma bench kit_tables --kit KIT` | `median_error_pct` of the three cells against their own Liberty tables | 25 % |
 
-A share is |model − full| / max(0.05·|full|, 2 ps). The `single` bench plays back PRIMA alone. CI runs both
+A share is |model − full| / max(0.05·|full|, 2 ps), and the glitch error is |model − full| of the victim's glitch
+in mV, one bound for both kits. The `single` and `bus` benches play back PRIMA alone. The bus rows
+(`bus_prima_delay`, `bus_prima_slew`, `bus_prima_glitch`) stand in each configuration file until the specification
+locks them in the limits file, and `prima_glitch_error_mv` is listed under the bench's `as_printed`, because signoff
+would otherwise take a small value in mV for one printed without its unit prefix. CI runs both
 configurations whole and fails unless each ends with `SIGNOFF PASS`. Two planted faults are `[[fault]]` entries of
 both configurations, each a patch under `tests/faults/` that signoff applies to a copy:
 
@@ -86,6 +95,7 @@ high-capacitance wires and the fast ones the low ones. The delivered order and e
 | Passivity record | `neroma/passivity.py` |
 | Pole-residue subcircuit | `neroma/realise.py` |
 | Stage deck, ngspice runs and measurement | `neroma/testbench/`, `neroma/ngspice.py`, `neroma/measure.py`, `neroma/stage.py` |
+| Bus deck and its figures | `neroma/testbench/bus.sp.j2`, `neroma/bus.py` |
 | Liberty header and tables | `neroma/liberty.py` |
 | Lumped-load runs, pin capacitance and `kit_tables` | `neroma/characterise.py` |
 | Study and open items | `neroma/study.py`, `neroma/pending.py` |
@@ -130,13 +140,15 @@ with ngspice's message.
 
 | Method | Model | Order | Passivity record |
 |---|---|---|---|
-| Elmore | the net's total capacitance plus the receivers' pin capacitances on the driver port, each receiver port driven by a VCVS after an RC stage of its Elmore delay T_D | one pole per receiver | poles, and Re Y of the driver port only, since the receiver ports are controlled sources |
+| Elmore | the net's total capacitance plus the receivers' pin capacitances on the driver port, each receiver port driven by a VCVS after an RC stage of its Elmore delay T_D | one pole per receiver | poles, and Re Y of the driver ports only, since the receiver ports are controlled sources |
 | AWE/Padé | each entry Yᵢⱼ on its own: q poles fitted to (Yᵢⱼ − m0)/s from m1 … m2q, with m0 added back as a direct term | the highest of 1 to 5 poles per entry at which every entry's Hankel condition is at most 1e14 | poles, E and the Re Y sweep (no pencil) |
 | block Arnoldi | Ŷ(s) = LᵀX(I − sH)⁻¹XᵀR with the Hessenberg H of the loop | PRIMA's delivered order | poles, E and the Re Y sweep (no congruence form) |
 | PRIMA | congruence of G, C, B and L with the Krylov basis X | delivered order | every check |
 
 T_D is −m1 of the voltage transfer from the driven driver port to each open receiver port, loaded by the receiver's
-pin capacitance, with coupling capacitors grounded at full value. The pin capacitance is Neroma's own measurement of
+pin capacitance, with coupling capacitors grounded at full value. On the bus each wire is a net of its own, with its
+own lumped load on its driver port and its far end following that port, so the Elmore model has no path from the
+aggressor to the victim and its glitch is zero by construction. The pin capacitance is Neroma's own measurement of
 each receiver cell at each corner: the charge that an ideal 50 ps rail-to-rail ramp delivers into the input pin, with
 the output loaded by 5 fF, over the swing, rising and falling runs averaged. No Liberty value enters it.
 
@@ -150,15 +162,21 @@ with a 50 ps input slew, at the kit's three corners: 72 cases per kit, each with
 Its routed part adds the 13 routed nets of each kit (see Routed nets), driven by the kit's buffer
 (`sky130_fd_sc_hd__buf_2`, `sg13g2_buf_4`) into the same receiver on every sink, rising and falling, at the typical
 corner: 26 more cases per kit. PRIMA's shares on the routed nets are gated by the `single` bench like those of the drawn
-nets. Elmore, AWE and block Arnoldi are not gated there, and their misses and failed records are findings.
+nets. Elmore, AWE and block Arnoldi are not gated there, and their misses and failed records are findings. The bus
+part runs `bus2_m2` (see Coupled bus) with each of the three cells driving both wires, the aggressor rising and
+falling, once with the victim held low and once held high, at the kit's three corners: 12 cases per corner and 36 per
+kit.
 
-The study report (`build/study/RUN/report.md`) opens with both kits side by side, for the drawn nets and for the routed
-nets apart: the worst share of each method per corner and one histogram of delay and slew shares per method and kit,
-all on the same logarithmic bins. It then gives
+The study report (`build/study/RUN/report.md`) opens with both kits side by side, for the drawn nets, the bus and the
+routed nets apart: the worst share of each method per corner and one histogram of delay and slew shares per method and
+kit, all on the same logarithmic bins, and for the bus also the worst glitch error and one glitch histogram per method
+and kit. It then gives
 the `kit_tables` medians of every kit and corner, signed and absolute, from the study's own runs of the bench's
 points. Each kit's own part gives the orders per net and variant, then for the drawn and the routed nets apart the worst share
 per corner with the case and run folder, the Elmore, AWE and block Arnoldi misses as findings, and how many nets of
-each method pass their passivity record. It then gives the states and element cards of every model beside its worst
+each method pass their passivity record. For the bus it gives the worst glitch error of each method per corner, the
+worst glitch case of each method with its run folder, and as findings Elmore's zero glitch, every method's glitch
+misses and the aggressor delay shares. It then gives the states and element cards of every model beside its worst
 shares (also the `states` and `cards` columns of `results.csv`), AWE's conditions at every order, the measured pin
 capacitances and drive resistances, the runs without a value or stopped early, and the passivity record of every
 model. The last sections are the comparison
@@ -181,6 +199,43 @@ before the stop, and one stopped past twice the supply has none. Either way its 
 stand in `results.csv` as the model's outcome. A reference run that is stopped before its far ends cross, or that
 passes twice the supply, stops the bench. A process ended by a signal is named in plain words, such as the file-size
 limit with its byte count.
+
+## Coupled bus
+
+`bus2_m2` is two 1000 µm metal-2 wires at the kit's minimum width and spacing, drawn in one Magic cell so that their
+coupling is extracted together (`neroma/layout/README.md`, Coupled bus). The first wire is the aggressor and the
+second the victim, and the ports are, in order:
+
+| Port | Pin in the bus deck |
+|---|---|
+| `agg_near` | aggressor driver output |
+| `agg_far` | aggressor receiver input |
+| `vic_near` | victim driver output |
+| `vic_far` | victim receiver input |
+
+| Kit | R per wire (Ω) | C to substrate per wire (fF) | Coupling (fF) | Spacing |
+|---|---|---|---|---|
+| sky130A | 893 / 1036 / 750 | 41.4 / 51.3 / 35.4 | 113.6 / 143.6 / 134.3 | 0.14 µm (met2.2) |
+| ihp-sg13g2 | 440 / 515 / 365 | 40.1 / 44.0 / 36.3 | 227.7 / 251.7 / 203.6 | 0.21 µm (M2.b) |
+
+Values are nominal / `hrhc` / `lrlc`, as Magic 8.3.629 wrote them. Each coupling is within 2.2 % of the hand estimate
+from the kit's own sidewall rule for metal 2, which a test holds within 25 %.
+
+The bus deck (`neroma/testbench/bus.sp.j2`) has a driver cell on each near end and a receiver cell on each far end,
+each receiver loaded by 5 fF. The aggressor's driver input is the ramp of the stage deck. The victim's driver is the
+same cell with its input held at the level that puts the victim's far end at its quiet rail, so the victim is held by
+a transistor and not by a rail. Each case runs the aggressor rising and falling with the victim low and with it high.
+The aggressor's far end gives the delay, wire delay and slew as a single net's receiver does, and the victim's far end
+gives the glitch: the largest excursion of the pin from its quiet rail over the whole run, signed (v − rail at that
+point) and written in mV. The victim has no delay or slew, because it never switches, and each figure is a row of its
+own with the role `aggressor` or `victim` in `results.csv`. A reference run whose victim far end starts more than 1 %
+of the supply from its rail stops the bench, since its glitch would not be measured from the rail.
+
+Every method plays back on the bus: PRIMA and block Arnoldi as four-port models, AWE per entry of the 4 × 4
+admittance, and Elmore with its coupling grounded. `results.csv` carries `glitch_mv`, `full_glitch_mv` and
+`glitch_error_mv` on the victim's rows. The glitch measurement is tested against ngspice's own `.meas` of the maximum and
+minimum of the victim's far end in the same run, and against the hand calculation of a victim coupled by Cc to an
+ideal ramp of slope k and held by R to its rail, whose peak is R·Cc·k·(1 − exp(−t_r/τ)) with τ = R(Cc + Cg).
 
 ## The paper's lossy line
 
@@ -205,7 +260,8 @@ The nets are drawn and extracted with Magic from the recipes in `neroma/layout/K
 under `tests/cases/nets/KIT/`, one per variant (`NET.spice` for nominal, `NET.hrhc.spice`, `NET.lrlc.spice`). Each
 netlist says its extraction style and variant on its first lines, and the stage refuses a netlist whose header names
 another variant than the corner asks for. Magic's `extresist` gave no distributed network on these wires, so each
-straight piece is extracted on its own and divided into π sections of at most 10 µm (`neroma/layout/README.md`).
+straight piece is extracted on its own, the two wires of the bus together in one cell, and divided into π sections of
+at most 10 µm (`neroma/layout/README.md`).
 
 | Net | sky130A | ihp-sg13g2 | Ports |
 |---|---|---|---|
@@ -213,6 +269,7 @@ straight piece is extracted on its own and divided into π sections of at most 1
 | `long_m2` | 1000 µm of met2, 0.14 µm wide | 1000 µm of Metal2, 0.20 µm wide | 2 |
 | `fork_m2` | 500 µm met2 trunk with branches of 300 µm and 600 µm | the same tree in Metal2 | 3 |
 | `top_long` | 2000 µm of met4, 0.30 µm wide | 2000 µm of TopMetal1, 1.64 µm wide | 2 |
+| `bus2_m2` | two 1000 µm met2 wires, 0.14 µm wide at 0.14 µm spacing | two 1000 µm Metal2 wires, 0.20 µm wide at 0.21 µm spacing | 4 |
 
 R and C are the totals that Magic wrote (each netlist's header), given as nominal / `hrhc` / `lrlc`. Each piece's
 resistance is held against the kit's sheet resistance of that variant, read from its Magic technology file, times
