@@ -20,6 +20,14 @@ def roles(network):
     return groups[0][1], groups[1][1]
 
 
+def quiet(wave, level, vdd, state, folder):
+    """Stops unless the victim's far end starts within QUIET of the supply from its rail."""
+    start = float(wave[0]) if len(wave) else float("nan")
+    if not abs(start - level) <= QUIET * vdd:
+        raise ReferenceFailed(f"the victim's far end starts at {start:.4g} V, not at its {state} rail of "
+                              f"{level:.4g} V, in {folder}")
+
+
 def quiet_input(kit, case):
     """The victim driver's input level that holds the victim's far end at its quiet rail."""
     vdd = kit.supply(case.corner)
@@ -87,10 +95,7 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
     level = rail(kit, case)
 
     def check(result):
-        start = float(result.vectors["v(vrcv)"][0])
-        if abs(start - level) > QUIET * kit.supply(case.corner):
-            raise ReferenceFailed(f"the victim's far end starts at {start:.4g} V, not at its {case.victim} rail of "
-                                  f"{level:.4g} V, in {result.folder}")
+        quiet(result.vectors["v(vrcv)"], level, kit.supply(case.corner), case.victim, result.folder)
 
     bench = Bench(lambda model, stop, built=None: deck(kit, case, network, model, stop, thresholds, built)[0],
                   lambda vectors: figures(kit, case, vectors, thresholds, network),

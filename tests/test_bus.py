@@ -312,7 +312,10 @@ def test_bus_glitch_matches_ngspice_own_measurement_of_the_same_run(tmp_path, vi
     case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim=victim)
     network = stage.prepare("sky130A", "bus2_m2").network
     thresholds = liberty.thresholds(KIT.liberty("tt"))
-    measures = [".meas tran vmax max v(vrcv)", ".meas tran vmin min v(vrcv)"]
+    # sky130A thresholds: 50 % delay, 20 % and 80 % slew
+    measures = [".meas tran vmax max v(vrcv)", ".meas tran vmin min v(vrcv)",
+                ".meas tran arrival when v(arcv)=0.9 rise=1", ".meas tran lower when v(arcv)=0.36 rise=1",
+                ".meas tran upper when v(arcv)=1.44 rise=1"]
     deck, _ = bus.deck(KIT, case, network, "full", 3e-9, thresholds, measures=measures)
     # ngspice measures nothing in batch mode with a raw file named, so the run is the bench's own, under its
     # control block
@@ -320,14 +323,22 @@ def test_bus_glitch_matches_ngspice_own_measurement_of_the_same_run(tmp_path, vi
     assert run.ok, run.message
     log = (tmp_path / "run.log").read_text()
     said = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE).group(1))
-            for name in ("vmax", "vmin")}
+            for name in ("vmax", "vmin", "arrival", "lower", "upper")}
     level = bus.rail(KIT, case)
     excursions = [said["vmax"] - level, said["vmin"] - level]
     expected = max(excursions, key=abs)
-    found = bus.figures(KIT, case, run.vectors, thresholds, network)["vic_far"]["glitch"]
+    figures = bus.figures(KIT, case, run.vectors, thresholds, network)
+    found = figures["vic_far"]["glitch"]
     assert found == pytest.approx(expected, rel=1e-6, abs=1e-6)
     # a rising aggressor lifts the victim, above ground and above the supply alike
     assert found > 0.05
+
+    # the aggressor's far end against ngspice's crossings, the input crossing being the ideal ramp's
+    start = stage.input_crossing(thresholds.ramp(case.slew, True), 0.5, True)
+    assert thresholds.slew_derate_from_library == 1.0
+    assert figures["agg_far"]["delay"] == pytest.approx(said["arrival"] - start, rel=1e-3)
+    assert figures["agg_far"]["slew"] == pytest.approx(said["upper"] - said["lower"], rel=1e-3)
+    assert math.isnan(figures["agg_far"]["glitch"]) and math.isnan(figures["vic_far"]["delay"])
 
 
 @pytest.mark.ngspice
@@ -339,3 +350,18 @@ def test_a_victim_that_is_not_at_its_rail_stops_the_bench(monkeypatch, tmp_path)
     case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim="low")
     with pytest.raises(stage.ReferenceFailed, match=r"victim's far end starts at 1\.8 V, not at its low rail of 0 V"):
         bus.run_case(KIT, case, tmp_path, methods=())
+
+
+@pytest.mark.parametrize("start, level, passes", [(0.0179, 0.0, True), (0.0181, 0.0, False), (1.7821, 1.8, True),
+                                                  (1.7819, 1.8, False), (-0.0181, 0.0, False), (math.nan, 0.0, False)])
+def test_victim_quiet_within_one_percent_of_the_supply(start, level, passes):
+    if passes:
+        bus.quiet(np.array([start, 0.5]), level, 1.8, "low", "run")
+    else:
+        with pytest.raises(stage.ReferenceFailed, match="victim's far end starts at"):
+            bus.quiet(np.array([start, 0.5]), level, 1.8, "low", "run")
+
+
+def test_a_victim_with_no_sample_is_not_quiet():
+    with pytest.raises(stage.ReferenceFailed, match="starts at nan V"):
+        bus.quiet(np.array([]), 0.0, 1.8, "low", "run")

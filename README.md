@@ -227,7 +227,9 @@ same cell with its input held at the level that puts the victim's far end at its
 a transistor and not by a rail. Each case runs the aggressor rising and falling with the victim low and with it high.
 The aggressor's far end gives the delay, wire delay and slew as a single net's receiver does, and the victim's far end
 gives the glitch: the largest excursion of the pin from its quiet rail over the whole run, signed (v − rail at that
-point) and written in mV. The victim has no delay or slew, because it never switches, and each figure is a row of its
+point) and written in mV. A run stopped by the raw-file budget is judged up to its stop, which falls at the same point
+count for the full net and every model (on sky130A at ss with `nand3_1` driving, at 24.9 ns of a 35.1 ns window, in
+the CI run of commit bc09da2). The victim has no delay or slew, because it never switches, and each figure is a row of its
 own with the role `aggressor` or `victim` in `results.csv`. A reference run whose victim far end starts more than 1 %
 of the supply from its rail stops the bench, since its glitch would not be measured from the rail.
 
