@@ -202,7 +202,7 @@ def _bus_findings(rows):
     quiet, moving = victims(rows), switching(rows)
     elmore = [row for row in quiet if row["model"] == "elmore"]
     if elmore:
-        held = [row for row in elmore if row["glitch_mv"] == row["glitch_mv"]]
+        held = [row for row in elmore if not math.isnan(row["glitch_mv"])]
         largest = max((abs(row["glitch_mv"]) for row in held), default=math.nan)
         full = max((abs(row["full_glitch_mv"]) for row in elmore), default=math.nan)
         lines.append(f"* elmore glitch: Elmore grounds the coupling, so its victim far end has no path from the "

@@ -134,9 +134,8 @@ def sink_keys(case):
     return list(sink_roles(case))
 
 
-# figures that a bench prints of a PRIMA row, by the row's role
-PRINTED = {"receiver": ("delay_share", "slew_share"), "aggressor": ("delay_share", "slew_share"),
-           "victim": ("glitch_error_mv",)}
+# figures that a bench prints of a PRIMA row, those that its role is bounded on
+PRINTED = {role: tuple(bounds) for role, bounds in pending.BOUNDS.items()}
 
 
 def _bench(name, kit_name, buses, out=None, corner=None, jobs=None, folder=None):
@@ -157,13 +156,13 @@ def _bench(name, kit_name, buses, out=None, corner=None, jobs=None, folder=None)
     results = stage.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
                             folder / "runs", jobs, methods=("prima",))
     write_results(results, folder / f"{name}.csv")
-    printed = {}
+    printed = set()
     for result in results:
         if result["model"] == "prima" and result["key"] in gated:
             for column in PRINTED[gated[result["key"]]]:
                 print(f"prima_{column} = {result[column]:.6g}", file=out)
-            printed[result["key"]] = gated[result["key"]]
-    for key in sorted(set(gated) - set(printed)):
+            printed.add(result["key"])
+    for key in sorted(set(gated) - printed):
         print(f"neroma: {key} has no PRIMA model and no miss: row", file=sys.stderr)
         for column in PRINTED[gated[key]]:
             print(f"prima_{column} = nan", file=out)

@@ -98,7 +98,6 @@ def test_nets_share_out_the_ports_driver_first():
     assert network.groups == [["a_near", "a_far"], ["v_near", "v_far"]]
     assert network.drivers == ["a_near", "v_near"]
     assert network.receivers == ["a_far", "v_far"]
-    assert network.driver_of("v_far") == "v_near"
 
 
 def test_a_bus_read_as_one_net_names_the_ports_without_a_path():

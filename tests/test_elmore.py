@@ -32,12 +32,12 @@ def test_coupling_is_grounded_at_full_value():
     found = elmore.delays(tree(coupling=1 * FEMTO))
     assert found["s1"] == pytest.approx(100 * 8e-15 + 200 * 3e-15, rel=1e-12, abs=0)
     assert found["s2"] == pytest.approx(100 * 8e-15 + 300 * 4e-15, rel=1e-12, abs=0)
-    assert elmore.model(tree(coupling=1 * FEMTO), {"s1": 0.0, "s2": 0.0}).capacitance == pytest.approx(8e-15, rel=1e-6, abs=0)
+    assert elmore.model(tree(coupling=1 * FEMTO), {"s1": 0.0, "s2": 0.0}).loads["d"] == pytest.approx(8e-15, rel=1e-6, abs=0)
 
 
 def test_driver_port_carries_the_net_and_the_pins():
     built = elmore.model(tree(), {"s1": 0.5 * FEMTO, "s2": 0.25 * FEMTO})
-    assert built.capacitance == pytest.approx(6.75e-15, rel=1e-12, abs=0)
+    assert built.loads["d"] == pytest.approx(6.75e-15, rel=1e-12, abs=0)
     assert built.order == 2
     assert sorted(built.poles.real) == pytest.approx(sorted(-1 / value for value in built.delays.values()), rel=1e-6, abs=0)
 
@@ -80,4 +80,4 @@ def test_subcircuit_step_response_in_ngspice(tmp_path):
         crossed = time[np.flatnonzero(wave >= level)[0]]
         assert crossed == pytest.approx(built.delays[port] + 1e-15, rel=0.02, abs=0)
     charge = -np.trapezoid(run.vectors["i(vd)"], time)
-    assert charge == pytest.approx(built.capacitance, rel=0.02, abs=0)
+    assert charge == pytest.approx(built.loads["d"], rel=0.02, abs=0)

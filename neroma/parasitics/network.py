@@ -72,12 +72,6 @@ class Network:
     def receivers(self):
         return [port for group in self.groups for port in group[1:]]
 
-    def driver_of(self, port):
-        for group in self.groups:
-            if port in group:
-                return group[0]
-        raise KeyError(port)
-
     def islands(self):
         """The node that stands for each node's conductive island (R and L paths), ground its own."""
         parent = {node: node for node in self.nodes}

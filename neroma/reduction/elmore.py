@@ -54,11 +54,6 @@ class ElmoreModel:
     method: str = "elmore"
 
     @property
-    def capacitance(self):
-        """The lumped load of the first net's driver port."""
-        return self.loads[self.ports[0]]
-
-    @property
     def order(self):
         return len(self.delays)
 
