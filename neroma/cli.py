@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from neroma import delivery, kits, pending, stage
+from neroma import delivery, kits, pending, playback, stage
 from neroma.parasitics import spice
 from neroma.parasitics.network import NetworkError
 from neroma.reduction import order
@@ -46,15 +46,15 @@ def _model(arguments):
         if arguments.pin_capacitance is None:
             print("neroma: an Elmore model needs the receivers' pin capacitance (--pin-capacitance)", file=sys.stderr)
             return 2
-        return _written(network, stage.elmore_playback(network, arguments.pin_capacitance, f"{network.name}_elmore"),
+        return _written(network, playback.elmore_model(network, arguments.pin_capacitance, f"{network.name}_elmore"),
                         arguments.out)
     found = delivery.deliver(network, q_max=arguments.q_max)
     if found.search.tried:
         print(f"{network.name}: {found.search.describe()}")
     if arguments.method == "arnoldi":
-        return _written(network, stage.arnoldi_model(found, f"{network.name}_arnoldi"), arguments.out)
+        return _written(network, playback.arnoldi_model(found, f"{network.name}_arnoldi"), arguments.out)
     if arguments.method == "awe":
-        built = stage.awe_model(found, f"{network.name}_awe")
+        built = playback.awe_model(found, f"{network.name}_awe")
         for note in built.notes:
             print(f"{network.name}: AWE {note}")
         return _written(network, built, arguments.out)

@@ -6,10 +6,11 @@ import sys
 import threading
 from pathlib import Path
 
-from neroma import characterise, delivery, kits, liberty, measure, ngspice, passivity, realise, testbench
+from neroma import characterise, delivery, kits, liberty, measure, ngspice, playback, testbench
+from neroma.playback import METHODS, cards
 from neroma.layout import extract
 from neroma.parasitics import spice
-from neroma.reduction import awe, elmore, prima
+from neroma.reduction import elmore
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUTED = Path("tests") / "fixtures" / "routed"
@@ -25,7 +26,6 @@ DOUBLINGS = 2
 SHARE_PERCENT = 0.05
 SHARE_FLOOR = 2e-12
 NO_FIGURES = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan, "glitch": math.nan}
-METHODS = ("elmore", "awe", "arnoldi", "prima")
 # nets that hold more than one net: ports of each, driver first
 BUSES = {"bus2_m2": (2, 2)}
 VICTIM_STATES = ("low", "high")
@@ -108,29 +108,6 @@ def routed_file(kit, net):
     return path
 
 
-def cards(text):
-    """Element cards of a netlist's text."""
-    return sum(1 for line in text.splitlines() if line[:1].isalpha())
-
-
-@dataclasses.dataclass
-class Playback:
-    """One model of a net as it is played back: its subcircuit text, or the reason there is none."""
-
-    method: str
-    name: str
-    text: str = ""
-    order: object = ""
-    record: object = None
-    problem: str = ""
-    notes: list = dataclasses.field(default_factory=list)
-    states: int | None = None
-
-    @property
-    def cards(self):
-        return cards(self.text) if self.text else None
-
-
 _locks = collections.defaultdict(threading.Lock)
 _locks_lock = threading.Lock()
 _made = {}
@@ -161,42 +138,8 @@ def net_models(kit, net, variant="nominal"):
 
 def _net_models(kit, net, variant):
     prepared = prepare(kit, net, variant)
-    delivered = "itself" if prepared.itself else prepared.order
-    states = (delivery.internal_states(prepared.network) if prepared.itself else
-              prepared.realised.states if prepared.realised is not None else None)
-    found = {"prima": Playback("prima", prepared.name, prepared.text, delivered if prepared.ok else "",
-                               prepared.record, prepared.problem, states=states)}
-    found["arnoldi"] = arnoldi_model(prepared, f"{net}_arnoldi")
-    found["awe"] = awe_model(prepared, f"{net}_awe")
-    return found
-
-
-def arnoldi_model(prepared, name):
-    """Block Arnoldi at the order of the PRIMA search."""
-    q = prepared.search.order
-    if q is None:
-        return Playback("arnoldi", name, problem=f"no order to build at: {prepared.problem}")
-    model = prima.block_arnoldi(prepared.system, q)
-    try:
-        realised = realise.pole_residue(model)
-    except realise.RealisationError as error:
-        return Playback("arnoldi", name, order=q, problem=str(error))
-    return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised),
-                    states=realised.states)
-
-
-def awe_model(prepared, name):
-    """AWE at its own orders, one to five poles per entry, and once more at the PRIMA order as a finding."""
-    fitted = awe.fit(prepared.system)
-    notes = [record.describe() for record in fitted.records]
-    if prepared.search.order is not None:
-        notes.append("at the PRIMA order: " + awe.attempt(prepared.system, prepared.search.order).describe())
-    if fitted.order is None:
-        return Playback("awe", name, problem=fitted.problem, notes=notes)
-    realised = fitted.realised
-    record = passivity.judge("awe", fitted.order, realised, "no pencil", "no pencil")
-    return Playback("awe", name, realise.subcircuit(realised, name), fitted.order, record, notes=notes,
-                    states=realised.states)
+    return {"prima": playback.prima_model(prepared), "arnoldi": playback.arnoldi_model(prepared, f"{net}_arnoldi"),
+            "awe": playback.awe_model(prepared, f"{net}_awe")}
 
 
 def elmore_model(kit, case, folder):
@@ -204,16 +147,9 @@ def elmore_model(kit, case, folder):
     def make():
         network = prepare(case.kit, case.net, case.variant).network
         pin = pin_capacitance(kit, case.corner, case.receiver, folder)
-        return elmore_playback(network, pin, f"{case.net}_elmore_{short(case.receiver)}_{case.corner}")
+        return playback.elmore_model(network, pin, f"{case.net}_elmore_{short(case.receiver)}_{case.corner}")
 
     return once(("elmore", case.kit, case.corner, case.net, case.receiver), make)
-
-
-def elmore_playback(network, pin, name):
-    """The Elmore model of a net with the same pin capacitance on every receiver port."""
-    built = elmore.model(network, {port: pin for port in network.receivers})
-    return Playback("elmore", name, elmore.subcircuit(built, name), built.order, passivity.check_elmore(built),
-                    states=built.order)
 
 
 def elmore_recorded(kit, corner, net, receiver):
@@ -314,7 +250,7 @@ def window(kit, case, prepared, folder, thresholds, ramp):
     return 10 * (RAMP_START + ramp + resistance * max(lumped.loads.values()) + max(lumped.delays.values()))
 
 
-def playback(kit, case, method, folder):
+def model_of(kit, case, method, folder):
     if method == "elmore":
         return elmore_model(kit, case, folder)
     return net_models(case.kit, case.net, case.variant)[method]
@@ -389,7 +325,7 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
 
     # models, a failed or silent run being that model's outcome
     for method in methods:
-        model = playback(kit, case, method, shared)
+        model = model_of(kit, case, method, shared)
         size = {"states": model.states, "cards": model.cards}
         if not model.text:
             rows += [_row(case, model.order, method, port, NO_FIGURES, full[port], stop, model.problem, "", None,

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from neroma import kits, liberty, ngspice, stage
+from neroma import kits, liberty, ngspice, playback, stage
 
 KIT = kits.load("sky130A")
 BUF, NAND = "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1"
@@ -278,7 +278,7 @@ def test_an_unstable_model_is_played_back_and_reported_as_measured(monkeypatch, 
                                    np.array([1e9 + 0j]), np.array([[1e9, -1e9]]), np.array([[1e-3, -1e-3]]))
     text = realise.subcircuit(unstable, "unstable")
     monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage, "playback", lambda kit, case, method, folder: stage.Playback("awe", "unstable", text, 1))
+    monkeypatch.setattr(stage, "model_of", lambda kit, case, method, folder: playback.Playback("awe", "unstable", text, 1))
     rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
     model = rows[-1]
     assert model["model"] == "awe" and model["folder"].endswith("awe")
@@ -290,7 +290,7 @@ def test_an_unstable_model_is_played_back_and_reported_as_measured(monkeypatch, 
 def test_each_method_plays_its_own_model(tmp_path):
     case = _case("long_m2")
     for method in stage.METHODS:
-        model = stage.playback(KIT, case, method, tmp_path)
+        model = stage.model_of(KIT, case, method, tmp_path)
         assert model.method == method and model.name.startswith(f"long_m2_{method}")
         assert model.text.startswith(f".subckt {model.name} ")
 
@@ -328,8 +328,8 @@ def test_method_without_a_model_is_nan_with_its_problem(monkeypatch, tmp_path):
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     run, _ = _flat_run(0.5e-9)
     monkeypatch.setattr(stage.ngspice, "run", run)
-    monkeypatch.setattr(stage, "playback",
-                        lambda kit, case, method, folder: stage.Playback("awe", "none", problem="no order fits"))
+    monkeypatch.setattr(stage, "model_of",
+                        lambda kit, case, method, folder: playback.Playback("awe", "none", problem="no order fits"))
     rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
     assert [row["model"] for row in rows] == ["full", "awe"]
     assert math.isnan(rows[1]["slew_share"]) and rows[1]["message"] == "no order fits" and rows[1]["folder"] == ""
