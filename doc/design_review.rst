@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had only the requirements and the architecture.
 Each finding below was worked on a concrete case and the architecture was fixed. A second reading of the architecture
-added cases 12 and 13, and a review of the changes that followed added cases 14 to 18. The last column names the test or run of this project that
-covers each case, or says that the part is not built yet, in which case the case stands on ``signoff/pending`` with
+added cases 12 and 13, and a review of the changes that followed added cases 14 to 18. A review of the parts planned
+for SPEF, OpenSTA, timed paths and routed blocks added cases 19 to 23. The last column names the test or run of this
+project that covers each case, or says that the part is not built yet, in which case the case stands on ``signoff/pending`` with
 the part.
 
 .. list-table::
@@ -177,6 +178,52 @@ the part.
        (``tests/test_bus.py::test_a_victim_row_is_judged_on_its_glitch_alone``,
        ``test_worst_glitch_counts_a_missing_value_first_or_last``), and the ``bus`` bench prints each role's figures
        (``test_bus_bench_prints_each_figure_by_role``).
+   * - 19
+     - One OpenSTA process for every calculator loses every figure of a stage, because ``report_dcalc`` under
+       ``ccs_ceff`` ends in a segmentation fault on ``buf_2`` and on ``sg13g2_buf_4``. ``prima`` and ``ccs_ceff``
+       fall back to ``dmp_ceff_elmore`` with no message, since neither kit has current-source tables. A SPEF node
+       named ``w:n1`` draws a warning per node, and ``arnoldi`` then crashes.
+     - serious
+     - One OpenSTA process per calculator, the fallback decided from the Liberty and named, and internal nodes
+       written as ``NET:k``.
+     - The node names: ``tests/test_spef.py::test_written_spef_reads_back_the_same`` (internal nodes ``NET:k``) and
+       ``tests/test_sta.py::test_colon_node_name`` (a ``w:n1`` node draws a warning that names the file and fails
+       the check). The calculators are not built yet (``todo:opensta``).
+   * - 20
+     - With only the played-back net in the SPEF, ``report_parasitic_annotation -report_unannotated`` finds the
+       input port and each receiver output unannotated, and ``report_annotated_delay`` counts SDF arcs, so it
+       shows 0 of 5.
+     - moderate
+     - The SPEF also holds the input net and each receiver's output net with its 5 fF as a ``*CAP``, and
+       ``report_annotated_delay`` is dropped.
+     - ``tests/test_sta.py::test_written_stage_is_clean`` (a stage of each kit and the sky130A bus, no unannotated
+       driver), ``test_missing_output_net`` (an output net taken out is found) and
+       ``tests/test_spef.py::test_stage_spef_holds_every_driver_net``.
+   * - 21
+     - ``report_checks -path_delay max -from [get_ports in] -to [get_pins rcv/A]`` prints "No paths found." with
+       exit status 0, because a cell input is no endpoint and the design has no clock.
+     - moderate
+     - ``report_checks -unconstrained -rise_from … -through [get_pins LAST/A]`` and ``-fall_from``, reading the row
+       of ``LAST/A``, and "No paths found" fails the step.
+     - Not built yet (``todo:path-bench``).
+   * - 22
+     - OpenRCX lists every coupling capacitor under both nets (all 3430 in sky130hd ``gcd``). Reading two nets as
+       one network doubles the coupling, while a writer that lists it once passes its own round trip but gives
+       OpenSTA's second net no coupling.
+     - serious
+     - Each node pair is kept once on reading, and differing values are an error. Each coupling is written under
+       both nets.
+     - ``tests/test_spef.py::test_gcd_pair_keeps_each_coupling_once`` (a coupled ``gcd`` pair of each kit),
+       ``test_small_pair_reads_its_coupling_once``, ``test_differing_coupling_names_both_lines`` and
+       ``test_opensta_sees_the_coupling_of_both_nets`` (OpenSTA's wire capacitance of both written nets, each with
+       its coupling, to 1e−4).
+   * - 23
+     - A flip-flop's Q has the function ``IQ``, so the sensitising rule finds no assignment for a flip-flop receiver
+       and leaves out every clock net's sinks (43 of 519 nets in sky130hd ``gcd``, 78 of 442 in ihp-sg13g2).
+     - moderate
+     - The function rule applies to drivers only. A receiver's other inputs are held at a fixed level, with clear
+       and preset inactive.
+     - Not built yet (``todo:qualify``).
 
 The skip-orthogonalisation fault was also worked in the review. Skipping the step of the first new block against
 the first block leaves X spanning the same Krylov space, so PRIMA's matched moments survive it, while the block

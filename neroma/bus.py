@@ -99,7 +99,8 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
 
     bench = Bench(lambda model, stop, built=None: deck(kit, case, network, model, stop, thresholds, built)[0],
                   lambda vectors: figures(kit, case, vectors, thresholds, network),
-                  {aggressor: "aggressor", victim: "victim"}, list(NODES), check)
+                  {aggressor: "aggressor", victim: "victim"}, list(NODES), check, (("agg", "in"), ("vic", "quiet")),
+                  ("aggressor", "victim"))
     _, ramp = deck(kit, case, network, "full", 1e-9, thresholds)
     stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
     return play(kit, case, prepared, bench, stop, folder, keep, methods)

@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 from neroma import delivery, kits, pending, playback, stage
-from neroma.parasitics import spice
 from neroma.parasitics.network import NetworkError
 from neroma.reduction import order
 
@@ -40,7 +39,9 @@ def _nets(text):
 
 
 def _model(arguments):
-    network = spice.read(arguments.netlist, nets=arguments.nets or ())
+    from neroma import compare
+
+    network, _ = compare.read(arguments.netlist, arguments.net or (), arguments.nets or ())
     print(network.describe())
     if arguments.method == "elmore":
         if arguments.pin_capacitance is None:
@@ -93,6 +94,30 @@ def _verdict(network, record):
     return 0
 
 
+def _compare(arguments):
+    from neroma import compare
+
+    rows, path = compare.run(arguments.netlist, arguments.kit, arguments.corner, arguments.driver,
+                             arguments.receiver, arguments.net or (), arguments.nets or (), arguments.slew * 1e-12,
+                             arguments.out, arguments.jobs, arguments.keep)
+    print(compare.table(rows))
+    for message in compare.messages(rows):
+        print(f"neroma: {message}")
+    print(f"neroma: {len(rows)} rows written to {path}")
+    return 0
+
+
+def _nets_of(arguments):
+    from neroma.parasitics import spef
+
+    found = spef.load(arguments.spef)
+    for name in found.nets:
+        section = found.nets[name]
+        conn = sum(1 for _, words in section.lines if words[0] in ("*P", "*I"))
+        print(f"{name}  {conn} pins  {section.total * 1e15:.6g} fF")
+    return 0
+
+
 def _pending(arguments):
     try:
         rows = pending.read(arguments.list)
@@ -128,7 +153,7 @@ def main(argv=None):
     study.set_defaults(handler=_study)
 
     model = commands.add_parser("model", help="a reduced model of one netlist, its passivity record and subcircuit")
-    model.add_argument("netlist")
+    model.add_argument("netlist", help="a SPICE netlist of R, C and L cards, or a SPEF file")
     model.add_argument("--out")
     model.add_argument("--method", choices=["prima", "arnoldi", "awe", "elmore"], default="prima",
                        help="PRIMA at the delivered order (default), block Arnoldi at the same order, AWE at its own "
@@ -138,8 +163,32 @@ def main(argv=None):
     model.add_argument("--nets", type=_nets, metavar="COUNTS",
                        help="ports of each net in turn, driver first, where the netlist holds several nets "
                             "(a two-wire bus: 2,2)")
+    model.add_argument("--net", action="append", metavar="NAME",
+                       help="a net of a SPEF file; twice for two coupled nets read as one network")
     model.add_argument("--q-max", type=int, help=f"highest order tried (default: max({order.Q_MAX}, 4N))")
     model.set_defaults(handler=_model)
+
+    compare = commands.add_parser("compare", help="one net played back with the full network and the four models "
+                                                  "between the kit's cells, as a table and results.csv")
+    compare.add_argument("netlist", help="a SPICE netlist of R, C and L cards, or a SPEF file")
+    compare.add_argument("--kit", required=True)
+    compare.add_argument("--corner", required=True)
+    compare.add_argument("--driver", required=True, help="the driving cell (buf_2 or its full name)")
+    compare.add_argument("--receiver", required=True, help="the cell at every sink")
+    compare.add_argument("--net", action="append", metavar="NAME",
+                         help="a net of the SPEF file; twice for two coupled nets played back as a bus")
+    compare.add_argument("--nets", type=_nets, metavar="COUNTS",
+                         help="ports of each net in turn where a SPICE netlist holds two nets (a bus: 2,2)")
+    compare.add_argument("--slew", type=float, default=50.0, metavar="PS",
+                         help="input slew between the Liberty slew thresholds, in ps (default 50)")
+    compare.add_argument("--out", help="folder of results.csv and the run folders (default build/compare/NET)")
+    compare.add_argument("--jobs", type=int)
+    compare.add_argument("--keep", action="store_true", help="keep the raw files and the written SPEF")
+    compare.set_defaults(handler=_compare)
+
+    listing = commands.add_parser("nets", help="the nets of a SPEF file with their pin counts and totals")
+    listing.add_argument("spef")
+    listing.set_defaults(handler=_nets_of)
 
     check = commands.add_parser("pending", help="check signoff/pending against the CI study")
     check.add_argument("--check", action="store_true", required=True)
@@ -148,14 +197,14 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
-    from neroma import characterise, liberty, modelsets, realise, stage, study
+    from neroma import characterise, compare, liberty, modelsets, realise, stage, study
     from neroma.layout import extract
     from neroma.reduction import krylov
 
     try:
         return arguments.handler(arguments)
     except (NetworkError, kits.KitError, liberty.LibertyError, study.StudyError, extract.ExtractError,
-            modelsets.ModelSetError, FileNotFoundError) as error:
+            modelsets.ModelSetError, compare.CompareError, FileNotFoundError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 2
     except (stage.ReferenceFailed, characterise.SimulationError, realise.RealisationError,
@@ -163,6 +212,10 @@ def main(argv=None):
         # a reference run that fails leaves no figure to trust
         print(f"neroma: {error}", file=sys.stderr)
         return 1
+    except BrokenPipeError:
+        # the reader of the output, such as head, closed it
+        sys.stderr.close()
+        return 0
     except Exception as error:
         if os.environ.get("NEROMA_TRACEBACK"):
             raise

@@ -9,12 +9,14 @@ from pathlib import Path
 from neroma import characterise, delivery, kits, liberty, measure, ngspice, playback, testbench
 from neroma.playback import METHODS, cards
 from neroma.layout import extract
-from neroma.parasitics import spice
+from neroma.parasitics import spef, spice
+from neroma.sta import design
 from neroma.reduction import elmore
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUTED = Path("tests") / "fixtures" / "routed"
 ROUTED_VARIANT = "routed"
+ROUTED_SPEF = "gcd.spef"
 RAW_BUDGET = 1_000_000
 UNBOUNDED = 2.0
 # a model that needs more points than this many times the full net's in the same window is crawling
@@ -68,9 +70,7 @@ def share(model, full):
 
 
 def net_file(kit, net, variant="nominal"):
-    """The extracted netlist of a net at one extraction variant, which its header must name, or a routed net."""
-    if variant == ROUTED_VARIANT:
-        return routed_file(kit, net)
+    """The extracted netlist of a drawn net at one extraction variant, which its header must name."""
     name = extract.netlist_name(net, variant)
     for base in (ROOT, Path.cwd()):
         path = base / "tests" / "cases" / "nets" / kit / name
@@ -95,17 +95,28 @@ def routed_folder(kit):
 
 
 def routed_nets(kit):
+    """The routed nets of the sample: those whose SPICE form is committed beside the flow's SPEF."""
     found = sorted(path.stem for path in routed_folder(kit).glob("*.spice"))
     if not found:
         raise FileNotFoundError(f"no routed nets of {kit} in {routed_folder(kit)}")
     return found
 
 
-def routed_file(kit, net):
-    path = routed_folder(kit) / f"{net}.spice"
+def routed_spef(kit):
+    path = routed_folder(kit) / ROUTED_SPEF
     if not path.is_file():
-        raise FileNotFoundError(f"no routed net {net} of {kit} in {routed_folder(kit)}")
+        raise FileNotFoundError(f"no SPEF of the routed design of {kit} at {path}")
     return path
+
+
+def routed_network(kit, net):
+    """A routed net read from the flow's SPEF, named as its SPICE form is (req_msg_16_ for req_msg[16])."""
+    path = routed_spef(kit)
+    found = once(("spef", str(path)), lambda: spef.load(path))
+    names = [name for name in found.nets if spef.safe(name) == net]
+    if len(names) != 1:
+        raise FileNotFoundError(f"{path}: {len(names)} nets named {net} once their names are made safe for SPICE")
+    return spef.read(path, names, found)
 
 
 _locks = collections.defaultdict(threading.Lock)
@@ -123,11 +134,29 @@ def once(key, make):
         return _made[key]
 
 
+def network_of(kit, net, variant="nominal"):
+    """The network of a net of a kit at one extraction variant, or a routed net, once per process."""
+    def make():
+        if variant == ROUTED_VARIANT:
+            return routed_network(kit, net)
+        return spice.read(net_file(kit, net, variant), nets=BUSES.get(net, ()))
+
+    return once(("network", kit, net, variant), make)
+
+
+def provide(kit, net, variant, network):
+    """Has the runs of this process take network as the net of that kit, name and variant, as for a net that the
+    user gives."""
+    with _locks_lock:
+        known = _made.setdefault(("network", kit, net, variant), network)
+    if known is not network:
+        raise ValueError(f"{kit} net {net} ({variant}) was given twice")
+
+
 def prepare(kit, net, variant="nominal"):
     """The net of a kit at one extraction variant with its delivered PRIMA model, once per process."""
     return once(("prima", kit, net, variant),
-                lambda: delivery.deliver(spice.read(net_file(kit, net, variant), nets=BUSES.get(net, ())),
-                                         f"{net}_prima"))
+                lambda: delivery.deliver(network_of(kit, net, variant), f"{net}_prima"))
 
 
 def net_models(kit, net, variant="nominal"):
@@ -273,6 +302,9 @@ class Bench:
     roles: dict
     watched: list
     check: object = None
+    # (driver instance, design input) of each net, and each net's name, as the stage's SPEF and Verilog give them
+    drivers: tuple = (("drv", "in"),)
+    names: tuple = ()
 
 
 def run_case(kit, case, folder, keep=False, methods=METHODS):
@@ -299,6 +331,8 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
     base = Path(folder) / case.key
     shared = Path(folder) / case.kit / case.corner
     network = prepared.network
+    written = design.write(base, kit, case.driver, case.receiver, network, bench.names or [network.name],
+                           bench.drivers)
 
     # reference
     for attempt in range(DOUBLINGS + 1):
@@ -341,6 +375,9 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
             figures, message = {port: dict(NO_FIGURES) for port in bench.roles}, result.message
         rows += [_row(case, model.order, method, port, figures[port], full[port], stop, message, base / method,
                       result, size, role) for port, role in bench.roles.items()]
+    if not keep:
+        for path in written:
+            path.unlink()
     return rows
 
 

@@ -427,3 +427,29 @@ def test_bench_gates_the_routed_nets_at_the_typical_corner(monkeypatch, tmp_path
     assert sum(case.variant == stage.ROUTED_VARIANT for case in chosen) == routed
     sinks = sum(len(stage.prepare("sky130A", case.net, case.variant).network.ports) - 1 for case in chosen)
     assert len(printed) == sinks == 30 + (218 if routed else 0)
+
+
+def test_routed_net_is_read_from_the_flow_spef():
+    network = stage.network_of("sky130A", "_119___021_", "routed")
+    assert network.source.endswith("routed/sky130hd/gcd.spef")
+    assert network.name == "_119___021_" and len(network.ports) == 6
+    assert all(":" in port for port in network.ports)
+    with pytest.raises(FileNotFoundError, match="0 nets named nonet"):
+        stage.routed_network("sky130A", "nonet")
+
+
+def test_the_sample_routed_nets_are_in_the_spef():
+    for kit in ("sky130A", "ihp-sg13g2"):
+        names = {stage.spef.safe(name) for name in stage.spef.nets(stage.routed_spef(kit))}
+        assert set(stage.routed_nets(kit)) <= names
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("keep", [False, True])
+def test_stage_spef_and_netlist_are_kept_with_keep(fork, tmp_path, keep):
+    stage.run_case(KIT, fork, tmp_path, keep=keep, methods=("prima",))
+    written = sorted(path.name for path in tmp_path.rglob("stage.*"))
+    assert written == (["stage.spef", "stage.v"] if keep else [])
+    if keep:
+        back = stage.spef.read(next(tmp_path.rglob("stage.spef")), ["fork3"])
+        assert back.total_capacitance() == pytest.approx(stage.prepare("sky130A", "fork3").network.total_capacitance())

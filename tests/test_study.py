@@ -36,13 +36,16 @@ def test_routed_part_drives_every_routed_net_with_the_buffer(kit, platform, corn
     assert sorted({case.net for case in routed}) == sorted(path.stem for path in files)
     assert len(routed) == 2 * len(files)
     assert {(case.corner, case.driver) for case in routed} == {(corner, buffer)}
-    assert stage.prepare(kit, "net_1", stage.ROUTED_VARIANT).network.ports == spice.read(
+    # read from the flow's SPEF, with the pin names that the SPICE form spells with _
+    network = stage.prepare(kit, "net_1", stage.ROUTED_VARIANT).network
+    assert network.source.endswith("gcd.spef")
+    assert [stage.spef.safe(port) for port in network.ports] == spice.read(
         stage.ROOT / "tests" / "fixtures" / "routed" / platform / "net_1.spice").ports
 
 
 def test_a_routed_net_that_is_not_there_fails():
-    with pytest.raises(FileNotFoundError, match="no routed net nonet of sky130A"):
-        stage.net_file("sky130A", "nonet", stage.ROUTED_VARIANT)
+    with pytest.raises(FileNotFoundError, match="gcd.spef: 0 nets named nonet"):
+        stage.prepare("sky130A", "nonet", stage.ROUTED_VARIANT)
 
 
 def test_sample_narrowed_to_one_kit_and_corner():

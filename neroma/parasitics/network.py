@@ -18,6 +18,15 @@ class Element:
     line: int = 0
 
 
+def difference(stated, summed):
+    """How far a stated total is from the sum of the capacitors, as the summary gives it."""
+    if abs(stated - summed) <= 1e-12 * abs(summed):
+        return "equal to its capacitors"
+    if not summed:
+        return f"its capacitors {summed * 1e15:.6g} fF"
+    return f"{(stated - summed) / summed * 100:+.2g} % from its capacitors"
+
+
 @dataclasses.dataclass
 class Summary:
     """What the reader kept and what it took out of the cards as written."""
@@ -27,13 +36,17 @@ class Summary:
     zero_inductors: int = 0
     shorted: int = 0
     grounded_coupling: int = 0
+    # (net, *D_NET total, sum of its capacitors) of each net read from SPEF
+    totals: list = dataclasses.field(default_factory=list)
 
     def describe(self, network):
         kept = ", ".join(f"{len(network.of_kind(kind))} {kind}" for kind in "RCL")
         removed = [(self.zero_capacitors, "zero-valued C dropped"), (self.zero_resistors, "zero-ohm R joined"),
                    (self.zero_inductors, "zero-henry L joined"), (self.shorted, "elements across joined nodes dropped"),
                    (self.grounded_coupling, "coupling C to other nets grounded")]
-        said = "; ".join(f"{count} {what}" for count, what in removed if count)
+        said = "; ".join([f"{count} {what}" for count, what in removed if count] +
+                         [f"{net} *D_NET total {stated * 1e15:.6g} fF, {difference(stated, summed)}"
+                          for net, stated, summed in self.totals])
         return f"{network.name}: {len(network.ports)} ports, {len(network.nodes)} nodes, {kept}" + (f"; {said}" if said else "")
 
 

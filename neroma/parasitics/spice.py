@@ -7,6 +7,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)", re.I)
 UNITS = {"R": ("ohm", "ohms", ""), "C": ("f", ""), "L": ("h", "")}
 GROUNDS = {"0", "gnd", "gnd!"}
+SAFE = re.compile(r"[A-Za-z0-9_]+")
 
 
 def value(word, kind, where):
@@ -89,7 +90,7 @@ def parse(text, source="<text>", ports=None, name=None, nets=()):
         names[words[0].lower()] = number
         elements.append(Element(kind, words[0], a, b, amount, number))
     if subckt is not None and not ended:
-        raise NetworkError(f"{source}: .subckt {subckt} has no .ends")
+        raise NetworkError(f"{source}: .subckt {network.name} has no .ends")
     if not elements:
         raise NetworkError(f"{source}: no R, C or L card")
 
@@ -122,12 +123,31 @@ def read(path, ports=None, nets=()):
     return parse(text, str(path), ports, nets=nets)
 
 
+def safe_names(nodes):
+    """A SPICE name for each node: the node's own where it holds only letters, digits and _, else one with every
+    other character turned into _ and a number added where two would meet."""
+    names, taken = {}, {node.lower() for node in nodes if SAFE.fullmatch(node)}
+    for node in nodes:
+        if SAFE.fullmatch(node) or node == GROUND:
+            names[node] = node
+            continue
+        base = re.sub(r"[^A-Za-z0-9_]", "_", node)
+        name, count = base, 1
+        while name.lower() in taken or name.lower() in GROUNDS:
+            count += 1
+            name = f"{base}_{count}"
+        taken.add(name.lower())
+        names[node] = name
+    return names
+
+
 def write(network, path=None, header=()):
-    """The network as a .subckt, the form that read() and ngspice take."""
+    """The network as a .subckt, the form that read() and ngspice take, with node names that SPICE takes."""
+    names = safe_names([*network.ports, *(node for element in network.elements for node in (element.a, element.b))])
     lines = [f"* {line}" for line in header]
-    lines.append(f".subckt {network.name} {' '.join(network.ports)}")
+    lines.append(f".subckt {network.name} {' '.join(names[port] for port in network.ports)}")
     for element in network.elements:
-        lines.append(f"{element.name} {element.a} {element.b} {element.value:.12e}")
+        lines.append(f"{element.name} {names[element.a]} {names[element.b]} {element.value:.12e}")
     lines.append(f".ends {network.name}")
     text = "\n".join(lines) + "\n"
     if path:

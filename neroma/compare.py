@@ -1,0 +1,148 @@
+import dataclasses
+import math
+from pathlib import Path
+
+from neroma import kits, stage
+from neroma.parasitics import spef, spice
+from neroma.parasitics.network import NetworkError
+
+
+class CompareError(Exception):
+    pass
+
+
+def cell(kit, name):
+    """A cell of the kit by its full name or by its name without the library prefix (buf_2)."""
+    if name in kit.cells:
+        return name
+    found = [full for full in kit.cells if stage.short(full) == name]
+    if len(found) == 1:
+        return found[0]
+    raise kits.KitError(f"kit {kit.name} has no cell {name!r} (it has {', '.join(kit.cells)})")
+
+
+def pinned(kit, cells):
+    """The kit with each CELL/PIN of cells switching at that pin, and the cells' names.
+
+    The pin that the kit's description switches trades places with a side input, which is sound only where the
+    side inputs share one level (the non-controlling one of a NAND or NOR), so other cells are refused.
+    """
+    chosen, names = {}, []
+    for text in cells:
+        name, _, pin = text.partition("/")
+        name = cell(kit, name)
+        names.append(name)
+        known = kit.cell(name)
+        pin = pin or known.input
+        if pin == known.input:
+            switched = known
+        elif pin not in known.side:
+            inputs = [known.input, *known.side]
+            raise kits.KitError(f"{name} has no input pin {pin!r} (its inputs are {', '.join(inputs)})")
+        elif len(set(known.side.values())) != 1:
+            raise kits.KitError(f"{name}: its side inputs are held at different levels, so pin {pin} can't switch "
+                                f"in place of {known.input}")
+        else:
+            side = {other: level for other, level in known.side.items() if other != pin}
+            side[known.input] = known.side[pin]
+            switched = dataclasses.replace(known, input=pin, side=side)
+        if chosen.get(name, switched) != switched:
+            raise kits.KitError(f"{name} drives and receives at different pins ({chosen[name].input} and {pin}); "
+                                f"one run takes one pin of a cell")
+        chosen[name] = switched
+    return dataclasses.replace(kit, cells={**kit.cells, **chosen}), names
+
+
+def read(path, names=(), nets=()):
+    """The network of a SPICE or SPEF file, and the reader's name for it (spef or spice)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetworkError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        first = handle.readline().strip()
+    if path.suffix.lower() == ".spef" or first.startswith("*SPEF"):
+        if nets:
+            raise NetworkError(f"{path}: --nets is for a SPICE netlist; a SPEF file takes --net for each net")
+        return spef.read(path, list(names) or None), "spef"
+    if names:
+        raise NetworkError(f"{path}: --net names a net of a SPEF file, and this is a SPICE netlist")
+    return spice.read(path, nets=nets), "spice"
+
+
+def cases(kit, corner, network, variant, driver, receiver, slew):
+    """Both edges of a single net, or both edges with the victim held low and high for a bus of two nets."""
+    kit.corner(corner)
+    sizes = [len(group) for group in network.groups]
+    if len(sizes) == 1:
+        return stage.cases(kit, corner, [network.name], driver, [receiver], (slew,), variant)
+    if sizes == [2, 2]:
+        return stage.bus_cases(kit, corner, [network.name], driver, [receiver], (slew,), variant)
+    raise CompareError(f"{network.name}: compare takes one net, or two nets of a driver and one receiver each (a "
+                       f"bus), not nets of {'+'.join(map(str, sizes))} ports")
+
+
+def run(path, kit_name, corner, driver, receiver, names=(), nets=(), slew=50e-12, out=None, jobs=None, keep=False):
+    """The full net and the four models played back between the kit's cells, as rows of results.csv."""
+    from neroma import study
+
+    kit = kits.load(kit_name)
+    kit.corner(corner)
+    kit, (driver, receiver) = pinned(kit, (driver, receiver))
+    if not (math.isfinite(slew) and slew > 0):
+        raise CompareError(f"the input slew must be a positive time, not {slew * 1e12:g} ps")
+    network, variant = read(path, names, nets)
+    chosen = cases(kit, corner, network, variant, driver, receiver, slew)
+    stage.provide(kit.name, network.name, variant, network)
+    out = Path(out) if out else Path("build") / "compare" / network.name
+    print(network.describe())
+    rows = stage.run_all(kit, chosen, out / "runs", jobs, keep)
+    study.write_results(rows, out / "results.csv")
+    return rows, out / "results.csv"
+
+
+COLUMNS = [("method", "model", "{}"), ("order", "order", "{}"), ("sink", "sink", "{}"), ("edge", "edge", "{}"), ("victim", "victim", "{}"),
+           ("delay ps", "delay_ps", "{:.4g}"), ("slew ps", "slew_out_ps", "{:.4g}"),
+           ("delay share", "delay_share", "{:.3g}"), ("slew share", "slew_share", "{:.3g}"),
+           ("glitch mV", "glitch_mv", "{:.4g}"), ("glitch error mV", "glitch_error_mv", "{:.3g}")]
+
+
+def table(rows):
+    """One line per method, sink and edge, with the figures of its role and a blank where a role has none."""
+    bus = any(row["victim"] for row in rows)
+    columns = [column for column in COLUMNS if bus or column[1] not in ("victim", "glitch_mv", "glitch_error_mv")]
+    lines = []
+    for row in rows:
+        cells = []
+        for _, key, form in columns:
+            value = row[key]
+            if isinstance(value, float) and (row["model"] == "full" and key.endswith(("share", "error_mv"))
+                                             or math.isnan(value) and _not_of_role(row, key)):
+                cells.append("")
+            else:
+                cells.append(form.format(value))
+        lines.append(cells)
+    widths = [max(len(heading), *(len(line[index]) for line in lines)) for index, (heading, _, _) in
+              enumerate(columns)]
+    text = ["  ".join(heading.ljust(width) for (heading, _, _), width in zip(columns, widths))]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(text)
+
+
+def _not_of_role(row, key):
+    if row["role"] == "victim":
+        return key not in ("glitch_mv", "glitch_error_mv")
+    return key in ("glitch_mv", "glitch_error_mv")
+
+
+def messages(rows):
+    """Each model's messages, once each, with the number of its cases that gave it."""
+    cases = {}
+    for row in rows:
+        if row["message"] and row["model"] != "full":
+            cases.setdefault((row["model"], row["message"]), set()).add(_case(row))
+    total = len({_case(row) for row in rows})
+    return [f"{model} in {len(keys)} of {total} cases: {message}" for (model, message), keys in cases.items()]
+
+
+def _case(row):
+    return row["key"][:-len(row["sink"]) - 1]

@@ -1,0 +1,266 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from neroma import kits, mna
+from neroma.parasitics import spef, spice
+from neroma.parasitics.network import GROUND, NetworkError
+from neroma.sta import design
+
+ROUTED = Path(__file__).parent / "fixtures" / "routed"
+NETS = Path(__file__).parent / "cases" / "nets"
+SPEF = {"sky130hd": ROUTED / "sky130hd" / "gcd.spef", "ihp-sg13g2": ROUTED / "ihp-sg13g2" / "gcd.spef"}
+PAIRS = {"sky130hd": ("_079_", "_119_/_124_"), "ihp-sg13g2": ("resp_msg[1]", "resp_msg[2]")}
+FREQUENCIES = (1e6, 1e9, 1e11)
+ROUTED_NETS = sorted(ROUTED.glob("*/*.spice"))
+
+SMALL = """*SPEF "IEEE 1481-1998"
+*DESIGN "small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 a
+*2 b
+*3 u1
+*4 u2
+*5 u3
+*6 u4
+
+*D_NET *1 0.004
+*CONN
+*I *3:X O *D buf
+*I *4:A I *D inv
+*CAP
+1 *3:X 0.001
+2 *1:1 0.001
+3 *1:1 *2:1 0.002
+*RES
+1 *3:X *1:1 10
+2 *1:1 *4:A 20
+*END
+
+*D_NET *2 0.003
+*CONN
+*I *5:X O *D buf
+*I *6:A I *D inv
+*CAP
+1 *2:1 0.001
+2 *1:1 *2:1 0.002
+*RES
+1 *5:X *2:1 30
+2 *2:1 *6:A 40
+*END
+"""
+
+
+def admittances(network):
+    system = mna.stamp(network)
+    return [system.admittance(2j * np.pi * frequency) for frequency in FREQUENCIES]
+
+
+def same_admittance(first, second, tolerance=1e-12):
+    for one, other in zip(admittances(first), admittances(second)):
+        assert np.abs(one - other).max() <= tolerance * np.abs(other).max()
+
+
+def small(tmp_path, text=SMALL):
+    path = tmp_path / "small.spef"
+    path.write_text(text)
+    return path
+
+
+def spef_name(path):
+    return re.search(r"(?m)^\* SPEF net: (\S+) \(", path.read_text())[1]
+
+
+@pytest.mark.parametrize("path", ROUTED_NETS, ids=lambda path: f"{path.parent.name}/{path.stem}")
+def test_routed_net_from_spef_is_its_spice_form(path):
+    from_spef = spef.read(SPEF[path.parent.name], [spef_name(path)])
+    from_spice = spice.read(path)
+    assert len(from_spef.ports) == len(from_spice.ports)
+    assert from_spef.name == from_spice.name
+    same_admittance(from_spef, from_spice)
+
+
+def test_small_pair_reads_its_coupling_once(tmp_path):
+    network = spef.read(small(tmp_path), ["a", "b"])
+    assert network.ports == ["u1:X", "u2:A", "u3:X", "u4:A"]
+    assert network.nets == (2, 2)
+    coupling = [element for element in network.elements if element.kind == "C" and GROUND not in (element.a, element.b)]
+    assert [(element.a, element.b, element.value) for element in coupling] == [("a:1", "b:1", 2e-15)]
+    assert network.total_capacitance() == pytest.approx(5e-15, rel=1e-12)
+
+
+def test_small_net_alone_grounds_its_coupling(tmp_path):
+    network = spef.read(small(tmp_path), ["b"])
+    assert network.summary.grounded_coupling == 1
+    assert network.total_capacitance() == pytest.approx(3e-15, rel=1e-12)
+    assert network.ports == ["u3:X", "u4:A"]
+
+
+@pytest.mark.parametrize("kit", sorted(PAIRS))
+def test_gcd_pair_keeps_each_coupling_once(kit):
+    first, second = PAIRS[kit]
+    pair = spef.read(SPEF[kit], [first, second])
+    alone = [spef.read(SPEF[kit], [name]) for name in (first, second)]
+    between = sum(element.value for element in pair.elements if element.kind == "C"
+                  and GROUND not in (element.a, element.b)
+                  and (element.a in alone[0].nodes) != (element.b in alone[0].nodes))
+    assert between > 0
+    # each net alone grounds the coupling at full value, so the pair holds it once less
+    summed = sum(network.total_capacitance() for network in alone)
+    assert pair.total_capacitance() == pytest.approx(summed - between, rel=1e-12)
+    assert pair.nets == (len(alone[0].ports), len(alone[1].ports))
+
+
+def test_differing_coupling_names_both_lines(tmp_path):
+    text = SMALL.replace("2 *1:1 *2:1 0.002", "2 *1:1 *2:1 0.0025")
+    with pytest.raises(NetworkError) as raised:
+        spef.read(small(tmp_path, text), ["a", "b"])
+    message = str(raised.value)
+    assert "line 26" in message and "line 38" in message and "\n" not in message
+
+
+def test_total_difference_is_in_the_summary(tmp_path):
+    network = spef.read(small(tmp_path, SMALL.replace("*D_NET *1 0.004", "*D_NET *1 0.0041")), ["a", "b"])
+    assert "a *D_NET total 4.1 fF, +2.5 % from its capacitors" in network.describe()
+    assert "b *D_NET total 3 fF, equal to its capacitors" in network.describe()
+
+
+BAD = [
+    ("no driver", ("*I *3:X O *D buf", "*I *3:X I *D buf"), "has no driver", 19),
+    ("two drivers", ("*I *4:A I *D inv", "*I *4:A O *D inv"), "2 drivers, on lines 21, 22", None),
+    ("unknown unit", ("*C_UNIT 1 PF", "*C_UNIT 1 NF"), "unknown unit 'NF'", 7),
+    ("garbled value", ("1 *3:X 0.001", "1 *3:X 0.0o1"), "'0.0o1' is not a number", 24),
+    ("negative value", ("1 *3:X 0.001", "1 *3:X -0.001"), "must not be negative", 24),
+    ("dangling node", ("2 *1:1 *4:A 20", "2 *1:1 *1:2 20\n3 *1:9 *4:A 20"), "dangling", None),
+    ("unmapped name", ("*I *4:A I *D inv", "*I *9:A I *D inv"), "*9 is not in the *NAME_MAP", 22),
+    ("foreign node", ("2 *1:1 *4:A 20", "2 *1:1 *6:A 20"), "u4:A is not a node of net a", 29),
+    ("unknown section", ("*RES\n1 *3:X", "*FOO\n*RES\n1 *3:X"), "*FOO is not part of the SPEF", 27),
+    ("no end", ("20\n*END\n\n*D_NET *2", "20\n\n*D_NET *2"), "before the *END", 31),
+]
+
+
+@pytest.mark.parametrize("old, new, said, line", [(*case[1], *case[2:]) for case in BAD], ids=[case[0] for case in BAD])
+def test_bad_input_is_a_one_line_error_naming_its_line(tmp_path, old, new, said, line):
+    assert old in SMALL
+    path = small(tmp_path, SMALL.replace(old, new, 1))
+    with pytest.raises(NetworkError) as raised:
+        spef.read(path, ["a", "b"])
+    message = str(raised.value)
+    assert said in message and "\n" not in message
+    assert message.startswith(str(path))
+    if line:
+        assert f"{path}:{line}:" in message
+
+
+def test_net_the_file_lacks(tmp_path):
+    with pytest.raises(NetworkError, match=r"no net 'c' in the file \(2 nets"):
+        spef.read(small(tmp_path), ["c"])
+    with pytest.raises(NetworkError, match="2 nets in the file, so one must be named"):
+        spef.read(small(tmp_path))
+    with pytest.raises(NetworkError, match="no such file"):
+        spef.read(tmp_path / "none.spef", ["a"])
+
+
+def test_units_scale_values(tmp_path):
+    text = SMALL.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF").replace("*R_UNIT 1 OHM", "*R_UNIT 2 KOHM")
+    network = spef.read(small(tmp_path, text), ["a"])
+    values = {element.name: element.value for element in network.elements}
+    assert sorted(value for value in values.values() if value < 1) == pytest.approx([1e-18, 1e-18, 2e-18])
+    assert sorted(value for value in values.values() if value > 1) == [20000.0, 40000.0]
+
+
+def written(network, names, tmp_path):
+    nets = [spef.Net(name, [spef.Pin(f"d{index}:X", "O", "buf")] +
+                     [spef.Pin(f"r{index}_{k}:A", "I", "inv") for k in range(1, len(group))])
+            for index, (name, group) in enumerate(zip(names, network.groups))]
+    path = tmp_path / "written.spef"
+    spef.write(path, "stage", [(network, nets)], [("in", "I")])
+    return path
+
+
+@pytest.mark.parametrize("source", ["fork_m2", "bus2_m2", "routed"])
+def test_written_spef_reads_back_the_same(tmp_path, source):
+    if source == "routed":
+        network, names = spef.read(SPEF["ihp-sg13g2"], list(PAIRS["ihp-sg13g2"])), ["aggressor", "victim"]
+    elif source == "bus2_m2":
+        network, names = spice.read(NETS / "sky130A" / "bus2_m2.spice", nets=(2, 2)), ["aggressor", "victim"]
+    else:
+        network = spice.read(NETS / "sky130A" / "fork_m2.spice")
+        names = [network.name]
+    path = written(network, names, tmp_path)
+    back = spef.read(path, names)
+    assert back.nets == network.nets
+    assert len(back.elements) == len(network.elements)
+    same_admittance(back, network)
+
+    text = path.read_text()
+    internal = set(re.findall(r"\b(\w+):(\w+)\b", text))
+    assert all(net in names and index.isdigit() for net, index in internal if not net.startswith(("d", "r")))
+    if len(names) == 2:
+        # each coupling capacitor under both nets
+        sections = re.findall(r"\*D_NET (\w+) .*?\*END", text, flags=re.S)
+        assert sections == names
+        couplings = [set(re.findall(r"(?m)^\d+ (\S+ \S+) \S+$", block))
+                     for block in re.split(r"\*D_NET ", text)[1:]]
+        assert couplings[0] & couplings[1]
+
+
+def test_stage_spef_holds_every_driver_net(tmp_path):
+    kit = kits.load("sky130A")
+    network = spice.read(NETS / "sky130A" / "fork_m2.spice")
+    verilog, path = design.write(tmp_path, kit, "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1", network,
+                                 [network.name], [("drv", "in")])
+    assert spef.nets(path) == ["in", "fork_m2", "out1", "out2"]
+    for name in ("out1", "out2"):
+        load = spef.read(path, [name])
+        assert load.total_capacitance() == pytest.approx(5e-15)
+    same_admittance(spef.read(path, ["fork_m2"]), network)
+    text = verilog.read_text()
+    assert "sky130_fd_sc_hd__buf_2 drv (.A(in), .X(fork_m2));" in text
+    assert "sky130_fd_sc_hd__nand3_1 r2 (.A(fork_m2), .Y(out2));" in text
+
+
+STA_TOTALS = """read_liberty $::env(LIBERTY)
+read_verilog $::env(VERILOG)
+link_design stage
+read_spef $::env(SPEF)
+report_net -digits 6 aggressor
+report_net -digits 6 victim
+"""
+
+
+def test_opensta_sees_the_coupling_of_both_nets(tmp_path):
+    # a writer that lists a coupling under one net only leaves the other net short of it in OpenSTA
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    kit = kits.load("ihp-sg13g2")
+    network = spef.read(SPEF["ihp-sg13g2"], list(PAIRS["ihp-sg13g2"]))
+    verilog, path = design.write(tmp_path, kit, "sg13g2_buf_4", "sg13g2_nor2_2", network, ["aggressor", "victim"],
+                                 [("agg", "in"), ("vic", "quiet")])
+    script = tmp_path / "totals.tcl"
+    script.write_text(STA_TOTALS)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                            env={"PATH": os.environ["PATH"], "LIBERTY": str(kit.liberty("typ")),
+                                 "VERILOG": str(verilog), "SPEF": str(path)},
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    wires = [float(value) * 1e-12 for value in re.findall(r"Wire capacitance: ([\d.]+)", result.stdout)]
+    islands = network.islands()
+    expected = []
+    for group in network.groups:
+        mine = {node for node in network.nodes if islands[node] == islands[group[0]]}
+        expected.append(sum(element.value for element in network.of_kind("C") if {element.a, element.b} & mine))
+    assert wires == pytest.approx(expected, rel=1e-4)

@@ -9,8 +9,9 @@ and corners. PRIMA's errors are gated by signoff,
 and the other methods' errors are reported as findings.
 
 This release covers two kits, sky130A and ihp-sg13g2, each at three device corners paired with Magic's wire RC
-variants, a coupled two-bit bus on both kits, the routed nets of the `gcd` design on both kits, and the PRIMA paper's
-40-section lossy line. Everything
+variants, a coupled two-bit bus on both kits, the routed nets of the `gcd` design on both kits as read from the flow's
+SPEF, and the PRIMA paper's 40-section lossy line. `neroma compare` plays back any net that the readers take, from
+SPICE cards or SPEF, between cells of either kit. Everything
 else that the requirements ask for is listed in `signoff/pending`, which CI prints on every run.
 
 ## Commands
@@ -35,6 +36,24 @@ model and its passivity record, and writes the subcircuit. `--method arnoldi`, `
 the ports of each net in turn with `--nets` (`--nets 2,2` for `bus2_m2`), since its nets have no resistor path between
 them. It exits with 2 on a netlist that can't be read, with 1
 when no model can be delivered or the passivity record fails (the model is still written), and with 0 otherwise.
+A SPEF file takes `--net NAME` in place of `--nets`, once for a net and twice for two coupled nets read as one network
+(`neroma model gcd.spef --net _079_ --net _119_/_124_`). `neroma nets DESIGN.spef` lists the nets of a SPEF file with
+their pin counts and `*D_NET` totals.
+
+`build/venv/bin/neroma compare NET --kit KIT --corner CORNER --driver CELL --receiver CELL` plays back one net with the
+full network and the four models, on both edges, and prints a table of method, order, sink, edge, delay, slew and
+their shares. NET is a SPICE netlist or a SPEF file with `--net NAME`. Two nets of a driver and a receiver each (two
+`--net` options, or `--nets 2,2` for a SPICE netlist) are played back as a bus, with the victim held low and high and
+the victim's glitch in the table. Cells are named as in the kit's TOML file or without the library prefix (`buf_2`),
+and `CELL/PIN` switches another input of a NAND or NOR, whose side inputs share one level. `--slew PS` sets the input
+slew between the Liberty's slew thresholds (50 ps by default). The rows go to `results.csv` in `--out`
+(`build/compare/NET` by default) with the same columns as the study's, and the run folders below it. A kit, corner,
+cell, pin or net that does not exist ends in a one-line message and exit status 2.
+
+```
+build/venv/bin/neroma compare tests/fixtures/routed/ihp-sg13g2/gcd.spef --net net143 \
+    --kit ihp-sg13g2 --corner typ --driver buf_4 --receiver nor2_2
+```
 
 ## Sign-off
 
@@ -293,12 +312,45 @@ Note that met4 is not sky130A's thickest metal. Its thickness is that of met3 in
 and met5 is thicker, with a lower sheet resistance (29 against 47 mΩ/sq). On ihp-sg13g2, TopMetal1 is Magic's
 `metal6`.
 
+## SPEF
+
+The SPEF reader (`neroma/parasitics/spef.py`) takes the part of IEEE 1481 that Magic, OpenRCX and Neroma's own writer
+produce: the header, `*NAME_MAP`, the unit lines, `*PORTS`, and `*D_NET` sections with `*CONN`, `*CAP` (grounded and
+coupling), `*RES` and `*INDUC`. Anything else, an unknown unit, a garbled or negative value, a dangling node, a node of
+another net in a resistor, or a net name that the file lacks is an error naming the file and line.
+
+| Rule | Reading |
+|---|---|
+| ports | the driver (the one `*I` pin of direction O, or a `*P` port of direction I) first, then the sinks in `*CONN` order |
+| node names | `net:k`, `instance:pin` and port names, with `*NAME_MAP` indices resolved |
+| `*D_NET` total | compared with the sum of the net's capacitors, the difference given in the summary |
+| coupling to a net that is not read | grounded at full value and counted |
+| coupling between two nets read together | kept once per node pair, since OpenRCX lists it under both nets; two values of one pair are an error naming both lines |
+| zero values | dropped (capacitor) or joined (resistor, inductor), and counted |
+
+Every stage and bus that a study or `compare` plays back is also written into its run folder as `stage.spef`, with the
+Verilog netlist of the stage as `stage.v`, and both are kept with `--keep`. The netlist holds the driver (`drv`, or
+`agg` and `vic` on a bus) on the design input `in` (and `quiet`), and a receiver `rK` at each sink with its output
+`outK`. The SPEF holds the input net as a 1 mΩ wire from the design input to the driver pin, the played-back net with
+the instance pins in `*CONN`, and each receiver's output net with its 5 fF load as a `*CAP`, so that every driver is
+annotated and no load is set outside the file. Internal nodes are written as `NET:k`, the form OpenSTA takes, and a
+coupling capacitor is written under both of its nets, because OpenSTA gives a net no coupling that stands only under
+the other one. Reading a written file back gives the network it was written from, with the same Y(jω).
+
+`neroma/sta/annotation.py` runs OpenSTA on a written stage (the kit's Liberty of the corner, `stage.v` and
+`stage.spef`) and fails on any warning or error that names either file and on any unannotated or partially
+unannotated driver in `report_parasitic_annotation -report_unannotated`. Warnings on the kit's Liberty are counted by
+message apart. The tests run it on a stage of each kit and on the bus. OpenSTA's delay calculators on these files
+are not built yet and stand in `signoff/pending`.
+
 ## Routed nets
 
 The routed nets are those of the `gcd` design of OpenROAD-flow-scripts on the kit's platform (sky130hd for sky130A,
-ihp-sg13g2 for ihp-sg13g2, named by `platform` in each kit's TOML file), extracted by OpenRCX and converted to SPICE
-cards under `tests/fixtures/routed/PLATFORM/` (`tests/fixtures/routed/README.md`). They have one extraction, which
-every corner plays back. Coupling capacitors to other nets are grounded at full value.
+ihp-sg13g2 for ihp-sg13g2, named by `platform` in each kit's TOML file), as OpenRCX extracted them. The study reads
+them from the flow's SPEF, `tests/fixtures/routed/PLATFORM/gcd.spef`, trimmed to the nets that the tests use. Their
+SPICE forms beside it are the sample's list of routed nets and a check of the reader, which must give the same Y(jω)
+from both (`tests/fixtures/routed/README.md`). They have one extraction, which every corner plays back. Coupling
+capacitors to other nets are grounded at full value.
 
 The block Arnoldi model fails its record on most of them, on E and on poles with Re(p) > 0, the largest of each net
 between 4.7e16 and 8.5e18 s⁻¹ in the CI run of commit 064c84c. These are real poles of the model and not the
