@@ -149,7 +149,8 @@ def main(argv=None):
     study.add_argument("--kit", nargs="*", help="some kits of the sample (default: every kit)")
     study.add_argument("--corner", nargs="*", help="some corners of the kits chosen (default: every corner)")
     study.add_argument("--jobs", type=int)
-    study.add_argument("--keep", action="store_true", help="keep the raw files in the run folders")
+    study.add_argument("--keep", action="store_true",
+                       help="keep the raw files, and the written SPEF and Verilog of each stage, in the run folders")
     study.set_defaults(handler=_study)
 
     model = commands.add_parser("model", help="a reduced model of one netlist, its passivity record and subcircuit")

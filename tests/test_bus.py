@@ -364,3 +364,21 @@ def test_victim_quiet_within_one_percent_of_the_supply(start, level, passes):
 def test_a_victim_with_no_sample_is_not_quiet():
     with pytest.raises(stage.ReferenceFailed, match="starts at nan V"):
         bus.quiet(np.array([]), 0.0, 1.8, "low", "run")
+
+
+@pytest.mark.ngspice
+def test_bus_is_written_as_two_coupled_nets_with_keep(monkeypatch, tmp_path):
+    from neroma.parasitics import spef
+
+    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+    monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 1000.0)
+    case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, False, 50e-12, victim="high")
+    bus.run_case(KIT, case, tmp_path, keep=True, methods=())
+    [path] = tmp_path.rglob("stage.spef")
+    assert spef.nets(path) == ["in", "quiet", "aggressor", "victim", "out1", "out2"]
+    back = spef.read(path, ["aggressor", "victim"])
+    network = stage.prepare("sky130A", "bus2_m2").network
+    assert back.nets == (2, 2)
+    assert back.total_capacitance() == pytest.approx(network.total_capacitance(), rel=1e-12)
+    verilog = (path.parent / "stage.v").read_text()
+    assert f"{BUF} vic (.A(quiet), .X(victim));" in verilog and f"{NAND} r2 (.A(victim), .Y(out2));" in verilog

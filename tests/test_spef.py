@@ -172,6 +172,12 @@ def test_net_the_file_lacks(tmp_path):
         spef.read(small(tmp_path))
     with pytest.raises(NetworkError, match="no such file"):
         spef.read(tmp_path / "none.spef", ["a"])
+    binary = tmp_path / "binary.spef"
+    binary.write_bytes(b"*SPEF \xff\xfe")
+    with pytest.raises(NetworkError, match="not a text SPEF file"):
+        spef.read(binary, ["a"])
+    with pytest.raises(NetworkError, match=r"small.spef:20: unknown connection attribute '\*X'"):
+        spef.read(small(tmp_path, SMALL.replace("*6 u4\n", "*6 u4\n\n*PORTS\nin I *X 1\n")), ["a"])
 
 
 def test_units_scale_values(tmp_path):
@@ -202,7 +208,7 @@ def test_written_spef_reads_back_the_same(tmp_path, source):
         names = [network.name]
     path = written(network, names, tmp_path)
     back = spef.read(path, names)
-    assert back.nets == network.nets
+    assert [len(group) for group in back.groups] == [len(group) for group in network.groups]
     assert len(back.elements) == len(network.elements)
     same_admittance(back, network)
 
@@ -264,3 +270,38 @@ def test_opensta_sees_the_coupling_of_both_nets(tmp_path):
         mine = {node for node in network.nodes if islands[node] == islands[group[0]]}
         expected.append(sum(element.value for element in network.of_kind("C") if {element.a, element.b} & mine))
     assert wires == pytest.approx(expected, rel=1e-4)
+
+
+def test_sink_without_a_resistor_path_names_both_lines(tmp_path):
+    text = SMALL.replace("2 *1:1 *4:A 20\n", "").replace("3 *1:1 *2:1 0.002\n", "3 *1:1 *2:1 0.002\n4 *4:A 0.001\n", 1)
+    with pytest.raises(NetworkError, match=r"ports u1:X and u2:A have no resistor path between them, lines 21, 22$"):
+        spef.read(small(tmp_path, text), ["a"])
+
+
+def test_floating_piece_of_a_net_is_an_error(tmp_path):
+    text = SMALL.replace("2 *1:1 *4:A 20\n", "2 *1:1 *4:A 20\n3 *1:5 *1:6 5\n").replace(
+        "3 *1:1 *2:1 0.002\n", "3 *1:1 *2:1 0.002\n4 *1:5 0.001\n5 *1:6 0.001\n", 1)
+    with pytest.raises(NetworkError, match=r"node a:5 has no resistor or inductor path to a port or to ground"):
+        spef.read(small(tmp_path, text), ["a"])
+
+
+def test_names_with_spef_delimiters_are_escaped_and_read_back(tmp_path):
+    network = spice.read(NETS / "sky130A" / "short_m1.spice")
+    nets = [spef.Net("data[3]", [spef.Pin("u/1:X", "O", "buf"), spef.Pin("u2:A", "I", "inv")])]
+    path = tmp_path / "escaped.spef"
+    text = spef.write(path, "stage", [(network, nets)])
+    assert "*D_NET data\\[3\\] " in text and "*I u\\/1:X O *D buf" in text
+    back = spef.read(path, ["data[3]"])
+    assert back.ports == ["u/1:X", "u2:A"]
+    same_admittance(back, network)
+
+
+def test_spice_form_of_a_spef_net_keeps_every_node_apart():
+    network = spef.read(SPEF["sky130hd"], ["_119_/_021_"])
+    text = spice.write(network)
+    assert ":" not in text and "/" not in text
+    back = spice.parse(text, "written.spice")
+    assert len(back.nodes) == len(network.nodes)
+    same_admittance(back, network)
+    names = spice.safe_names(["a:1", "a_1", "a/1", "b"])
+    assert names == {"a:1": "a_1_2", "a_1": "a_1", "a/1": "a_1_3", "b": "b"}

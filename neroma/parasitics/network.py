@@ -1,5 +1,6 @@
 import collections
 import dataclasses
+from pathlib import Path
 
 GROUND = "0"
 
@@ -172,6 +173,17 @@ class Network:
     def _lines(self, *ports):
         lines = [str(line) for port in ports for line in self.port_lines.get(port, [])]
         return f", lines {', '.join(lines)}" if lines else ""
+
+
+def text_of(path, what):
+    """The text of a parasitics file, or an error naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetworkError(f"{path}: no such file")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as error:
+        raise NetworkError(f"{path}: not a text {what} (byte {error.start} is not UTF-8)") from None
 
 
 def merge_zero_values(elements, ports, source=""):

@@ -3,7 +3,7 @@ import re
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from neroma.parasitics.network import GROUND, Element, Network, NetworkError, merge_zero_values
+from neroma.parasitics.network import GROUND, Element, Network, NetworkError, merge_zero_values, text_of
 
 UNITS = {
     "*T_UNIT": {"NS": Decimal("1e-9"), "PS": Decimal("1e-12")},
@@ -110,6 +110,7 @@ class Spef:
             elif section == "*PORTS" and not head.startswith("*") or section == "*PORTS" and head[1:].isdigit():
                 if len(words) < 2 or words[1] not in DIRECTIONS:
                     self.fail(number, "a *PORTS entry needs a name and a direction I, O or B")
+                self._attributes(words[2:], number)
             else:
                 self.fail(number, f"{head} is not part of the SPEF that Neroma reads"
                           if head.startswith("*") else f"cannot read {text!r} here")
@@ -240,14 +241,7 @@ def unescape(text):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NetworkError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise NetworkError(f"{path}: not a text SPEF file (byte {error.start} is not UTF-8)") from None
-    return Spef(text, str(path))
+    return Spef(text_of(path, "SPEF file"), str(path))
 
 
 def nets(path):
@@ -338,7 +332,7 @@ def read(path, names=None, spef=None):
     elements, summary = merge_zero_values(elements, ports, spef.source)
     summary.grounded_coupling = grounded
     summary.totals = totals
-    network = Network(safe("_".join(names)), elements, ports, spef.source, port_lines, summary, tuple(counts) if len(names) > 1 else ())
+    network = Network(safe("_".join(names)), elements, ports, spef.source, port_lines, summary, tuple(counts))
     return network.check()
 
 

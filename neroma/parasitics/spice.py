@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from neroma.parasitics.network import GROUND, Element, Network, NetworkError, merge_zero_values
+from neroma.parasitics.network import GROUND, Element, Network, NetworkError, merge_zero_values, text_of
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)", re.I)
@@ -113,14 +113,7 @@ def parse(text, source="<text>", ports=None, name=None, nets=()):
 
 
 def read(path, ports=None, nets=()):
-    path = Path(path)
-    if not path.is_file():
-        raise NetworkError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise NetworkError(f"{path}: not a text netlist (byte {error.start} is not UTF-8)") from None
-    return parse(text, str(path), ports, nets=nets)
+    return parse(text_of(path, "netlist"), str(path), ports, nets=nets)
 
 
 def safe_names(nodes):
