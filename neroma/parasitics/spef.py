@@ -16,8 +16,6 @@ HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESI
 SECTIONS = ("CONN", "CAP", "RES", "INDUC")
 ATTRIBUTES = {"*C": 2, "*L": 1, "*S": 2, "*D": 1}
 DIRECTIONS = ("I", "O", "B")
-# a total further than this from the sum of the net's capacitances is named in the summary
-ROUNDING = 0.01
 
 
 @dataclasses.dataclass
