@@ -49,6 +49,10 @@ def test_net_option_belongs_to_spef_and_nets_to_spice(tmp_path):
     assert (reader, network.nets) == ("spice", (2, 2))
     network, reader = compare.read(IHP_SPEF, ["net84"])
     assert (reader, len(network.ports)) == ("spef", 3)
+    # a SPEF file is known by its first line whatever its name
+    renamed = tmp_path / "net84.txt"
+    renamed.write_text(IHP_SPEF.read_text())
+    assert compare.read(renamed, ["net84"])[1] == "spef"
 
 
 def test_switching_pin_trades_places_with_a_side_input():

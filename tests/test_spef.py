@@ -149,6 +149,12 @@ BAD = [
     ("foreign node", ("2 *1:1 *4:A 20", "2 *1:1 *6:A 20"), "u4:A is not a node of net a", 29),
     ("unknown section", ("*RES\n1 *3:X", "*FOO\n*RES\n1 *3:X"), "*FOO is not part of the SPEF", 27),
     ("no end", ("20\n*END\n\n*D_NET *2", "20\n\n*D_NET *2"), "before the *END", 31),
+    ("cut node name", ("1 *3:X 0.001", "1 *3: 0.001"), "'*3:' is not a node name", 24),
+    ("sections out of order", ("*RES\n1 *3:X *1:1 10", "*CAP\n1 *3:X *1:1 10"), "*CAP out of order", 27),
+    ("port that is a pin", ("*I *5:X O *D buf", "*P *5:X O"), "'*5:X' is not a port", 34),
+    ("pin listed twice", ("*I *4:A I *D inv", "*I *4:A I *D inv\n*I *4:A I *D inv"), "u2:A is listed twice", 23),
+    ("attribute without its value", ("*I *4:A I *D inv", "*I *4:A I *D"), "*D needs 1 value", 22),
+    ("bidirectional pin", ("*I *4:A I *D inv", "*I *4:A B *D inv"), "bidirectional pin u2:A", 22),
 ]
 
 
@@ -305,3 +311,29 @@ def test_spice_form_of_a_spef_net_keeps_every_node_apart():
     same_admittance(back, network)
     names = spice.safe_names(["a:1", "a_1", "a/1", "b"])
     assert names == {"a:1": "a_1_2", "a_1": "a_1", "a/1": "a_1_3", "b": "b"}
+
+
+def test_a_net_named_twice_or_a_pin_on_two_nets_fails(tmp_path):
+    with pytest.raises(NetworkError, match="a net is named twice"):
+        spef.read(small(tmp_path), ["a", "a"])
+    text = SMALL.replace("*I *6:A I *D inv", "*I *4:A I *D inv").replace("2 *2:1 *6:A 40", "2 *2:1 *4:A 40")
+    with pytest.raises(NetworkError, match=r"small.spef:35: u2:A is also on net a"):
+        spef.read(small(tmp_path, text), ["a", "b"])
+
+
+def test_writer_needs_a_name_for_each_net_and_a_pin_for_each_port(tmp_path):
+    network = spef.read(small(tmp_path), ["a", "b"])
+    pins = [spef.Pin("d:X", "O", "buf"), spef.Pin("r:A", "I", "inv")]
+    with pytest.raises(NetworkError, match="1 net names for 2 nets"):
+        spef.write(None, "stage", [(network, [spef.Net("a", pins)])])
+    with pytest.raises(NetworkError, match="net b has 2 ports and 1 pins"):
+        spef.write(None, "stage", [(network, [spef.Net("a", pins), spef.Net("b", pins[:1])])])
+
+
+def test_difference_of_a_stated_total():
+    from neroma.parasitics.network import difference
+
+    assert difference(4.1e-15, 4e-15) == "+2.5 % from its capacitors"
+    assert difference(3.9e-15, 4e-15) == "-2.5 % from its capacitors"
+    assert difference(4e-15, 4e-15 * (1 + 1e-13)) == "equal to its capacitors"
+    assert difference(1e-15, 0.0) == "its capacitors 0 fF"

@@ -115,3 +115,12 @@ def test_liberty_warnings_apart():
     assert result.kit == {"Warning 1110: cell x has no area.": 2}
     assert result.problems == ["Warning 1650: /run/stage.spef line 41, net w not found.",
                                "/run/stage.spef: partially unannotated driver drv/X, unannotated loads r1/A"]
+
+
+def test_stage_of_cells_that_the_liberty_lacks_is_a_problem(sta, tmp_path):
+    # OpenSTA keeps an unknown cell as a black box and still counts no unannotated driver, so only its warning on
+    # the netlist tells
+    _, verilog, spef = written(tmp_path)
+    other = kits.load("ihp-sg13g2").liberty("typ")
+    problems = annotation.check(other, verilog, spef)
+    assert problems and any(str(verilog) in problem for problem in problems)
