@@ -362,4 +362,5 @@ because H is not. PRIMA's congruence keeps both.
 
 ## Tests
 
-`make test` runs pytest. Tests marked `ngspice` run the simulator, and fail (never skip) when it is missing.
+`make test` runs pytest. Tests marked `ngspice` run the simulator, and fail (never skip) when it is missing. The
+tests of the written SPEF run OpenSTA (`sta`), and fail in the same way without it.
