@@ -39,9 +39,9 @@ def _nets(text):
 
 
 def _model(arguments):
-    from neroma import compare
+    from neroma import parasitics
 
-    network, _ = compare.read(arguments.netlist, arguments.net or (), arguments.nets or ())
+    network, _ = parasitics.read(arguments.netlist, arguments.net or (), arguments.nets or ())
     print(network.describe())
     if arguments.method == "elmore":
         if arguments.pin_capacitance is None:

@@ -2,9 +2,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from neroma import kits, stage
-from neroma.parasitics import spef, spice
-from neroma.parasitics.network import NetworkError
+from neroma import kits, parasitics, stage
 
 
 class CompareError(Exception):
@@ -53,22 +51,6 @@ def pinned(kit, cells):
     return dataclasses.replace(kit, cells={**kit.cells, **chosen}), names
 
 
-def read(path, names=(), nets=()):
-    """The network of a SPICE or SPEF file, and the reader's name for it (spef or spice)."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetworkError(f"{path}: no such file")
-    with open(path, errors="replace") as handle:
-        first = handle.readline().strip()
-    if path.suffix.lower() == ".spef" or first.startswith("*SPEF"):
-        if nets:
-            raise NetworkError(f"{path}: --nets is for a SPICE netlist; a SPEF file takes --net for each net")
-        return spef.read(path, list(names) or None), "spef"
-    if names:
-        raise NetworkError(f"{path}: --net names a net of a SPEF file, and this is a SPICE netlist")
-    return spice.read(path, nets=nets), "spice"
-
-
 def cases(kit, corner, network, variant, driver, receiver, slew):
     """Both edges of a single net, or both edges with the victim held low and high for a bus of two nets."""
     kit.corner(corner)
@@ -90,7 +72,7 @@ def run(path, kit_name, corner, driver, receiver, names=(), nets=(), slew=50e-12
     kit, (driver, receiver) = pinned(kit, (driver, receiver))
     if not (math.isfinite(slew) and slew > 0):
         raise CompareError(f"the input slew must be a positive time, not {slew * 1e12:g} ps")
-    network, variant = read(path, names, nets)
+    network, variant = parasitics.read(path, names, nets)
     chosen = cases(kit, corner, network, variant, driver, receiver, slew)
     stage.provide(kit.name, network.name, variant, network)
     out = Path(out) if out else Path("build") / "compare" / network.name

@@ -145,8 +145,8 @@ def network_of(kit, net, variant="nominal"):
 
 
 def provide(kit, net, variant, network):
-    """Has the runs of this process take network as the net of that kit, name and variant, as for a net that the
-    user gives."""
+    """Registers a network that the user gives as the net of that kit, name and variant for the runs of this
+    process."""
     with _locks_lock:
         known = _made.setdefault(("network", kit, net, variant), network)
     if known is not network:

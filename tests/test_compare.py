@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from neroma import cli, compare, kits
+from neroma import cli, compare, kits, parasitics
 from neroma.parasitics.network import NetworkError
 
 ROUTED = Path(__file__).parent / "fixtures" / "routed"
@@ -42,17 +42,17 @@ def test_wrong_names_are_one_line_and_exit_2(capsys, tmp_path, words, said):
 
 def test_net_option_belongs_to_spef_and_nets_to_spice(tmp_path):
     with pytest.raises(NetworkError, match="--net names a net of a SPEF file"):
-        compare.read(NETS / "sky130A" / "short_m1.spice", ["net1"])
+        parasitics.read(NETS / "sky130A" / "short_m1.spice", ["net1"])
     with pytest.raises(NetworkError, match="--nets is for a SPICE netlist"):
-        compare.read(IHP_SPEF, ["net143"], (2, 2))
-    network, reader = compare.read(NETS / "sky130A" / "bus2_m2.spice", nets=(2, 2))
+        parasitics.read(IHP_SPEF, ["net143"], (2, 2))
+    network, reader = parasitics.read(NETS / "sky130A" / "bus2_m2.spice", nets=(2, 2))
     assert (reader, network.nets) == ("spice", (2, 2))
-    network, reader = compare.read(IHP_SPEF, ["net84"])
+    network, reader = parasitics.read(IHP_SPEF, ["net84"])
     assert (reader, len(network.ports)) == ("spef", 3)
     # a SPEF file is known by its first line whatever its name
     renamed = tmp_path / "net84.txt"
     renamed.write_text(IHP_SPEF.read_text())
-    assert compare.read(renamed, ["net84"])[1] == "spef"
+    assert parasitics.read(renamed, ["net84"])[1] == "spef"
 
 
 def test_switching_pin_trades_places_with_a_side_input():
@@ -131,3 +131,14 @@ def test_compare_a_routed_net_from_the_spef(capsys, tmp_path):
     assert lines[1].split()[:4] == ["method", "order", "sink", "edge"]
     assert len(lines) == 1 + 1 + 20 + 1
     assert not list(tmp_path.rglob("stage.spef"))
+
+
+def test_nets_lists_each_net_with_its_pins_and_total(capsys, tmp_path):
+    from test_spef import SMALL
+
+    path = tmp_path / "small.spef"
+    path.write_text(SMALL)
+    assert cli.main(["nets", str(path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["a  2 pins  4 fF", "b  2 pins  3 fF"]
+    assert cli.main(["nets", str(tmp_path / "none.spef")]) == 2
+    assert "no such file" in capsys.readouterr().err
