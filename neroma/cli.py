@@ -111,10 +111,9 @@ def _nets_of(arguments):
     from neroma.parasitics import spef
 
     found = spef.load(arguments.spef)
-    for name in found.nets:
-        section = found.nets[name]
-        conn = sum(1 for _, words in section.lines if words[0] in ("*P", "*I"))
-        print(f"{name}  {conn} pins  {section.total * 1e15:.6g} fF")
+    for name, section in found.nets.items():
+        conn, _ = found.parse(name)
+        print(f"{name}  {len(conn)} pins  {section.total * 1e15:.6g} fF")
     return 0
 
 

@@ -92,3 +92,10 @@ def test_a_joined_group_keeps_its_port_name():
     network = spice.parse("R1 a m 10\nR2 m x 0\nC1 x 0 1f\n", ports=["a", "x"])
     assert network.nodes == ["a", "x"]
     assert [(element.a, element.b) for element in network.elements] == [("a", "x"), ("x", "0")]
+
+
+def test_subckt_without_its_ends_is_named(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(".subckt wire a b\nR1 a b 10\nC1 b 0 1f\n")
+    with pytest.raises(NetworkError, match=r"open.spice: .subckt wire has no .ends$"):
+        spice.read(path)

@@ -337,3 +337,11 @@ def test_difference_of_a_stated_total():
     assert difference(3.9e-15, 4e-15) == "-2.5 % from its capacitors"
     assert difference(4e-15, 4e-15 * (1 + 1e-13)) == "equal to its capacitors"
     assert difference(1e-15, 0.0) == "its capacitors 0 fF"
+
+
+def test_stage_net_names_are_verilog_identifiers(tmp_path):
+    network = spice.read(NETS / "sky130A" / "short_m1.spice")
+    verilog, path = design.write(tmp_path, kits.load("sky130A"), "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1",
+                                 network, ["1net.a"], [("drv", "in")])
+    assert ".X(n1net_a)" in verilog.read_text()
+    assert spef.nets(path) == ["in", "n1net_a", "out1"]

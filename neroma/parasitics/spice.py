@@ -90,7 +90,7 @@ def parse(text, source="<text>", ports=None, name=None, nets=()):
         names[words[0].lower()] = number
         elements.append(Element(kind, words[0], a, b, amount, number))
     if subckt is not None and not ended:
-        raise NetworkError(f"{source}: .subckt {network.name} has no .ends")
+        raise NetworkError(f"{source}: .subckt {subckt} has no .ends")
     if not elements:
         raise NetworkError(f"{source}: no R, C or L card")
 

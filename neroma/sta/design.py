@@ -29,6 +29,12 @@ def verilog(module, inputs, instances):
     return "\n".join(lines) + "\n"
 
 
+def identifier(name):
+    """A net's name as both Verilog and SPEF take it unescaped."""
+    name = spef.safe(name)
+    return f"n{name}" if name[:1].isdigit() else name
+
+
 def stage(kit, driver, receiver, network, names, drivers):
     """The Verilog netlist and the SPEF parts of a played-back network between kit cells.
 
@@ -36,8 +42,9 @@ def stage(kit, driver, receiver, network, names, drivers):
     receiver port k gets instance rk, whose output net outk carries the receiver's load as a capacitor.
     """
     driving, receiving = kit.cell(driver), kit.cell(receiver)
+    names = [identifier(name) for name in names]
     instances, parts = [], []
-    for (instance, port), group, name in zip(drivers, network.groups, names):
+    for (instance, port), name in zip(drivers, names):
         instances.append(Instance(instance, driver, {driving.input: port, driving.output: name}))
         wire = Network(port, [Element("R", "R1", "port", "pin", INPUT_WIRE)], ["port", "pin"])
         parts.append((wire, [spef.Net(port, [spef.Pin(port, "I"), spef.Pin(f"{instance}:{driving.input}", "I",
