@@ -2,8 +2,8 @@ from pathlib import Path
 
 from neroma import characterise, liberty, measure, testbench
 from neroma.parasitics import spice
-from neroma.stage import (METHODS, NO_FIGURES, RAMP_START, RECEIVER_LOAD, STEP, Bench, ReferenceFailed, input_crossing,
-                          play, prepare, window)
+from neroma.stage import (METHODS, NO_FIGURES, RAMP_START, RECEIVER_LOAD, STEP_POINTS, Bench, ReferenceFailed,
+                          input_crossing, max_step, play, prepare, window)
 
 # deck nodes of the aggressor's and the victim's ports, in the bus's port order
 NODES = ("adrv", "arcv", "vdrv", "vrcv")
@@ -41,7 +41,7 @@ def rail(kit, case):
     return kit.supply(case.corner) if case.victim == "high" else 0.0
 
 
-def deck(kit, case, network, model, stop, thresholds, built=None, measures=()):
+def deck(kit, case, network, model, stop, thresholds, built=None, measures=(), points=STEP_POINTS):
     """The bus deck of the full net (model "full") or of a model played back, and the input ramp's 0 to 100 %
     time."""
     vdd = kit.supply(case.corner)
@@ -60,7 +60,8 @@ def deck(kit, case, network, model, stop, thresholds, built=None, measures=()):
         aggressor=kit.instance("agg", case.driver, {driver.input: "in", driver.output: NODES[0]}),
         victim=kit.instance("vic", case.driver, {driver.input: "quiet", driver.output: NODES[2]}),
         ports=NODES, net_name=net_name, receivers=receivers, receiver_load=RECEIVER_LOAD, net_text=net_text,
-        saved=[f"v({node})" for node in NODES], measures=list(measures), step=STEP, stop=stop), ramp
+        saved=[f"v({node})" for node in NODES], measures=list(measures),
+        step=f"{max_step(stop, points):.6g}", stop=stop), ramp
 
 
 def figures(kit, case, vectors, thresholds, network):
@@ -81,9 +82,9 @@ def figures(kit, case, vectors, thresholds, network):
     return {aggressor: switching, victim: quiet}
 
 
-def run_case(kit, case, folder, keep=False, methods=METHODS):
-    """The full coupled net, then each model, all in the same window. Returns the aggressor's and the victim's
-    row for every model.
+def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS):
+    """The full coupled net, then each model, all in the same window and at the same maximum step. Returns the
+    aggressor's and the victim's row for every model.
 
     The runs are bounded as the stage's are. The victim far end must sit at its rail before the aggressor moves,
     since the glitch is measured from the rail.
@@ -97,10 +98,11 @@ def run_case(kit, case, folder, keep=False, methods=METHODS):
     def check(result):
         quiet(result.vectors["v(vrcv)"], level, kit.supply(case.corner), case.victim, result.folder)
 
-    bench = Bench(lambda model, stop, built=None: deck(kit, case, network, model, stop, thresholds, built)[0],
+    bench = Bench(lambda model, stop, built=None: deck(kit, case, network, model, stop, thresholds, built,
+                                                       points=points)[0],
                   lambda vectors: figures(kit, case, vectors, thresholds, network),
                   {aggressor: "aggressor", victim: "victim"}, list(NODES), check, (("agg", "in"), ("vic", "quiet")),
                   ("aggressor", "victim"))
     _, ramp = deck(kit, case, network, "full", 1e-9, thresholds)
     stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
-    return play(kit, case, prepared, bench, stop, folder, keep, methods)
+    return play(kit, case, prepared, bench, stop, folder, keep, methods, points)

@@ -28,6 +28,16 @@ def _study(arguments):
     return 0
 
 
+def _steps(arguments):
+    from neroma import steps
+
+    found = steps.run(arguments.sample, arguments.run, arguments.points, arguments.jobs, kit_names=arguments.kit,
+                      corners=arguments.corner)
+    best = steps.chosen(found)
+    print(f"neroma: chosen N = {best}" if best is not None else "neroma: no step rule meets the agreement")
+    return 0 if best is not None else 1
+
+
 def _nets(text):
     try:
         counts = tuple(int(word) for word in text.split(","))
@@ -152,6 +162,17 @@ def main(argv=None):
                        help="keep the raw files, and the written SPEF and Verilog of each stage, in the run folders")
     study.set_defaults(handler=_study)
 
+    stepping = commands.add_parser("steps", help="the step study: every full net of a sample at a fixed 1 ps step "
+                                                  "and at max(1 ps, window / N) for each N")
+    stepping.add_argument("--sample", default="ci")
+    stepping.add_argument("--run", default="ci")
+    stepping.add_argument("--points", type=int, nargs="+", metavar="N", default=None,
+                          help="the rules' points a window (default: 500 1000 1500 2000 3000 5000)")
+    stepping.add_argument("--kit", nargs="*", help="some kits of the sample (default: every kit)")
+    stepping.add_argument("--corner", nargs="*", help="some corners of the kits chosen (default: every corner)")
+    stepping.add_argument("--jobs", type=int)
+    stepping.set_defaults(handler=_steps)
+
     model = commands.add_parser("model", help="a reduced model of one netlist, its passivity record and subcircuit")
     model.add_argument("netlist", help="a SPICE netlist of R, C and L cards, or a SPEF file")
     model.add_argument("--out")
@@ -197,14 +218,14 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
-    from neroma import characterise, compare, liberty, modelsets, realise, stage, study
+    from neroma import characterise, compare, liberty, modelsets, realise, stage, steps, study
     from neroma.layout import extract
     from neroma.reduction import krylov
 
     try:
         return arguments.handler(arguments)
     except (NetworkError, kits.KitError, liberty.LibertyError, study.StudyError, extract.ExtractError,
-            modelsets.ModelSetError, compare.CompareError, FileNotFoundError) as error:
+            modelsets.ModelSetError, compare.CompareError, steps.StepStudyError, FileNotFoundError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 2
     except (stage.ReferenceFailed, characterise.SimulationError, realise.RealisationError,

@@ -35,7 +35,8 @@ class RawError(Exception):
 class Run:
     """One ngspice run. status is the exit status, negative for a signal. stopped is the time of the last point
     written where a breakpoint stopped the run (the point count or a watched level), None where it ran to the end
-    of its analysis, and passed says that a watched node passed its level. points counts the points read."""
+    of its analysis, and passed says that a watched node passed its level. points counts the points read, and cpu
+    is the user and system time of the ngspice process in seconds."""
 
     ok: bool
     message: str
@@ -46,6 +47,7 @@ class Run:
     stopped: float | None = None
     points: int = 0
     passed: bool = False
+    cpu: float = math.nan
 
 
 def prepare(deck, folder):
@@ -80,14 +82,14 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
     if budget is None:
         environment = prepare(deck, folder)
         with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
-            status = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, "run.sp"],
-                                    cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                    stdout=out, stderr=err).returncode
+            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, "-o", log.name, "run.sp"],
+                                       cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+            status, cpu = waited(process)
     else:
         environment = prepare(control(deck, budget, watched, level, limit), folder)
-        status, refused = _limited(folder, environment, file_limit(folder, budget))
+        status, refused, cpu = _limited(folder, environment, file_limit(folder, budget))
         if refused:
-            return Run(False, refused, folder, {}, status=status)
+            return Run(False, refused, folder, {}, status=status, cpu=cpu)
 
     said = log.read_text(errors="replace").splitlines() if log.is_file() else []
     met = []
@@ -108,15 +110,15 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
         failure = first
 
     if budget is None and failure:
-        return Run(False, failure, folder, {}, status=status)
+        return Run(False, failure, folder, {}, status=status, cpu=cpu)
     if not failure and not raw.is_file():
-        return Run(False, first or f"ngspice wrote no raw file in {folder}", folder, {}, status=status)
+        return Run(False, first or f"ngspice wrote no raw file in {folder}", folder, {}, status=status, cpu=cpu)
     size = raw.stat().st_size if raw.is_file() else 0
     if budget is None:
         try:
             vectors, note = read_raw(raw), ""
         except RawError as problem:
-            return Run(False, str(problem), folder, {}, size, status)
+            return Run(False, str(problem), folder, {}, size, status, cpu=cpu)
     else:
         vectors, note = read_waveforms(raw)
     points = len(next(iter(vectors.values()), ()))
@@ -124,7 +126,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
         # with no analysis run, write puts the constants plot into the raw file
         note = f"ngspice wrote no time vector to {raw}"
     if failure or note:
-        return Run(False, joined(failure, note), folder, vectors, size, status, points=points)
+        return Run(False, joined(failure, note), folder, vectors, size, status, points=points, cpu=cpu)
 
     stopped, message, passed = None, "", False
     if met:
@@ -140,7 +142,7 @@ def run(deck, folder, keep=False, budget=None, watched=(), level=None, limit=Non
         message = joined(message, first)
     if not keep:
         raw.unlink()
-    return Run(True, message, folder, vectors, size, status, stopped, points, passed)
+    return Run(True, message, folder, vectors, size, status, stopped, points, passed, cpu)
 
 
 def file_limit(folder, budget):
@@ -149,8 +151,16 @@ def file_limit(folder, budget):
     return budget + 2 * (Path(folder) / "run.sp").stat().st_size
 
 
+def waited(process):
+    """(exit status, user and system seconds) of a child process, the status negative for a signal as Popen
+    gives it. The resources of this one child are read, because the pool's threads share the process's own."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def _limited(folder, environment, limit):
-    """(status, refusal) of ngspice under a file-size limit of limit bytes and with no core file."""
+    """(status, refusal, CPU seconds) of ngspice under a file-size limit of limit bytes and with no core file."""
     with open(folder / "stdout.txt", "wb") as out, open(folder / "stderr.txt", "wb") as err:
         process = subprocess.Popen(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=out, stderr=err)
@@ -161,9 +171,10 @@ def _limited(folder, environment, limit):
             # a run that is over already needs no limit, one that is still going must not run without it
             if process.poll() is None:
                 process.kill()
-                process.wait()
-                return -signal.SIGKILL, f"no file-size limit on ngspice ({error})"
-        return process.wait(), ""
+                status, cpu = waited(process)
+                return status, f"no file-size limit on ngspice ({error})", cpu
+        status, cpu = waited(process)
+        return status, "", cpu
 
 
 def describe_signal(number, limit=None):

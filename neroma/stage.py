@@ -22,7 +22,10 @@ UNBOUNDED = 2.0
 # a model that needs more points than this many times the full net's in the same window is crawling
 CRAWL = 3
 RECEIVER_LOAD = characterise.RECEIVER_LOAD
-STEP = 1e-12
+# the maximum step of every run of one comparison is window / STEP_POINTS, never below STEP_FLOOR; the step
+# study of the CI sample chose STEP_POINTS (doc/step_study.md)
+STEP_FLOOR = 1e-12
+STEP_POINTS = 2000
 RAMP_START = 20e-12
 DOUBLINGS = 2
 SHARE_PERCENT = 0.05
@@ -208,7 +211,17 @@ def pin_capacitance(kit, corner, cell, folder):
                 lambda: characterise.pin_capacitance(kit, corner, cell, Path(folder) / "pin" / short(cell)))
 
 
-def _deck(kit, case, prepared, model, stop, thresholds, playback=None):
+def max_step(stop, points=STEP_POINTS):
+    """The maximum step of a run in a window of stop seconds: stop / points, never below STEP_FLOOR, and
+    STEP_FLOOR itself where points is None."""
+    if points is None:
+        return STEP_FLOOR
+    if not points >= 1:
+        raise ValueError(f"a step rule of {points} points a window")
+    return max(STEP_FLOOR, stop / points)
+
+
+def _deck(kit, case, prepared, model, stop, thresholds, playback=None, points=STEP_POINTS):
     """The stage deck of the full net (model "full") or of a model played back."""
     vdd = kit.supply(case.corner)
     driver, receiver = kit.cell(case.driver), kit.cell(case.receiver)
@@ -226,7 +239,8 @@ def _deck(kit, case, prepared, model, stop, thresholds, playback=None):
         end_level=vdd if case.rising else 0, ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
         driver=kit.instance("drv", case.driver, {driver.input: "in", driver.output: "drv"}),
         ports=nodes, net_name=net_name, receivers=receivers, receiver_load=RECEIVER_LOAD, net_text=net_text,
-        saved=["v(drv)", *(f"v({node})" for node in nodes[1:])], step=STEP, stop=stop), ramp
+        saved=["v(drv)", *(f"v({node})" for node in nodes[1:])], step=f"{max_step(stop, points):.6g}",
+        stop=stop), ramp
 
 
 def receiver_nodes(network):
@@ -307,20 +321,22 @@ class Bench:
     names: tuple = ()
 
 
-def run_case(kit, case, folder, keep=False, methods=METHODS):
-    """The full net, then each model, all in the same window. Returns a row per model and receiver port."""
+def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS):
+    """The full net, then each model, all in the same window and at the same maximum step. Returns a row per model
+    and receiver port."""
     prepared = prepare(case.kit, case.net, case.variant)
     network = prepared.network
     thresholds = liberty.thresholds(kit.liberty(case.corner))
-    bench = Bench(lambda model, stop, built=None: _deck(kit, case, prepared, model, stop, thresholds, built)[0],
+    bench = Bench(lambda model, stop, built=None: _deck(kit, case, prepared, model, stop, thresholds, built,
+                                                        points)[0],
                   lambda vectors: _figures(case, kit, vectors, thresholds, network),
                   dict.fromkeys(network.receivers, "receiver"), ["drv", *receiver_nodes(network)])
     _, ramp = _deck(kit, case, prepared, "full", 1e-9, thresholds)
     return play(kit, case, prepared, bench, window(kit, case, prepared, Path(folder) / case.kit / case.corner,
-                                                   thresholds, ramp), folder, keep, methods)
+                                                   thresholds, ramp), folder, keep, methods, points)
 
 
-def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
+def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS, points=STEP_POINTS):
     """The full net in a window doubled at most DOUBLINGS times until its ports have their figures, then each model
     in that window.
 
@@ -335,8 +351,10 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
                            bench.drivers)
 
     # reference
+    spent = 0.0
     for attempt in range(DOUBLINGS + 1):
         result = bounded(kit, case, bench.watched, bench.deck("full", stop), base / "full", keep)
+        spent += result.cpu
         if not result.ok or result.passed:
             raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
         if bench.check:
@@ -352,9 +370,13 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
     else:
         raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
                               f"doublings of the window, in {result.folder}")
-    points = result.points
+    step = max_step(stop, points)
+    counted = result.points
+    # the reference's CPU time holds every window it tried
+    result = dataclasses.replace(result, cpu=spent)
     size = {"states": delivery.internal_states(network), "cards": cards(spice.write(network))}
-    rows = [_row(case, "", "full", port, full[port], full[port], stop, "", base / "full", result, size, role)
+    rows = [_row(case, "", "full", port, full[port], full[port], stop, step, "", base / "full", result, size,
+                 role)
             for port, role in bench.roles.items()]
 
     # models, a failed or silent run being that model's outcome
@@ -362,26 +384,27 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS):
         model = model_of(kit, case, method, shared)
         size = {"states": model.states, "cards": model.cards}
         if not model.text:
-            rows += [_row(case, model.order, method, port, NO_FIGURES, full[port], stop, model.problem, "", None,
-                          size, role) for port, role in bench.roles.items()]
+            rows += [_row(case, model.order, method, port, NO_FIGURES, full[port], stop, step, model.problem, "",
+                          None, size, role) for port, role in bench.roles.items()]
             continue
         result = bounded(kit, case, bench.watched, bench.deck(method, stop, model), base / method, keep,
-                         CRAWL * points)
+                         CRAWL * counted)
         if result.ok and not result.passed:
             figures, message = bench.figures(result.vectors), result.message
             if _missing(figures, bench.roles):
                 message = ngspice.joined("a crossing was never found", message)
         else:
             figures, message = {port: dict(NO_FIGURES) for port in bench.roles}, result.message
-        rows += [_row(case, model.order, method, port, figures[port], full[port], stop, message, base / method,
-                      result, size, role) for port, role in bench.roles.items()]
+        rows += [_row(case, model.order, method, port, figures[port], full[port], stop, step, message,
+                      base / method, result, size, role) for port, role in bench.roles.items()]
     if not keep:
         for path in written:
             path.unlink()
     return rows
 
 
-def _row(case, order, model, sink, figures, full, stop, message, folder, result=None, size=None, role="receiver"):
+def _row(case, order, model, sink, figures, full, stop, step, message, folder, result=None, size=None,
+         role="receiver"):
     size = size or {}
     stopped = result.stopped if result is not None else None
     glitch, full_glitch = figures.get("glitch", math.nan) * 1e3, full.get("glitch", math.nan) * 1e3
@@ -397,6 +420,8 @@ def _row(case, order, model, sink, figures, full, stop, message, folder, result=
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),
         "slew_share": share(figures["slew"], full["slew"]), "glitch_mv": glitch, "full_glitch_mv": full_glitch,
         "glitch_error_mv": abs(glitch - full_glitch), "window_ns": stop * 1e9,
+        "step_ps": step * 1e12, "points": result.points if result is not None else "",
+        "cpu_s": result.cpu if result is not None else "",
         "stopped_ns": "" if stopped is None else stopped * 1e9, "message": message,
         "folder": str(folder), "key": f"{case.key}/{sink}", "raw_bytes": result.raw_bytes if result is not None else 0,
     }
@@ -420,13 +445,13 @@ def bus_cases(kit, corner, nets, drivers, receivers, slews=(50e-12,), variant=No
                                                                       variant) for state in VICTIM_STATES]
 
 
-def run_all(kit, chosen, folder, jobs=None, keep=False, methods=METHODS):
+def run_all(kit, chosen, folder, jobs=None, keep=False, methods=METHODS, points=STEP_POINTS):
     """Every case, in a pool of ngspice workers. A failed reference run stops everything."""
     from neroma import bus
 
     rows, done = [], 0
     with ngspice.pool(jobs or jobs_default()) as pool:
-        futures = [pool.submit(bus.run_case if case.victim else run_case, kit, case, folder, keep, methods)
+        futures = [pool.submit(bus.run_case if case.victim else run_case, kit, case, folder, keep, methods, points)
                    for case in chosen]
         for future in futures:
             rows.extend(future.result())

@@ -233,11 +233,12 @@ def test_row_figures_in_picoseconds():
     prepared = stage.prepare("sky130A", "short_m1")
     figures = {"delay": 123e-12, "wire_delay": 45e-12, "slew": 67e-12}
     full = {"delay": 120e-12, "wire_delay": 44e-12, "slew": 70e-12}
-    row = stage._row(_case(), prepared.order, "prima", "far", figures, full, 2e-9, "", "runs")
+    row = stage._row(_case(), prepared.order, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs")
     assert (row["delay_ps"], row["wire_delay_ps"], row["slew_out_ps"]) == pytest.approx((123, 45, 67), rel=1e-6, abs=0)
     assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70), rel=1e-6, abs=0)
     assert row["delay_share"] == pytest.approx(3 / 6, rel=1e-6, abs=0) and row["slew_share"] == pytest.approx(3 / 3.5, rel=1e-6, abs=0)
     assert row["window_ns"] == pytest.approx(2, rel=1e-6, abs=0) and row["order"] == prepared.order
+    assert row["step_ps"] == pytest.approx(2, rel=1e-6, abs=0)
 
 
 def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeypatch, tmp_path, capsys):
