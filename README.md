@@ -70,10 +70,11 @@ benches at each corner, with the device models and cell netlists that signoff ha
 | `kit_tables` | `python -m neroma bench kit_tables --kit KIT` | `median_error_pct` of the three cells against their own Liberty tables | 25 % |
 
 A share is |model − full| / max(0.05·|full|, 2 ps), and the glitch error is |model − full| of the victim's glitch
-in mV, one bound for both kits. The `single` and `bus` benches play back PRIMA alone. The bus rows
-(`bus_prima_delay`, `bus_prima_slew`, `bus_prima_glitch`) stand in each configuration file until the specification
-locks them in the limits file, and `prima_glitch_error_mv` is listed under the bench's `as_printed`, because signoff
-would otherwise take a small value in mV for one printed without its unit prefix. CI runs both
+in mV, one bound for both kits. The `single` and `bus` benches play back PRIMA alone. Every spec row, the bus rows
+(`bus_prima_delay`, `bus_prima_slew`, `bus_prima_glitch`) among them, stands in the locked limits files, which are
+copied unchanged from the specification and compared with it by `signoff lock` and `signoff run`.
+`prima_glitch_error_mv` is listed under the bus bench's `as_printed`, because signoff would otherwise take a small
+value in mV for one printed without its unit prefix. CI runs both
 configurations whole and fails unless each ends with `SIGNOFF PASS`. Two planted faults are `[[fault]]` entries of
 both configurations, each a patch under `tests/faults/` that signoff applies to a copy:
 
