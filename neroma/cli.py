@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -72,6 +73,7 @@ def _model(arguments):
     if found.problem:
         print(f"neroma: {found.describe()}", file=sys.stderr)
         return 1
+    _agreement(network, found.agreement)
     print(found.describe())
     if found.record:
         for line in found.record.lines():
@@ -88,12 +90,21 @@ def _written(network, built, out):
         print(f"neroma: {network.name}: no {built.method} model, {built.problem}", file=sys.stderr)
         return 1
     print(f"{network.name}: {built.method} model of order {built.order}")
+    _agreement(network, built.agreement)
     for line in built.record.lines():
         print(line)
     if out:
         Path(out).write_text(f"* {network.name} {built.method} model of order {built.order}, written by neroma model\n"
                              + built.text)
     return _verdict(network, built.record)
+
+
+def _agreement(network, agreement):
+    """The pole-residue form's error against the model, beside its limit, where the model was split."""
+    from neroma import realise
+
+    if not math.isnan(agreement):
+        print(f"{network.name}: realisation agreement {agreement:.3g} against the limit {realise.AGREEMENT:g}")
 
 
 def _verdict(network, record):

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 from neroma import mna as mna_module
 from neroma import passivity, realise
@@ -20,6 +21,8 @@ class Delivery:
     text: str = ""
     itself: str = ""
     problem: str = ""
+    # the realisation's error against the model, or the error that left the net as itself
+    agreement: float = math.nan
 
     @property
     def ok(self):
@@ -69,7 +72,10 @@ def deliver(network, name=None, q_max=None):
     try:
         found.realised = realise.pole_residue(found.model)
     except realise.RealisationError as error:
-        return _itself(found, f"the q={search.order} model has no pole-residue form ({error})")
+        found = _itself(found, f"the q={search.order} model has no pole-residue form ({error})")
+        found.agreement = error.agreement
+        return found
+    found.agreement = found.realised.agreement
     found.record = passivity.check(found.model, found.realised)
     found.text = realise.subcircuit(found.realised, name)
     return found

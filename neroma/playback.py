@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 from neroma import delivery, passivity, realise
 from neroma.reduction import awe, elmore, prima
@@ -23,6 +24,8 @@ class Playback:
     problem: str = ""
     notes: list = dataclasses.field(default_factory=list)
     states: int | None = None
+    # the pole-residue form's error against the model's pencil, where the model has a pencil
+    agreement: float = math.nan
 
     @property
     def cards(self):
@@ -35,7 +38,7 @@ def prima_model(prepared):
     states = (delivery.internal_states(prepared.network) if prepared.itself else
               prepared.realised.states if prepared.realised is not None else None)
     return Playback("prima", prepared.name, prepared.text, delivered if prepared.ok else "", prepared.record,
-                    prepared.problem, states=states)
+                    prepared.problem, states=states, agreement=prepared.agreement)
 
 
 def arnoldi_model(prepared, name):
@@ -47,9 +50,9 @@ def arnoldi_model(prepared, name):
     try:
         realised = realise.pole_residue(model)
     except realise.RealisationError as error:
-        return Playback("arnoldi", name, order=q, problem=str(error))
+        return Playback("arnoldi", name, order=q, problem=str(error), agreement=error.agreement)
     return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised),
-                    states=realised.states)
+                    states=realised.states, agreement=realised.agreement)
 
 
 def awe_model(prepared, name):

@@ -17,14 +17,20 @@ CHECK_FREQUENCIES = (1e6, 1e9, 5e10)
 
 
 class RealisationError(Exception):
-    pass
+    """A model with no pole-residue form. agreement is the split's error against the pencil where that was the
+    cause, else nan."""
+
+    def __init__(self, message, agreement=math.nan):
+        super().__init__(message)
+        self.agreement = agreement
 
 
 @dataclasses.dataclass
 class PoleResidue:
     """Y(s) = D + sE + sum_k c_k b_k^T / (s - p_k), one state per pole.
 
-    Complex poles come once per conjugate pair, with complex b and c.
+    Complex poles come once per conjugate pair, with complex b and c. agreement is the largest error of the form
+    against the model's pencil at CHECK_FREQUENCIES, relative to the pencil's largest entry, where it was checked.
     """
 
     ports: list
@@ -33,6 +39,7 @@ class PoleResidue:
     poles: np.ndarray
     b: np.ndarray
     c: np.ndarray
+    agreement: float = math.nan
 
     def admittance(self, s):
         Y = self.D + s * self.E
@@ -168,13 +175,17 @@ def pole_residue(model):
     # evaluated in its Schur basis, which is exact to rounding, because a direct solve of G + sC loses
     # digits wherever sC dwarfs G and would be the larger error of the two.
     schur_left, schur_right = left @ Z, Z.conj().T @ right
+    errors = []
     for frequency in CHECK_FREQUENCIES:
         s = 2j * np.pi * frequency
         want = schur_left @ scipy.linalg.solve_triangular(np.eye(q) + (s - shift) * T, schur_right)
         error = np.abs(realised.admittance(s) - want).max() / max(np.abs(want).max(), 1e-300)
         if not error <= AGREEMENT:
             raise RealisationError(f"{model.method} q={model.order}: the pole-residue form differs from the model by "
-                                   f"{error:.3g} at {frequency:.3g} Hz (a repeated pole or an s^2 term)")
+                                   f"{error:.3g} at {frequency:.3g} Hz, over the limit of {AGREEMENT:g} (a repeated "
+                                   f"pole or an s^2 term)", error if not math.isnan(error) else math.inf)
+        errors.append(error)
+    realised.agreement = max(errors)
     return realised
 
 

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from neroma import pending, stage
+from neroma import pending, realise, stage
 
 FIGURES = {"delay": "delay_share", "slew": "slew_share"}
 SIGNED = {"delay": ("delay_ps", "full_delay_ps"), "slew": ("slew_out_ps", "full_slew_ps")}
@@ -15,6 +15,9 @@ GLITCH_BOUND = pending.BOUNDS["victim"]["glitch_error_mv"]
 # glitch errors from 1e-6 mV to 1 V
 GLITCH_BINS = np.logspace(-6, 3, 37)
 GLITCH_FLOOR = 1e-6
+
+# a split within this factor of its agreement limit may come out on the other side on another BLAS build
+NEAR_LIMIT = 10
 
 # the window case of the design review: ss, nand3_1 falling into top_long
 WINDOW_CASES = {"sky130A": ("ss", "top_long", "nand3_1", "fall")}
@@ -338,6 +341,43 @@ def _budget_lines(rows):
             f"({row['folder']}), against a budget of {RAW_BUDGET / 1e6:g} MB; {over} of {len(sized)} rows over it"]
 
 
+def _agreement_lines(rows):
+    """The PRIMA models' realisation agreement against its limit, and the nets within NEAR_LIMIT of it."""
+    found = {}
+    for row in rows:
+        if row["model"] == "prima" and row.get("realisation_error") not in (None, ""):
+            found[(row["net"], row.get("variant", ""))] = (float(row["realisation_error"]), row["order"])
+    if not found:
+        return ["* no PRIMA model of these nets was split into its pole-residue form"]
+    (net, variant), (value, _) = max(found.items(), key=lambda item: item[1][0])
+    lines = [f"* {len(found)} PRIMA models were split, the largest error of a form against its model being {value:.3g} "
+             f"({net}, {variant}), against the limit of {realise.AGREEMENT:g}"]
+    near = [(net, variant, value, order) for (net, variant), (value, order) in found.items()
+            if not value <= realise.AGREEMENT / NEAR_LIMIT]
+    if not near:
+        return lines + [f"* no net is within a factor of {NEAR_LIMIT} of the limit"]
+    lines += [f"* within a factor of {NEAR_LIMIT} of the limit, where another BLAS build may deliver the net "
+              f"otherwise:", "", "| net | variant | order | agreement |", "|---|---|---|---|"]
+    return lines + [f"| {net} | {variant} | {order} | {value:.3g} |" for net, variant, value, order in sorted(near)]
+
+
+def _cpu_lines(rows):
+    """ngspice runs and their CPU time, per method, each run counted once although each port has a row."""
+    runs = {}
+    for row in rows:
+        if row.get("folder") and row.get("cpu_s") not in (None, ""):
+            runs[row["folder"]] = (row["model"], float(row["cpu_s"]))
+    if not runs:
+        return ["* no ngspice CPU time was recorded in these rows"]
+    methods = {}
+    for model, seconds in runs.values():
+        count, total = methods.get(model, (0, 0.0))
+        methods[model] = (count + 1, total + seconds)
+    said = ", ".join(f"{model} {count} runs in {total:.0f} s" for model, (count, total) in methods.items())
+    return [f"* {len(runs)} ngspice stage runs took {sum(seconds for _, seconds in runs.values()):.0f} s of CPU time "
+            f"({said})"]
+
+
 def _corner_order(kit, names):
     """The corners named, in the kit's own order (typical, slow, fast)."""
     from neroma import kits
@@ -484,6 +524,11 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
                   "The pin capacitance (charge over swing) loads the Elmore models and the window, and the drive "
                   "resistance (from lumped-load runs) sets the window.", ""] + _cell_lines(kit)
         lines += ["", "### Window and raw files", ""] + _window_lines(kit, switching(chosen)) + _budget_lines(chosen)
+        lines += _cpu_lines(chosen)
+        lines += ["", "### Realisation agreement", "",
+                  "The pole-residue form of each PRIMA model must agree with the model's pencil at 1 MHz, 1 GHz and "
+                  "50 GHz, relative to the pencil's largest entry, or the net is delivered as itself.", ""]
+        lines += _agreement_lines(chosen)
         failed = _run_lines(row for row in chosen if _without_value(row))
         if failed:
             lines += ["", "### Model runs without a value", ""] + failed

@@ -382,7 +382,7 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS, 
     # models, a failed or silent run being that model's outcome
     for method in methods:
         model = model_of(kit, case, method, shared)
-        size = {"states": model.states, "cards": model.cards}
+        size = {"states": model.states, "cards": model.cards, "agreement": model.agreement}
         if not model.text:
             rows += [_row(case, model.order, method, port, NO_FIGURES, full[port], stop, step, model.problem, "",
                           None, size, role) for port, role in bench.roles.items()]
@@ -415,6 +415,8 @@ def _row(case, order, model, sink, figures, full, stop, step, message, folder, r
         "sink": sink, "role": role, "model": model, "order": order,
         "states": "" if size.get("states") is None else size["states"],
         "cards": "" if size.get("cards") is None else size["cards"],
+        "realisation_error": "" if size.get("agreement") is None or math.isnan(size["agreement"])
+        else size["agreement"],
         "delay_ps": figures["delay"] * 1e12, "wire_delay_ps": figures["wire_delay"] * 1e12,
         "slew_out_ps": figures["slew"] * 1e12, "full_delay_ps": full["delay"] * 1e12,
         "full_slew_ps": full["slew"] * 1e12, "delay_share": share(figures["delay"], full["delay"]),

@@ -31,10 +31,10 @@ def reference_rows(rows):
             continue
         if row["key"] in found:
             raise StepStudyError(f"two full-net rows of {row['key']}")
-        found[row["key"]] = {"key": row["key"], "case": row["key"][:-len(row["sink"]) - 1], "role": row["role"], "delay_ps": row["full_delay_ps"],
-                             "slew_ps": row["full_slew_ps"], "glitch_mv": row["full_glitch_mv"],
-                             "window_ns": row["window_ns"], "step_ps": row["step_ps"], "points": row["points"],
-                             "cpu_s": row["cpu_s"]}
+        found[row["key"]] = {"key": row["key"], "case": row["key"][:-len(row["sink"]) - 1], "role": row["role"],
+                             "delay_ps": row["full_delay_ps"], "slew_ps": row["full_slew_ps"],
+                             "glitch_mv": row["full_glitch_mv"], "window_ns": row["window_ns"],
+                             "step_ps": row["step_ps"], "points": row["points"], "cpu_s": row["cpu_s"]}
     return found
 
 

@@ -90,13 +90,22 @@ def test_model_whose_record_fails_is_written_and_exits_non_zero(nets, tmp_path, 
     assert (tmp_path / "m.sp").is_file()
 
 
+def test_model_prints_its_realisation_agreement_below_the_limit(nets, capsys):
+    status, out, _ = run(capsys, "model", str(nets / "long_m2.spice"))
+    assert status == 0
+    [line] = [line for line in out.splitlines() if "realisation agreement" in line]
+    assert float(line.split()[3]) <= 1e-8 and line.endswith("against the limit 1e-08")
+
+
 def test_model_whose_realisation_misses_is_delivered_as_itself(nets, capsys, monkeypatch, tmp_path):
     def refuse(model):
-        raise delivery.realise.RealisationError("prima q=4: the pole-residue form differs from the model by 2.5e-08")
+        raise delivery.realise.RealisationError("prima q=4: the pole-residue form differs from the model by 2.5e-08",
+                                                2.5e-8)
 
     monkeypatch.setattr(delivery.realise, "pole_residue", refuse)
     status, out, _ = run(capsys, "model", str(nets / "short_m1.spice"), "--out", str(tmp_path / "m.sp"))
     assert status == 0
+    assert "short_m1: realisation agreement 2.5e-08 against the limit 1e-08" in out
     assert ("short_m1: delivered as itself, the q=4 model has no pole-residue form (prima q=4: the pole-residue form "
             "differs from the model by 2.5e-08)") in out
     assert "R" in (tmp_path / "m.sp").read_text()

@@ -139,11 +139,26 @@ def test_agreement_limit_just_past(monkeypatch, nets):
         Y = shifted(self, s)
         return Y + share * np.abs(model.admittance(s)).max()
 
+    assert realise.pole_residue(model).agreement <= 1e-12
     monkeypatch.setattr(realise.PoleResidue, "admittance", lambda self, s: off(self, s, 0.9e-8))
-    realise.pole_residue(model)
+    assert realise.pole_residue(model).agreement == pytest.approx(0.9e-8, rel=1e-3, abs=0)
     monkeypatch.setattr(realise.PoleResidue, "admittance", lambda self, s: off(self, s, 1.1e-8))
-    with pytest.raises(realise.RealisationError):
+    with pytest.raises(realise.RealisationError, match="over the limit of 1e-08") as raised:
         realise.pole_residue(model)
+    assert raised.value.agreement == pytest.approx(1.1e-8, rel=1e-3, abs=0)
+
+
+def test_agreement_is_the_worst_of_the_check_frequencies(monkeypatch, nets):
+    system = mna.stamp(spice.read(nets / "short_m1.spice"))
+    model = prima.prima(system, 4)
+    shifted = realise.PoleResidue.admittance
+    for worst in realise.CHECK_FREQUENCIES:
+        def off(self, s, worst=worst):
+            share = 5e-9 if np.isclose(s.imag, 2 * np.pi * worst) else 1e-9
+            return shifted(self, s) + share * np.abs(model.admittance(s)).max()
+
+        monkeypatch.setattr(realise.PoleResidue, "admittance", off)
+        assert realise.pole_residue(model).agreement == pytest.approx(5e-9, rel=1e-3, abs=0), worst
 
 
 def _real_poles(*ratios):

@@ -177,3 +177,29 @@ def test_record_counts_take_a_net_delivered_as_itself_as_passing(monkeypatch):
     table = report._record_counts("sky130A", nets)
     assert table[2] == "| prima | 4 | 2 | 1 | 1 | poles 1, E 1 |"
     assert table[3] == "| arnoldi | 4 | 1 | 1 | 2 | poles 1, E 1 |"
+
+
+def test_agreement_lines_name_the_largest_and_the_nets_near_the_limit_in_either_order():
+    rows = [dict(row("prima", 0.1, net="a"), variant="nominal", order=8, realisation_error=1e-9),
+            dict(row("prima", 0.1, net="b"), variant="nominal", order="itself", realisation_error=3.55e-8),
+            dict(row("prima", 0.1, net="c"), variant="hrhc", order=6, realisation_error=1.01e-9),
+            dict(row("prima", 0.1, net="d"), variant="nominal", order=4, realisation_error=""),
+            dict(row("arnoldi", 0.1, net="e"), variant="nominal", order=4, realisation_error=5e-8)]
+    for ordered in (rows, rows[::-1]):
+        lines = report._agreement_lines(ordered)
+        assert "3 PRIMA models were split" in lines[0] and "3.55e-08 (b, nominal)" in lines[0]
+        table = [line for line in lines if line.startswith("| ") and "variant" not in line]
+        # exactly a tenth of the limit is not near it
+        assert table == ["| b | nominal | itself | 3.55e-08 |", "| c | hrhc | 6 | 1.01e-09 |"]
+    assert report._agreement_lines(rows[:1])[-1] == "* no net is within a factor of 10 of the limit"
+    assert "no PRIMA model" in report._agreement_lines(rows[3:])[0]
+
+
+def test_cpu_lines_count_each_run_once_per_method():
+    rows = [dict(row("full", 0.0, key="f/far1"), cpu_s=2.0, folder="runs/f/full"),
+            dict(row("full", 0.0, key="f/far2"), cpu_s=2.0, folder="runs/f/full"),
+            dict(row("prima", 0.1), cpu_s=0.5, folder="runs/f/prima"),
+            dict(row("awe", math.nan), cpu_s="", folder="")]
+    [line] = report._cpu_lines(rows)
+    assert line == "* 2 ngspice stage runs took 2 s of CPU time (full 1 runs in 2 s, prima 1 runs in 0 s)"
+    assert "no ngspice CPU time" in report._cpu_lines(rows[3:])[0]

@@ -106,10 +106,12 @@ def test_split_keeps_e_nonnegative_on_nets_whose_record_failed_on_e(name):
 
 
 def test_net_whose_model_misses_the_agreement_is_itself():
-    # listed as todo:realise-ihp-sg13g2-_019_ until its q = 10 model realises within the limit
+    # listed as todo:realise-ihp-sg13g2-_019_ until its q = 10 model realises within the limit; the miss is a
+    # few times the limit, and its digits differ between BLAS builds, so only its side of the limit is held
     system = mna.stamp(spice.read(SPLIT / "_019_.spice"))
-    with pytest.raises(realise.RealisationError, match="differs from the model by 2.66e-08 at 1e\\+06 Hz"):
+    with pytest.raises(realise.RealisationError, match="differs from the model by .* over the limit") as raised:
         realise.pole_residue(prima.prima(system, 10))
+    assert raised.value.agreement > realise.AGREEMENT
     found = delivery.deliver(spice.read(SPLIT / "_019_.spice"))
     assert found.ok and found.itself
     from neroma import pending

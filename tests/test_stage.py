@@ -238,7 +238,10 @@ def test_row_figures_in_picoseconds():
     assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70), rel=1e-6, abs=0)
     assert row["delay_share"] == pytest.approx(3 / 6, rel=1e-6, abs=0) and row["slew_share"] == pytest.approx(3 / 3.5, rel=1e-6, abs=0)
     assert row["window_ns"] == pytest.approx(2, rel=1e-6, abs=0) and row["order"] == prepared.order
-    assert row["step_ps"] == pytest.approx(2, rel=1e-6, abs=0)
+    assert row["step_ps"] == pytest.approx(2, rel=1e-6, abs=0) and row["realisation_error"] == ""
+    sized = stage._row(_case(), 8, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs",
+                       size={"states": 8, "cards": 30, "agreement": 3e-14})
+    assert sized["realisation_error"] == 3e-14 and sized["states"] == 8
 
 
 def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeypatch, tmp_path, capsys):
