@@ -22,10 +22,10 @@ UNBOUNDED = 2.0
 # a model that needs more points than this many times the full net's in the same window is crawling
 CRAWL = 3
 RECEIVER_LOAD = characterise.RECEIVER_LOAD
-# the maximum step of every run of one comparison is window / STEP_POINTS, never below STEP_FLOOR; the step
-# study of the CI sample chose STEP_POINTS (doc/step_study.md)
+# every run of one comparison steps at most window / STEP_POINTS, never below STEP_FLOOR; STEP_POINTS is the
+# fewest points a window that kept every full-net figure of the CI sample within the step study's agreement
 STEP_FLOOR = 1e-12
-STEP_POINTS = 2000
+STEP_POINTS = 3000
 RAMP_START = 20e-12
 DOUBLINGS = 2
 SHARE_PERCENT = 0.05
