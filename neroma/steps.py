@@ -1,4 +1,3 @@
-import csv
 import math
 import subprocess
 import sys
@@ -118,14 +117,8 @@ def run(sample, name, candidates=CANDIDATES, jobs=None, out=Path("build/steps"),
 
 
 def write_csv(figures, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, extrasaction="ignore")
-        writer.writeheader()
-        for points, rows in figures.items():
-            for row in rows.values():
-                writer.writerow({key: (f"{value:.9g}" if isinstance(value, float) else value)
-                                 for key, value in dict(row, rule=rule_name(points)).items()})
+    study.write_results([dict(row, rule=rule_name(points)) for points, rows in figures.items() for row in rows.values()],
+                        path, COLUMNS, 9)
 
 
 def commit():

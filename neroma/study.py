@@ -76,13 +76,14 @@ def sample_cases(name, kit_names=None, corners=None):
     return found
 
 
-def write_results(rows, path):
+def write_results(rows, path, columns=COLUMNS, digits=6):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, extrasaction="ignore")
+        writer = csv.DictWriter(handle, columns, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+            writer.writerow({key: (f"{value:.{digits}g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
 
 
 def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, kit_names=None):

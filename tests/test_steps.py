@@ -139,3 +139,11 @@ def test_one_stage_at_the_rule_and_at_the_fixed_step(monkeypatch, tmp_path):
     assert ruled[0]["points"] < fixed[0]["points"] / 2
     for figure in ("full_delay_ps", "full_slew_ps"):
         assert stage.share(ruled[0][figure] * 1e-12, fixed[0][figure] * 1e-12) <= steps.SHARE_AGREEMENT
+
+
+def test_steps_csv_holds_every_rule_and_port(tmp_path):
+    figures = {None: {"a/x": _reference("a/x")}, 3000: {"a/x": _reference("a/x", delay=100.123456789)}}
+    steps.write_csv(figures, tmp_path / "steps.csv")
+    lines = (tmp_path / "steps.csv").read_text().splitlines()
+    assert lines[0] == ",".join(steps.COLUMNS)
+    assert lines[1].startswith("fixed,a/x,receiver,100,") and lines[2].startswith("3000,a/x,receiver,100.123457,")

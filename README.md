@@ -135,7 +135,13 @@ capacitance to ground. A net whose Krylov space closes within the search, or who
 of its internal nodes and inductors, gains nothing from reduction and is delivered as itself, which the report and
 `neroma model` say. The order is compared with the net's own states before any realisation, so the outcome does not
 depend on the node order of the netlist. A model that has no pole-residue form within the agreement limit also gives
-the net itself, with the realisation's message.
+the net itself, with the realisation's message. The agreement is the largest error of the pole-residue form against
+the model's pencil at 1 MHz, 1 GHz and 50 GHz, relative to the pencil's largest entry, and its limit is 1e-8.
+`neroma model` prints it beside the limit, `results.csv` gives it as `realisation_error` on every PRIMA and block
+Arnoldi row, and the report lists each net whose figure is within a factor of ten of the limit. Such a figure is
+rounding of the eigensolver, and another BLAS build can put it on the other side of the limit, so the net may be
+delivered otherwise there (the routed fixture `_019_` misses at q = 10 by 2.66e-8 on one machine and 3.55e-8 on
+another).
 
 The model is split into its finite poles and a polynomial part D + sE by one rule on the eigenvalues of A = (G
 + s0·C)⁻¹C, checked against the pencil at 1 MHz, 1 GHz and 50 GHz. An eigenvalue at or below 1e-8 of the norm of A
@@ -202,9 +208,16 @@ capacitances and drive resistances, the runs without a value or stopped early, a
 model. The last sections are the comparison
 of sky130A's two model sets and the paper's lossy line.
 
+Every run of one comparison, the full net and each model, steps at most max(1 ps, window / 3000). The step study
+(Step study, under `doc/`) chose 3000 on the CI sample as the fewest points a window that keeps every full-net
+delay and slew within max(0.05 %, 0.02 ps) of the same figure at a fixed 1 ps step, and every glitch within 0.1 mV.
+`neroma steps` runs that study. Each row of `results.csv` gives its run's maximum step (`step_ps`), its points
+(`points`) and the ngspice process's CPU time (`cpu_s`), and the report gives the runs and CPU time of each method.
+The lossy line and `kit_tables` keep their own steps.
+
 A stage run saves the driver's output and the receiver ports only. The input is an ideal straight ramp, so its
 threshold crossing is computed from the ramp, which keeps the longest window of the slow corners (sky130A ss on
-`top_long`) under the 1 MB raw-file budget at the 1 ps maximum step. The study report gives the largest raw file of
+`top_long`) under the 1 MB raw-file budget even at a 1 ps step. The study report gives the largest raw file of
 each kit. Raw files are read with a NumPy reader of ngspice's binary format (`neroma/ngspice.py`), in place of
 spicelib.
 
