@@ -83,14 +83,15 @@ def test_two_pole_pade_of_the_closed_form():
 
 @pytest.mark.parametrize("target, chosen", [(1.01e14, 1), (0.99e14, 2)])
 def test_condition_just_past_and_under_the_limit(target, chosen):
+    # a condition near 1e14 carries about 2 % of rounding (eps times itself), so only its side of the limit is held
     result = single(crafted(target), orders=(1, 2))
     record = result.record(2)
-    assert record.condition == pytest.approx(target, rel=1e-6, abs=0)
+    assert (record.condition > awe.LIMIT) == (chosen == 1)
     assert result.order == chosen
     if chosen == 1:
         (row, column, value, reason), = record.failed
-        assert (row, column) == (0, 0) and value == pytest.approx(target, rel=1e-6, abs=0)
-        assert "Hankel condition 1.01e+14" in reason
+        assert (row, column) == (0, 0) and value > awe.LIMIT
+        assert reason.startswith("Hankel condition ") and float(reason.split()[-1]) > awe.LIMIT
     else:
         assert record.passed and len(result.realised.poles) in (1, 2)
 
@@ -98,8 +99,9 @@ def test_condition_just_past_and_under_the_limit(target, chosen):
 def test_condition_is_taken_at_the_entry_rate():
     fast, slow = single(time_constants(1e-11)), single(time_constants(1.0))
     assert fast.order == slow.order == 5
+    # the two agree to rounding amplified by the condition itself, 2e9 at q = 5
     for a, b in zip(fast.records, slow.records):
-        assert a.condition == pytest.approx(b.condition, rel=1e-6, abs=0)
+        assert a.condition == pytest.approx(b.condition, rel=1e3 * np.finfo(float).eps * b.condition, abs=0)
     moments = time_constants(1e-11)
     assert awe.condition(awe.hankel(moments[1:], 5)) > 1e30 * awe.LIMIT
 
@@ -187,7 +189,7 @@ def test_failing_entry_first_and_last(failing):
     moments[:, 1 - failing, 1 - failing] = good
     result = awe.from_moments(moments, 1.0, ["a", "b"], orders=(1, 2))
     record = result.record(2)
-    assert record.condition == pytest.approx(1.01e14, rel=1e-6, abs=0)
+    assert record.condition > awe.LIMIT
     assert [(row, column) for row, column, _, _ in record.failed] == [(failing, failing)]
     assert result.order == 1
 
@@ -249,7 +251,8 @@ def test_delivered_order_of_prima_on_long_m2(line):
     record = awe.attempt(system, q)
     print(record.describe())
     assert record.order == 8 and not record.passed and len(record.failed) == 4
-    assert record.condition >= 1e16
+    # these Hankel matrices are singular to rounding, where a computed condition is noise of about 1/eps
+    assert all(value > awe.LIMIT and reason.startswith("Hankel condition") for _, _, value, reason in record.failed)
 
 
 def test_record_says_whether_its_poles_are_stable(line):

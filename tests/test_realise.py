@@ -255,4 +255,5 @@ def test_e_of_a_nilpotent_part_is_the_congruence_of_c():
     model = prima.prima(system, 46)
     E = realise.pole_residue(model).E
     assert np.any(E) and np.array_equal(E, E.T)
-    assert np.linalg.eigvalsh(E).min() >= -1e-15 * np.abs(E).max()
+    # its least eigenvalue is a few eps of its largest, so it is held to the record's own limit
+    assert passivity.nonnegative(E)
