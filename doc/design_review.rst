@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the requirements and the architecture.
 Each finding below was worked on a concrete case and the architecture was fixed. A second reading of the architecture
 added cases 12 and 13, and a review of the changes that followed added cases 14 to 18. A review of the parts planned
-for SPEF, OpenSTA, timed paths and routed blocks added cases 19 to 23. The last column names the test or run of this
+for SPEF, OpenSTA, timed paths and routed blocks added cases 19 to 23, and a review of the step rule, the batched
+OpenSTA processes and the budgets added cases 24 to 26. The last column names the test or run of this
 project that covers each case, or says that the part is not built yet, in which case the case stands on ``signoff/pending`` with
 the part.
 
@@ -87,7 +88,7 @@ the part.
    * - 9
      - The lossy-line verdict has no value when ngspice stops on a diverging Padé model.
      - moderate
-     - The waveform up to the stop is read, and |v| > 2·VDD before 50 ns or the stop is unbounded.
+     - The waveform up to the stop is read, and \|v\| > 2·VDD before 50 ns or the stop is unbounded.
      - ``tests/test_paper.py::test_one_pole_at_plus_1e9_is_unbounded`` and the tests of ``paper.bounded``: just
        past and just under 2·VDD, the excess on either port, after the stop, and a missing or garbled waveform,
        which has no value. ngspice stops the run at the first point past 2·VDD
@@ -224,6 +225,37 @@ the part.
      - The function rule applies to drivers only. A receiver's other inputs are held at a fixed level, with clear
        and preset inactive.
      - Not built yet (``todo:qualify``).
+   * - 24
+     - The step rule cannot halve every run. A run costs about 0.3 s of model loading plus 0.15 ms a point (27 102
+       points in 4.4 s and 5 432 in 1.1 s on sky130A ss ``top_long``), and half the CI windows are under 4 ns, where
+       max(1 ps, window / 5 000) is still 1 ps.
+     - serious
+     - Every run of one comparison steps at most max(1 ps, window / N), with N the fewest points a window that keeps
+       every full-net delay and slew of the CI sample within max(0.05 %, 0.02 ps) of the same figure at a fixed
+       1 ps step, and every glitch within 0.1 mV. The budget states the measured gain.
+     - The step study of run ``ci`` at commit 5942550 (Step study, under ``doc/``): N = 3000 meets the agreement,
+       with the worst delay at 0.0054 of its share bound, and gives the full-net runs 1.79x in CPU time.
+       ``tests/test_steps.py`` holds the rule on each side of window / N = 1 ps, one stage
+       (``test_one_stage_at_the_rule_and_at_the_fixed_step``) at both steps within the agreement, and the
+       agreement just inside and just past each limit.
+   * - 25
+     - The whole-CI budget does not close on the plan's own figures. The study and signoff were measured at
+       different commits, the rest of CI was never stated, and with a gain of 1.3 to 1.5 the total reaches 44 to 53
+       minutes, so a slow day passes 60.
+     - serious
+     - The budget is 45 minutes on two cores with OpenSTA and paths, and each step of CI is measured and stated. The
+       study taking the benches' full-net and PRIMA rows is planned as a second lever.
+     - ``.ci/run`` prints the time of each step and the ngspice decks of the study and each signoff run. The clean-clone
+       runs of commits 510a39d and 37e7083 side by side, each on two cores (README, CI), took 662 s and 927 s. The
+       second lever is not built, since the measured CI leaves about 34 minutes of the 45 for OpenSTA and paths.
+   * - 26
+     - A cap of three restarts per calculator and corner loses a corner. ``ccs_ceff`` crashes on every buffer-driven
+       stage, so the fourth crash ends the process and the stages after it get no row at all.
+     - serious
+     - One retry per stage alone, and ``nan`` with the signal only where it crashes alone. Every stage without a
+       figure is a ``nan`` row with its reason, ``ccs_ceff`` and ``prima`` are not launched without current-source
+       tables, and the Liberty's warnings are counted once per file.
+     - Not built yet (``todo:opensta``).
 
 The skip-orthogonalisation fault was also worked in the review. Skipping the step of the first new block against
 the first block leaves X spanning the same Krylov space, so PRIMA's matched moments survive it, while the block

@@ -225,9 +225,12 @@ Every stage run is bounded by count. A control block stops ngspice after the num
 raw-file budget, a model run also after three times the points of its full-net run, or at the first point where a
 saved node passes twice the supply either way. ngspice runs under a file-size limit of the budget plus twice the deck
 as a second guard, because ngspice copies the deck to a temporary file and an AWE model of a routed net runs to 52 000
-cards. A model that stands for the net needs about as many points as the net in the same window (at most 1.44 times as
-many, by raw-file size, over every case of the CI study in the clean-clone CI run of commit 064c84c), while one that
-crawls at steps near 1e-22 s needs several times more. A model run stopped by a count keeps the figures measured
+cards. A model that stands for the net needs about as many points as the net in the same window, while one that
+crawls at steps near 1e-22 s needs several times more. Over every model run of the CI study that was not stopped, in
+the clean-clone CI run of commit 510a39d, the most was 2.34 times the points of the full net (AWE on the routed
+sky130hd `net242`, with a delay share of 0.009), and no PRIMA, block Arnoldi or Elmore run took more than its
+full net. At the 1 ps step of earlier commits that ratio was at most 1.44, because the full net then took a point
+every picosecond whatever its waveform did. A model run stopped by a count keeps the figures measured
 before the stop, and one stopped past twice the supply has none. Either way its message and stop time (`stopped_ns`)
 stand in `results.csv` as the model's outcome. A reference run that is stopped before its far ends cross, or that
 passes twice the supply, stops the bench. A process ended by a signal is named in plain words, such as the file-size
@@ -261,8 +264,9 @@ a transistor and not by a rail. Each case runs the aggressor rising and falling 
 The aggressor's far end gives the delay, wire delay and slew as a single net's receiver does, and the victim's far end
 gives the glitch: the largest excursion of the pin from its quiet rail over the whole run, signed (v − rail at that
 point) and written in mV. A run stopped by the raw-file budget is judged up to its stop, which falls at the same point
-count for the full net and every model (on sky130A at ss with `nand3_1` driving, at 24.9 ns of a 35.1 ns window, in
-the CI run of commit bc09da2). The victim has no delay or slew, because it never switches, and each figure is a row of its
+count for the full net and every model. At the step rule no run of the CI study is stopped by the budget, and the
+largest raw file is 0.58 MB (clean-clone CI run of commit 510a39d). At a fixed 1 ps step the bus on sky130A at ss
+with `nand3_1` driving stopped at 24.9 ns of its 35.1 ns window. The victim has no delay or slew, because it never switches, and each figure is a row of its
 own with the role `aggressor` or `victim` in `results.csv`. A reference run whose victim far end starts more than 1 %
 of the supply from its rail stops the bench, since its glitch would not be measured from the rail.
 
@@ -373,6 +377,29 @@ gives A, and the Hessenberg matrix H carries Ritz values of those blocks of eith
 far above rounding. Where the space closes, the same Ritz values fall below 1e-8 of the norm and the split takes them
 into D + sE (the routed ihp-sg13g2 `clk` at q = 4 and q = 6 is the test). E of the Arnoldi model is not symmetric,
 because H is not. PRIMA's congruence keeps both.
+
+## CI
+
+`.ci/run` installs Neroma, runs the tests, the CI study and `neroma pending --check`, prints `signoff/pending`, and
+runs `signoff run` on both configurations whole. It prints the time of each step and the number of ngspice decks
+that the study and each signoff run wrote. The table gives two clean-clone runs of it, each on two cores of its own
+with an empty HOME, side by side on one machine at the same time: commit 510a39d with the step rule, and commit
+37e7083 with a fixed 1 ps step (with the digits of its `_019_` test's expected message dropped, and this step timing
+added).
+
+| Step | 37e7083 (s) | 510a39d (s) | Gain |
+|---|---|---|---|
+| install | 22 | 21 | |
+| tests | 37 | 36 | |
+| study, 1 778 ngspice decks | 568 | 400 | 1.42x |
+| pending check | 1 | 1 | |
+| `signoff run signoff/neroma_sky130.toml`, 514 decks | 154 | 100 | 1.54x |
+| `signoff run signoff/neroma_sg13g2.toml`, 514 decks | 145 | 104 | 1.39x |
+| whole CI | 927 | 662 | 1.40x |
+
+The plan's budget for the whole CI with OpenSTA's calculators and the path bench is 45 minutes on two cores, so the
+662 s leave about 34 minutes for both. Earlier runs of 37e7083 on other machines took 1 822 s and 3 502 s, up to
+3.8 times this machine's 927 s.
 
 ## Tests
 
