@@ -239,7 +239,7 @@ the part.
        (``test_one_stage_at_the_rule_and_at_the_fixed_step``) at both steps within the agreement, and the
        agreement just inside and just past each limit.
    * - 25
-     - The whole-CI budget does not close on the plan's own figures. The study and signoff were measured at
+     - The whole-CI budget does not close on the architecture's own figures. The study and signoff were measured at
        different commits, the rest of CI was never stated, and with a gain of 1.3 to 1.5 the total reaches 44 to 53
        minutes, so a slow day passes 60.
      - serious

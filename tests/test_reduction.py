@@ -164,8 +164,7 @@ def test_krylov_space_closes_past_its_dimension():
     assert system.size == 23
     basis = krylov.arnoldi(system, 18)
     assert basis.order == 16
-    # rounding leaves a few 1e-13 here, while a column kept at rounding level would leave 1e-4 or more
-    assert np.abs(basis.X.T @ basis.X - np.eye(16)).max() < 1e-10
+    assert np.abs(basis.X.T @ basis.X - np.eye(16)).max() < 1e-12
     band = order.frequencies()
     entry, rows = order.errors(system.sweep(band), prima.block_arnoldi(system, 18).sweep(band))
     assert entry < 1e-6 and rows < 1e-6

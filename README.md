@@ -397,8 +397,8 @@ added).
 | `signoff run signoff/neroma_sg13g2.toml`, 514 decks | 145 | 104 | 1.39x |
 | whole CI | 927 | 662 | 1.40x |
 
-The plan's budget for the whole CI with OpenSTA's calculators and the path bench is 45 minutes on two cores, so the
-662 s leave about 34 minutes for both. Earlier runs of 37e7083 on other machines took 1 822 s and 3 502 s, up to
+The architecture's budget for the whole CI with OpenSTA's calculators and the path bench is 45 minutes on two cores
+(Neroma architecture, Budgets), so the 662 s leave about 34 minutes for both. Earlier runs of 37e7083 on other machines took 1 822 s and 3 502 s, up to
 3.8 times this machine's 927 s.
 
 ## Tests
