@@ -154,6 +154,9 @@ def file_limit(folder, budget):
 def waited(process):
     """(exit status, user and system seconds) of a child process, the status negative for a signal as Popen
     gives it. The resources of this one child are read, because the pool's threads share the process's own."""
+    if process.returncode is not None:
+        # reaped by poll() already, with its resources gone
+        return process.returncode, math.nan
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime

@@ -1,6 +1,8 @@
 import errno
 import math
 import signal
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -210,6 +212,25 @@ def test_run_that_cannot_be_limited_is_killed(tmp_path, monkeypatch):
     result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
     assert not result.ok and result.status == -signal.SIGKILL
     assert result.message.startswith("no file-size limit on ngspice")
+
+
+@pytest.mark.ngspice
+def test_run_over_before_its_limit_is_refused_keeps_its_result(tmp_path, monkeypatch):
+    def refuse_once_ended(pid, *arguments):
+        while Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z":
+            time.sleep(0.01)
+        raise OSError(errno.ESRCH, "no such process")
+
+    monkeypatch.setattr(ngspice.resource, "prlimit", refuse_once_ended)
+    result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
+    assert result.ok and result.status == 0 and result.points > 0
+    assert math.isnan(result.cpu)
+
+
+@pytest.mark.ngspice
+def test_run_gives_the_cpu_time_of_its_own_process(tmp_path):
+    result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
+    assert result.ok and 0 < result.cpu < 60
 
 
 @pytest.mark.ngspice
