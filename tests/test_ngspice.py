@@ -1,5 +1,6 @@
 import errno
 import math
+import re
 import signal
 import time
 from pathlib import Path
@@ -228,9 +229,17 @@ def test_run_over_before_its_limit_is_refused_keeps_its_result(tmp_path, monkeyp
 
 
 @pytest.mark.ngspice
-def test_run_gives_the_cpu_time_of_its_own_process(tmp_path):
-    result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
-    assert result.ok and 0 < result.cpu < 60
+def test_cpu_time_of_a_run_against_its_own_elapsed_time(tmp_path):
+    # a ladder of 100 sections for 60 ns at 1 ps keeps one core busy for most of a second, which ngspice's own
+    # elapsed time measures from the other side
+    ladder = "".join(f"R{k} n{k} n{k + 1} 10\nC{k} n{k + 1} 0 1f\n" for k in range(100))
+    deck = f"ladder\nV1 n0 0 PWL(0 0 1n 1)\n{ladder}.save v(n100)\n.tran 1p 60n 0 1p\n.end\n"
+    result = ngspice.run(deck, tmp_path)
+    assert result.ok, result.message
+    elapsed = float(re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)",
+                              (tmp_path / "run.log").read_text())[1])
+    assert elapsed > 0.2
+    assert 0.5 * elapsed < result.cpu < 1.5 * elapsed + 0.1
 
 
 @pytest.mark.ngspice
