@@ -54,6 +54,13 @@ def test_deviation_just_inside_and_just_past_the_agreement():
     assert [verdict for _, _, verdict in missed["worst"].values()] == [False, False, False]
 
 
+def test_a_glitch_exactly_at_its_agreement_meets_it():
+    fixed = {"b/v": _reference("b/v", role="victim", glitch=0.0)}
+    for glitch, meets in ((0.1, True), (-0.1, True), (0.1000001, False)):
+        rule = {"b/v": _reference("b/v", role="victim", glitch=glitch)}
+        assert steps.summary(steps.deviations(fixed, rule), fixed, rule)["meets"] is meets
+
+
 def test_each_figure_alone_past_its_agreement_fails_the_rule():
     fixed = {"a/x": _reference("a/x"), "b/v": _reference("b/v", role="victim", glitch=30.0)}
     for moved in ({"a/x": _reference("a/x", delay=100.06)}, {"a/x": _reference("a/x", slew=50.06)},
