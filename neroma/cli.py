@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from neroma import delivery, kits, pending, playback, stage
+from neroma import delivery, kits, pending, playback, realise, stage
 from neroma.parasitics.network import NetworkError
 from neroma.reduction import order
 
@@ -101,8 +101,6 @@ def _written(network, built, out):
 
 def _agreement(network, agreement):
     """The pole-residue form's error against the model, beside its limit, where the model was split."""
-    from neroma import realise
-
     if not math.isnan(agreement):
         print(f"{network.name}: realisation agreement {agreement:.3g} against the limit {realise.AGREEMENT:g}")
 
@@ -229,7 +227,7 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
-    from neroma import characterise, compare, liberty, modelsets, realise, stage, steps, study
+    from neroma import characterise, compare, liberty, modelsets, stage, steps, study
     from neroma.layout import extract
     from neroma.reduction import krylov
 

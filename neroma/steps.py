@@ -117,8 +117,8 @@ def run(sample, name, candidates=CANDIDATES, jobs=None, out=Path("build/steps"),
 
 
 def write_csv(figures, path):
-    study.write_results([dict(row, rule=rule_name(points)) for points, rows in figures.items() for row in rows.values()],
-                        path, COLUMNS, 9)
+    rows = [dict(row, rule=rule_name(points)) for points, found in figures.items() for row in found.values()]
+    study.write_results(rows, path, COLUMNS, 9)
 
 
 def commit():

@@ -32,8 +32,9 @@ SAMPLES = {
 }
 COLUMNS = ["key", "kit", "corner", "variant", "net", "driver", "receiver", "edge", "slew_ps", "victim", "sink", "role",
            "model", "order", "states", "cards", "realisation_error", "delay_ps", "wire_delay_ps", "slew_out_ps",
-           "full_delay_ps", "full_slew_ps", "delay_share", "slew_share", "glitch_mv", "full_glitch_mv", "glitch_error_mv", "window_ns",
-           "step_ps", "points", "cpu_s", "stopped_ns", "raw_bytes", "message", "folder"]
+           "full_delay_ps", "full_slew_ps", "delay_share", "slew_share", "glitch_mv", "full_glitch_mv",
+           "glitch_error_mv", "window_ns", "step_ps", "points", "cpu_s", "stopped_ns", "raw_bytes", "message",
+           "folder"]
 
 
 class StudyError(Exception):
