@@ -189,7 +189,16 @@ the part.
        written as ``NET:k``.
      - The node names: ``tests/test_spef.py::test_written_spef_reads_back_the_same`` (internal nodes ``NET:k``) and
        ``tests/test_sta.py::test_colon_node_name`` (a ``w:n1`` node draws a warning that names the file and fails
-       the check). The calculators are not built yet (``todo:opensta``).
+       the check). The calculators: ``tests/test_sta_timing.py``, where
+       ``test_every_launched_calculator_times_a_written_stage`` runs ``dmp_ceff_elmore``, ``dmp_ceff_two_pole``
+       and ``arnoldi`` on a written stage of each kit, each in its own process, and expects every pin's figures;
+       ``test_kit_liberty_launches_no_current_source_calculator`` and
+       ``test_current_source_tables_decide_the_launch`` decide the fallback from the Liberty;
+       ``test_current_source_calculators_fall_back_on_a_kit_liberty`` shows ``ccs_ceff`` and ``prima`` giving
+       ``dmp_ceff_elmore``'s figures on sky130A; ``test_a_warning_on_the_written_spef_fails_the_step`` fails the
+       step on a ``w:n1`` node. ``tests/test_sta_bench.py::test_fallback_rows_name_it_and_have_no_figure`` writes
+       the rows of the calculators not launched as ``nan`` with the fallback named. The runner takes no
+       ``report_dcalc``, so the segmentation fault of this case is not reached.
    * - 20
      - With only the played-back net in the SPEF, ``report_parasitic_annotation -report_unannotated`` finds the
        input port and each receiver output unannotated, and ``report_annotated_delay`` counts SDF arcs, so it
@@ -255,7 +264,11 @@ the part.
      - One retry per stage alone, and ``nan`` with the signal only where it crashes alone. Every stage without a
        figure is a ``nan`` row with its reason, ``ccs_ceff`` and ``prima`` are not launched without current-source
        tables, and the Liberty's warnings are counted once per file.
-     - Not built yet (``todo:opensta``).
+     - ``tests/test_sta_timing.py::test_a_calculator_that_crashes_on_every_third_stage``: a stub of ``sta`` killed
+       by SIGSEGV on every third of 20 stages, alone or shared, gives 13 stages with figures and 7 without, each
+       with the signal, in 8 shared processes and 7 alone. ``test_a_stage_that_crashes_only_when_shared_is_timed_alone``
+       takes a stage's figures from its run alone. ``tests/test_sta_bench.py::test_a_crashed_stage_has_nan_rows_with_its_reason``
+       and ``test_liberty_warnings_are_kept_once_per_file``.
 
 The skip-orthogonalisation fault was also worked in the review. Skipping the step of the first new block against
 the first block leaves X spanning the same Krylov space, so PRIMA's matched moments survive it, while the block

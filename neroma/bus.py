@@ -7,6 +7,10 @@ from neroma.stage import (METHODS, NO_FIGURES, RAMP_START, RECEIVER_LOAD, STEP_P
 
 # deck nodes of the aggressor's and the victim's ports, in the bus's port order
 NODES = ("adrv", "arcv", "vdrv", "vrcv")
+# (driver instance, design input) of the aggressor and the victim, and their nets' names, in the stage's netlist and
+# SPEF
+DRIVERS = (("agg", "in"), ("vic", "quiet"))
+NAMES = ("aggressor", "victim")
 # a victim far end further than this share of the supply from its rail before the aggressor moves is not quiet
 QUIET = 0.01
 
@@ -101,8 +105,7 @@ def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS)
     bench = Bench(lambda model, stop, built=None: deck(kit, case, network, model, stop, thresholds, built,
                                                        points=points)[0],
                   lambda vectors: figures(kit, case, vectors, thresholds, network),
-                  {aggressor: "aggressor", victim: "victim"}, list(NODES), check, (("agg", "in"), ("vic", "quiet")),
-                  ("aggressor", "victim"))
+                  {aggressor: "aggressor", victim: "victim"}, list(NODES), check, DRIVERS, NAMES)
     _, ramp = deck(kit, case, network, "full", 1e-9, thresholds)
     stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
     return play(kit, case, prepared, bench, stop, folder, keep, methods, points)

@@ -116,12 +116,14 @@ def _verdict(network, record):
 def _compare(arguments):
     from neroma import compare
 
-    rows, path = compare.run(arguments.netlist, arguments.kit, arguments.corner, arguments.driver,
+    rows, path, notes = compare.run(arguments.netlist, arguments.kit, arguments.corner, arguments.driver,
                              arguments.receiver, arguments.net or (), arguments.nets or (), arguments.slew * 1e-12,
                              arguments.out, arguments.jobs, arguments.keep)
     print(compare.table(rows))
     for message in compare.messages(rows):
         print(f"neroma: {message}")
+    for note in notes:
+        print(f"neroma: OpenSTA: {note}")
     print(f"neroma: {len(rows)} rows written to {path}")
     return 0
 
@@ -230,6 +232,7 @@ def main(argv=None):
     from neroma import characterise, compare, liberty, modelsets, stage, steps, study
     from neroma.layout import extract
     from neroma.reduction import krylov
+    from neroma.sta.annotation import StaError
 
     try:
         return arguments.handler(arguments)
@@ -238,8 +241,8 @@ def main(argv=None):
         print(f"neroma: {error}", file=sys.stderr)
         return 2
     except (stage.ReferenceFailed, characterise.SimulationError, realise.RealisationError,
-            krylov.ReductionError) as error:
-        # a reference run that fails leaves no figure to trust
+            krylov.ReductionError, StaError) as error:
+        # a reference run that fails leaves no figure to trust, and OpenSTA's step fails on what it can't time
         print(f"neroma: {error}", file=sys.stderr)
         return 1
     except BrokenPipeError:

@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 from neroma import kits, parasitics, stage
+from neroma.sta import bench as sta_bench
 
 
 class CompareError(Exception):
@@ -64,7 +65,8 @@ def cases(kit, corner, network, variant, driver, receiver, slew):
 
 
 def run(path, kit_name, corner, driver, receiver, names=(), nets=(), slew=50e-12, out=None, jobs=None, keep=False):
-    """The full net and the four models played back between the kit's cells, as rows of results.csv."""
+    """The full net and the four models played back between the kit's cells, and OpenSTA's calculators on the same
+    stage, as rows of results.csv; with them the path of results.csv and the lines of what OpenSTA did."""
     from neroma import study
 
     kit = kits.load(kit_name)
@@ -78,8 +80,10 @@ def run(path, kit_name, corner, driver, receiver, names=(), nets=(), slew=50e-12
     out = Path(out) if out else Path("build") / "compare" / network.name
     print(network.describe())
     rows = stage.run_all(kit, chosen, out / "runs", jobs, keep)
+    timed, summary = sta_bench.run(kit, chosen, rows, out / "sta", jobs, keep)
+    rows += timed
     study.write_results(rows, out / "results.csv")
-    return rows, out / "results.csv"
+    return rows, out / "results.csv", [line.removeprefix("* ") for line in sta_bench.lines(summary)]
 
 
 COLUMNS = [("method", "model", "{}"), ("order", "order", "{}"), ("sink", "sink", "{}"), ("edge", "edge", "{}"), ("victim", "victim", "{}"),

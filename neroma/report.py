@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from neroma import pending, realise, stage
+from neroma.sta import timing
 
 FIGURES = {"delay": "delay_share", "slew": "slew_share"}
 SIGNED = {"delay": ("delay_ps", "full_delay_ps"), "slew": ("slew_out_ps", "full_slew_ps")}
@@ -56,8 +57,15 @@ def parts_of(rows):
     return [(part, chosen) for part in PARTS if (chosen := [row for row in rows if part_of(row) == part])]
 
 
+MODELS = ("elmore", "awe", "arnoldi", "prima")
+# the four models, then OpenSTA's calculators
+METHODS = MODELS + tuple(f"sta_{calculator}" for calculator in timing.CALCULATORS)
+
+
 def methods_of(rows):
-    return [method for method in ("elmore", "awe", "arnoldi", "prima") if any(row["model"] == method for row in rows)]
+    """The methods that have rows, OpenSTA's calculators only where they were launched."""
+    return [method for method in METHODS
+            if any(row["model"] == method and not timing.not_launched(row) for row in rows)]
 
 
 def histograms(rows, folder):
@@ -158,7 +166,7 @@ def _worst_folders(rows):
 
 def _findings(rows):
     lines = []
-    for method in ("elmore", "awe", "arnoldi"):
+    for method in [method for method in methods_of(rows) if method != "prima"]:
         chosen = [row for row in rows if row["model"] == method]
         if not chosen:
             continue
@@ -403,7 +411,7 @@ def _kit_table_lines(tables):
 
 def _picture_table(pictures, kits, part, figure="shares"):
     lines = ["| method | " + " | ".join(kits) + " |", "|---|" + "---|" * len(kits)]
-    for method in ("elmore", "awe", "arnoldi", "prima"):
+    for method in METHODS:
         names = [picture_name(kit, method, part, figure) for kit in kits]
         if any(name in pictures for name in names):
             lines.append(f"| {method} | " + " | ".join(f"![{name}]({name})" if name in pictures else "none"
@@ -417,7 +425,8 @@ def _size_table(rows):
              "|---|---|---|---|---|---|---|---|"]
     groups = {}
     for row in rows:
-        groups.setdefault((row["net"], row.get("variant", ""), row["model"]), []).append(row)
+        if row["model"] in MODELS:
+            groups.setdefault((row["net"], row.get("variant", ""), row["model"]), []).append(row)
     for (net, variant, method), chosen in groups.items():
         first = chosen[0]
         delay, slew = worst(chosen, "delay_share"), worst(chosen, "slew_share")
@@ -468,7 +477,9 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
              "A share is the error of a model's figure against the full net's, over max(5 % of the full-net "
              "figure, 2 ps), so the bound is 1 for every case. PRIMA's shares are gated by the `single` bench, on "
              "the drawn nets and on the routed nets of the gcd flow alike. Elmore, AWE and block Arnoldi are not "
-             "gated, and their misses are findings."]
+             "gated, and their misses are findings. OpenSTA's delay calculators, as methods sta_CALCULATOR, time the "
+             "same stages from the SPEF that Neroma writes, against the same full-net figures; they judge OpenSTA and "
+             "the kit's Liberty tables together, so they are findings and not gated."]
     for part, chosen in parts:
         lines += ["", f"## Worst share per method and corner, {PARTS[part]}, kit beside kit", ""]
         if part == "bus":
@@ -529,7 +540,7 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
                   "The pole-residue form of each PRIMA model must agree with the model's pencil at 1 MHz, 1 GHz and "
                   "50 GHz, relative to the pencil's largest entry, or the net is delivered as itself.", ""]
         lines += _agreement_lines(chosen)
-        failed = _run_lines(row for row in chosen if _without_value(row))
+        failed = _run_lines(row for row in chosen if _without_value(row) and not timing.not_launched(row))
         if failed:
             lines += ["", "### Model runs without a value", ""] + failed
         stopped = _run_lines(row for row in chosen if row.get("stopped_ns") not in (None, "")

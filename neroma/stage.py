@@ -34,6 +34,8 @@ NO_FIGURES = {"delay": math.nan, "wire_delay": math.nan, "slew": math.nan, "glit
 # nets that hold more than one net: ports of each, driver first
 BUSES = {"bus2_m2": (2, 2)}
 VICTIM_STATES = ("low", "high")
+# (driver instance, design input) of a single net's stage, as its deck, netlist and SPEF name them
+DRIVERS = (("drv", "in"),)
 
 
 class ReferenceFailed(Exception):
@@ -317,7 +319,7 @@ class Bench:
     watched: list
     check: object = None
     # (driver instance, design input) of each net, and each net's name, as the stage's SPEF and Verilog give them
-    drivers: tuple = (("drv", "in"),)
+    drivers: tuple = DRIVERS
     names: tuple = ()
 
 

@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from neroma import bus, kits, pending, report, stage
+from neroma.sta import bench as sta_bench
 
 SAMPLES = {
     "ci": [
@@ -95,7 +96,9 @@ def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, k
     folder = out / name
     rows, tables, sections = [], {}, []
     for kit, chosen in sample_cases(sample, kit_names, corners):
-        rows += stage.run_all(kit, chosen, folder / "runs", jobs, keep)
+        played = stage.run_all(kit, chosen, folder / "runs", jobs, keep)
+        timed, summary = sta_bench.run(kit, chosen, played, folder / "sta", jobs, keep)
+        rows += played + timed
         write_results(rows, folder / "results.csv")
         named = list(dict.fromkeys(case.corner for case in chosen))
         for corner in named:
@@ -109,6 +112,7 @@ def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, k
         except modelsets.NothingToCompare as reason:
             compared = [f"Not run: {reason}"]
         sections.append((f"Model sets of {kit.name}", compared))
+        sections.append((f"OpenSTA on {kit.name}", sta_bench.lines(summary)))
     print("neroma: the paper's lossy line", file=sys.stderr)
     sections.append(("The paper's lossy line", paper.report_lines(paper.run(folder / "paper", jobs))))
     write_results(rows, folder / "results.csv")

@@ -120,7 +120,8 @@ def test_compare_a_routed_net_from_the_spef(capsys, tmp_path):
     assert status == 0, err
     with open(tmp_path / "results.csv") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 2 * 5 * 2
+    # two sinks and two edges, of the full net, four models and six OpenSTA calculators
+    assert len(rows) == 2 * 2 * (1 + 4 + 6)
     assert {row["sink"] for row in rows} == {"_192_:D", "_148_:A0"}
     assert {row["variant"] for row in rows} == {"spef"}
     for row in rows:
@@ -129,8 +130,17 @@ def test_compare_a_routed_net_from_the_spef(capsys, tmp_path):
     lines = out.splitlines()
     assert lines[0].startswith("net210: 3 ports")
     assert lines[1].split()[:4] == ["method", "order", "sink", "edge"]
-    assert len(lines) == 1 + 1 + 20 + 1
-    assert not list(tmp_path.rglob("stage.spef"))
+    table = lines[2:2 + 44]
+    assert len([line for line in table if line.startswith("sta_")]) == 24
+    for line in table:
+        if line.startswith(("sta_dmp_ceff_elmore", "sta_dmp_ceff_two_pole", "sta_arnoldi")):
+            assert "nan" not in line
+    assert lines[-1].startswith("neroma: 44 rows written to")
+    said = "\n".join(lines[2 + 44:])
+    for calculator in ("ccs_ceff", "prima", "prima_delivered"):
+        assert f"sta_{calculator} in 2 of 2 cases: not launched" in said
+    assert "neroma: OpenSTA: 3 OpenSTA processes over 1 stages" in said
+    assert not list(tmp_path.rglob("*.spef")) and not list(tmp_path.rglob("*.v"))
 
 
 def test_nets_lists_each_net_with_its_pins_and_total(capsys, tmp_path):

@@ -203,3 +203,42 @@ def test_cpu_lines_count_each_run_once_per_method():
     [line] = report._cpu_lines(rows)
     assert line == "* 2 ngspice stage runs took 2 s of CPU time (full 1 runs in 2 s, prima 1 runs in 0 s)"
     assert "no ngspice CPU time" in report._cpu_lines(rows[3:])[0]
+
+
+def sta_row(calculator, delay_share, message="", key=None):
+    return dict(row(f"sta_{calculator}", delay_share, key=key), message=message, folder="sta/tt/" + calculator)
+
+
+def test_openstas_launched_calculators_follow_the_four_models():
+    fallback = "not launched: x.lib has no output_current_rise or output_current_fall tables"
+    rows = [sta_row("arnoldi", 0.5), sta_row("ccs_ceff", math.nan, fallback), row("prima", 0.1),
+            sta_row("dmp_ceff_elmore", 2.0), row("elmore", 0.3)]
+    for ordered in (rows, rows[::-1]):
+        assert report.methods_of(ordered) == ["elmore", "prima", "sta_dmp_ceff_elmore", "sta_arnoldi"]
+    # a calculator that ran but lost every figure to crashes still stands in the tables
+    crashed = [sta_row("dmp_ceff_two_pole", math.nan, "killed by SIGSEGV")]
+    assert report.methods_of(crashed) == ["sta_dmp_ceff_two_pole"]
+
+
+def test_findings_and_worst_table_set_openstas_figures_beside_the_models():
+    rows = [row("elmore", 0.5, key="e"), sta_row("dmp_ceff_elmore", 3.0, key="slow"),
+            sta_row("dmp_ceff_elmore", 0.2, key="fast")]
+    lines = report._findings(rows)
+    assert any(line.startswith("* sta_dmp_ceff_elmore delay: 1 of 2 receiver ports over the bound, worst share 3 "
+                               "(slow)") for line in lines)
+    table = report._worst_table(rows)
+    assert any(line.startswith("| sta_dmp_ceff_elmore | tt | 2 | 3 | slow |") for line in table)
+
+
+def test_size_table_leaves_openstas_rows_out():
+    rows = [dict(row("awe", 0.2), order=5, states=10, cards=20, variant="nominal"),
+            dict(sta_row("arnoldi", 0.3), order="", states="", cards="", variant="nominal")]
+    table = report._size_table(rows)
+    assert len(table) == 3 and "| awe |" in table[2]
+
+
+def test_picture_table_has_a_line_for_openstas_calculators():
+    pictures = [report.picture_name("sky130A", "sta_arnoldi", "drawn")]
+    table = report._picture_table(pictures, ["sky130A", "ihp-sg13g2"], "drawn")
+    assert table[2] == ("| sta_arnoldi | ![sky130A_sta_arnoldi_drawn_shares.png](sky130A_sta_arnoldi_drawn_shares.png) "
+                        "| none |")

@@ -103,6 +103,9 @@ def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path
     monkeypatch.setattr(characterise, "kit_tables", tables)
     monkeypatch.setattr(modelsets, "compare", compare)
     monkeypatch.setattr(modelsets, "report_lines", lambda rows: ["model set lines"])
+    monkeypatch.setattr(study.sta_bench, "run", lambda kit, chosen, played, folder, jobs, keep:
+                        ([], study.sta_bench.Summary(kit.name)))
+    monkeypatch.setattr(study.sta_bench, "lines", lambda summary: [f"OpenSTA lines of {summary.kit}"])
     monkeypatch.setattr(paper, "run", lambda folder, jobs=None: "line")
     monkeypatch.setattr(paper, "report_lines", lambda result: ["lossy line lines"])
     monkeypatch.setattr(report, "write", lambda rows, folder, run, command, seconds, tables, sections:
@@ -113,7 +116,9 @@ def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path
     assert [(key, figures["median"], figures["count"]) for key, figures in written["tables"].items()] == [
         (call, 10.0 * number, 1) for number, call in enumerate(calls, 1)]
     assert written["sections"] == [("Model sets of sky130A", ["model set lines"]),
+                                   ("OpenSTA on sky130A", ["OpenSTA lines of sky130A"]),
                                    ("Model sets of ihp-sg13g2", ["Not run: kit ihp-sg13g2 has one model set only"]),
+                                   ("OpenSTA on ihp-sg13g2", ["OpenSTA lines of ihp-sg13g2"]),
                                    ("The paper's lossy line", ["lossy line lines"])]
     assert (tmp_path / "unit" / "kit_tables" / "ihp-sg13g2" / "slow" / "kit_tables.csv").is_file()
     assert written["command"] == "neroma study --sample ci --run unit"

@@ -121,6 +121,7 @@ high-capacitance wires and the fast ones the low ones. The delivered order and e
 | Study and open items | `neroma/study.py`, `neroma/pending.py` |
 | Model sets of sky130A at one table point | `neroma/modelsets.py` |
 | The paper's lossy line | `neroma/paper.py` |
+| Stage netlist and SPEF, OpenSTA's calculators | `neroma/sta/` |
 
 The reader drops zero-valued capacitors and joins the two nodes of a zero-ohm resistor into one, as real extractions
 need (OpenRCX writes many zero capacitors), and says how many of each in its summary. The full-net deck is written
@@ -358,8 +359,52 @@ the other one. Reading a written file back gives the network it was written from
 `neroma/sta/annotation.py` runs OpenSTA on a written stage (the kit's Liberty of the corner, `stage.v` and
 `stage.spef`) and fails on any warning or error that names either file and on any unannotated or partially
 unannotated driver in `report_parasitic_annotation -report_unannotated`. Warnings on the kit's Liberty are counted by
-message apart. The tests run it on a stage of each kit and on the bus. OpenSTA's delay calculators on these files
-are not built yet and stand in `signoff/pending`.
+message apart. The tests run it on a stage of each kit and on the bus.
+
+## OpenSTA
+
+The study and `neroma compare` time every stage that they play back with OpenSTA's delay calculators, from the
+netlist and SPEF that Neroma writes, and set the figures beside the four models as methods `sta_CALCULATOR`, against
+the same transistor-level full-net figures. They judge OpenSTA and the kit's Liberty tables together, not Neroma, so
+they are findings and are not gated.
+
+| Calculator | Method | Runs |
+|---|---|---|
+| `dmp_ceff_elmore` | `sta_dmp_ceff_elmore` | always |
+| `dmp_ceff_two_pole` | `sta_dmp_ceff_two_pole` | always |
+| `arnoldi` | `sta_arnoldi` | always |
+| `ccs_ceff` | `sta_ccs_ceff` | where the Liberty has `output_current_rise` and `output_current_fall` tables |
+| `prima`, OpenSTA's default order | `sta_prima` | the same |
+| `prima` at Neroma's delivered order (`sta::set_prima_reduce_order`) | `sta_prima_delivered` | the same |
+
+Neither kit's Liberty files have current-source tables, and OpenSTA then times `ccs_ceff` and `prima` as
+`dmp_ceff_elmore` without a message (`tests/test_sta_timing.py` shows the same figures to 1e-6 on a sky130A stage).
+Neroma reads the Liberty, does not launch the two, and writes their rows as `nan` with the fallback named.
+
+`neroma/sta/stage.tcl` is one OpenSTA process of one calculator at one kit corner. It reads the Liberty once, sets
+times in ps, and then reads, links (each stage's module under its own name, `stageK`) and annotates every stage of
+that corner in turn. It sets the transition at the design inputs to the stage's input slew in Liberty terms, prints
+`report_parasitic_annotation -report_unannotated`, and prints the arrival and the transition of each edge at the
+driver's output pin and at each switching receiver's input pin. The delay of a row is the arrival at the receiver
+pin, from the input's threshold crossing as in the decks, and its wire delay is that arrival less the driver pin's.
+The edge read is the receiver pin's own: the rising input of an inverter reads the falling arrival. One stage serves
+both edges and, on a bus, both victim states, since OpenSTA takes neither the victim's level nor its glitch; a bus
+has OpenSTA rows for the aggressor only. `report_dcalc` is not used.
+
+`neroma/sta/timing.py` runs the processes, each with `-threads 1`:
+
+* A stage on which the shared process is killed (by a signal) is timed once more alone. If it is killed alone too,
+  its rows are `nan` with the signal as their reason, and a shared process starts again at the next stage. The bound
+  is one retry per stage, not a count per corner.
+* Any warning or error that OpenSTA prints on a file that Neroma wrote, an unannotated driver, an exit with an error,
+  a crash outside a stage, a line that can't be read and a stage left without figures fail the step, and with it the
+  study or `compare` (exit status 1).
+* Warnings on the kit's Liberty are counted by message, once per file, and the report lists them.
+
+The report sets the OpenSTA methods beside the four in the worst-share tables, the findings and the histograms, on
+the same bins, and its section "OpenSTA on KIT" gives the processes and retries, the calculators not launched, the
+Liberty warnings, and for each calculator how many sink edges keep the driver pin's transition and have no wire
+delay.
 
 ## Routed nets
 
