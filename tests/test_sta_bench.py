@@ -31,8 +31,9 @@ class Fake:
     """timing.run in place of OpenSTA: each pin's arrival and transition differ by pin, edge and calculator, and
     the stages named in crashed have no figures."""
 
-    def __init__(self, crashed=(), warnings=None):
+    def __init__(self, crashed=(), warnings=None, unreached=()):
         self.crashed, self.calls, self.warnings = set(crashed), [], warnings or collections.Counter()
+        self.unreached = set(unreached)
 
     def __call__(self, liberty, calculator, stages, folder):
         self.calls.append((str(liberty), calculator, [stage.module for stage in stages],
@@ -47,6 +48,9 @@ class Fake:
                 for edge, offset in (("rise", 0.0), ("fall", 7.0)):
                     # the driver pin first, then the receiver pins, each later
                     figures[(pin, edge)] = ((100.0 + 20 * index + offset) * 1e-12, (40.0 + index + offset) * 1e-12)
+                    if pin in self.unreached:
+                        # sta prints INF at a pin that no path reaches, which the runner keeps as nan
+                        figures[(pin, edge)] = (math.nan, math.nan)
             outcomes[stage_.module] = timing.Outcome(figures)
         return timing.Timing(calculator, outcomes, 1, 0, collections.Counter(self.warnings))
 
@@ -224,3 +228,13 @@ def test_prima_at_a_net_delivered_as_itself_has_no_order_to_set(monkeypatch, tmp
     assert delivered and all(row["message"] == "Neroma delivers this net as itself, so it has no PRIMA order to set"
                              for row in delivered)
     assert {call[1]: call[2] for call in fake.calls}["prima_delivered"] == []
+
+
+def test_a_pin_that_no_path_reaches_has_a_nan_row_that_says_so(monkeypatch, tmp_path):
+    monkeypatch.setattr(timing, "run", Fake(unreached={"r1/A"}))
+    chosen = single()
+    rows, _ = bench.run(SKY, chosen, full_rows(chosen), tmp_path)
+    for row in rows:
+        if not timing.not_launched(row):
+            assert math.isnan(row["delay_ps"]) and math.isnan(row["delay_share"])
+            assert row["message"] == "OpenSTA found no arrival or transition at the pin"

@@ -308,3 +308,41 @@ def test_stages_of_one_module_name_are_refused(tmp_path):
     stage = timing.Stage("stage0", tmp_path / "a.v", tmp_path / "a.spef", 50e-12, ("r1/A",))
     with pytest.raises(StaError, match="share a module name: stage0"):
         timing.run(liberty, "arnoldi", [stage, stage], tmp_path / "run")
+
+
+def test_two_pole_keeps_the_driver_transition_but_has_a_wire_delay(sta, tmp_path):
+    # in a process of its own, dmp_ceff_two_pole gives the far end of long_m2 the driver pin's transition, and a
+    # wire delay as dmp_ceff_elmore does
+    liberty, stage, _, pins = written(tmp_path / "stage", case="long_m2")
+    [(driving, receiving)] = pins.values()
+    figures = {calculator: timing.run(liberty, calculator, [stage], tmp_path / calculator).outcomes["stage"].figures
+               for calculator in ("dmp_ceff_two_pole", "dmp_ceff_elmore")}
+    for edge in timing.EDGES:
+        two_pole, elmore_ = figures["dmp_ceff_two_pole"], figures["dmp_ceff_elmore"]
+        assert abs(two_pole[(receiving, edge)][1] - two_pole[(driving, edge)][1]) <= 0.1e-12
+        assert elmore_[(receiving, edge)][1] - elmore_[(driving, edge)][1] > 1e-12
+        wire = two_pole[(receiving, edge)][0] - two_pole[(driving, edge)][0]
+        assert wire > 0.5 * (elmore_[(receiving, edge)][0] - elmore_[(driving, edge)][0]) > 10e-12
+
+
+def test_two_pole_after_another_calculator_in_one_process_has_no_wire_delay(sta, tmp_path):
+    """Why each calculator has a process of its own: set after dmp_ceff_elmore has timed the stage, in the same
+    process, dmp_ceff_two_pole gives the far end the driver pin's arrival."""
+    import subprocess
+
+    liberty, stage, _, pins = written(tmp_path / "stage", case="long_m2")
+    [(driving, receiving)] = pins.values()
+    script = tmp_path / "switch.tcl"
+    report = f"puts \"[get_property [get_pins {driving}] arrival_max_rise] " \
+             f"[get_property [get_pins {receiving}] arrival_max_rise]\""
+    script.write_text(f"read_liberty {liberty}\nset_cmd_units -time ps\nread_verilog {stage.verilog}\n"
+                      f"link_design stage\nread_spef {stage.spef}\nset_input_transition 50 [all_inputs]\n"
+                      f"sta::find_timing\n{report}\nset_delay_calculator dmp_ceff_two_pole\nsta::find_timing\n"
+                      f"{report}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    (leaving, arrival), (leaving_after, arrival_after) = [map(float, line.split())
+                                                          for line in result.stdout.strip().splitlines()[-2:]]
+    assert arrival - leaving > 10
+    assert abs(arrival_after - leaving_after) <= 0.1

@@ -9,6 +9,7 @@ import concurrent.futures
 import dataclasses
 import math
 import sys
+import time
 from pathlib import Path
 
 from neroma import bus, characterise, stage
@@ -96,8 +97,10 @@ def calculator_stages(written, calculator):
     return [dataclasses.replace(item.stage, order=item.order) for item in written if item.order is not None]
 
 
-def run(kit, cases, played, folder, jobs=1, keep=False):
-    """(rows, Summary) of OpenSTA on every case, against the full-net rows among played."""
+def run(kit, cases, played, folder, jobs=None, keep=False):
+    """(rows, Summary) of OpenSTA on every case, against the full-net rows among played, with jobs processes at a
+    time (as many as ngspice's workers by default)."""
+    started = time.time()
     folder = Path(folder) / kit.name
     full = {row["key"]: row for row in played if row["model"] == "full"}
     written = write_stages(kit, cases, folder)
@@ -109,7 +112,7 @@ def run(kit, cases, played, folder, jobs=1, keep=False):
         summary.fallback[corner] = {name: timing.fallback_reason(path) for name in skipped}
         for calculator in running:
             tasks[(corner, calculator)] = (path, calculator_stages(items, calculator))
-    with concurrent.futures.ThreadPoolExecutor(max(1, jobs or 1)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs or stage.jobs_default()) as pool:
         futures = {key: pool.submit(timing.run, path, key[1], stages, folder / key[0] / key[1])
                    for key, (path, stages) in tasks.items()}
         for (corner, calculator), future in futures.items():
@@ -129,6 +132,8 @@ def run(kit, cases, played, folder, jobs=1, keep=False):
             if not keep:
                 for path in (item.stage.verilog, item.stage.spef):
                     path.unlink()
+    print(f"neroma: OpenSTA on {kit.name}: {summary.processes} processes, {summary.retries} retries, "
+          f"{time.time() - started:.1f} s", file=sys.stderr)
     return rows, summary
 
 

@@ -406,6 +406,33 @@ the same bins, and its section "OpenSTA on KIT" gives the processes and retries,
 Liberty warnings, and for each calculator how many sink edges keep the driver pin's transition and have no wire
 delay.
 
+In the CI study of the clean-clone run of commit 16b314e, OpenSTA ran 9 processes per kit (three calculators at three
+corners, each over the 15 stages of the corner, and 28 at the typical corner with the routed nets), none of them
+crashed, and no Liberty drew a warning. On the cases of the design review's measurement (the kit's buffer driving
+`long_m2`, `fork_m2` and `top_long` into the CI sample's receiver at the typical corner, eight sink edges per kit),
+the worst absolute errors against the full net were:
+
+| Method | sky130A delay / slew (%) | ihp-sg13g2 delay / slew (%) |
+|---|---|---|
+| `sta_dmp_ceff_elmore` | 6.3 / 11.9 | 12.1 / 12.2 |
+| `sta_dmp_ceff_two_pole` | 6.3 / 12.8 | 12.6 / 11.9 |
+| `sta_arnoldi` | 11.6 / 17.3 | 18.2 / 20.8 |
+| `elmore` (Neroma's, played back) | 11.5 / 4.2 | 12.6 / 8.8 |
+| `prima` | under 0.001 / under 0.001 | under 0.001 / under 0.001 |
+
+All of `sta_dmp_ceff_elmore` and `sta_arnoldi` and the slews of `sta_dmp_ceff_two_pole` agree with the design
+review's figures to the printed digit. The delay of `dmp_ceff_two_pole` does not: the review had no wire delay under
+it (15.6 % and 8.9 %), and here, in a process of its own, it has one (at most 103 ps on sky130A). The review set the
+calculators in turn in one process, and `dmp_ceff_two_pole` set after another calculator has timed the stage gives
+every sink the driver pin's arrival (`tests/test_sta_timing.py`,
+`test_two_pole_after_another_calculator_in_one_process_has_no_wire_delay`). What `dmp_ceff_two_pole` does lack in a
+process of its own is most of the growth of the transition along the wire: 301 of the 326 sink edges of sky130A and
+215 of the 268 of ihp-sg13g2 keep the driver pin's transition within 0.1 ps, against 133 and 50 under
+`dmp_ceff_elmore`. The bus is timed with its coupling grounded, since OpenSTA takes no victim state, and the
+aggressor's delay misses by up to 18.7 shares on sky130A and 29.8 on ihp-sg13g2 over the three calculators, where the
+full net's own delay moves with the victim's level (608.6 ps with the victim low and 523.0 ps with it high, sky130A tt,
+`buf_2` rising).
+
 ## Routed nets
 
 The routed nets are those of the `gcd` design of OpenROAD-flow-scripts on the kit's platform (sky130hd for sky130A,
@@ -443,10 +470,15 @@ added).
 | whole CI | 927 | 662 | 1.40x |
 
 The architecture's budget for the whole CI with OpenSTA's calculators and the path bench is 45 minutes on two cores
-(Neroma architecture, Budgets), so the 662 s leave about 34 minutes for both. Earlier runs of 37e7083 on other machines took 1 822 s and 3 502 s, up to
+(Neroma architecture, Budgets), so the 662 s leave about 34 minutes for both. With OpenSTA's calculators in the study,
+a clean-clone run of commit 16b314e on two cores with an empty HOME took 780 s: install 29 s, tests 58 s (1 135
+passed), study 482 s (1 778 ngspice decks and 18 OpenSTA processes with no retry), pending check 1 s, and signoff
+118 s (sky130A) and 92 s (ihp-sg13g2), each 514 decks and SIGNOFF PASS. Other jobs shared the machine during that run. The OpenSTA
+step of the study took about a second a kit in a run of the same commit on four workers, by the times of its files. Earlier runs of 37e7083 on other machines took 1 822 s and 3 502 s, up to
 3.8 times this machine's 927 s.
 
 ## Tests
 
 `make test` runs pytest. Tests marked `ngspice` run the simulator, and fail (never skip) when it is missing. The
-tests of the written SPEF run OpenSTA (`sta`), and fail in the same way without it.
+tests of the written SPEF and of OpenSTA's calculators run OpenSTA (`sta`), and fail in the same way without it.
+The runner's handling of crashes and of what it can't read is tested with stubs of `sta` that a test writes.
