@@ -117,8 +117,8 @@ def _compare(arguments):
     from neroma import compare
 
     rows, path, notes = compare.run(arguments.netlist, arguments.kit, arguments.corner, arguments.driver,
-                             arguments.receiver, arguments.net or (), arguments.nets or (), arguments.slew * 1e-12,
-                             arguments.out, arguments.jobs, arguments.keep)
+                                    arguments.receiver, arguments.net or (), arguments.nets or (),
+                                    arguments.slew * 1e-12, arguments.out, arguments.jobs, arguments.keep)
     print(compare.table(rows))
     for message in compare.messages(rows):
         print(f"neroma: {message}")

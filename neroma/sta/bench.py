@@ -1,9 +1,3 @@
-"""OpenSTA's rows of the study and of neroma compare: every switching receiver port of every case under each delay
-calculator, against the same full-net figures as the four models.
-
-The cases of one corner that share a net, driver, receiver and input slew are one stage: OpenSTA times both edges in
-one go, and a bus's victim state is no input of OpenSTA's. OpenSTA gives no glitch, so a quiet victim has no row.
-"""
 import collections
 import concurrent.futures
 import dataclasses
@@ -62,7 +56,11 @@ def stage_key(case):
 
 
 def write_stages(kit, cases, folder):
-    """{corner: [Written]} of the cases, each stage's netlist and SPEF under folder/CORNER/."""
+    """{corner: [Written]} of the cases, each stage's netlist and SPEF under folder/CORNER/.
+
+    The cases of one corner that share a net, driver, receiver and input slew are one stage, because OpenSTA times
+    both edges at once and takes no victim level. OpenSTA gives no glitch, so only the switching ports are read.
+    """
     grouped = collections.defaultdict(dict)
     for case in cases:
         grouped[case.corner].setdefault(stage_key(case), []).append(case)
@@ -98,8 +96,8 @@ def calculator_stages(written, calculator):
 
 
 def run(kit, cases, played, folder, jobs=None, keep=False):
-    """(rows, Summary) of OpenSTA on every case, against the full-net rows among played, with jobs processes at a
-    time (as many as ngspice's workers by default)."""
+    """(rows, Summary) of OpenSTA's calculators on every switching receiver port of every case, against the
+    full-net rows among played, with jobs processes at a time (as many as ngspice's workers by default)."""
     started = time.time()
     folder = Path(folder) / kit.name
     full = {row["key"]: row for row in played if row["model"] == "full"}

@@ -1,18 +1,12 @@
-# One OpenSTA process of one delay calculator at one kit corner: the Liberty is read once, then each stage is read,
-# linked under its own module name, annotated and timed in turn.
-#
-# The caller sets NEROMA_LIBERTY, NEROMA_CALCULATOR and NEROMA_STAGES, a Tcl file that sets `stages` to a list of
-# {module verilog spef transition_ps order pins}, with order empty where OpenSTA's default is kept. For each stage
-# the script prints
-#   neroma begin MODULE
-#   the report of report_parasitic_annotation -report_unannotated
-#   neroma pin PIN EDGE ARRIVAL_PS TRANSITION_PS      for each pin and edge
-#   neroma end MODULE
-# and the caller reads a stage as timed only once its end line is there.
+# the caller sets NEROMA_LIBERTY, NEROMA_CALCULATOR and NEROMA_STAGES, a Tcl file that sets stages to a list of
+# {module verilog spef transition_ps order pins}, order empty for OpenSTA's default; the caller takes a stage as
+# timed once its "neroma end" line is printed
 
 read_liberty $::env(NEROMA_LIBERTY)
 # times in ps, whatever the Liberty's own time unit
 set_cmd_units -time ps -capacitance fF
+# set before any SPEF is read, because a calculator set after another has timed a stage gives wrong figures
+# (dmp_ceff_two_pole then has no wire delay)
 set_delay_calculator $::env(NEROMA_CALCULATOR)
 source $::env(NEROMA_STAGES)
 
@@ -28,7 +22,7 @@ foreach stage $stages {
     # the transition in Liberty terms, as the Liberty's own tables take it
     set_input_transition $transition [all_inputs]
     report_parasitic_annotation -report_unannotated
-    # a pin's arrival property is read only after the timing is found
+    # an arrival property read before the timing is found ends in a segmentation fault
     sta::find_timing
     foreach pin $pins {
         foreach edge {rise fall} {

@@ -1,9 +1,3 @@
-"""OpenSTA's arrivals and transitions at the pins of written stages, one process per delay calculator and corner.
-
-A process reads the Liberty once and then links and times each stage in turn. A stage on which the shared process
-crashes is timed once more alone; only if it crashes alone too does it get no figures, with the signal as its reason,
-and a shared process starts again at the next stage. The bound is one retry per stage.
-"""
 import collections
 import dataclasses
 import math
@@ -108,8 +102,9 @@ def calculator_name(calculator):
 
 
 def run(liberty, calculator, stages, folder):
-    """The Timing of every stage under one calculator, stages sharing a process and a crashed stage retried
-    alone once."""
+    """The Timing of every stage under one calculator. The stages share a process. A stage on which it is killed is
+    timed once more alone, and has no figures only if it is killed alone too; a shared process then starts again at
+    the next stage, so the bound is one retry per stage."""
     liberty = Path(liberty).absolute()
     if not liberty.is_file():
         raise StaError(f"{liberty}: no such Liberty file")
