@@ -238,3 +238,23 @@ def test_a_pin_that_no_path_reaches_has_a_nan_row_that_says_so(monkeypatch, tmp_
         if not timing.not_launched(row):
             assert math.isnan(row["delay_ps"]) and math.isnan(row["delay_share"])
             assert row["message"] == "OpenSTA found no arrival or transition at the pin"
+
+
+@pytest.mark.ngspice
+def test_openstas_figures_of_each_edge_against_the_full_net(tmp_path):
+    """A second simulation: OpenSTA's delay and transition at the far end of long_m2 under dmp_ceff_elmore against
+    the full net's ngspice run of the same stage, close enough on each edge that the other edge's figure, or twice
+    the figure, would fall outside."""
+    chosen = single()
+    played = [row for case in chosen for row in stage.run_case(SKY, case, tmp_path / "runs", methods=())]
+    rows, summary = bench.run(SKY, chosen, played, tmp_path / "sta", jobs=2)
+    assert summary.processes == 3 and summary.retries == 0
+    timed = {row["edge"]: row for row in rows if row["model"] == "sta_dmp_ceff_elmore"}
+    full = {row["edge"]: row for row in played}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        for figure, limit in (("delay_ps", 0.1), ("slew_out_ps", 0.2)):
+            reference = full[edge][figure]
+            assert abs(timed[edge][figure] - reference) <= limit * reference
+            # the other edge's figure and a factor of 2 each miss by more than the limit
+            assert abs(full[other][figure] - reference) > 2 * limit * reference
+            assert abs(2 * timed[edge][figure] - reference) > limit * reference

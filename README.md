@@ -401,6 +401,13 @@ has OpenSTA rows for the aggressor only. `report_dcalc` is not used.
   study or `compare` (exit status 1).
 * Warnings on the kit's Liberty are counted by message, once per file, and the report lists them.
 
+Two tests hold OpenSTA's figures against a calculation of their own. `tests/test_sta_timing.py` takes
+`dmp_ceff_elmore`'s wire delay to the far end of `long_m2` on each kit and edge against the driver pin's transition,
+as a straight ramp, through one pole at the net's Elmore delay with the receiver's Liberty pin capacitance, within
+10 % (36.4 ps against 36.9 ps on sky130A rising). `tests/test_sta_bench.py` takes its delay and transition at the same
+pin against the full net's ngspice run on each edge, within 10 % and 20 %, where the other edge's figure is further
+off than twice that.
+
 The report sets the OpenSTA methods beside the four in the worst-share tables, the findings and the histograms, on
 the same bins, and its section "OpenSTA on KIT" gives the processes and retries, the calculators not launched, the
 Liberty warnings, and for each calculator how many sink edges keep the driver pin's transition and have no wire
