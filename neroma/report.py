@@ -59,7 +59,7 @@ def parts_of(rows):
 
 MODELS = ("elmore", "awe", "arnoldi", "prima")
 # the four models, then OpenSTA's calculators
-METHODS = MODELS + tuple(f"sta_{calculator}" for calculator in timing.CALCULATORS)
+METHODS = MODELS + tuple(timing.method(calculator) for calculator in timing.CALCULATORS)
 
 
 def methods_of(rows):

@@ -40,33 +40,44 @@ def annotate(liberty, verilog, spef, module="stage"):
         if not path.is_file():
             raise StaError(f"{path}: no such {role} file")
         files[role] = path
-    program = shutil.which("sta")
-    if program is None:
-        raise StaError("sta (OpenSTA) is not on PATH")
-
     environment = dict(os.environ, NEROMA_LIBERTY=str(files["Liberty"]), NEROMA_VERILOG=str(files["Verilog"]),
                        NEROMA_SPEF=str(files["SPEF"]), NEROMA_MODULE=module)
-    command = [program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
-    try:
-        result = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, encoding="utf-8", errors="replace",
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"sta did not finish within {TIMEOUT} s on {files['SPEF']}") from None
-    except OSError as error:
-        raise StaError(f"sta could not be started: {error}") from None
-
+    result = launch(SCRIPT, environment, f"on {files['SPEF']}")
     if result.returncode < 0:
-        try:
-            name = signal.Signals(-result.returncode).name
-        except ValueError:
-            name = f"signal {-result.returncode}"
-        raise StaError(f"sta was killed by {name} on {files['SPEF']}{_tail(result.stdout)}")
+        raise StaError(f"sta was killed by {signal_name(-result.returncode)} on {files['SPEF']}{_tail(result.stdout)}")
     if result.returncode:
         errors = [line for line in result.stdout.splitlines() if line.startswith("Error")]
         said = f": {'; '.join(errors)}" if errors else _tail(result.stdout)
         raise StaError(f"sta exited with code {result.returncode} on {files['SPEF']}{said}")
     return parse(result.stdout, files["Liberty"], files["Verilog"], files["SPEF"])
+
+
+def launch(script, environment, where, timeout=TIMEOUT, folder=None):
+    """sta run on a Tcl script with one thread, its output and errors as one text."""
+    program = shutil.which("sta")
+    if program is None:
+        raise StaError("sta (OpenSTA) is not on PATH")
+    command = [program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
+    try:
+        return subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, encoding="utf-8", errors="replace",
+                              timeout=timeout, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise StaError(f"sta did not finish within {timeout} s {where}") from None
+    except OSError as error:
+        raise StaError(f"sta could not be started: {error}") from None
+
+
+def signal_name(number):
+    try:
+        return signal.Signals(number).name
+    except ValueError:
+        return f"signal {number}"
+
+
+def kit_message(line, liberty):
+    """A warning on the kit's Liberty without the file's name and line, so that it counts once by message."""
+    return re.sub(re.escape(str(liberty)) + r"( line \d+)?,? *", "", line, count=1)
 
 
 def _tail(output, count=5):
@@ -90,7 +101,7 @@ def parse(output, liberty, verilog, spef):
             counts[kind] = int(found[1])
         elif MESSAGE.match(line):
             if liberty in line and spef not in line and verilog not in line:
-                kit[re.sub(re.escape(liberty) + r"( line \d+)?,? *", "", line, count=1)] += 1
+                kit[kit_message(line, liberty)] += 1
             else:
                 problems.append(line)
         elif line.startswith("  ") and not line[2].isspace() and kind == "partially unannotated" and listed[kind]:

@@ -10,13 +10,8 @@ from neroma import bus, characterise, stage
 from neroma.sta import design, timing
 from neroma.sta.annotation import StaError
 
-PREFIX = "sta_"
 # a wire delay or a growth of the transition along the wire within this is counted as none
 SAME = 0.1e-12
-
-
-def method(calculator):
-    return PREFIX + calculator
 
 
 @dataclasses.dataclass
@@ -159,7 +154,7 @@ def _rows(kit, item, calculator, found, fallback, full, folder):
                               slew=slew)
                 if math.isnan(arrival) or math.isnan(slew):
                     message = "OpenSTA found no arrival or transition at the pin"
-            rows.append(row(case, port, method(calculator), order, values, full[key], message,
+            rows.append(row(case, port, timing.method(calculator), order, values, full[key], message,
                             folder if figures is not None else ""))
     return rows
 
@@ -206,7 +201,7 @@ def wire_lines(summary):
         wires, growths = [wire for wire, _ in pairs], [growth for _, growth in pairs]
         same = sum(1 for growth in growths if abs(growth) <= SAME)
         none = sum(1 for wire in wires if abs(wire) <= SAME)
-        said.append(f"* sta_{calculator}: of {len(pairs)} sink edges, {same} keep the driver pin's transition and "
+        said.append(f"* {timing.method(calculator)}: of {len(pairs)} sink edges, {same} keep the driver pin's transition and "
                     f"{none} have no wire delay, each within {SAME * 1e12:g} ps; the largest growth of the transition "
                     f"along the wire is {max(growths) * 1e12:.4g} ps and the largest wire delay "
                     f"{max(wires) * 1e12:.4g} ps")
@@ -228,7 +223,7 @@ def lines(summary):
         if reasons:
             skipped[tuple(reasons)].append(corner)
     for calculators, corners in skipped.items():
-        said.append(f"* {', '.join(f'sta_{name}' for name in calculators)} not launched at {', '.join(corners)}: "
+        said.append(f"* {', '.join(timing.method(name) for name in calculators)} not launched at {', '.join(corners)}: "
                     f"the corner's Liberty has no {' or '.join(timing.CURRENT_TABLES)} tables, so OpenSTA would "
                     f"time them as {timing.FALLBACK} without a message, and their rows name the fallback")
     quiet = [Path(path).name for path, warnings in summary.kit_warnings.items() if not warnings]

@@ -3,9 +3,6 @@ import dataclasses
 import math
 import os
 import re
-import shutil
-import signal
-import subprocess
 from pathlib import Path
 
 from neroma.sta import annotation
@@ -19,6 +16,8 @@ CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "ccs_ceff", "p
 # calculators that need the Liberty's current-source tables, and what OpenSTA times with where there are none
 CURRENT_SOURCE = ("ccs_ceff", "prima", "prima_delivered")
 FALLBACK = "dmp_ceff_elmore"
+# the calculators' rows in results.csv are methods sta_CALCULATOR
+PREFIX = "sta_"
 CURRENT_TABLES = ("output_current_rise", "output_current_fall")
 EDGES = ("rise", "fall")
 BEGIN = re.compile(r"neroma begin (\S+)")
@@ -86,12 +85,17 @@ NOT_LAUNCHED = "not launched: "
 
 def fallback_reason(liberty):
     return (f"{NOT_LAUNCHED}{Path(liberty).name} has no {' or '.join(CURRENT_TABLES)} tables, so OpenSTA would time "
-            f"this calculator as {FALLBACK}, whose rows are sta_{FALLBACK}")
+            f"this calculator as {FALLBACK}, whose rows are {method(FALLBACK)}")
+
+
+def method(calculator):
+    """The method name of a calculator's rows in results.csv."""
+    return PREFIX + calculator
 
 
 def not_launched(row):
     """Whether a row of results.csv stands for a calculator that was not launched."""
-    return row["model"].startswith("sta_") and row["message"].startswith(NOT_LAUNCHED)
+    return row["model"].startswith(PREFIX) and row["message"].startswith(NOT_LAUNCHED)
 
 
 def calculator_name(calculator):
@@ -149,20 +153,9 @@ def _process(liberty, calculator, stages, folder):
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "stages.tcl"
     listing.write_text("set stages {\n" + "".join(_entry(stage) for stage in stages) + "}\n")
-    program = shutil.which("sta")
-    if program is None:
-        raise StaError("sta (OpenSTA) is not on PATH")
     environment = dict(os.environ, NEROMA_LIBERTY=str(liberty), NEROMA_CALCULATOR=calculator_name(calculator),
                        NEROMA_STAGES=str(listing.absolute()))
-    command = [program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
-    try:
-        result = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, encoding="utf-8", errors="replace",
-                                timeout=TIMEOUT, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"sta {calculator} did not finish within {TIMEOUT} s, in {folder}") from None
-    except OSError as error:
-        raise StaError(f"sta could not be started: {error}") from None
+    result = annotation.launch(SCRIPT, environment, f"with {calculator}, in {folder}", TIMEOUT, folder)
     (folder / "sta.log").write_text(result.stdout)
     if result.returncode > 0:
         errors = [line for line in result.stdout.splitlines() if line.startswith("Error")]
@@ -174,17 +167,10 @@ def _process(liberty, calculator, stages, folder):
             missing = [stage.module for stage in stages if stage.module not in timed]
             raise StaError(f"sta {calculator} ended without timing {', '.join(missing)}, in {folder}")
         return timed, None, warnings
-    how = f"killed by {_signal_name(-result.returncode)}"
+    how = f"killed by {annotation.signal_name(-result.returncode)}"
     if begun is None:
         raise StaError(f"sta {calculator} was {how} outside any stage, in {folder}")
     return timed, Crash(begun, how), warnings
-
-
-def _signal_name(number):
-    try:
-        return signal.Signals(number).name
-    except ValueError:
-        return f"signal {number}"
 
 
 def _entry(stage):
@@ -222,14 +208,10 @@ def parse(output, liberty, stages, folder="."):
         elif not line.strip():
             continue
         elif annotation.MESSAGE.match(line) and liberty in line:
-            kit[_kit_message(line, liberty)] += 1
+            kit[annotation.kit_message(line, liberty)] += 1
         else:
             raise StaError(f"sta printed {line!r} outside any stage, in {folder}")
     return timed, current, kit
-
-
-def _kit_message(line, liberty):
-    return re.sub(re.escape(liberty) + r"( line \d+)?,? *", "", line, count=1)
 
 
 def _stage(section, stage, liberty, kit, folder):
