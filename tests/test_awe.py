@@ -1,15 +1,17 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 import scipy.optimize
 
-from neroma import mna, realise
-from neroma.parasitics import spice
+from neroma import delivery, mna, playback, realise
+from neroma.parasitics import spef, spice
 from neroma.reduction import awe, krylov, order
 from models import ac_column
 
 SCALE = 2 * np.pi * krylov.F_MAX
+ROUTED = Path(__file__).parent / "fixtures" / "routed"
 
 
 @pytest.fixture
@@ -278,3 +280,138 @@ def test_overflowing_hankel_fails_the_entry():
 def test_entries_past_nine_ports_are_named_by_row_and_column():
     fit = awe.EntryFit(14, 14, 2, condition=1e15, reason="Hankel condition 1e+15")
     assert "failed Y(15,15) Hankel condition 1e+15" in awe.OrderRecord(2, [fit]).describe()
+
+
+# entries of degree one
+
+@pytest.fixture
+def resp_msg_0():
+    network = spef.read(ROUTED / "sky130hd" / "gcd.spef", ["resp_msg[0]"])
+    return network, mna.stamp(network)
+
+
+def corner(value, position=2, count=11):
+    """Moments of Y = 2e-3 + 3e-4 s plus one later moment that is value times NO_POLE at the corner rate."""
+    moments = np.zeros(count)
+    moments[:2] = 2e-3, 3e-4
+    rate = moments[0] / moments[1]
+    moments[position] = value * awe.NO_POLE * moments[0] / rate ** position
+    return moments
+
+
+def test_resp_msg_0_is_modelled_as_its_conductance_and_capacitance(resp_msg_0):
+    network, system = resp_msg_0
+    result = awe.fit(system)
+    assert result.order == 5 and not result.problem
+    for record in result.records:
+        assert record.describe() == f"q={record.order}: no poles, D + sE in Y(1,1), Y(2,2)"
+    realised = result.realised
+    assert realised.states == 0
+
+    # one resistor between the two ports, and each port's own capacitance to ground
+    resistor, = network.of_kind("R")
+    grounded = [sum(element.value for element in network.of_kind("C") if port in (element.a, element.b))
+                for port in network.ports]
+    assert realised.D == pytest.approx(np.array([[1, -1], [-1, 1]]) / resistor.value, rel=1e-12, abs=0)
+    assert np.diag(realised.E) == pytest.approx(grounded, rel=1e-12, abs=0)
+    assert realised.E[0, 1] == realised.E[1, 0] == 0
+
+    for frequency in (1e6, 1e9, 1e10):
+        s = 2j * np.pi * frequency
+        want = system.admittance(s)
+        error = np.abs(realised.admittance(s) - want) / np.abs(want)
+        assert error.max() <= 1e-12, f"{frequency:g} Hz: {error}"
+        for fit in result.record(5).fits:
+            assert abs(fit.admittance(s) - want[fit.row, fit.column]) <= 1e-12 * abs(want[fit.row, fit.column])
+
+
+def test_resp_msg_0_playback_model(resp_msg_0):
+    network, _ = resp_msg_0
+    built = playback.awe_model(delivery.deliver(network), "resp_msg_0_awe")
+    assert not built.problem and built.order == 5 and built.states == 0
+    assert built.record.passed, built.record.lines()
+    # four direct-term sources and one capacitor per port
+    assert built.cards == 6
+    assert sorted(line.split()[0] for line in built.text.splitlines()[1:-1]) == [
+        "Ce1", "Ce2", "Gd1_1", "Gd1_2", "Gd2_1", "Gd2_2"]
+
+
+@pytest.mark.ngspice
+def test_resp_msg_0_model_in_ngspice_ac(resp_msg_0, tmp_path):
+    network, system = resp_msg_0
+    built = playback.awe_model(delivery.deliver(network), "resp_msg_0_awe")
+    for frequency in (1e6, 1e9, 1e10):
+        want = system.admittance(2j * np.pi * frequency)
+        simulated = np.column_stack([ac_column(built.text, "resp_msg_0_awe", 2, column, frequency,
+                                               tmp_path / f"{frequency:g}_{column}") for column in range(2)])
+        # at 1 MHz the sC part is 2e-7 of the conductance, so the parts are held apart
+        for part in (np.real, np.imag):
+            error = np.abs(part(simulated) - part(want)).max() / np.abs(part(want)).max()
+            assert error <= 1e-9, f"{frequency:g} Hz, {part.__name__}: {error}"
+
+
+def test_degree_one_entry_beside_entries_with_poles():
+    # port 8 of net298 hangs on the driver through one resistor, so its row of Y has no pole
+    system = mna.stamp(spice.read(ROUTED / "sky130hd" / "net298.spice"))
+    result = awe.fit(system)
+    assert result.order == 5
+    record = result.record(5)
+    assert "D + sE in Y(8,8)," in record.describe()
+    for entry in record.fits:
+        if entry.row == 7 or entry.column == 7:
+            assert len(entry.poles) == 0 and entry.condition is None
+        else:
+            assert len(entry.poles) == 5 or entry.direct == 0
+    assert np.count_nonzero(result.realised.E) == 1 and result.realised.E[7, 7] > 0
+    for frequency in (1e6, 1e9, 1e10):
+        s = 2j * np.pi * frequency
+        want = system.admittance(s)[7]
+        assert np.abs(result.realised.admittance(s)[7] - want).max() <= 1e-12 * np.abs(want).max()
+
+
+@pytest.mark.parametrize("position", [2, 10])
+@pytest.mark.parametrize("value, linear", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_no_pole_limit_either_side(position, value, linear):
+    moments = corner(value, position)
+    result = single(moments, scale=SCALE)
+    entry = result.record(1).fits[0]
+    assert (entry.capacitance != 0) == linear
+    if linear:
+        assert result.order == 5 and len(result.realised.poles) == 0
+        assert entry.direct == moments[0] and entry.capacitance == moments[1] / SCALE
+        assert result.realised.E[0, 0] == moments[1] / SCALE
+    elif position == 2:
+        # a pole just past the limit is fitted as one
+        assert entry.fitted and len(entry.poles) == 1
+    else:
+        assert entry.reason.startswith("no rate")
+
+
+@pytest.mark.parametrize("share, linear", [(0.99, True), (1.01, False)])
+def test_degree_one_with_no_direct_term_either_side_of_the_floor(share, linear):
+    """With m0 = 0 there is no corner, so the block's rounding floor decides."""
+    moments = np.zeros((11, 2, 2))
+    moments[:, 0, 0] = moments[:, 1, 1] = time_constants(1e-11)
+    moments[1, 0, 1] = -1e-13
+    moments[2, 0, 1] = share * awe.ROUNDING * np.abs(moments[2]).max()
+    entry = awe.from_moments(moments, 1.0, ["a", "b"]).record(1).fits[1]
+    assert (entry.capacitance == -1e-13) == linear
+    assert (len(entry.poles) == 0) == linear
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("moments, reason", [
+    # m0 + m1 s with a late moment far past the limit
+    ([2e-3, 3e-4, 0, 0, 0, 0, 0, 1e-10, 0, 0, 0], "no rate"),
+    ([2e-3, 0, 1e-10, 0, 0, 0, 0, 0, 0, 0, 0], "no rate"),
+    # a lone sE with a moment that is not zero
+    ([0, 3e-4, 0, 1e-30, 0, 0, 0, 0, 0, 0, 0], "no rate"),
+    ([2e-3, 3e-4, 0, 0, math.nan, 0, 0, 0, 0, 0, 0], "moment 4 is not finite"),
+    ([2e-3, math.inf, 0, 0, 0, 0, 0, 0, 0, 0, 0], "moment 1 is not finite"),
+])
+def test_garbled_degree_one_moments_fail(moments, reason):
+    result = single(moments, scale=SCALE)
+    assert result.order is None and result.realised is None and "no order" in result.problem
+    for record in result.records:
+        (_, _, value, said), = record.failed
+        assert value == math.inf and reason in said

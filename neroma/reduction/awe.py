@@ -12,20 +12,23 @@ LIMIT = 1e14
 ROUNDING_CONDITION = 1e16
 ORDERS = (1, 2, 3, 4, 5)
 ROUNDING = 1e-12
+NO_POLE = 1e-9
 
 
 @dataclasses.dataclass
 class EntryFit:
-    """Y_ij(s) = direct + sum_k residues_k poles_k / (s - poles_k), poles in rad/s.
+    """Y_ij(s) = direct + s capacitance + sum_k residues_k poles_k / (s - poles_k), poles in rad/s.
 
-    residues are those of F(s) = (Y_ij(s) - m0) / s. condition is that of the Hankel system after the
-    entry's own scaling, inf where no system could be formed, and None for an entry with no poles.
+    residues are those of F(s) = (Y_ij(s) - m0) / s. capacitance is nonzero only on an entry of degree one,
+    which has no poles. condition is that of the Hankel system after the entry's own scaling, inf where no
+    system could be formed, and None for an entry with no poles.
     """
 
     row: int
     column: int
     order: int
     direct: float = 0.0
+    capacitance: float = 0.0
     poles: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0, complex))
     residues: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0, complex))
     condition: float | None = None
@@ -36,7 +39,7 @@ class EntryFit:
         return not self.reason
 
     def admittance(self, s):
-        return self.direct + np.sum(self.residues * self.poles / (s - self.poles))
+        return self.direct + s * self.capacitance + np.sum(self.residues * self.poles / (s - self.poles))
 
 
 @dataclasses.dataclass
@@ -60,6 +63,9 @@ class OrderRecord:
     def describe(self):
         worst = self.condition
         said = f"q={self.order}: worst condition {stated(worst)}" if worst is not None else f"q={self.order}: no poles"
+        linear = [f"Y({entry.row + 1},{entry.column + 1})" for entry in self.fits if entry.capacitance]
+        if linear:
+            said += ", D + sE in " + ", ".join(linear)
         failed = "; ".join(f"Y({row + 1},{column + 1}) {reason}" for row, column, _, reason in self.failed)
         if failed:
             return said + f", failed {failed}"
@@ -127,12 +133,28 @@ def _normalised(series):
     return c / abs(series[0]), rho
 
 
+def degree_one(moments, floor):
+    """Whether Y = m0 + m1 s to rounding, judged on every moment given and not only on those an order uses.
+
+    Each moment past m1 is taken at the entry's corner rate |m0 / m1|, where its two terms are equal, and must lie
+    within NO_POLE of |m0| there, so the test does not depend on the time scale of the moments. With m0 = 0 there
+    is no corner, and each must lie at or below floor instead, which for an entry alone means exactly zero.
+    """
+    if moments[1] == 0:
+        return False
+    if moments[0] == 0:
+        return bool(np.all(np.abs(moments[2:]) <= floor[2:]))
+    scaled, _ = _normalised(moments)
+    return bool(np.all(np.abs(scaled[2:]) <= NO_POLE))
+
+
 def fit_entry(moments, order, scale=1.0, floor=None, row=0, column=0):
     """Pade [q-1/q] of F(s) = (Y(s) - m0) / s, q = order, from Y(s) = sum_k moments_k (s / scale)^k.
 
     Every moment given is checked, not only the 2q + 1 used, because a moment that is not finite means the
     moment computation broke down and the entry then fails at every order. An entry whose moments past m0
-    all lie at or below floor (per moment, 0 unless given) has no poles.
+    all lie at or below floor (per moment, 0 unless given) has no poles, and so has an entry of degree one
+    (see degree_one), which is kept as m0 + m1 s / scale at every order.
     """
     moments = np.asarray(moments, dtype=float)
     entry = EntryFit(row, column, order)
@@ -144,8 +166,11 @@ def fit_entry(moments, order, scale=1.0, floor=None, row=0, column=0):
         return entry
     entry.direct = float(moments[0])
     series = moments[1:2 * order + 1]
-    floor = np.zeros(len(series)) if floor is None else np.asarray(floor, dtype=float)[1:2 * order + 1]
-    if np.all(np.abs(series) <= floor):
+    floor = np.zeros(len(moments)) if floor is None else np.asarray(floor, dtype=float)
+    if np.all(np.abs(series) <= floor[1:2 * order + 1]):
+        return entry
+    if degree_one(moments, floor):
+        entry.capacitance = float(moments[1]) / scale
         return entry
     if series[0] == 0 or series[1] == 0:
         entry.condition = math.inf
@@ -204,13 +229,14 @@ def choose(records):
 def realised(record, ports):
     """The N x N pole-residue model of one order, one state per (entry, pole), a conjugate pair stored once.
 
-    Unstable poles are kept.
+    Unstable poles are kept. An entry of degree one puts its m1 term in E.
     """
     size = len(ports)
-    D = np.zeros((size, size))
+    D, E = np.zeros((size, size)), np.zeros((size, size))
     poles, bs, cs = [], [], []
     for entry in record.fits:
         D[entry.row, entry.column] = entry.direct
+        E[entry.row, entry.column] = entry.capacitance
         for pole, residue in sorted(zip(entry.poles, entry.residues), key=lambda pair: pair[0].real):
             if pole.imag < 0:
                 continue
@@ -219,7 +245,7 @@ def realised(record, ports):
             c[entry.row] = residue * pole / abs(pole)
             poles.append(pole), bs.append(b), cs.append(c)
     shape = (len(poles), size)
-    return PoleResidue(list(ports), D, np.zeros((size, size)), np.array(poles, dtype=complex),
+    return PoleResidue(list(ports), D, E, np.array(poles, dtype=complex),
                        np.array(bs, dtype=complex).reshape(shape), np.array(cs, dtype=complex).reshape(shape))
 
 
