@@ -1,5 +1,7 @@
+import dataclasses
 import io
 import math
+import re
 
 import pytest
 
@@ -88,3 +90,34 @@ def test_worst_row_in_either_order_with_a_missing_figure_worst():
     missing = rows([math.nan, -30.0, 20.0])
     assert math.isnan(characterise.worst_row(missing).error_pct)
     assert math.isnan(characterise.worst_row(missing[::-1]).error_pct)
+
+
+class SupplyChecked(Exception):
+    pass
+
+
+def kit_supplying(monkeypatch, vdd):
+    """sky130A with its tt corner at vdd, stopped just after lumped_run's supply check."""
+    def stop(*args):
+        raise SupplyChecked
+
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(characterise, "output_rising", stop)
+    kit = kits.load("sky130A")
+    kit.corners["tt"] = dataclasses.replace(kit.corners["tt"], vdd=vdd)
+    return kit
+
+
+@pytest.mark.parametrize("vdd", [1.800005, 1.799995, 1.8000015])
+def test_supply_off_the_liberty_voltage_is_refused(monkeypatch, tmp_path, vdd):
+    kit = kit_supplying(monkeypatch, vdd)
+    message = f"corner tt supplies {re.escape(str(vdd))} V, its Liberty file is for"
+    with pytest.raises(kits.KitError, match=message):
+        characterise.lumped_run(kit, "tt", "sky130_fd_sc_hd__buf_2", True, 60e-12, 1e-14, tmp_path)
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.8000005, 1.7999995])
+def test_supply_within_a_microvolt_passes(monkeypatch, tmp_path, vdd):
+    kit = kit_supplying(monkeypatch, vdd)
+    with pytest.raises(SupplyChecked):
+        characterise.lumped_run(kit, "tt", "sky130_fd_sc_hd__buf_2", True, 60e-12, 1e-14, tmp_path)

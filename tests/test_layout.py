@@ -752,6 +752,34 @@ def test_sheet_follows_style_variants_and_includes():
         techfile.Sheet(1, 0, 1, f"{SNIPPETS / 'mini-extract.tech'}:23")
 
 
+def test_lines_ahead_of_the_first_style_belong_to_no_style(tmp_path):
+    # the case holds "variants *" and a 50 milliohm metal2 resist line ahead of the first style
+    shutil.copy(SNIPPETS / "mini.tech", tmp_path / "mini.tech")
+    shutil.copy(SNIPPETS / "mini-extract-preamble.tech", tmp_path / "mini-extract.tech")
+    tech, where = tmp_path / "mini.tech", tmp_path / "mini-extract.tech"
+    assert techfile.sheet_resistance(tech, "ngspice()", "metal2") == techfile.Sheet(88, 2, 3, f"{where}:13")
+    assert techfile.sheet_resistance(tech, "ngspice(hrhc)", "metal2") == techfile.Sheet(103, 2, 3, f"{where}:18")
+    assert techfile.sheet_resistance(tech, "lvs", "metal2") == techfile.Sheet(1, 0, 1, f"{where}:26")
+
+
+@pytest.mark.parametrize("text, tokens", [
+    ("", []),
+    ("a", ["a"]),
+    (' resist "(allm2)/metal2 x"\t8\\8  ""', ["resist", "(allm2)/metal2 x", "88", ""]),
+])
+def test_tokens(text, tokens):
+    assert techfile._tokens(text, "mini.tech:4") == tokens
+
+
+def test_tokenizer_stops_one_step_past_its_limit():
+    # a line of two characters may take 5 steps
+    steps = techfile._steps("ab", "mini.tech:4")
+    for _ in range(5):
+        next(steps)
+    with pytest.raises(techfile.TechError, match=r"mini\.tech:4: the line was not split into tokens within 5 steps"):
+        next(steps)
+
+
 @pytest.mark.parametrize("layer, message", [
     ("metal3", r"mini\.tech: style ngspice\(\) has no resist value for layer metal3"),
     ("m3fill", r"mini-extract\.tech:20: style ngspice\(\) extracts no resistance for layer m3fill"),
@@ -808,7 +836,7 @@ def test_magic_figure_passes():
     extract.check_resistance(long_m2_piece(893.0), "sky130A.tech:4991")
 
 
-@pytest.mark.parametrize("offset", [-0.51, 0.51, -50.0, 50.0])
+@pytest.mark.parametrize("offset", [-0.500001, 0.500001, -0.51, 0.51, -50.0, 50.0])
 def test_resistance_past_rounding_stops(offset):
     piece = long_m2_piece(float(LONG_M2_EXPECTED) + offset)
     with pytest.raises(extract.ExtractError) as caught:

@@ -40,12 +40,15 @@ class Sidewall:
         return self.attofarads / (spacing + self.offset)
 
 
-def _tokens(text):
+def _tokens(text, where):
     """Magic's token rules: blanks separate, a leading double quote runs to the next one, a backslash escapes."""
     tokens = []
     position = 0
+    steps = _steps(text, where)
     while True:
+        next(steps)
         while position < len(text) and text[position].isspace():
+            next(steps)
             position += 1
         if position == len(text):
             return tokens
@@ -54,6 +57,7 @@ def _tokens(text):
             position += 1
         token = []
         while position < len(text):
+            next(steps)
             char = text[position]
             if (quoted and char == '"') or (not quoted and char.isspace()):
                 position += 1
@@ -66,6 +70,18 @@ def _tokens(text):
             token.append(char)
             position += 1
         tokens.append("".join(token))
+
+
+def _steps(text, where):
+    """The loop steps that a scan of text may take, and a TechError at the first one past them.
+
+    Every step of the inner loops consumes a character, and every step of the outer
+    loop but the last starts a token of one character or more, so a line of n characters
+    takes 2 n + 1 steps at most. A step that does not move on would otherwise loop for ever.
+    """
+    limit = 2 * len(text) + 1
+    yield from range(limit)
+    raise TechError(f"{where}: the line was not split into tokens within {limit} steps (length {len(text)})")
 
 
 def _lines(path, folder, depth=0):
@@ -84,10 +100,10 @@ def _lines(path, folder, depth=0):
             pending = pending[:-1]
             continue
         text_line, pending = pending, None
-        tokens = tuple(_tokens(text_line))
+        where = f"{path}:{start}"
+        tokens = tuple(_tokens(text_line, where))
         if not tokens:
             continue
-        where = f"{path}:{start}"
         if tokens[0] == "include" and len(tokens) > 1:
             if depth >= INCLUDE_DEPTH:
                 raise TechError(f"{where}: includes nested deeper than {INCLUDE_DEPTH}")
