@@ -1,3 +1,4 @@
+import gzip
 import os
 import re
 import shutil
@@ -154,7 +155,8 @@ BAD = [
     ("port that is a pin", ("*I *5:X O *D buf", "*P *5:X O"), "'*5:X' is not a port", 34),
     ("pin listed twice", ("*I *4:A I *D inv", "*I *4:A I *D inv\n*I *4:A I *D inv"), "u2:A is listed twice", 23),
     ("attribute without its value", ("*I *4:A I *D inv", "*I *4:A I *D"), "*D needs 1 value", 22),
-    ("bidirectional pin", ("*I *4:A I *D inv", "*I *4:A B *D inv"), "bidirectional pin u2:A", 22),
+    ("bidirectional pin and no driver", ("*I *3:X O *D buf", "*I *3:X B *D buf"),
+     "net a has no driver, and its bidirectional pin u1:X (line 21) is not taken for its driver", 21),
 ]
 
 
@@ -345,3 +347,81 @@ def test_stage_net_names_are_verilog_identifiers(tmp_path):
                                  network, ["1net.a"], [("drv", "in")])
     assert ".X(n1net_a)" in verilog.read_text()
     assert spef.nets(path) == ["in", "n1net_a", "out1"]
+
+
+def routed(tmp_path, changes, name="gcd.spef"):
+    text = SPEF["sky130hd"].read_text()
+    for old, new in changes:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+SINKS = [
+    ("pin", "net210", "*I *639:A0 I", "*I *639:A0 B", "_148_:A0"),
+    ("pin of a net driven by a port", "req_msg[16]", "*I *854:A I", "*I *854:A B", "input10:A"),
+    ("output port", "resp_msg[0]", "*P resp_msg[0] O", "*P resp_msg[0] B", "resp_msg[0]"),
+]
+
+
+@pytest.mark.parametrize("net, old, new, pin", [case[1:] for case in SINKS], ids=[case[0] for case in SINKS])
+def test_bidirectional_sink_of_a_driven_net(tmp_path, net, old, new, pin):
+    path = routed(tmp_path, [(old, new)])
+    network = spef.read(path, [net])
+    plain = spef.read(SPEF["sky130hd"], [net])
+    assert network.ports == plain.ports
+    assert pin in network.ports[1:]
+    same_admittance(network, plain)
+    conn, _ = spef.load(path).parse(net)
+    assert [entry.direction for entry in conn if entry.node == pin] == ["B"]
+
+
+def test_bidirectional_sink_keeps_the_conn_order_driver_first(tmp_path):
+    path = routed(tmp_path, [("*I *683:D I", "*I *683:D B")])
+    assert spef.read(path, ["net210"]).ports == ["place194:X", "_192_:D", "_148_:A0"]
+    path = routed(tmp_path, [("*I *683:D I", "*I *683:D B"), ("*I *639:A0 I", "*I *639:A0 B")])
+    assert spef.read(path, ["net210"]).ports == ["place194:X", "_192_:D", "_148_:A0"]
+
+
+REFUSED = [
+    ("bidirectional pin and no driver", "net210", [("*I *948:X O", "*I *948:X B")],
+     "net net210 has no driver, and its bidirectional pin place194:X (line 2046) is not taken", 2046),
+    ("bidirectional input port", "req_msg[16]", [("*P req_msg[16] I", "*P req_msg[16] B")],
+     "net req_msg[16] has no driver, and its bidirectional port req_msg[16] (line 2103) is not taken", 2103),
+    ("two bidirectional pins and no driver", "net210",
+     [("*I *948:X O", "*I *948:X B"), ("*I *683:D I", "*I *683:D B")],
+     "bidirectional pin _192_:D (line 2044) and pin place194:X (line 2046) are not taken", 2044),
+    ("two drivers and a bidirectional pin", "net210",
+     [("*I *683:D I", "*I *683:D O"), ("*I *639:A0 I", "*I *639:A0 B")],
+     "net net210 has 2 drivers, on lines 2044, 2046", None),
+]
+
+
+@pytest.mark.parametrize("net, changes, said, line", [case[1:] for case in REFUSED], ids=[case[0] for case in REFUSED])
+def test_net_without_one_clear_driver_is_refused(tmp_path, net, changes, said, line):
+    path = routed(tmp_path, changes)
+    with pytest.raises(NetworkError) as raised:
+        spef.read(path, [net])
+    message = str(raised.value)
+    assert said in message and "\n" not in message
+    assert message.startswith(f"{path}:{line}: " if line else f"{path}: ")
+
+
+@pytest.mark.parametrize("name", ["gcd.spef.gz", "gcd.spef", "gcd"])
+def test_gzip_spef_is_loaded_by_its_suffix_or_its_magic_bytes(tmp_path, name):
+    path = tmp_path / name
+    path.write_bytes(gzip.compress(SPEF["sky130hd"].read_bytes()))
+    assert spef.nets(path) == spef.nets(SPEF["sky130hd"])
+    network = spef.read(path, ["net210"])
+    assert network.source == str(path)
+    same_admittance(network, spef.read(SPEF["sky130hd"], ["net210"]))
+
+
+def test_error_in_a_gzip_spef_names_the_file_and_line(tmp_path):
+    path = routed(tmp_path, [("3 *948:X 4.08289e-05", "3 *948:X 4.0o289e-05")], "gcd.spef")
+    packed = tmp_path / "gcd.spef.gz"
+    packed.write_bytes(gzip.compress(path.read_bytes()))
+    with pytest.raises(NetworkError, match=rf"^{re.escape(str(packed))}:2050: '4.0o289e-05' is not a number$"):
+        spef.read(packed, ["net210"])

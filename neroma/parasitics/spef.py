@@ -1,5 +1,7 @@
 import dataclasses
+import gzip
 import re
+import zlib
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
@@ -238,7 +240,34 @@ def unescape(text):
     return re.sub(r"\\(.)", r"\1", text)
 
 
+def compressed(path):
+    """Whether a file is gzip data, by its .gz suffix or its first two bytes."""
+    path = Path(path)
+    if path.suffix.lower() == ".gz":
+        return True
+    with open(path, "rb") as handle:
+        return handle.read(2) == b"\x1f\x8b"
+
+
+def unzipped(path, what):
+    """The text of a gzip-compressed parasitics file, decompressed in memory, or an error naming the file."""
+    data = Path(path).read_bytes()
+    # an empty file decompresses to nothing in Python, so it is refused here as gzip -d refuses it
+    if not data:
+        raise NetworkError(f"{path}: an empty file, not gzip data")
+    try:
+        data = gzip.decompress(data)
+    except (OSError, EOFError, zlib.error) as error:
+        raise NetworkError(f"{path}: cannot decompress ({error})") from None
+    try:
+        return data.decode()
+    except UnicodeDecodeError as error:
+        raise NetworkError(f"{path}: not a text {what} once decompressed (byte {error.start} is not UTF-8)") from None
+
+
 def load(path):
+    if Path(path).is_file() and compressed(path):
+        return Spef(unzipped(path, "SPEF file"), str(path))
     return Spef(text_of(path, "SPEF file"), str(path))
 
 
@@ -335,11 +364,14 @@ def read(path, names=None, spef=None):
 
 
 def _ports(spef, name, conn, port_lines):
-    """The driver of a net, then its sinks in *CONN order."""
+    """The driver of a net, then its sinks in *CONN order. A bidirectional pin or port is a sink, never the driver."""
+    drivers = [entry for entry in conn if entry.direction != "B" and (entry.kind == "I") == (entry.direction == "O")]
     both = [entry for entry in conn if entry.direction == "B"]
-    if both:
-        spef.fail(both[0].line, f"net {name} has a bidirectional pin {both[0].node}, so its driver is not known")
-    drivers = [entry for entry in conn if (entry.kind == "I") == (entry.direction == "O")]
+    if not drivers and both:
+        listed = [f"{'port' if entry.kind == 'P' else 'pin'} {entry.node} (line {entry.line})" for entry in both]
+        listed = " and ".join(filter(None, (", ".join(listed[:-1]), listed[-1])))
+        spef.fail(both[0].line, f"net {name} has no driver, and its bidirectional {listed} "
+                                f"{'is' if len(both) == 1 else 'are'} not taken for its driver")
     if not drivers:
         spef.fail(spef.nets[name].line, f"net {name} has no driver (no *I pin of direction O and no *P port of "
                                         f"direction I)")
