@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from neroma import delivery, kits, pending, playback, realise, stage
+from neroma import delivery, kits, pending, playback, realise
+from neroma.parasitics import spice
 from neroma.parasitics.network import NetworkError
 from neroma.reduction import order
 
@@ -50,9 +51,9 @@ def _nets(text):
 
 
 def _model(arguments):
-    from neroma import parasitics
+    from neroma.parasitics import reader
 
-    network, _ = parasitics.read(arguments.netlist, arguments.net or (), arguments.nets or ())
+    network, _ = reader.read(arguments.netlist, arguments.net or (), arguments.nets or ())
     print(network.describe())
     if arguments.method == "elmore":
         if arguments.pin_capacitance is None:
@@ -89,7 +90,8 @@ def _written(network, built, out):
     if not built.text:
         print(f"neroma: {network.name}: no {built.method} model, {built.problem}", file=sys.stderr)
         return 1
-    print(f"{network.name}: {built.method} model of order {built.order}")
+    print(f"{network.name}: {built.method} model of order {built.order}, {built.states} states and {built.cards} cards "
+          f"against the net's own {delivery.internal_states(network)} and {playback.cards(spice.write(network))}")
     _agreement(network, built.agreement)
     for line in built.record.lines():
         print(line)
@@ -118,13 +120,14 @@ def _compare(arguments):
 
     rows, path, notes = compare.run(arguments.netlist, arguments.kit, arguments.corner, arguments.driver,
                                     arguments.receiver, arguments.net or (), arguments.nets or (),
-                                    arguments.slew * 1e-12, arguments.out, arguments.jobs, arguments.keep)
+                                    arguments.slew * 1e-12, arguments.out, arguments.jobs, arguments.keep,
+                                    arguments.methods)
     print(compare.table(rows))
-    for message in compare.messages(rows):
-        print(f"neroma: {message}")
-    for note in notes:
-        print(f"neroma: OpenSTA: {note}")
+    for line in compare.messages(rows) + notes:
+        print(f"neroma: {line}")
     print(f"neroma: {len(rows)} rows written to {path}")
+    for line in compare.summary(rows):
+        print(f"neroma: {line}")
     return 0
 
 
@@ -216,6 +219,9 @@ def main(argv=None):
     compare.add_argument("--out", help="folder of results.csv and the run folders (default build/compare/NET)")
     compare.add_argument("--jobs", type=int)
     compare.add_argument("--keep", action="store_true", help="keep the raw files and the written SPEF")
+    compare.add_argument("--methods", nargs="+", metavar="METHOD",
+                         help="the models and OpenSTA calculators to run (default: all of elmore, awe, arnoldi, "
+                              "prima and sta_ with each calculator's name)")
     compare.set_defaults(handler=_compare)
 
     listing = commands.add_parser("nets", help="the nets of a SPEF file with their pin counts and totals")
@@ -229,7 +235,8 @@ def main(argv=None):
     check.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)
-    from neroma import characterise, compare, liberty, modelsets, stage, steps, study
+    from neroma import characterise, compare, liberty, modelsets, steps, study
+    from neroma.benches import loop
     from neroma.layout import extract
     from neroma.reduction import krylov
     from neroma.sta.annotation import StaError
@@ -240,7 +247,7 @@ def main(argv=None):
             modelsets.ModelSetError, compare.CompareError, steps.StepStudyError, FileNotFoundError) as error:
         print(f"neroma: {error}", file=sys.stderr)
         return 2
-    except (stage.ReferenceFailed, characterise.SimulationError, realise.RealisationError,
+    except (loop.ReferenceFailed, characterise.SimulationError, realise.RealisationError,
             krylov.ReductionError, StaError) as error:
         # a reference run that fails leaves no figure to trust, and OpenSTA's step fails on what it can't time
         print(f"neroma: {error}", file=sys.stderr)

@@ -67,7 +67,9 @@ def deliver(network, name=None, q_max=None):
 
     own = internal_states(network)
     if search.order >= own:
-        return _itself(found, f"a q={search.order} model would hold at least the net's own {own} states")
+        return _itself(found, f"its delivered order q={search.order} is not below the net's own {own} internal "
+                              f"states (the order is compared before any model is built, and a realised model can "
+                              f"hold fewer states than its order)")
     found.model = prima.congruence(system, search.basis.X[:, :search.order], search.order)
     try:
         found.realised = realise.pole_residue(found.model)

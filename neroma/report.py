@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 
-from neroma import pending, realise, stage
+from neroma import pending, realise
+from neroma.benches import loop, networks
 from neroma.sta import timing
 
 FIGURES = {"delay": "delay_share", "slew": "slew_share"}
@@ -38,9 +39,9 @@ PARTS = {"drawn": "drawn nets", "routed": "routed nets of the gcd flow", "bus": 
 
 
 def part_of(row):
-    if row.get("victim") or row.get("net") in stage.BUSES:
+    if row.get("victim") or row.get("net") in networks.BUSES:
         return "bus"
-    return "routed" if row.get("variant") == stage.ROUTED_VARIANT else "drawn"
+    return "routed" if row.get("variant") == networks.ROUTED_VARIANT else "drawn"
 
 
 def switching(rows):
@@ -130,7 +131,7 @@ def _order_table(kit, nets):
     lines = ["| net | variant | as read | PRIMA | block Arnoldi | AWE | PRIMA order search |",
              "|---|---|---|---|---|---|---|"]
     for net, variant in nets:
-        prepared, models = stage.prepare(kit, net, variant), stage.net_models(kit, net, variant)
+        prepared, models = networks.prepare(kit, net, variant), networks.net_models(kit, net, variant)
         read = prepared.network.describe().split(": ", 1)[1]
         cells = []
         for method in ("prima", "arnoldi", "awe"):
@@ -240,7 +241,7 @@ def _bus_findings(rows):
 def _awe_lines(kit, nets):
     lines = []
     for net, variant in nets:
-        model = stage.net_models(kit, net, variant)["awe"]
+        model = networks.net_models(kit, net, variant)["awe"]
         chosen = f"played back at {model.order} poles per entry" if model.text else f"no model ({model.problem})"
         lines.append(f"* {net} ({variant}): {chosen}")
         lines += [f"  * {note}" for note in model.notes]
@@ -250,7 +251,7 @@ def _awe_lines(kit, nets):
 def _passivity_lines(kit, nets, rows):
     lines = []
     for net, variant in nets:
-        prepared, models = stage.prepare(kit, net, variant), stage.net_models(kit, net, variant)
+        prepared, models = networks.prepare(kit, net, variant), networks.net_models(kit, net, variant)
         where = f"* {net} ({variant}), "
         for method in ("prima", "arnoldi", "awe"):
             model = models[method]
@@ -268,7 +269,7 @@ def _passivity_lines(kit, nets, rows):
         if key in seen:
             continue
         seen.add(key)
-        made = stage.elmore_recorded(row["kit"], *key)
+        made = networks.elmore_recorded(row["kit"], *key)
         where = f"* {row['net']}, {row['corner']}, into {row['receiver']}, "
         if made is None:
             lines.append(where + "elmore: no record, the model was not built by this process")
@@ -279,9 +280,9 @@ def _passivity_lines(kit, nets, rows):
 
 def _cell_lines(kit):
     lines = ["| corner | cell | pin capacitance (fF) | drive resistance (ohm) |", "|---|---|---|---|"]
-    for (corner, cell), values in sorted(stage.measured(kit).items()):
+    for (corner, cell), values in sorted(networks.measured(kit).items()):
         pin, drive = values.get("pin"), values.get("drive")
-        lines.append(f"| {corner} | {stage.short(cell)} | {'' if pin is None else f'{pin * 1e15:.4g}'} | "
+        lines.append(f"| {corner} | {networks.short(cell)} | {'' if pin is None else f'{pin * 1e15:.4g}'} | "
                      f"{'' if drive is None else f'{drive:.4g}'} |")
     return lines
 
@@ -335,7 +336,7 @@ def _side_by_side(rows, figures=None):
     return lines
 
 
-RAW_BUDGET = stage.RAW_BUDGET
+RAW_BUDGET = loop.RAW_BUDGET
 
 
 def _budget_lines(rows):
@@ -402,7 +403,7 @@ def _kit_table_lines(tables):
              "|---|---|---|---|---|---|---|"]
     for (kit, corner), figures in tables.items():
         row = figures["worst_row"]
-        point = (f"{stage.short(row.cell)} {row.edge} {row.kind}, input {row.transition * 1e12:.4g} ps, "
+        point = (f"{networks.short(row.cell)} {row.edge} {row.kind}, input {row.transition * 1e12:.4g} ps, "
                  f"load {row.load * 1e15:.4g} fF: table {row.table * 1e12:.4g} ps, ngspice {row.simulated * 1e12:.4g} ps")
         lines.append(f"| {kit} | {corner} | {figures['count']} | {figures['signed_median']:.4g} | "
                      f"{figures['median']:.4g} | {figures['worst']:.4g} | {point} |")
@@ -420,19 +421,43 @@ def _picture_table(pictures, kits, part, figure="shares"):
 
 
 def _size_table(rows):
-    """States and cards of every model that was played back, beside its worst shares."""
-    lines = ["| net | variant | method | order | states | cards | worst delay share | worst slew share |",
-             "|---|---|---|---|---|---|---|---|"]
-    groups = {}
+    """States and cards of every model that was played back beside the net's own, and its worst shares."""
+    lines = ["| net | variant | method | order | states | cards | net states | net cards | worst delay share | "
+             "worst slew share |", "|---|---|---|---|---|---|---|---|---|---|"]
+    groups, own = {}, {}
     for row in rows:
         if row["model"] in MODELS:
             groups.setdefault((row["net"], row.get("variant", ""), row["model"]), []).append(row)
+        elif row["model"] == "full":
+            own.setdefault((row["net"], row.get("variant", "")), row)
     for (net, variant, method), chosen in groups.items():
-        first = chosen[0]
+        first, full = chosen[0], own.get((net, variant), {})
         delay, slew = worst(chosen, "delay_share"), worst(chosen, "slew_share")
         lines.append(f"| {net} | {variant} | {method} | {first['order']} | {first.get('states', '')} | "
-                     f"{first.get('cards', '')} | {delay['delay_share']:.3g} | {slew['slew_share']:.3g} |")
+                     f"{first.get('cards', '')} | {full.get('states', '')} | {full.get('cards', '')} | "
+                     f"{delay['delay_share']:.3g} | {slew['slew_share']:.3g} |")
     return lines
+
+
+def _awe_size(rows):
+    """AWE's states and cards against each net's own, as a finding beside its worst delay share."""
+    nets = {}
+    for row in rows:
+        if row["model"] in ("awe", "full") and row.get("states") not in ("", None):
+            nets.setdefault((row["net"], row.get("variant", "")), {}).setdefault(row["model"], []).append(row)
+    sizes = []
+    for (net, _), found in nets.items():
+        if "awe" in found and "full" in found:
+            model, full = found["awe"][0], found["full"][0]
+            sizes.append((float(model["cards"]) / float(full["cards"]), net, model, full,
+                          worst(found["awe"], "delay_share")))
+    if not sizes:
+        return []
+    ratio, net, model, full, share = max(sizes, key=lambda size: size[0])
+    return [f"* awe size: on {len(sizes)} nets its model holds {min(size[0] for size in sizes):.3g} to {ratio:.3g} "
+            f"times the net's own element cards; the largest against its net is {net}, {model['states']} states and "
+            f"{model['cards']} cards against the net's own {full['states']} and {full['cards']}, with a worst delay "
+            f"share of {share['delay_share']:.3g}"]
 
 
 def _record_counts(kit, nets):
@@ -442,8 +467,8 @@ def _record_counts(kit, nets):
     for method in ("prima", "arnoldi", "awe"):
         passes, fails, none, checks = 0, 0, 0, {}
         for net, variant in nets:
-            model = stage.net_models(kit, net, variant)[method]
-            if method == "prima" and stage.prepare(kit, net, variant).itself:
+            model = networks.net_models(kit, net, variant)[method]
+            if method == "prima" and networks.prepare(kit, net, variant).itself:
                 passes += 1
             elif model.record is None:
                 none += 1
@@ -523,7 +548,7 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
                 lines += _glitch_folders(victims(rows_of_part))
                 lines += ["", f"### Findings, {named}", ""] + _bus_findings(rows_of_part)
             else:
-                lines += ["", f"### Findings, {named}", ""] + _findings(moving)
+                lines += ["", f"### Findings, {named}", ""] + _findings(moving) + _awe_size(moving)
             lines += ["", f"### Passivity records, {named}", "",
                       "A net that PRIMA delivers as itself counts as passing, since it is a network of positive R, "
                       "C and L.", ""] + _record_counts(kit, nets_of_part)

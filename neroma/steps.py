@@ -4,7 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from neroma import report, stage, study
+from neroma import report, study
+from neroma.benches import loop, networks, runner
 
 # a figure at a step rule agrees with the same figure at a fixed STEP_FLOOR within these
 SHARE_AGREEMENT = 0.01
@@ -39,7 +40,7 @@ def reference_rows(rows):
 
 def deviations(fixed, rule):
     """One row per port of what the rule moves: the delay and slew as shares of their bound at the fixed step
-    (stage.share), the glitch in mV. A figure missing on either side is nan, and a port that only one side has is
+    (loop.share), the glitch in mV. A figure missing on either side is nan, and a port that only one side has is
     an error."""
     if set(fixed) != set(rule):
         only = sorted(set(fixed) ^ set(rule))
@@ -53,8 +54,8 @@ def deviations(fixed, rule):
             row = {"delay": math.nan, "slew": math.nan,
                    "glitch_mv": abs(moved["glitch_mv"] - base["glitch_mv"])}
         else:
-            row = {"delay": stage.share(moved["delay_ps"] * 1e-12, base["delay_ps"] * 1e-12),
-                   "slew": stage.share(moved["slew_ps"] * 1e-12, base["slew_ps"] * 1e-12), "glitch_mv": math.nan}
+            row = {"delay": loop.share(moved["delay_ps"] * 1e-12, base["delay_ps"] * 1e-12),
+                   "slew": loop.share(moved["slew_ps"] * 1e-12, base["slew_ps"] * 1e-12), "glitch_mv": math.nan}
         found.append(dict(row, key=key, role=base["role"]))
     return found
 
@@ -101,7 +102,7 @@ def run(sample, name, candidates=CANDIDATES, jobs=None, out=Path("build/steps"),
     for kit, cases in study.sample_cases(sample, kit_names, corners):
         for points in figures:
             print(f"neroma: {kit.name}, {len(cases)} cases at the {rule_name(points)} rule", file=sys.stderr)
-            rows = stage.run_all(kit, cases, folder / "runs" / rule_name(points), jobs, methods=(), points=points)
+            rows = runner.run_all(kit, cases, folder / "runs" / rule_name(points), jobs, methods=(), points=points)
             found = reference_rows(rows)
             figures[points].update(found)
     write_csv(figures, folder / "steps.csv")
@@ -124,7 +125,7 @@ def write_csv(figures, path):
 def commit():
     try:
         found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                               text=True, cwd=stage.ROOT, check=True).stdout.strip()
+                               text=True, cwd=networks.ROOT, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
     return found

@@ -4,7 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from neroma import bus, kits, pending, report, stage
+from neroma import kits, pending, report
+from neroma.benches import bus, loop, networks, runner
 from neroma.sta import bench as sta_bench
 
 SAMPLES = {
@@ -61,15 +62,15 @@ def sample_cases(name, kit_names=None, corners=None):
             if corners and corner not in corners:
                 continue
             named.add(corner)
-            chosen += stage.cases(kit, corner, part["nets"], part["drivers"], part["receivers"], part["slews"])
-            chosen += stage.bus_cases(kit, corner, part.get("buses", ()), part["drivers"], part["receivers"],
+            chosen += loop.cases(kit, corner, part["nets"], part["drivers"], part["receivers"], part["slews"])
+            chosen += bus.cases(kit, corner, part.get("buses", ()), part["drivers"], part["receivers"],
                                       part["slews"])
         routed = part.get("routed")
         for corner in routed["corners"] if routed else ():
             if corners and corner not in corners:
                 continue
-            chosen += stage.cases(kit, corner, stage.routed_nets(kit.name), routed["driver"], part["receivers"],
-                                  part["slews"], stage.ROUTED_VARIANT)
+            chosen += loop.cases(kit, corner, networks.routed_nets(kit.name), routed["driver"], part["receivers"],
+                                  part["slews"], networks.ROUTED_VARIANT)
         if chosen:
             found.append((kit, chosen))
     unknown = sorted(set(corners or ()) - named)
@@ -79,13 +80,26 @@ def sample_cases(name, kit_names=None, corners=None):
 
 
 def write_results(rows, path, columns=COLUMNS, digits=6):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, columns, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.{digits}g}" if isinstance(value, float) else value)
-                             for key, value in row.items()})
+    results = Results(path, columns, digits)
+    results.add(rows)
+
+
+class Results:
+    """A results.csv that is begun with its header and takes rows as they come, each batch on disk before add
+    returns."""
+
+    def __init__(self, path, columns=COLUMNS, digits=6):
+        self.path, self.columns, self.digits = Path(path), columns, digits
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        with open(self.path, "w", newline="") as handle:
+            csv.DictWriter(handle, columns).writeheader()
+
+    def add(self, rows):
+        with open(self.path, "a", newline="") as handle:
+            writer = csv.DictWriter(handle, self.columns, extrasaction="ignore")
+            for row in rows:
+                writer.writerow({key: (f"{value:.{self.digits}g}" if isinstance(value, float) else value)
+                                 for key, value in row.items()})
 
 
 def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, kit_names=None):
@@ -96,7 +110,7 @@ def run(sample, name, jobs, corners=None, out=Path("build/study"), keep=False, k
     folder = out / name
     rows, tables, sections = [], {}, []
     for kit, chosen in sample_cases(sample, kit_names, corners):
-        played = stage.run_all(kit, chosen, folder / "runs", jobs, keep)
+        played = runner.run_all(kit, chosen, folder / "runs", jobs, keep)
         timed, summary = sta_bench.run(kit, chosen, played, folder / "sta", jobs, keep)
         rows += played + timed
         write_results(rows, folder / "results.csv")
@@ -129,7 +143,7 @@ def _progress(text):
 
 def sink_roles(case):
     """{row key: role} of the receiver ports of a case: the aggressor's and the victim's far end on a bus."""
-    network = stage.prepare(case.kit, case.net, case.variant).network
+    network = networks.prepare(case.kit, case.net, case.variant).network
     if case.victim:
         aggressor, victim = bus.roles(network)
         return {f"{case.key}/{aggressor}": "aggressor", f"{case.key}/{victim}": "victim"}
@@ -159,7 +173,7 @@ def _bench(name, kit_name, buses, out=None, corner=None, jobs=None, folder=None)
     rows = pending.read(pending.LIST)
     gated = {key: role for case in chosen for key, role in sink_roles(case).items()
              if not pending.excluded(rows, key)}
-    results = stage.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
+    results = runner.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
                             folder / "runs", jobs, methods=("prima",))
     write_results(results, folder / f"{name}.csv")
     printed = set()

@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from neroma import bus, kits, measure, ngspice, passivity, pending, report, stage, study
+from neroma import kits, measure, ngspice, passivity, pending, report, study
+from neroma.benches import bus, loop, networks, runner
 from neroma.parasitics import spice
 from neroma.parasitics.network import Element, Network, NetworkError
 from neroma.reduction import elmore
@@ -170,25 +171,25 @@ def test_elmore_bus_victim_stays_at_its_rail_when_the_aggressor_steps(tmp_path):
 @pytest.mark.parametrize("cell, victim, level", [(BUF, "low", 0.0), (BUF, "high", 1.8), (INV, "low", 1.8),
                                                  (INV, "high", 0.0), (NAND, "low", 1.8)])
 def test_quiet_input_holds_the_victim_at_its_rail(cell, victim, level):
-    case = stage.Case("sky130A", "tt", "bus2_m2", cell, NAND, True, 50e-12, victim=victim)
+    case = loop.Case("sky130A", "tt", "bus2_m2", cell, NAND, True, 50e-12, victim=victim)
     assert bus.quiet_input(KIT, case) == level
     assert bus.rail(KIT, case) == (1.8 if victim == "high" else 0.0)
 
 
 def test_a_victim_state_that_is_neither_rail_fails():
-    case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim="middle")
+    case = loop.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim="middle")
     with pytest.raises(ValueError, match="victim state 'middle'"):
         bus.rail(KIT, case)
 
 
 def test_bus_roles_need_two_nets_of_two_ports():
     assert bus.roles(pair()) == ("a_far", "v_far")
-    with pytest.raises(stage.ReferenceFailed, match="not nets of 4 ports"):
+    with pytest.raises(loop.ReferenceFailed, match="not nets of 4 ports"):
         bus.roles(pair(nets=()))
 
 
 def test_bus_case_keys_name_the_victim_state():
-    chosen = stage.bus_cases(KIT, "tt", ["bus2_m2"], [BUF], [NAND])
+    chosen = bus.cases(KIT, "tt", ["bus2_m2"], [BUF], [NAND])
     assert [case.key.split("/", 5)[5] for case in chosen] == [
         "rise/50ps/victim-low", "rise/50ps/victim-high", "fall/50ps/victim-low", "fall/50ps/victim-high"]
 
@@ -271,7 +272,7 @@ def test_switching_and_victim_rows_part():
 def test_bus_bench_prints_each_figure_by_role(monkeypatch, tmp_path):
     import io
 
-    def fake(kit, chosen, folder, jobs=None, keep=False, methods=stage.METHODS):
+    def fake(kit, chosen, folder, jobs=None, keep=False, methods=loop.METHODS):
         found = []
         for case in chosen[:1]:
             found += [{"key": f"{case.key}/agg_far", "model": "prima", "role": "aggressor", "delay_share": 0.25,
@@ -289,8 +290,8 @@ def test_bus_bench_prints_each_figure_by_role(monkeypatch, tmp_path):
     class Prepared:
         network = Network()
 
-    monkeypatch.setattr(stage, "prepare", lambda kit, net, variant="nominal": Prepared())
-    monkeypatch.setattr(stage, "run_all", fake)
+    monkeypatch.setattr(networks, "prepare", lambda kit, net, variant="nominal": Prepared())
+    monkeypatch.setattr(runner, "run_all", fake)
     monkeypatch.setattr(study, "write_results", lambda rows, path: None)
     monkeypatch.setattr(pending, "read", lambda path=pending.LIST: [])
     out = io.StringIO()
@@ -308,8 +309,8 @@ def test_bus_bench_prints_each_figure_by_role(monkeypatch, tmp_path):
 def test_bus_glitch_matches_ngspice_own_measurement_of_the_same_run(tmp_path, victim):
     from neroma import liberty
 
-    case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim=victim)
-    network = stage.prepare("sky130A", "bus2_m2").network
+    case = loop.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim=victim)
+    network = networks.prepare("sky130A", "bus2_m2").network
     thresholds = liberty.thresholds(KIT.liberty("tt"))
     # sky130A thresholds: 50 % delay, 20 % and 80 % slew
     measures = [".meas tran vmax max v(vrcv)", ".meas tran vmin min v(vrcv)",
@@ -318,7 +319,7 @@ def test_bus_glitch_matches_ngspice_own_measurement_of_the_same_run(tmp_path, vi
     deck, _ = bus.deck(KIT, case, network, "full", 3e-9, thresholds, measures=measures)
     # ngspice measures nothing in batch mode with a raw file named, so the run is the bench's own, under its
     # control block
-    run = stage.bounded(KIT, case, list(bus.NODES), deck, tmp_path, keep=False)
+    run = loop.bounded(KIT, case, list(bus.NODES), deck, tmp_path, keep=False)
     assert run.ok, run.message
     log = (tmp_path / "run.log").read_text()
     said = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE).group(1))
@@ -333,7 +334,7 @@ def test_bus_glitch_matches_ngspice_own_measurement_of_the_same_run(tmp_path, vi
     assert found > 0.05
 
     # the aggressor's far end against ngspice's crossings, the input crossing being the ideal ramp's
-    start = stage.input_crossing(thresholds.ramp(case.slew, True), 0.5, True)
+    start = loop.input_crossing(thresholds.ramp(case.slew, True), 0.5, True)
     assert thresholds.slew_derate_from_library == 1.0
     assert figures["agg_far"]["delay"] == pytest.approx(said["arrival"] - start, rel=1e-3)
     assert figures["agg_far"]["slew"] == pytest.approx(said["upper"] - said["lower"], rel=1e-3)
@@ -342,12 +343,12 @@ def test_bus_glitch_matches_ngspice_own_measurement_of_the_same_run(tmp_path, vi
 
 @pytest.mark.ngspice
 def test_a_victim_that_is_not_at_its_rail_stops_the_bench(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
-    monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 1000.0)
+    monkeypatch.setattr(networks, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+    monkeypatch.setattr(networks, "drive_resistance", lambda kit, corner, cell, folder: 1000.0)
     # the buffer's input held high puts its output, and the victim, at the supply, not at the low rail asked for
     monkeypatch.setattr(bus, "quiet_input", lambda kit, case: kit.supply(case.corner))
-    case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim="low")
-    with pytest.raises(stage.ReferenceFailed, match=r"victim's far end starts at 1\.8 V, not at its low rail of 0 V"):
+    case = loop.Case("sky130A", "tt", "bus2_m2", BUF, NAND, True, 50e-12, victim="low")
+    with pytest.raises(loop.ReferenceFailed, match=r"victim's far end starts at 1\.8 V, not at its low rail of 0 V"):
         bus.run_case(KIT, case, tmp_path, methods=())
 
 
@@ -357,12 +358,12 @@ def test_victim_quiet_within_one_percent_of_the_supply(start, level, passes):
     if passes:
         bus.quiet(np.array([start, 0.5]), level, 1.8, "low", "run")
     else:
-        with pytest.raises(stage.ReferenceFailed, match="victim's far end starts at"):
+        with pytest.raises(loop.ReferenceFailed, match="victim's far end starts at"):
             bus.quiet(np.array([start, 0.5]), level, 1.8, "low", "run")
 
 
 def test_a_victim_with_no_sample_is_not_quiet():
-    with pytest.raises(stage.ReferenceFailed, match="starts at nan V"):
+    with pytest.raises(loop.ReferenceFailed, match="starts at nan V"):
         bus.quiet(np.array([]), 0.0, 1.8, "low", "run")
 
 
@@ -370,14 +371,14 @@ def test_a_victim_with_no_sample_is_not_quiet():
 def test_bus_is_written_as_two_coupled_nets_with_keep(monkeypatch, tmp_path):
     from neroma.parasitics import spef
 
-    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
-    monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 1000.0)
-    case = stage.Case("sky130A", "tt", "bus2_m2", BUF, NAND, False, 50e-12, victim="high")
+    monkeypatch.setattr(networks, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+    monkeypatch.setattr(networks, "drive_resistance", lambda kit, corner, cell, folder: 1000.0)
+    case = loop.Case("sky130A", "tt", "bus2_m2", BUF, NAND, False, 50e-12, victim="high")
     bus.run_case(KIT, case, tmp_path, keep=True, methods=())
     [path] = tmp_path.rglob("stage.spef")
     assert spef.nets(path) == ["in", "quiet", "aggressor", "victim", "out1", "out2"]
     back = spef.read(path, ["aggressor", "victim"])
-    network = stage.prepare("sky130A", "bus2_m2").network
+    network = networks.prepare("sky130A", "bus2_m2").network
     assert back.nets == (2, 2)
     assert back.total_capacitance() == pytest.approx(network.total_capacitance(), rel=1e-12)
     verilog = (path.parent / "stage.v").read_text()

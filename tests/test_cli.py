@@ -35,8 +35,10 @@ def test_model_of_an_extracted_net(nets, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("method, said, first", [
-    ("arnoldi", "arnoldi model of order 8", "* long_m2 arnoldi model of order 8"),
-    ("awe", "awe model of order 5", "* long_m2 awe model of order 5"),
+    ("arnoldi", "arnoldi model of order 8, 8 states and 48 cards against the net's own 99 and 201",
+     "* long_m2 arnoldi model of order 8"),
+    ("awe", "awe model of order 5, 20 states and 128 cards against the net's own 99 and 201",
+     "* long_m2 awe model of order 5"),
 ])
 def test_model_of_another_method(nets, tmp_path, capsys, method, said, first):
     out_file = tmp_path / f"{method}.sp"
@@ -115,7 +117,7 @@ def test_net_in_either_node_order_is_delivered_as_itself(capsys):
     for path in (FIXTURES / "routed" / "ihp-sg13g2" / "net143.spice", FIXTURES / "ihp-sg13g2_gcd_net143_spef_order.spice"):
         status, out, err = run(capsys, "model", str(path))
         assert status == 0, err
-        assert "net143: delivered as itself, a q=18 model would hold at least the net's own 8 states" in out
+        assert "net143: delivered as itself, its delivered order q=18 is not below the net's own 8 internal states" in out
 
 
 def test_study_with_an_unknown_sample(capsys):

@@ -17,7 +17,7 @@ def _net143(name):
 def test_either_node_order_gives_the_net_itself(name):
     found = delivery.deliver(_net143(name))
     assert found.ok and not found.problem
-    assert found.itself == "a q=18 model would hold at least the net's own 8 states"
+    assert found.itself.startswith("its delivered order q=18 is not below the net's own 8 internal states")
     assert found.realised is None and found.record is None
 
 

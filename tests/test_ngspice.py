@@ -210,7 +210,9 @@ def test_run_that_cannot_be_limited_is_killed(tmp_path, monkeypatch):
         raise OSError(errno.EPERM, "refused")
 
     monkeypatch.setattr(ngspice.resource, "prlimit", refuse)
-    result = ngspice.run(SAVED, tmp_path, budget=BUDGET)
+    # a run of about two seconds, so that the kill finds ngspice still running; the 5 ns run of SAVED can end
+    # between the check and the kill on a busy machine
+    result = ngspice.run(SAVED.replace(".tran 1p 5n", ".tran 10f 10n 0 10f"), tmp_path, budget=BUDGET)
     assert not result.ok and result.status == -signal.SIGKILL
     assert result.message.startswith("no file-size limit on ngspice")
 

@@ -1,9 +1,14 @@
+import gzip
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from neroma import mna
-from neroma.parasitics import spice
+from neroma.parasitics import reader, spef, spice
 from neroma.parasitics.network import NetworkError
+
+ROUTED = Path(__file__).parent / "fixtures" / "routed" / "sky130hd"
 
 
 @pytest.mark.parametrize("name, words", [
@@ -99,3 +104,86 @@ def test_subckt_without_its_ends_is_named(tmp_path):
     path.write_text(".subckt wire a b\nR1 a b 10\nC1 b 0 1f\n")
     with pytest.raises(NetworkError, match=r"open.spice: .subckt wire has no .ends$"):
         spice.read(path)
+
+
+def packed(path, data):
+    path.write_bytes(gzip.compress(data))
+    return path
+
+
+def same_elements(network, other):
+    assert network.ports == other.ports
+    assert [(element.kind, element.a, element.b, element.value) for element in network.elements] == \
+        [(element.kind, element.a, element.b, element.value) for element in other.elements]
+
+
+@pytest.mark.parametrize("name", ["gcd.spef.gz", "gcd.gz", "gcd"])
+def test_gzip_spef_is_read_as_spef(tmp_path, name):
+    path = packed(tmp_path / name, (ROUTED / "gcd.spef").read_bytes())
+    network, variant = reader.read(path, ["net210"])
+    assert variant == "spef"
+    assert network.source == str(path)
+    same_elements(network, spef.read(ROUTED / "gcd.spef", ["net210"]))
+    with pytest.raises(NetworkError, match="--nets is for a SPICE netlist"):
+        reader.read(path, (), (2, 2))
+
+
+def test_gzip_spef_is_known_by_the_suffix_under_gz(tmp_path):
+    text = "// extracted\n" + (ROUTED / "gcd.spef").read_text()
+    network, variant = reader.read(packed(tmp_path / "gcd.spef.gz", text.encode()), ["net210"])
+    assert variant == "spef"
+    assert network.port_lines["place194:X"] == [2047]
+
+
+@pytest.mark.parametrize("name", ["net210.spice.gz", "net210.gz"])
+def test_gzip_spice_netlist_is_read_as_spice(tmp_path, name):
+    path = packed(tmp_path / name, (ROUTED / "net210.spice").read_bytes())
+    network, variant = reader.read(path)
+    assert variant == "spice"
+    assert network.name == "net210"
+    same_elements(network, spice.read(ROUTED / "net210.spice"))
+    with pytest.raises(NetworkError, match=r"--net names a net of a SPEF file, and this is a SPICE netlist"):
+        reader.read(path, ["net210"])
+
+
+def test_error_in_a_gzip_spice_netlist_names_the_file_and_line(cases, tmp_path):
+    path = packed(tmp_path / "garbled_value.spice.gz", (cases / "parasitics" / "garbled_value.spice").read_bytes())
+    with pytest.raises(NetworkError, match=r"garbled_value\.spice\.gz:3: '4\.3x5' is not a number$"):
+        reader.read(path)
+
+
+def damaged(kind):
+    data = gzip.compress((ROUTED / "gcd.spef").read_bytes())
+    if kind == "cut in half":
+        return data[:len(data) // 2]
+    if kind == "trailer cut":
+        return data[:-4]
+    if kind == "byte flipped":
+        return data[:len(data) // 2] + bytes([data[len(data) // 2] ^ 0xFF]) + data[len(data) // 2 + 1:]
+    if kind == "block type garbled":
+        # the first byte after the 10-byte gzip header starts the first deflate block; 11 is no block type
+        return data[:10] + bytes([data[10] | 0x06]) + data[11:]
+    if kind == "empty":
+        return b""
+    if kind == "plain text":
+        return (ROUTED / "gcd.spef").read_bytes()
+    return gzip.compress(b"*SPEF \xff\xfe\n")
+
+
+@pytest.mark.parametrize("which", ["reader.read", "spef.load"])
+@pytest.mark.parametrize("kind, said", [
+    ("cut in half", "cannot decompress"),
+    ("trailer cut", "cannot decompress"),
+    ("byte flipped", "cannot decompress (CRC check failed)"),
+    ("block type garbled", "cannot decompress (Error -3 while decompressing data: invalid block type)"),
+    ("empty", "an empty file, not gzip data"),
+    ("plain text", "cannot decompress (Not a gzipped file"),
+    ("not text", "not a text"),
+])
+def test_damaged_gzip_is_a_one_line_error_naming_the_file(tmp_path, which, kind, said):
+    path = tmp_path / "gcd.spef.gz"
+    path.write_bytes(damaged(kind))
+    with pytest.raises(NetworkError) as raised:
+        reader.read(path, ["net210"]) if which == "reader.read" else spef.load(path)
+    message = str(raised.value)
+    assert message.startswith(f"{path}: ") and said in message and "\n" not in message

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from neroma import characterise, kits, ngspice, stage
+from neroma import characterise, kits, ngspice
+from neroma.benches import loop
 from neroma.characterise import PIN_RAMP, START, SimulationError
 
 KIT = kits.load("sky130A")
@@ -40,7 +41,7 @@ def made_run(capacitance, tail=0.0, spoil=None):
 
 
 def test_load_is_the_stage_receiver_load():
-    assert characterise.RECEIVER_LOAD == stage.RECEIVER_LOAD == 5e-15
+    assert characterise.RECEIVER_LOAD == loop.RECEIVER_LOAD == 5e-15
 
 
 def test_input_node_holds_only_the_source_and_the_pin():

@@ -224,7 +224,7 @@ def test_model_with_more_states_than_the_net_is_the_net():
     lines += [f"C{k} {node} 0 {1 + 0.3 * k}f" for k, node in enumerate(["p1", "p2", "p3", "p4", "p5", "p6", "i1", "i2", "i3"])]
     found = delivery.deliver(spice.parse("\n".join(lines + [".ends"])))
     assert found.itself and found.model is None
-    assert found.itself == "a q=12 model would hold at least the net's own 3 states"
+    assert found.itself.startswith("its delivered order q=12 is not below the net's own 3 internal states")
 
 
 def test_space_closing_exactly_at_2n_is_delivered_as_itself():

@@ -57,10 +57,26 @@ def test_rows_split_into_drawn_and_routed_parts():
 
 def test_size_table_gives_states_cards_and_the_worst_share_in_either_order():
     rows = [dict(row("awe", 0.2, key="a"), variant="routed", net="net_1", order=5, states=1445, cards=52877),
-            dict(row("awe", math.nan, key="b"), variant="routed", net="net_1", order=5, states=1445, cards=52877)]
+            dict(row("awe", math.nan, key="b"), variant="routed", net="net_1", order=5, states=1445, cards=52877),
+            dict(row("full", 0.0, key="a"), variant="routed", net="net_1", states=15, cards=214)]
     for ordered in (rows, rows[::-1]):
         [line] = report._size_table(ordered)[2:]
-        assert line == "| net_1 | routed | awe | 5 | 1445 | 52877 | nan | 0.1 |"
+        assert line == "| net_1 | routed | awe | 5 | 1445 | 52877 | 15 | 214 | nan | 0.1 |"
+
+
+def test_awe_size_finding_names_the_largest_against_its_net_in_either_order():
+    def sized(net, model, states, cards, share=0.0):
+        return dict(row(model, share, key=f"{net}/{model}"), variant="routed", net=net, states=states, cards=cards)
+
+    rows = [sized("net197", "awe", 1445, 52845, 0.25), sized("net197", "full", 15, 214),
+            sized("net210", "awe", 27, 225, 0.5), sized("net210", "full", 3, 44),
+            sized("net_0", "awe", 2, 40), sized("net_0", "full", 2, 50), sized("net_0", "prima", 2, 50)]
+    for ordered in (rows, rows[::-1]):
+        [line] = report._awe_size(ordered)
+        assert line == ("* awe size: on 3 nets its model holds 0.8 to 247 times the net's own element cards; the "
+                        "largest against its net is net197, 1445 states and 52845 cards against the net's own 15 "
+                        "and 214, with a worst delay share of 0.25")
+    assert report._awe_size([sized("net197", "awe", 1445, 52845)]) == []
 
 
 def test_run_lines_are_one_line_per_run_and_message():
@@ -85,9 +101,9 @@ def test_every_method_gets_a_row_in_the_worst_table(method):
 
 
 def test_cells_as_measured_in_femtofarads_and_ohms(monkeypatch):
-    from neroma import stage
+    from neroma.benches import networks
 
-    monkeypatch.setattr(stage, "_made", {("pin", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 2.0563e-15,
+    monkeypatch.setattr(networks, "_made", {("pin", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 2.0563e-15,
                                          ("drive", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 3120.0,
                                          ("drive", "sky130A", "tt", "sky130_fd_sc_hd__buf_2"): 1500.0,
                                          ("pin", "nokit", "tt", "other"): 1e-15})
@@ -96,9 +112,9 @@ def test_cells_as_measured_in_femtofarads_and_ohms(monkeypatch):
 
 
 def test_elmore_rows_without_a_model_of_this_process_are_said(monkeypatch):
-    from neroma import stage
+    from neroma.benches import networks
 
-    monkeypatch.setattr(stage, "_made", {})
+    monkeypatch.setattr(networks, "_made", {})
     lines = report._passivity_lines("sky130A", [], [row("elmore", 0.5)])
     assert lines == ["* short_m1, tt, into nand3_1, elmore: no record, the model was not built by this process"]
 
@@ -163,15 +179,15 @@ def test_budget_line_names_the_largest_raw_file_in_either_order():
 def test_record_counts_take_a_net_delivered_as_itself_as_passing(monkeypatch):
     from types import SimpleNamespace
 
-    from neroma import stage
+    from neroma.benches import networks
 
     def record(failures):
         return SimpleNamespace(passed=not failures, failures=lambda: failures)
 
     made = {"itself": (True, None), "passes": (False, record([])), "fails": (False, record(["poles", "E"])),
             "none": (False, None)}
-    monkeypatch.setattr(stage, "prepare", lambda kit, net, variant: SimpleNamespace(itself=made[net][0]))
-    monkeypatch.setattr(stage, "net_models", lambda kit, net, variant: {
+    monkeypatch.setattr(networks, "prepare", lambda kit, net, variant: SimpleNamespace(itself=made[net][0]))
+    monkeypatch.setattr(networks, "net_models", lambda kit, net, variant: {
         method: SimpleNamespace(record=made[net][1]) for method in ("prima", "arnoldi", "awe")})
     nets = [(net, "routed") for net in made]
     table = report._record_counts("sky130A", nets)

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from neroma import bus, kits, stage
+from neroma import kits
+from neroma.benches import bus, loop, networks, stage
 from neroma.sta import bench, timing
 from neroma.sta.annotation import StaError
 
@@ -16,7 +17,7 @@ def full_rows(cases, delay=300.0, slew=200.0):
     """Full-net rows of every receiver port of the cases, as run_all gives them."""
     rows = []
     for case in cases:
-        network = stage.prepare(case.kit, case.net, case.variant).network
+        network = networks.prepare(case.kit, case.net, case.variant).network
         if case.victim:
             ports = dict(zip(bus.roles(network), ("aggressor", "victim")))
         else:
@@ -56,7 +57,7 @@ class Fake:
 
 
 def single(driver=BUF, corner="tt", net="long_m2"):
-    return stage.cases(SKY, corner, [net], driver, [NAND])
+    return loop.cases(SKY, corner, [net], driver, [NAND])
 
 
 def test_a_buffer_reads_the_receiver_pin_at_its_own_edge(monkeypatch, tmp_path):
@@ -115,7 +116,7 @@ def test_current_source_tables_launch_prima_at_the_delivered_order(monkeypatch, 
     monkeypatch.setattr(timing, "current_tables", lambda liberty: True)
     chosen = single()
     rows, _ = bench.run(SKY, chosen, full_rows(chosen), tmp_path)
-    order = stage.prepare("sky130A", "long_m2", "nominal").order
+    order = networks.prepare("sky130A", "long_m2", "nominal").order
     calls = {call[1]: call[3] for call in fake.calls}
     assert list(calls) == list(timing.CALCULATORS)
     assert calls["prima_delivered"] == [order] and calls["prima"] == [None]
@@ -138,7 +139,7 @@ def test_a_crashed_stage_has_nan_rows_with_its_reason(monkeypatch, tmp_path):
 def test_a_bus_has_the_aggressor_row_of_each_victim_state(monkeypatch, tmp_path):
     fake = Fake()
     monkeypatch.setattr(timing, "run", fake)
-    chosen = stage.bus_cases(SKY, "tt", ["bus2_m2"], BUF, [NAND])
+    chosen = bus.cases(SKY, "tt", ["bus2_m2"], BUF, [NAND])
     rows, summary = bench.run(SKY, chosen, full_rows(chosen), tmp_path)
     elmore = [row for row in rows if row["model"] == "sta_dmp_ceff_elmore"]
     assert len(chosen) == 4 and len(elmore) == 4
@@ -154,7 +155,7 @@ def test_a_bus_has_the_aggressor_row_of_each_victim_state(monkeypatch, tmp_path)
 def test_one_stage_per_net_driver_receiver_and_slew_at_each_corner(monkeypatch, tmp_path):
     fake = Fake()
     monkeypatch.setattr(timing, "run", fake)
-    chosen = single() + single(INV) + single(corner="ss") + stage.cases(SKY, "tt", ["long_m2"], BUF, [NAND],
+    chosen = single() + single(INV) + single(corner="ss") + loop.cases(SKY, "tt", ["long_m2"], BUF, [NAND],
                                                                          (100e-12,))
     rows, summary = bench.run(SKY, chosen, full_rows(chosen), tmp_path)
     assert {corner: len(items) for corner, items in summary.written.items()} == {"tt": 3, "ss": 1}
@@ -219,8 +220,8 @@ def test_prima_at_a_net_delivered_as_itself_has_no_order_to_set(monkeypatch, tmp
     fake = Fake()
     monkeypatch.setattr(timing, "run", fake)
     monkeypatch.setattr(timing, "current_tables", lambda liberty: True)
-    real = stage.prepare
-    monkeypatch.setattr(stage, "prepare", lambda kit, net, variant="nominal": dataclasses.replace(
+    real = networks.prepare
+    monkeypatch.setattr(networks, "prepare", lambda kit, net, variant="nominal": dataclasses.replace(
         real(kit, net, variant), model=None))
     chosen = single()
     rows, _ = bench.run(SKY, chosen, full_rows(chosen), tmp_path)

@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from neroma import kits, liberty, ngspice, playback, stage
+from neroma import kits, liberty, ngspice, playback
+from neroma.benches import loop, networks, runner, stage
+from neroma.parasitics import spice
 
+NETS = Path(__file__).parent / "cases" / "nets"
 KIT = kits.load("sky130A")
 BUF, NAND = "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1"
 
@@ -16,40 +19,40 @@ BUF, NAND = "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1"
 @pytest.fixture(autouse=True)
 def pin(monkeypatch):
     """A fixed receiver pin capacitance, so that a stage test runs no cell characterisation of its own."""
-    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+    monkeypatch.setattr(networks, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
 
 
 def test_share_floor_and_percentage():
-    assert stage.share(31e-12, 30e-12) == pytest.approx(0.5, rel=1e-6, abs=0)
-    assert stage.share(105e-12, 100e-12) == pytest.approx(1.0, rel=1e-6, abs=0)
-    assert stage.share(95e-12, 100e-12) == pytest.approx(1.0, rel=1e-6, abs=0)
-    assert stage.share(105.1e-12, 100e-12) > 1.0
-    assert stage.share(100e-12, 105.1e-12) < stage.share(105.1e-12, 100e-12)
-    assert math.isnan(stage.share(math.nan, 100e-12))
+    assert loop.share(31e-12, 30e-12) == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert loop.share(105e-12, 100e-12) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert loop.share(95e-12, 100e-12) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert loop.share(105.1e-12, 100e-12) > 1.0
+    assert loop.share(100e-12, 105.1e-12) < loop.share(105.1e-12, 100e-12)
+    assert math.isnan(loop.share(math.nan, 100e-12))
 
 
 def test_window_rule(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 2000.0)
-    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 3e-15)
-    case = stage.Case("sky130A", "ss", "fork_m2", BUF, NAND, False, 50e-12)
-    prepared = stage.prepare("sky130A", "fork_m2")
+    monkeypatch.setattr(networks, "drive_resistance", lambda kit, corner, cell, folder: 2000.0)
+    monkeypatch.setattr(networks, "pin_capacitance", lambda kit, corner, cell, folder: 3e-15)
+    case = loop.Case("sky130A", "ss", "fork_m2", BUF, NAND, False, 50e-12)
+    prepared = networks.prepare("sky130A", "fork_m2")
     thresholds = liberty.thresholds(KIT.liberty("ss"))
     total = prepared.network.total_capacitance() + 2 * 3e-15
-    wire = max(stage.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15}).values())
-    assert wire == stage.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15})["far2"]
+    wire = max(loop.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15}).values())
+    assert wire == loop.elmore.delays(prepared.network, {"far1": 3e-15, "far2": 3e-15})["far2"]
     ramp = 50e-12 / 0.6
-    want = 10 * (stage.RAMP_START + ramp + 2000.0 * total + wire)
+    want = 10 * (loop.RAMP_START + ramp + 2000.0 * total + wire)
     assert stage.window(KIT, case, prepared, tmp_path, thresholds, ramp) == pytest.approx(want, rel=1e-12, abs=0)
 
 
 def _case(net="short_m1", rising=True, corner="tt"):
-    return stage.Case("sky130A", corner, net, BUF, NAND, rising, 50e-12)
+    return loop.Case("sky130A", corner, net, BUF, NAND, rising, 50e-12)
 
 
 def test_failed_reference_stops(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False, **options: ngspice.Run(False, "Timestep too small", Path(folder), {}))
-    with pytest.raises(stage.ReferenceFailed, match="Timestep too small.*full"):
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, keep=False, **options: ngspice.Run(False, "Timestep too small", Path(folder), {}))
+    with pytest.raises(loop.ReferenceFailed, match="Timestep too small.*full"):
         stage.run_case(KIT, _case(), tmp_path)
 
 
@@ -62,7 +65,7 @@ def test_failed_model_run_is_nan(monkeypatch, tmp_path):
             return ngspice.Run(False, "doAnalyses: TRAN:  Timestep too small", Path(folder), {})
         return real(deck, folder, keep, **options)
 
-    monkeypatch.setattr(stage.ngspice, "run", run)
+    monkeypatch.setattr(loop.ngspice, "run", run)
     rows = stage.run_case(KIT, _case(), tmp_path)
     model = rows[-1]
     assert model["model"] == "prima" and math.isnan(model["delay_share"]) and "Timestep" in model["message"]
@@ -100,16 +103,16 @@ def _measured(deck, folder, names):
 @pytest.mark.parametrize("rising", [True, False])
 def test_figures_agree_with_ngspice_meas(tmp_path, rising):
     case = _case("long_m2", rising)
-    prepared = stage.prepare("sky130A", "long_m2")
+    prepared = networks.prepare("sky130A", "long_m2")
     thresholds = liberty.thresholds(KIT.liberty("tt"))
-    deck, _ = stage._deck(KIT, case, prepared, "full", 3e-9, thresholds)
+    deck, _ = stage.deck(KIT, case, prepared, "full", 3e-9, thresholds)
     vdd = KIT.corner("tt").vdd
     edge = "rise" if rising else "fall"
     # the stage saves no v(in), since its crossing is known from the ramp, so ngspice's own meas of it is the check
     deck = deck.replace(".save ", ".save v(in) ")
     deck = deck.replace(".end\n", MEASURES.format(half=0.5 * vdd, low=0.2 * vdd, high=0.8 * vdd, edge=edge) + ".end\n")
     meas, vectors = _measured(deck, tmp_path / edge, ("tin", "tfar", "tdrv", "tlow", "thigh"))
-    figures = stage._figures(case, KIT, vectors, thresholds, prepared.network)["far"]
+    figures = stage.figures(case, KIT, vectors, thresholds, prepared.network)["far"]
     slew = (meas["thigh"] - meas["tlow"]) if rising else (meas["tlow"] - meas["thigh"])
     assert figures["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
     assert figures["wire_delay"] == pytest.approx(meas["tfar"] - meas["tdrv"], abs=0.5e-12)
@@ -144,17 +147,17 @@ def _flat_run(crossing_at):
 
 
 def test_window_doubles_at_most_twice(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     run, stops = _flat_run(3.5e-9)
-    monkeypatch.setattr(stage.ngspice, "run", run)
+    monkeypatch.setattr(loop.ngspice, "run", run)
     rows = stage.run_case(KIT, _case(), tmp_path)
     assert stops[:3] == pytest.approx([1e-9, 2e-9, 4e-9], rel=1e-6, abs=0)
     assert rows[0]["full_delay_ps"] > 3000
 
     run, stops = _flat_run(4.5e-9)
-    monkeypatch.setattr(stage.ngspice, "run", run)
-    with pytest.raises(stage.ReferenceFailed, match="2 doublings"):
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    with pytest.raises(loop.ReferenceFailed, match="2 doublings"):
         stage.run_case(KIT, _case(), tmp_path / "late")
     assert stops == pytest.approx([1e-9, 2e-9, 4e-9], rel=1e-6, abs=0)
 
@@ -162,8 +165,8 @@ def test_window_doubles_at_most_twice(monkeypatch, tmp_path):
 def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsys):
     from neroma import cli
 
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False, **options: ngspice.Run(False, "singular matrix", Path(folder), {}))
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, keep=False, **options: ngspice.Run(False, "singular matrix", Path(folder), {}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cli.main(["bench", "single", "--kit", "sky130A", "--corner", "tt", "--jobs", "1"]) == 1
     captured = capsys.readouterr()
@@ -174,11 +177,11 @@ def test_bench_exits_non_zero_on_a_failed_reference(monkeypatch, tmp_path, capsy
 def test_input_ramp_follows_the_edge_thresholds():
     import dataclasses
 
-    prepared = stage.prepare("sky130A", "short_m1")
+    prepared = networks.prepare("sky130A", "short_m1")
     thresholds = liberty.thresholds(KIT.liberty("tt"))
     skewed = dataclasses.replace(thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
-    _, rise = stage._deck(KIT, _case(rising=True), prepared, "full", 1e-9, skewed)
-    _, fall = stage._deck(KIT, _case(rising=False), prepared, "full", 1e-9, skewed)
+    _, rise = stage.deck(KIT, _case(rising=True), prepared, "full", 1e-9, skewed)
+    _, fall = stage.deck(KIT, _case(rising=False), prepared, "full", 1e-9, skewed)
     assert rise == pytest.approx(50e-12 / 0.6, rel=1e-6, abs=0)
     assert fall == pytest.approx(50e-12 / 0.8, rel=1e-6, abs=0)
 
@@ -188,10 +191,10 @@ FORK = Path(__file__).parent / "cases" / "stage" / "fork3.spice"
 
 @pytest.fixture
 def fork(monkeypatch):
-    real = stage.net_file
-    monkeypatch.setattr(stage, "net_file",
+    real = networks.net_file
+    monkeypatch.setattr(networks, "net_file",
                         lambda kit, net, variant="nominal": FORK if net == "fork3" else real(kit, net, variant))
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     return _case("fork3")
 
 
@@ -199,7 +202,7 @@ def fork(monkeypatch):
 def test_every_sink_is_a_row(fork, tmp_path):
     rows = stage.run_case(KIT, fork, tmp_path)
     keyed = {(row["model"], row["sink"]): row for row in rows}
-    assert sorted(keyed) == sorted((model, sink) for model in ("full", *stage.METHODS) for sink in ("near", "far"))
+    assert sorted(keyed) == sorted((model, sink) for model in ("full", *loop.METHODS) for sink in ("near", "far"))
     assert len({row["key"] for row in rows}) == 2 and all(row["key"].endswith("/" + row["sink"]) for row in rows)
     assert all(row["folder"].endswith(row["model"]) for row in rows if not row["message"])
     assert keyed["full", "far"]["delay_ps"] > keyed["full", "near"]["delay_ps"] + 20
@@ -209,37 +212,37 @@ def test_every_sink_is_a_row(fork, tmp_path):
 
 @pytest.mark.ngspice
 def test_second_sink_agrees_with_ngspice_meas(fork, tmp_path):
-    prepared = stage.prepare("sky130A", "fork3")
+    prepared = networks.prepare("sky130A", "fork3")
     thresholds = liberty.thresholds(KIT.liberty("tt"))
-    deck, _ = stage._deck(KIT, fork, prepared, "full", 3e-9, thresholds)
+    deck, _ = stage.deck(KIT, fork, prepared, "full", 3e-9, thresholds)
     half = 0.5 * KIT.corner("tt").vdd
     measures = (".control\nrun\n"
                 f"meas tran tin when v(in)={half} rise=1\nmeas tran tnear when v(rcv1)={half} rise=1\n"
                 f"meas tran tfar when v(rcv2)={half} rise=1\nwrite meas.raw v(in) v(drv) v(rcv1) v(rcv2)\n.endc\n")
     deck = deck.replace(".save ", ".save v(in) ")
     meas, vectors = _measured(deck.replace(".end\n", measures + ".end\n"), tmp_path / "meas", ("tin", "tnear", "tfar"))
-    figures = stage._figures(fork, KIT, vectors, thresholds, prepared.network)
+    figures = stage.figures(fork, KIT, vectors, thresholds, prepared.network)
     assert figures["near"]["delay"] == pytest.approx(meas["tnear"] - meas["tin"], abs=0.5e-12)
     assert figures["far"]["delay"] == pytest.approx(meas["tfar"] - meas["tin"], abs=0.5e-12)
     assert meas["tfar"] - meas["tnear"] > 20e-12
 
 
 def test_cases_take_each_edge_once():
-    chosen = stage.cases(KIT, "tt", ["short_m1"], BUF, [NAND])
+    chosen = loop.cases(KIT, "tt", ["short_m1"], BUF, [NAND])
     assert sorted(case.edge for case in chosen) == ["fall", "rise"]
 
 
 def test_row_figures_in_picoseconds():
-    prepared = stage.prepare("sky130A", "short_m1")
+    prepared = networks.prepare("sky130A", "short_m1")
     figures = {"delay": 123e-12, "wire_delay": 45e-12, "slew": 67e-12}
     full = {"delay": 120e-12, "wire_delay": 44e-12, "slew": 70e-12}
-    row = stage._row(_case(), prepared.order, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs")
+    row = loop.row(_case(), prepared.order, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs")
     assert (row["delay_ps"], row["wire_delay_ps"], row["slew_out_ps"]) == pytest.approx((123, 45, 67), rel=1e-6, abs=0)
     assert (row["full_delay_ps"], row["full_slew_ps"]) == pytest.approx((120, 70), rel=1e-6, abs=0)
     assert row["delay_share"] == pytest.approx(3 / 6, rel=1e-6, abs=0) and row["slew_share"] == pytest.approx(3 / 3.5, rel=1e-6, abs=0)
     assert row["window_ns"] == pytest.approx(2, rel=1e-6, abs=0) and row["order"] == prepared.order
     assert row["step_ps"] == pytest.approx(2, rel=1e-6, abs=0) and row["realisation_error"] == ""
-    sized = stage._row(_case(), 8, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs",
+    sized = loop.row(_case(), 8, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs",
                        size={"states": 8, "cards": 30, "agreement": 3e-14})
     assert sized["realisation_error"] == 3e-14 and sized["states"] == 8
 
@@ -254,7 +257,7 @@ def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeyp
     listed.write_text("miss:sky130A/tt/fork3/buf_2/nand3_1/fall/50ps/near  delay share 1.4 measured\n")
     monkeypatch.setattr(pending, "LIST", listed)
 
-    def results(kit, chosen, folder, jobs=None, keep=False, methods=stage.METHODS):
+    def results(kit, chosen, folder, jobs=None, keep=False, methods=loop.METHODS):
         assert methods == ("prima",)
         rows = []
         for case in chosen:
@@ -263,7 +266,7 @@ def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeyp
                     rows.append({"key": f"{case.key}/{sink}", "model": "prima", "delay_share": share, "slew_share": share})
         return rows
 
-    monkeypatch.setattr(stage, "run_all", results)
+    monkeypatch.setattr(runner, "run_all", results)
     study.bench_single("sky130A", corner="tt", folder=tmp_path / "bench")
     captured = capsys.readouterr()
     printed = [line.split(" = ")[1] for line in captured.out.splitlines() if line.startswith("prima_delay_share")]
@@ -281,8 +284,8 @@ def test_an_unstable_model_is_played_back_and_reported_as_measured(monkeypatch, 
     unstable = realise.PoleResidue(["near", "far"], np.array([[1e-3, -1e-3], [-1e-3, 1e-3]]), np.zeros((2, 2)),
                                    np.array([1e9 + 0j]), np.array([[1e9, -1e9]]), np.array([[1e-3, -1e-3]]))
     text = realise.subcircuit(unstable, "unstable")
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
-    monkeypatch.setattr(stage, "model_of", lambda kit, case, method, folder: playback.Playback("awe", "unstable", text, 1))
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(loop, "model_of", lambda kit, case, method, folder: playback.Playback("awe", "unstable", text, 1))
     rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
     model = rows[-1]
     assert model["model"] == "awe" and model["folder"].endswith("awe")
@@ -293,25 +296,25 @@ def test_an_unstable_model_is_played_back_and_reported_as_measured(monkeypatch, 
 
 def test_each_method_plays_its_own_model(tmp_path):
     case = _case("long_m2")
-    for method in stage.METHODS:
-        model = stage.model_of(KIT, case, method, tmp_path)
+    for method in loop.METHODS:
+        model = loop.model_of(KIT, case, method, tmp_path)
         assert model.method == method and model.name.startswith(f"long_m2_{method}")
         assert model.text.startswith(f".subckt {model.name} ")
 
 
 def test_elmore_model_of_a_case_takes_the_measured_pin(tmp_path):
     case = _case("long_m2", corner="ff")
-    network = stage.prepare("sky130A", "long_m2").network
-    model = stage.elmore_model(KIT, case, tmp_path)
+    network = networks.prepare("sky130A", "long_m2").network
+    model = networks.elmore_model(KIT, case, tmp_path)
     drive = float(next(line for line in model.text.splitlines() if line.startswith("Cdrive")).split()[-1])
     assert drive == pytest.approx(network.total_capacitance() + 2e-15, rel=1e-9, abs=0)
     resistor = float(next(line for line in model.text.splitlines() if line.startswith("Rst2")).split()[-1])
-    delay = stage.elmore.delays(network, {"far": 2e-15})["far"]
-    assert resistor * stage.elmore.STATE_CAPACITANCE == pytest.approx(delay, rel=1e-9, abs=0)
+    delay = loop.elmore.delays(network, {"far": 2e-15})["far"]
+    assert resistor * loop.elmore.STATE_CAPACITANCE == pytest.approx(delay, rel=1e-9, abs=0)
 
 
 def test_model_that_never_crosses_is_nan_with_its_reason(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     full, _ = _flat_run(0.5e-9)
 
@@ -321,18 +324,18 @@ def test_model_that_never_crosses_is_nan_with_its_reason(monkeypatch, tmp_path):
             found.vectors["v(rcv1)"] = np.zeros_like(found.vectors["time"])
         return found
 
-    monkeypatch.setattr(stage.ngspice, "run", run)
+    monkeypatch.setattr(loop.ngspice, "run", run)
     model = stage.run_case(KIT, _case(), tmp_path, methods=("prima",))[-1]
     assert model["model"] == "prima" and math.isnan(model["delay_ps"]) and math.isnan(model["delay_share"])
     assert model["message"] == "a crossing was never found"
 
 
 def test_method_without_a_model_is_nan_with_its_problem(monkeypatch, tmp_path):
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     run, _ = _flat_run(0.5e-9)
-    monkeypatch.setattr(stage.ngspice, "run", run)
-    monkeypatch.setattr(stage, "model_of",
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    monkeypatch.setattr(loop, "model_of",
                         lambda kit, case, method, folder: playback.Playback("awe", "none", problem="no order fits"))
     rows = stage.run_case(KIT, _case(), tmp_path, methods=("awe",))
     assert [row["model"] for row in rows] == ["full", "awe"]
@@ -341,13 +344,13 @@ def test_method_without_a_model_is_nan_with_its_problem(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("rising, expected", [(True, 0.3), (False, 0.7)])
 def test_input_crossing_of_the_ideal_ramp(rising, expected):
-    assert stage.input_crossing(100e-12, 0.3, rising) == pytest.approx(stage.RAMP_START + expected * 100e-12,
+    assert loop.input_crossing(100e-12, 0.3, rising) == pytest.approx(loop.RAMP_START + expected * 100e-12,
                                                                         rel=1e-12, abs=0)
 
 
 def test_stage_deck_saves_the_driver_output_and_the_receiver_ports_only():
-    prepared = stage.prepare("sky130A", "long_m2")
-    deck, _ = stage._deck(KIT, _case("long_m2"), prepared, "full", 3e-9, liberty.thresholds(KIT.liberty("tt")))
+    prepared = networks.prepare("sky130A", "long_m2")
+    deck, _ = stage.deck(KIT, _case("long_m2"), prepared, "full", 3e-9, liberty.thresholds(KIT.liberty("tt")))
     assert [line for line in deck.splitlines() if line.startswith(".save")] == [".save v(drv) v(rcv1)"]
 
 
@@ -372,21 +375,21 @@ def _stopped_run(crossing_at, stop_at, passed):
 ])
 def test_reference_stopped_early_or_past_twice_the_supply_fails(monkeypatch, tmp_path, crossing, stop, passed, said):
     # a reference stopped by the count before its crossings fails at once, since a longer window would stop there too
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
-    monkeypatch.setattr(stage.ngspice, "run", _stopped_run(crossing, stop, passed))
-    with pytest.raises(stage.ReferenceFailed, match=said):
+    monkeypatch.setattr(loop.ngspice, "run", _stopped_run(crossing, stop, passed))
+    with pytest.raises(loop.ReferenceFailed, match=said):
         stage.run_case(KIT, _case(), tmp_path)
 
 
 @pytest.mark.parametrize("passed", [False, True])
 def test_model_stopped_after_its_crossings(monkeypatch, tmp_path, passed):
     # a stop by the point count keeps the figures measured before it, one past twice the supply has none
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
     full, _ = _flat_run(0.3e-9)
     stopped = _stopped_run(0.3e-9, 0.9e-9, passed)
-    monkeypatch.setattr(stage.ngspice, "run", lambda deck, folder, keep=False, **options: (
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, keep=False, **options: (
         full(deck, folder, keep) if Path(folder).name == "full" else stopped(deck, folder, keep)))
     full_row, model = stage.run_case(KIT, _case(), tmp_path, methods=("prima",))
     assert model["stopped_ns"] == pytest.approx(0.9, rel=1e-9, abs=0) and full_row["stopped_ns"] == ""
@@ -406,9 +409,9 @@ def test_every_stage_run_is_bounded_by_count_and_by_twice_the_supply(monkeypatch
         found.points = 2001
         return found
 
-    monkeypatch.setattr(stage, "drive_resistance", lambda *arguments: 1000.0)
+    monkeypatch.setattr(networks, "drive_resistance", lambda *arguments: 1000.0)
     monkeypatch.setattr(stage, "window", lambda *arguments: 1e-9)
-    monkeypatch.setattr(stage.ngspice, "run", run)
+    monkeypatch.setattr(loop.ngspice, "run", run)
     stage.run_case(KIT, _case(), tmp_path, methods=("prima",))
     bounds = {"budget": 1_000_000, "watched": ["drv", "rcv1"], "level": pytest.approx(3.6)}
     assert asked == {"full": dict(bounds, limit=None), "prima": dict(bounds, limit=6003)}
@@ -420,32 +423,32 @@ def test_bench_gates_the_routed_nets_at_the_typical_corner(monkeypatch, tmp_path
 
     chosen = []
 
-    def results(kit, cases, folder, jobs=None, keep=False, methods=stage.METHODS):
+    def results(kit, cases, folder, jobs=None, keep=False, methods=loop.METHODS):
         chosen.extend(cases)
         return [{"key": key, "model": "prima", "delay_share": 0.0, "slew_share": 0.0}
                 for case in cases for key in study.sink_keys(case)]
 
-    monkeypatch.setattr(stage, "run_all", results)
+    monkeypatch.setattr(runner, "run_all", results)
     study.bench_single("sky130A", corner=corner, folder=tmp_path / "bench")
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("prima_delay_share")]
-    assert sum(case.variant == stage.ROUTED_VARIANT for case in chosen) == routed
-    sinks = sum(len(stage.prepare("sky130A", case.net, case.variant).network.ports) - 1 for case in chosen)
+    assert sum(case.variant == networks.ROUTED_VARIANT for case in chosen) == routed
+    sinks = sum(len(networks.prepare("sky130A", case.net, case.variant).network.ports) - 1 for case in chosen)
     assert len(printed) == sinks == 30 + (218 if routed else 0)
 
 
 def test_routed_net_is_read_from_the_flow_spef():
-    network = stage.network_of("sky130A", "_119___021_", "routed")
+    network = networks.network_of("sky130A", "_119___021_", "routed")
     assert network.source.endswith("routed/sky130hd/gcd.spef")
     assert network.name == "_119___021_" and len(network.ports) == 6
     assert all(":" in port for port in network.ports)
     with pytest.raises(FileNotFoundError, match="0 nets named nonet"):
-        stage.routed_network("sky130A", "nonet")
+        networks.routed_network("sky130A", "nonet")
 
 
 def test_the_sample_routed_nets_are_in_the_spef():
     for kit in ("sky130A", "ihp-sg13g2"):
-        names = {stage.spef.safe(name) for name in stage.spef.nets(stage.routed_spef(kit))}
-        assert set(stage.routed_nets(kit)) <= names
+        names = {networks.spef.safe(name) for name in networks.spef.nets(networks.routed_spef(kit))}
+        assert set(networks.routed_nets(kit)) <= names
 
 
 @pytest.mark.ngspice
@@ -455,5 +458,15 @@ def test_stage_spef_and_netlist_are_kept_with_keep(fork, tmp_path, keep):
     written = sorted(path.name for path in tmp_path.rglob("stage.*"))
     assert written == (["stage.spef", "stage.v"] if keep else [])
     if keep:
-        back = stage.spef.read(next(tmp_path.rglob("stage.spef")), ["fork3"])
-        assert back.total_capacitance() == pytest.approx(stage.prepare("sky130A", "fork3").network.total_capacitance())
+        back = networks.spef.read(next(tmp_path.rglob("stage.spef")), ["fork3"])
+        assert back.total_capacitance() == pytest.approx(networks.prepare("sky130A", "fork3").network.total_capacitance())
+
+
+def test_a_net_given_again_is_taken_and_another_of_its_name_is_refused(monkeypatch):
+    monkeypatch.setattr(networks, "_made", {})
+    first = spice.read(NETS / "sky130A" / "short_m1.spice")
+    networks.provide("sky130A", "short_m1", "spice", first)
+    networks.provide("sky130A", "short_m1", "spice", spice.read(NETS / "sky130A" / "short_m1.spice"))
+    assert networks.network_of("sky130A", "short_m1", "spice") is first
+    with pytest.raises(ValueError, match="given twice, as two different networks"):
+        networks.provide("sky130A", "short_m1", "spice", spice.read(NETS / "sky130A" / "long_m2.spice"))

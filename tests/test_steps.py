@@ -2,34 +2,35 @@ import math
 
 import pytest
 
-from neroma import cli, kits, liberty, stage, steps
+from neroma import cli, kits, liberty, steps
+from neroma.benches import loop, networks, stage
 
 KIT = kits.load("sky130A")
 BUF, NAND = "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand3_1"
 
 
 def test_rule_on_each_side_of_the_window_where_window_over_n_is_the_floor():
-    edge = stage.STEP_POINTS * stage.STEP_FLOOR
-    assert stage.max_step(edge * 0.999) == stage.STEP_FLOOR
-    assert stage.max_step(edge * 1.001) == pytest.approx(stage.STEP_FLOOR * 1.001, rel=1e-9, abs=0)
-    assert stage.max_step(edge * 1.001) > stage.STEP_FLOOR
-    assert stage.max_step(27e-9, 5000) == pytest.approx(5.4e-12, rel=1e-9, abs=0)
-    assert stage.max_step(27e-9, None) == stage.STEP_FLOOR
+    edge = loop.STEP_POINTS * loop.STEP_FLOOR
+    assert loop.max_step(edge * 0.999) == loop.STEP_FLOOR
+    assert loop.max_step(edge * 1.001) == pytest.approx(loop.STEP_FLOOR * 1.001, rel=1e-9, abs=0)
+    assert loop.max_step(edge * 1.001) > loop.STEP_FLOOR
+    assert loop.max_step(27e-9, 5000) == pytest.approx(5.4e-12, rel=1e-9, abs=0)
+    assert loop.max_step(27e-9, None) == loop.STEP_FLOOR
 
 
 @pytest.mark.parametrize("points", [0, -5])
 def test_rule_of_no_points_is_refused(points):
     with pytest.raises(ValueError, match="step rule"):
-        stage.max_step(1e-9, points)
+        loop.max_step(1e-9, points)
 
 
 def test_deck_steps_at_the_rule(monkeypatch):
-    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
-    case = stage.Case("sky130A", "tt", "long_m2", BUF, NAND, True, 50e-12)
-    prepared = stage.prepare("sky130A", "long_m2")
+    monkeypatch.setattr(networks, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+    case = loop.Case("sky130A", "tt", "long_m2", BUF, NAND, True, 50e-12)
+    prepared = networks.prepare("sky130A", "long_m2")
     thresholds = liberty.thresholds(KIT.liberty("tt"))
-    ruled, _ = stage._deck(KIT, case, prepared, "full", 20e-9, thresholds, points=2000)
-    fixed, _ = stage._deck(KIT, case, prepared, "full", 20e-9, thresholds, points=None)
+    ruled, _ = stage.deck(KIT, case, prepared, "full", 20e-9, thresholds, points=2000)
+    fixed, _ = stage.deck(KIT, case, prepared, "full", 20e-9, thresholds, points=None)
     assert ".tran 1e-11 2e-08 0 1e-11" in ruled
     assert ".tran 1e-12 2e-08 0 1e-12" in fixed
 
@@ -137,15 +138,15 @@ def test_no_rule_to_study_is_refused(capsys):
 @pytest.mark.ngspice
 def test_one_stage_at_the_rule_and_at_the_fixed_step(monkeypatch, tmp_path):
     # sky130A ss, nand3_1 into top_long: a window of tens of ns, where the rule steps several ps
-    monkeypatch.setattr(stage, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
-    monkeypatch.setattr(stage, "drive_resistance", lambda kit, corner, cell, folder: 4000.0)
-    case = stage.Case("sky130A", "ss", "top_long", NAND, NAND, True, 50e-12, "hrhc")
+    monkeypatch.setattr(networks, "pin_capacitance", lambda kit, corner, cell, folder: 2e-15)
+    monkeypatch.setattr(networks, "drive_resistance", lambda kit, corner, cell, folder: 4000.0)
+    case = loop.Case("sky130A", "ss", "top_long", NAND, NAND, True, 50e-12, "hrhc")
     fixed = stage.run_case(KIT, case, tmp_path / "fixed", methods=(), points=None)
     ruled = stage.run_case(KIT, case, tmp_path / "rule", methods=())
     assert fixed[0]["step_ps"] == 1.0 and ruled[0]["step_ps"] > 2.0
     assert ruled[0]["points"] < fixed[0]["points"] / 2
     for figure in ("full_delay_ps", "full_slew_ps"):
-        assert stage.share(ruled[0][figure] * 1e-12, fixed[0][figure] * 1e-12) <= steps.SHARE_AGREEMENT
+        assert loop.share(ruled[0][figure] * 1e-12, fixed[0][figure] * 1e-12) <= steps.SHARE_AGREEMENT
 
 
 def test_steps_csv_holds_every_rule_and_port(tmp_path):

@@ -1,6 +1,7 @@
 import pytest
 
-from neroma import stage, study
+from neroma import study
+from neroma.benches import networks, runner
 from neroma.layout import extract
 from neroma.parasitics import spice
 
@@ -9,7 +10,7 @@ def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
     found = study.sample_cases("ci")
     assert [kit.name for kit, _ in found] == ["sky130A", "ihp-sg13g2"]
     for kit, chosen in found:
-        drawn = [case for case in chosen if case.variant != stage.ROUTED_VARIANT and not case.victim]
+        drawn = [case for case in chosen if case.variant != networks.ROUTED_VARIANT and not case.victim]
         buses = [case for case in chosen if case.victim]
         assert len(drawn) == 72 and len({case.key for case in chosen}) == len(chosen)
         assert {case.net for case in drawn} == {"short_m1", "long_m2", "fork_m2", "top_long"}
@@ -30,22 +31,22 @@ def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
                                                            ("ihp-sg13g2", "ihp-sg13g2", "typ", "sg13g2_buf_4")])
 def test_routed_part_drives_every_routed_net_with_the_buffer(kit, platform, corner, buffer):
     [(_, chosen)] = study.sample_cases("ci", [kit])
-    routed = [case for case in chosen if case.variant == stage.ROUTED_VARIANT]
-    files = sorted((stage.ROOT / "tests" / "fixtures" / "routed" / platform).glob("*.spice"))
+    routed = [case for case in chosen if case.variant == networks.ROUTED_VARIANT]
+    files = sorted((networks.ROOT / "tests" / "fixtures" / "routed" / platform).glob("*.spice"))
     assert len(files) == 13
     assert sorted({case.net for case in routed}) == sorted(path.stem for path in files)
     assert len(routed) == 2 * len(files)
     assert {(case.corner, case.driver) for case in routed} == {(corner, buffer)}
     # read from the flow's SPEF, with the pin names that the SPICE form spells with _
-    network = stage.prepare(kit, "net_1", stage.ROUTED_VARIANT).network
+    network = networks.prepare(kit, "net_1", networks.ROUTED_VARIANT).network
     assert network.source.endswith("gcd.spef")
-    assert [stage.spef.safe(port) for port in network.ports] == spice.read(
-        stage.ROOT / "tests" / "fixtures" / "routed" / platform / "net_1.spice").ports
+    assert [networks.spef.safe(port) for port in network.ports] == spice.read(
+        networks.ROOT / "tests" / "fixtures" / "routed" / platform / "net_1.spice").ports
 
 
 def test_a_routed_net_that_is_not_there_fails():
     with pytest.raises(FileNotFoundError, match="gcd.spef: 0 nets named nonet"):
-        stage.prepare("sky130A", "nonet", stage.ROUTED_VARIANT)
+        networks.prepare("sky130A", "nonet", networks.ROUTED_VARIANT)
 
 
 def test_sample_narrowed_to_one_kit_and_corner():
@@ -55,9 +56,9 @@ def test_sample_narrowed_to_one_kit_and_corner():
 
 
 def test_each_variant_reads_its_own_netlist():
-    nominal = stage.prepare("ihp-sg13g2", "long_m2").network
-    high = stage.prepare("ihp-sg13g2", "long_m2", "hrhc").network
-    low = stage.prepare("ihp-sg13g2", "long_m2", "lrlc").network
+    nominal = networks.prepare("ihp-sg13g2", "long_m2").network
+    high = networks.prepare("ihp-sg13g2", "long_m2", "hrhc").network
+    low = networks.prepare("ihp-sg13g2", "long_m2", "lrlc").network
 
     def total(network, kind):
         return sum(element.value for element in network.of_kind(kind))
@@ -69,20 +70,20 @@ def test_each_variant_reads_its_own_netlist():
 
 
 def test_a_netlist_whose_header_names_another_variant_fails(tmp_path, monkeypatch):
-    real = (stage.ROOT / "tests" / "cases" / "nets" / "ihp-sg13g2" / "short_m1.spice").read_text()
+    real = (networks.ROOT / "tests" / "cases" / "nets" / "ihp-sg13g2" / "short_m1.spice").read_text()
     folder = tmp_path / "tests" / "cases" / "nets" / "nokit"
     folder.mkdir(parents=True)
     (folder / "short_m1.hrhc.spice").write_text(real)
     monkeypatch.chdir(tmp_path)
     with pytest.raises(extract.ExtractError, match="names variant nominal, not hrhc"):
-        stage.net_file("nokit", "short_m1", "hrhc")
+        networks.net_file("nokit", "short_m1", "hrhc")
     with pytest.raises(FileNotFoundError, match="short_m1.lrlc.spice of nokit"):
-        stage.net_file("nokit", "short_m1", "lrlc")
+        networks.net_file("nokit", "short_m1", "lrlc")
 
 
 def test_short_names_drop_each_kit_prefix():
-    assert stage.short("sky130_fd_sc_hd__nand3_1") == "nand3_1"
-    assert stage.short("sg13g2_nor2_2") == "nor2_2"
+    assert networks.short("sky130_fd_sc_hd__nand3_1") == "nand3_1"
+    assert networks.short("sg13g2_nor2_2") == "nor2_2"
 
 
 def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path, monkeypatch):
@@ -99,7 +100,7 @@ def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path
             raise modelsets.NothingToCompare(f"kit {kit.name} has one model set only")
         return ["rows"]
 
-    monkeypatch.setattr(stage, "run_all", lambda kit, chosen, folder, jobs=None, keep=False: [])
+    monkeypatch.setattr(runner, "run_all", lambda kit, chosen, folder, jobs=None, keep=False: [])
     monkeypatch.setattr(characterise, "kit_tables", tables)
     monkeypatch.setattr(modelsets, "compare", compare)
     monkeypatch.setattr(modelsets, "report_lines", lambda rows: ["model set lines"])
@@ -130,13 +131,13 @@ def test_kit_without_a_flow_platform_has_no_routed_nets(monkeypatch):
     from neroma import kits
 
     real = kits.load("sky130A")
-    monkeypatch.setattr(stage.kits, "load", lambda name: dataclasses.replace(real, platform=""))
+    monkeypatch.setattr(networks.kits, "load", lambda name: dataclasses.replace(real, platform=""))
     with pytest.raises(FileNotFoundError, match="kit sky130A names no flow platform"):
-        stage.routed_nets("sky130A")
+        networks.routed_nets("sky130A")
 
 
 def test_routed_nets_of_nokit_fail():
     from neroma import kits
 
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
-        stage.routed_nets("nokit")
+        networks.routed_nets("nokit")

@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from neroma import bus, characterise, stage
+from neroma import characterise
+from neroma.benches import bus, loop, networks, stage
 from neroma.sta import design, timing
 from neroma.sta.annotation import StaError
 
@@ -64,7 +65,7 @@ def write_stages(kit, cases, folder):
         found[corner] = []
         for index, chosen in enumerate(stages.values()):
             case = chosen[0]
-            prepared = stage.prepare(case.kit, case.net, case.variant)
+            prepared = networks.prepare(case.kit, case.net, case.variant)
             network = prepared.network
             if case.victim:
                 names, drivers = bus.NAMES, bus.DRIVERS
@@ -90,7 +91,7 @@ def calculator_stages(written, calculator):
     return [dataclasses.replace(item.stage, order=item.order) for item in written if item.order is not None]
 
 
-def run(kit, cases, played, folder, jobs=None, keep=False):
+def run(kit, cases, played, folder, jobs=None, keep=False, calculators=timing.CALCULATORS):
     """(rows, Summary) of OpenSTA's calculators on every switching receiver port of every case, against the
     full-net rows among played, with jobs processes at a time (as many as ngspice's workers by default)."""
     started = time.time()
@@ -102,10 +103,10 @@ def run(kit, cases, played, folder, jobs=None, keep=False):
     for corner, items in written.items():
         path = kit.liberty(corner)
         running, skipped = timing.launched(path)
-        summary.fallback[corner] = {name: timing.fallback_reason(path) for name in skipped}
-        for calculator in running:
+        summary.fallback[corner] = {name: timing.fallback_reason(path) for name in skipped if name in calculators}
+        for calculator in [name for name in running if name in calculators]:
             tasks[(corner, calculator)] = (path, calculator_stages(items, calculator))
-    with concurrent.futures.ThreadPoolExecutor(jobs or stage.jobs_default()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs or loop.jobs_default()) as pool:
         futures = {key: pool.submit(timing.run, path, key[1], stages, folder / key[0] / key[1])
                    for key, (path, stages) in tasks.items()}
         for (corner, calculator), future in futures.items():
@@ -118,7 +119,7 @@ def run(kit, cases, played, folder, jobs=None, keep=False):
     rows = []
     for corner, items in written.items():
         for item in items:
-            for calculator in timing.CALCULATORS:
+            for calculator in calculators:
                 found = summary.timings.get((corner, calculator))
                 rows += _rows(kit, item, calculator, found, summary.fallback[corner].get(calculator), full,
                               folder / corner / calculator)
@@ -147,10 +148,10 @@ def _rows(kit, item, calculator, found, fallback, full, folder):
                 outcome = found.outcomes[item.stage.module]
                 figures, message = outcome.figures, outcome.message
             if figures is None:
-                values = dict(stage.NO_FIGURES)
+                values = dict(loop.NO_FIGURES)
             else:
                 arrival, slew = figures[(receiving, edge)]
-                values = dict(stage.NO_FIGURES, delay=arrival, wire_delay=arrival - figures[(driving, edge)][0],
+                values = dict(loop.NO_FIGURES, delay=arrival, wire_delay=arrival - figures[(driving, edge)][0],
                               slew=slew)
                 if math.isnan(arrival) or math.isnan(slew):
                     message = "OpenSTA found no arrival or transition at the pin"
@@ -165,12 +166,12 @@ def row(case, port, model, order, values, full, message, folder):
     full_delay, full_slew = full["full_delay_ps"] * 1e-12, full["full_slew_ps"] * 1e-12
     return {
         "kit": case.kit, "corner": case.corner, "variant": case.variant, "net": case.net,
-        "driver": stage.short(case.driver), "receiver": stage.short(case.receiver), "edge": case.edge,
+        "driver": networks.short(case.driver), "receiver": networks.short(case.receiver), "edge": case.edge,
         "slew_ps": case.slew * 1e12, "victim": case.victim, "sink": port, "role": full["role"], "model": model,
         "order": order, "states": "", "cards": "", "realisation_error": "",
         "delay_ps": delay * 1e12, "wire_delay_ps": values["wire_delay"] * 1e12, "slew_out_ps": slew * 1e12,
         "full_delay_ps": full["full_delay_ps"], "full_slew_ps": full["full_slew_ps"],
-        "delay_share": stage.share(delay, full_delay), "slew_share": stage.share(slew, full_slew),
+        "delay_share": loop.share(delay, full_delay), "slew_share": loop.share(slew, full_slew),
         "glitch_mv": math.nan, "full_glitch_mv": math.nan, "glitch_error_mv": math.nan, "window_ns": "",
         "step_ps": "", "points": "", "cpu_s": "", "stopped_ns": "", "message": message, "folder": str(folder),
         "key": full["key"], "raw_bytes": 0,

@@ -1,9 +1,11 @@
+import dataclasses
 from pathlib import Path
 
 from neroma import characterise, liberty, measure, testbench
+from neroma.benches import loop, networks
+from neroma.benches.loop import (METHODS, NO_FIGURES, RAMP_START, RECEIVER_LOAD, STEP_POINTS, Bench,
+                                 ReferenceFailed, input_crossing, max_step, play, window)
 from neroma.parasitics import spice
-from neroma.stage import (METHODS, NO_FIGURES, RAMP_START, RECEIVER_LOAD, STEP_POINTS, Bench, ReferenceFailed,
-                          input_crossing, max_step, play, prepare, window)
 
 # deck nodes of the aggressor's and the victim's ports, in the bus's port order
 NODES = ("adrv", "arcv", "vdrv", "vrcv")
@@ -13,6 +15,7 @@ DRIVERS = (("agg", "in"), ("vic", "quiet"))
 NAMES = ("aggressor", "victim")
 # a victim far end further than this share of the supply from its rail before the aggressor moves is not quiet
 QUIET = 0.01
+VICTIM_STATES = ("low", "high")
 
 
 def roles(network):
@@ -86,14 +89,14 @@ def figures(kit, case, vectors, thresholds, network):
     return {aggressor: switching, victim: quiet}
 
 
-def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS):
+def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS, progress=False):
     """The full coupled net, then each model, all in the same window and at the same maximum step. Returns the
     aggressor's and the victim's row for every model.
 
     The runs are bounded as the stage's are. The victim far end must sit at its rail before the aggressor moves,
     since the glitch is measured from the rail.
     """
-    prepared = prepare(case.kit, case.net, case.variant)
+    prepared = networks.prepare(case.kit, case.net, case.variant)
     network = prepared.network
     aggressor, victim = roles(network)
     thresholds = liberty.thresholds(kit.liberty(case.corner))
@@ -108,4 +111,12 @@ def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS)
                   {aggressor: "aggressor", victim: "victim"}, list(NODES), check, DRIVERS, NAMES)
     _, ramp = deck(kit, case, network, "full", 1e-9, thresholds)
     stop = window(kit, case, prepared, Path(folder) / case.kit / case.corner, thresholds, ramp)
-    return play(kit, case, prepared, bench, stop, folder, keep, methods, points)
+    return play(kit, case, prepared, bench, stop, folder, keep, methods, points, progress)
+
+
+def cases(kit, corner, nets, drivers, receivers, slews=(50e-12,), variant=None):
+    """Every case of the buses with the aggressor switching both ways, once with the victim held low and once
+    held high."""
+    return [dataclasses.replace(case, victim=state) for case in loop.cases(kit, corner, nets, drivers, receivers,
+                                                                           slews, variant)
+            for state in VICTIM_STATES]

@@ -46,9 +46,18 @@ their shares. NET is a SPICE netlist or a SPEF file with `--net NAME`. Two nets 
 `--net` options, or `--nets 2,2` for a SPICE netlist) are played back as a bus, with the victim held low and high and
 the victim's glitch in the table. Cells are named as in the kit's TOML file or without the library prefix (`buf_2`),
 and `CELL/PIN` switches another input of a NAND or NOR, whose side inputs share one level. `--slew PS` sets the input
-slew between the Liberty's slew thresholds (50 ps by default). The rows go to `results.csv` in `--out`
-(`build/compare/NET` by default) with the same columns as the study's, and the run folders below it. A kit, corner,
-cell, pin or net that does not exist ends in a one-line message and exit status 2.
+slew between the Liberty's slew thresholds (50 ps by default). `--methods` names the models and OpenSTA calculators
+to run (`--methods prima sta_arnoldi`), all of them by default. The rows go to `results.csv` in `--out`
+(`build/compare/NET` by default) with the same columns as the study's, and the run folders below it. Each case's
+rows are written as soon as the case ends, so a compare that is stopped keeps the cases that had ended. A kit,
+corner, cell, pin, method or net that does not exist ends in a one-line message and exit status 2.
+
+While it runs, compare names each run of each case on standard error as it starts, with the states and element
+cards of the net or model, and gives its time as it ends. After the table it prints each method's messages, a
+reference run stopped by a count (on the `full` rows too), the reason where PRIMA delivers the net as itself, and
+OpenSTA's summary. It ends with one line per method, with its worst delay share, slew share and glitch error and the
+sink and edge of each, how many rows have no figure, and the model's states and cards beside the net's own. An
+OpenSTA calculator that was not launched is left out of the table, and its message says why.
 
 ```
 build/venv/bin/neroma compare tests/fixtures/routed/ihp-sg13g2/gcd.spef --net net143 \
@@ -114,8 +123,12 @@ high-capacitance wires and the fast ones the low ones. The delivered order and e
 | Elmore, AWE, block Arnoldi, PRIMA and the delivered order | `neroma/reduction/` |
 | Passivity record | `neroma/passivity.py` |
 | Pole-residue subcircuit | `neroma/realise.py` |
-| Stage deck, ngspice runs and measurement | `neroma/testbench/`, `neroma/ngspice.py`, `neroma/measure.py`, `neroma/stage.py` |
-| Bus deck and its figures | `neroma/testbench/bus.sp.j2`, `neroma/bus.py` |
+| Run loop of the benches (window, reference, models, rows, worker pool) | `neroma/benches/loop.py` |
+| Nets and cell figures shared by the runs of one process | `neroma/benches/networks.py` |
+| Stage deck and its figures | `neroma/testbench/stage.sp.j2`, `neroma/benches/stage.py` |
+| Bus deck and its figures | `neroma/testbench/bus.sp.j2`, `neroma/benches/bus.py` |
+| Each case on its own bench | `neroma/benches/runner.py` |
+| ngspice runs and measurement | `neroma/ngspice.py`, `neroma/measure.py` |
 | Liberty header and tables | `neroma/liberty.py` |
 | Lumped-load runs, pin capacitance and `kit_tables` | `neroma/characterise.py` |
 | Study and open items | `neroma/study.py`, `neroma/pending.py` |
@@ -168,7 +181,7 @@ with ngspice's message.
 | Method | Model | Order | Passivity record |
 |---|---|---|---|
 | Elmore | the net's total capacitance plus the receivers' pin capacitances on the driver port, each receiver port driven by a VCVS after an RC stage of its Elmore delay T_D | one pole per receiver | poles, and Re Y of the driver ports only, since the receiver ports are controlled sources |
-| AWE/Padé | each entry Yᵢⱼ on its own: q poles fitted to (Yᵢⱼ − m0)/s from m1 … m2q, with m0 added back as a direct term | the highest of 1 to 5 poles per entry at which every entry's Hankel condition is at most 1e14 | poles, E and the Re Y sweep (no pencil) |
+| AWE/Padé | each entry Yᵢⱼ on its own: q poles fitted to (Yᵢⱼ − m0)/s from m1 … m2q, with m0 added back as a direct term, and an entry of degree one kept as m0 + m1·s with no pole | the highest of 1 to 5 poles per entry at which every entry's Hankel condition is at most 1e14 | poles, E and the Re Y sweep (no pencil) |
 | block Arnoldi | Ŷ(s) = LᵀX(I − sH)⁻¹XᵀR with the Hessenberg H of the loop | PRIMA's delivered order | poles, E and the Re Y sweep (no congruence form) |
 | PRIMA | congruence of G, C, B and L with the Krylov basis X | delivered order | every check |
 
@@ -182,6 +195,18 @@ the output loaded by 5 fF, over the swing, rising and falling runs averaged. No 
 AWE scales each entry's moments by that entry's own rate, |m1/m2|, before the Hankel matrix is formed, and judges
 the condition there. The block moments come from the Krylov code in scaled time, because their SI powers underflow.
 AWE is also tried at the PRIMA order, and its Hankel conditions there are written into the report.
+
+An entry whose moments past m1 all vanish is a polynomial of degree one, a conductance and a capacitance with no
+pole, as on a net of one resistor between two pins (sky130hd `resp_msg[0]`). Each such moment is taken at the
+entry's corner rate |m0/m1|, where the two terms are equal, and must lie within 1e-9 of |m0| there. The entry's m1
+term then goes into E, and the other entries keep their poles.
+
+AWE's model holds one state per pole of every entry, so its size grows as the square of the ports times the poles per
+entry. On the routed sky130hd `net197` (17 ports, 15 internal states, 214 cards) it holds 1445 states and 52 845
+cards, as `neroma model tests/fixtures/routed/sky130hd/gcd.spef --net net197 --method awe` prints. Such a model is still played back, because its run time and its error are both findings of the study, and
+leaving it out would hide what AWE costs on a routed net. The report's model-size table gives every model's states
+and cards beside the net's own, its findings give AWE's largest size against its net, and `compare` prints both on
+each method's line. `compare --methods` leaves AWE out where a short run is wanted.
 
 The CI sample runs, on each kit, every net below with each of the kit's three cells as driver and one receiver cell
 (`sky130_fd_sc_hd__nand3_1` on sky130A, `sg13g2_nor2_2` on ihp-sg13g2) on every receiver port, rising and falling,
@@ -233,8 +258,9 @@ sky130hd `net242`, with a delay share of 0.009), and no PRIMA, block Arnoldi or 
 full net. At the 1 ps step of earlier commits that ratio was at most 1.44, because the full net then took a point
 every picosecond whatever its waveform did. A model run stopped by a count keeps the figures measured
 before the stop, and one stopped past twice the supply has none. Either way its message and stop time (`stopped_ns`)
-stand in `results.csv` as the model's outcome. A reference run that is stopped before its far ends cross, or that
-passes twice the supply, stops the bench. A process ended by a signal is named in plain words, such as the file-size
+stand in `results.csv` as the model's outcome. A reference run that is stopped by a count after its far ends have
+crossed keeps its figures, and its `full` rows give the stop and the window in their message. A reference run that is
+stopped before its far ends cross, or that passes twice the supply, stops the bench. A process ended by a signal is named in plain words, such as the file-size
 limit with its byte count.
 
 ## Coupled bus
@@ -341,6 +367,8 @@ another net in a resistor, or a net name that the file lacks is an error naming 
 | Rule | Reading |
 |---|---|
 | ports | the driver (the one `*I` pin of direction O, or a `*P` port of direction I) first, then the sinks in `*CONN` order |
+| bidirectional pins and ports (B) | read as sinks where the net has exactly one driver, and a net whose only candidates are B pins is refused with their lines |
+| gzip | a file ending in `.gz` or starting with gzip's magic bytes is read decompressed, as SPEF or SPICE by the suffix under `.gz` or by its first line |
 | node names | `net:k`, `instance:pin` and port names, with `*NAME_MAP` indices resolved |
 | `*D_NET` total | compared with the sum of the net's capacitors, the difference given in the summary |
 | coupling to a net that is not read | grounded at full value and counted |

@@ -4,7 +4,7 @@ Every run of a stage or bus comparison steps at most max(1 ps, window / N), wher
 (10 × (ramp + R_drive · C_total + largest Elmore delay), doubled where the far end had not crossed). The full net and
 every model of one comparison run at the same maximum step. The simulator's truncation-error control still sets
 shorter steps where the waveforms move, and the corners of the input ramp are breakpoints. N is 3000
-(`STEP_POINTS` in `neroma/stage.py`), so a window under 3 ns steps at 1 ps as before.
+(`STEP_POINTS` in `neroma/benches/loop.py`), so a window under 3 ns steps at 1 ps as before.
 
 N was chosen by `neroma steps`, which runs the full net of every case of a sample at a fixed 1 ps step and at each
 candidate N, and compares the figures port by port. A rule meets the agreement when every far-end delay and slew is
