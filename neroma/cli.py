@@ -252,6 +252,12 @@ def main(argv=None):
         # a reference run that fails leaves no figure to trust, and OpenSTA's step fails on what it can't time
         print(f"neroma: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        # the cases that ended before the interrupt are in results.csv already; a case still running may hold runs
+        # that the interrupt cut short, so it is not written
+        print("neroma: stopped by an interrupt; results.csv holds every case that had ended and none that was still "
+              "running", file=sys.stderr)
+        return 130
     except BrokenPipeError:
         # the reader of the output, such as head, closed it
         sys.stderr.close()

@@ -85,8 +85,8 @@ def write_results(rows, path, columns=COLUMNS, digits=6):
 
 
 class Results:
-    """A results.csv that is begun with its header and takes rows as they come, each batch on disk before add
-    returns."""
+    """A results.csv that is begun with its header and takes rows as they come. Each add opens the file and closes
+    it again, so the rows given are in the file when a stop comes after it."""
 
     def __init__(self, path, columns=COLUMNS, digits=6):
         self.path, self.columns, self.digits = Path(path), columns, digits

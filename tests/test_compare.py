@@ -250,9 +250,9 @@ def test_a_stopped_compare_keeps_the_cases_that_ended(monkeypatch, capsys, tmp_p
 
     monkeypatch.setattr(stage, "run_case", run_case)
     monkeypatch.setattr(networks, "_made", {})
-    with pytest.raises(KeyboardInterrupt):
-        cli.main(["compare", str(SKY_SPEF), "--net", "net210", "--kit", "sky130A", "--corner", "tt", "--driver",
-                  "buf_2", "--receiver", "nand3_1", "--out", str(tmp_path), "--jobs", "1"])
+    status, _, err = _run(capsys, SKY_SPEF, "--net", "net210", "--kit", "sky130A", "--corner", "tt", "--driver",
+                          "buf_2", "--receiver", "nand3_1", "--out", tmp_path, "--jobs", "1")
+    assert status == 130 and "stopped by an interrupt" in err
     with open(tmp_path / "results.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [(row["key"], row["delay_ps"]) for row in rows] == [("sky130A/tt/net210/buf_2/nand3_1/rise/50ps/far",
@@ -277,6 +277,9 @@ def test_a_reference_run_stopped_by_the_budget_is_said_on_its_row(monkeypatch, c
         assert row["message"].startswith("the reference run stopped at ")
         assert "the points that fit the raw-file budget of 450000 bytes" in row["message"]
     assert out.count("neroma: full net (reference) in 2 of 2 cases: the reference run stopped at ") == 1
+    # 88 rows of 22 sinks, and one line for the method
+    [line] = [line for line in out.splitlines() if line.startswith("neroma: prima: worst")]
+    assert line.endswith("; 19 states and 233 cards against the net's own 19 and 233")
 
 
 def test_nets_lists_each_net_with_its_pins_and_total(capsys, tmp_path):

@@ -470,3 +470,41 @@ def test_a_net_given_again_is_taken_and_another_of_its_name_is_refused(monkeypat
     assert networks.network_of("sky130A", "short_m1", "spice") is first
     with pytest.raises(ValueError, match="given twice, as two different networks"):
         networks.provide("sky130A", "short_m1", "spice", spice.read(NETS / "sky130A" / "long_m2.spice"))
+
+
+def test_run_all_gives_rows_in_case_order_and_each_case_to_done_as_it_ends():
+    import threading
+
+    first_may_end = threading.Event()
+
+    def run_case(kit, case, folder, keep, methods, points, progress):
+        if case == "slow":
+            assert first_may_end.wait(10)
+        else:
+            first_may_end.set()
+        return [f"{case} row"]
+
+    ended = []
+    rows = loop.run_all(KIT, ["slow", "fast"], "unused", run_case, jobs=2, done=lambda case, made: ended.append(case))
+    assert rows == ["slow row", "fast row"] and ended == ["fast", "slow"]
+
+
+def test_run_all_stops_at_a_failed_case_and_starts_no_other():
+    import threading
+
+    started, never = [], threading.Event()
+
+    def run_case(kit, case, folder, keep, methods, points, progress):
+        started.append(case)
+        if case == "second":
+            raise loop.ReferenceFailed("reference run failed")
+        if case == "third":
+            # the worker may take the third case as the second fails, and then holds it while the rest are cancelled
+            never.wait(2)
+        return [case]
+
+    ended = []
+    with pytest.raises(loop.ReferenceFailed):
+        loop.run_all(KIT, ["first", "second", "third", "fourth"], "unused", run_case, jobs=1,
+                     done=lambda case, made: ended.append(case))
+    assert started[:2] == ["first", "second"] and "fourth" not in started and ended == ["first"]

@@ -141,3 +141,18 @@ def test_routed_nets_of_nokit_fail():
 
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         networks.routed_nets("nokit")
+
+
+def test_results_file_has_its_header_at_once_and_takes_rows_in_batches(tmp_path):
+    import csv
+
+    path = tmp_path / "out" / "results.csv"
+    results = study.Results(path, ["key", "delay_ps"])
+    assert path.read_text().splitlines() == ["key,delay_ps"]
+    results.add([{"key": "a", "delay_ps": 12.3456789, "other": 1}])
+    results.add([{"key": "b"}, {"key": "c", "delay_ps": float("nan")}])
+    with open(path) as handle:
+        assert list(csv.DictReader(handle)) == [{"key": "a", "delay_ps": "12.3457"}, {"key": "b", "delay_ps": ""},
+                                                {"key": "c", "delay_ps": "nan"}]
+    study.Results(path, ["key"])
+    assert path.read_text().splitlines() == ["key"]

@@ -247,8 +247,9 @@ def run_all(kit, chosen, folder, run_case, jobs=None, keep=False, methods=METHOD
             progress=False, done=None):
     """Every case through run_case, in a pool of ngspice workers, with the rows in the order of the cases.
 
-    done(case, rows) is called in this thread as each case ends, in the order they end. A failed reference run
-    stops everything: the cases not yet started are cancelled and those running are waited for.
+    done(case, rows) is called in this thread as each case ends, in the order they end. A failed reference run or an
+    interrupt stops everything: the cases not yet started are cancelled, and those running are waited for and
+    dropped.
     """
     rows, count = [None] * len(chosen), 0
     with ngspice.pool(jobs or jobs_default()) as pool:

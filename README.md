@@ -49,7 +49,8 @@ and `CELL/PIN` switches another input of a NAND or NOR, whose side inputs share 
 slew between the Liberty's slew thresholds (50 ps by default). `--methods` names the models and OpenSTA calculators
 to run (`--methods prima sta_arnoldi`), all of them by default. The rows go to `results.csv` in `--out`
 (`build/compare/NET` by default) with the same columns as the study's, and the run folders below it. Each case's
-rows are written as soon as the case ends, so a compare that is stopped keeps the cases that had ended. A kit,
+rows are written as soon as the case ends, so a compare that is stopped keeps the cases that had ended. An interrupt
+(Ctrl-C) waits for the cases still running, writes none of them, and exits with status 130. A kit,
 corner, cell, pin, method or net that does not exist ends in a one-line message and exit status 2.
 
 While it runs, compare names each run of each case on standard error as it starts, with the states and element
