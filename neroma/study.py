@@ -64,13 +64,13 @@ def sample_cases(name, kit_names=None, corners=None):
             named.add(corner)
             chosen += loop.cases(kit, corner, part["nets"], part["drivers"], part["receivers"], part["slews"])
             chosen += bus.cases(kit, corner, part.get("buses", ()), part["drivers"], part["receivers"],
-                                      part["slews"])
+                                part["slews"])
         routed = part.get("routed")
         for corner in routed["corners"] if routed else ():
             if corners and corner not in corners:
                 continue
             chosen += loop.cases(kit, corner, networks.routed_nets(kit.name), routed["driver"], part["receivers"],
-                                  part["slews"], networks.ROUTED_VARIANT)
+                                 part["slews"], networks.ROUTED_VARIANT)
         if chosen:
             found.append((kit, chosen))
     unknown = sorted(set(corners or ()) - named)
@@ -174,7 +174,7 @@ def _bench(name, kit_name, buses, out=None, corner=None, jobs=None, folder=None)
     gated = {key: role for case in chosen for key, role in sink_roles(case).items()
              if not pending.excluded(rows, key)}
     results = runner.run_all(kit, [case for case in chosen if any(key in gated for key in sink_keys(case))],
-                            folder / "runs", jobs, methods=("prima",))
+                             folder / "runs", jobs, methods=("prima",))
     write_results(results, folder / f"{name}.csv")
     printed = set()
     for result in results:

@@ -104,9 +104,9 @@ def test_cells_as_measured_in_femtofarads_and_ohms(monkeypatch):
     from neroma.benches import networks
 
     monkeypatch.setattr(networks, "_made", {("pin", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 2.0563e-15,
-                                         ("drive", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 3120.0,
-                                         ("drive", "sky130A", "tt", "sky130_fd_sc_hd__buf_2"): 1500.0,
-                                         ("pin", "nokit", "tt", "other"): 1e-15})
+                                            ("drive", "sky130A", "ss", "sky130_fd_sc_hd__nand3_1"): 3120.0,
+                                            ("drive", "sky130A", "tt", "sky130_fd_sc_hd__buf_2"): 1500.0,
+                                            ("pin", "nokit", "tt", "other"): 1e-15})
     lines = report._cell_lines("sky130A")
     assert lines[2:] == ["| ss | nand3_1 | 2.056 | 3120 |", "| tt | buf_2 |  | 1500 |"]
 

@@ -156,7 +156,7 @@ def test_one_stage_per_net_driver_receiver_and_slew_at_each_corner(monkeypatch, 
     fake = Fake()
     monkeypatch.setattr(timing, "run", fake)
     chosen = single() + single(INV) + single(corner="ss") + loop.cases(SKY, "tt", ["long_m2"], BUF, [NAND],
-                                                                         (100e-12,))
+                                                                       (100e-12,))
     rows, summary = bench.run(SKY, chosen, full_rows(chosen), tmp_path)
     assert {corner: len(items) for corner, items in summary.written.items()} == {"tt": 3, "ss": 1}
     assert [item.stage.transition for item in summary.written["tt"]] == [50e-12, 50e-12, 100e-12]

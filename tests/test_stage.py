@@ -243,7 +243,7 @@ def test_row_figures_in_picoseconds():
     assert row["window_ns"] == pytest.approx(2, rel=1e-6, abs=0) and row["order"] == prepared.order
     assert row["step_ps"] == pytest.approx(2, rel=1e-6, abs=0) and row["realisation_error"] == ""
     sized = loop.row(_case(), 8, "prima", "far", figures, full, 2e-9, 2e-12, "", "runs",
-                       size={"states": 8, "cards": 30, "agreement": 3e-14})
+                     size={"states": 8, "cards": 30, "agreement": 3e-14})
     assert sized["realisation_error"] == 3e-14 and sized["states"] == 8
 
 
@@ -252,7 +252,7 @@ def test_bench_prints_every_gated_sink_and_nan_for_a_missing_model(fork, monkeyp
 
     sky130 = next(part for part in study.SAMPLES["ci"] if part["kit"] == "sky130A")
     monkeypatch.setattr(study, "SAMPLES", {"ci": [dict(sky130, nets=["fork3"], drivers=[BUF], receivers=[NAND],
-                                                         routed=None)]})
+                                                       routed=None)]})
     listed = tmp_path / "pending"
     listed.write_text("miss:sky130A/tt/fork3/buf_2/nand3_1/fall/50ps/near  delay share 1.4 measured\n")
     monkeypatch.setattr(pending, "LIST", listed)
@@ -345,7 +345,7 @@ def test_method_without_a_model_is_nan_with_its_problem(monkeypatch, tmp_path):
 @pytest.mark.parametrize("rising, expected", [(True, 0.3), (False, 0.7)])
 def test_input_crossing_of_the_ideal_ramp(rising, expected):
     assert loop.input_crossing(100e-12, 0.3, rising) == pytest.approx(loop.RAMP_START + expected * 100e-12,
-                                                                        rel=1e-12, abs=0)
+                                                                      rel=1e-12, abs=0)
 
 
 def test_stage_deck_saves_the_driver_output_and_the_receiver_ports_only():

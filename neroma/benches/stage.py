@@ -68,4 +68,3 @@ def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS,
     _, ramp = deck(kit, case, prepared, "full", 1e-9, thresholds)
     return play(kit, case, prepared, bench, window(kit, case, prepared, Path(folder) / case.kit / case.corner,
                                                    thresholds, ramp), folder, keep, methods, points, progress)
-
