@@ -215,7 +215,13 @@ the part.
      - moderate
      - ``report_checks -unconstrained -rise_from … -through [get_pins LAST/A]`` and ``-fall_from``, reading the row
        of ``LAST/A``, and "No paths found" fails the step.
-     - Not built yet (``todo:path-bench``).
+     - The path bench's OpenSTA step on both edges of both kits:
+       ``tests/test_sta_path.py::test_every_launched_calculator_times_the_path_through_the_last_gate`` (a row of
+       ``last/A`` with the expected edge under each calculator that is launched) and
+       ``tests/test_path.py::test_opensta_rows_of_the_path_on_both_edges``. ``tests/test_sta_path.py::test_a_broken_report_fails_the_step``
+       holds "No paths found", a missing or doubled section, no row of ``last/A`` and a wrong edge there, each
+       failing the step. ``test_the_path_to_the_inverter_times_as_a_stage`` reads the arrival at ``inverter/A``
+       against the same stage timed alone.
    * - 22
      - OpenRCX lists every coupling capacitor under both nets (all 3430 in sky130hd ``gcd``). Reading two nets as
        one network doubles the coupling, while a writer that lists it once passes its own round trip but gives

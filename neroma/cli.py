@@ -19,6 +19,9 @@ def _bench(arguments):
     if arguments.name == "bus":
         study.bench_bus(arguments.kit, corner=arguments.corner, jobs=arguments.jobs)
         return 0
+    if arguments.name == "path":
+        study.bench_path(arguments.kit, corner=arguments.corner, jobs=arguments.jobs)
+        return 0
     return characterise.bench_kit_tables(arguments.kit, arguments.corner, arguments.jobs)
 
 
@@ -160,7 +163,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="a signoff bench: prints 'name = value' lines only")
-    bench.add_argument("name", choices=["single", "bus", "kit_tables"])
+    bench.add_argument("name", choices=["single", "bus", "path", "kit_tables"])
     bench.add_argument("--kit", required=True, help="the kit whose cells and nets the bench runs (sky130A, ihp-sg13g2)")
     bench.add_argument("--corner")
     bench.add_argument("--jobs", type=int)

@@ -75,10 +75,10 @@ def _covers_accuracy(row, specs):
     return False
 
 
-# figures of a row by its role, each with the specification's bound: shares of 1, and the victim glitch error
-# in mV, one figure for both kits
+# figures of a row by its role, each with the specification's bound: shares of 1, the victim glitch error in mV,
+# one figure for both kits, and the whole-path delay error in per cent
 BOUNDS = {"receiver": {"delay_share": 1.0, "slew_share": 1.0}, "aggressor": {"delay_share": 1.0, "slew_share": 1.0},
-          "victim": {"glitch_error_mv": 10.0}}
+          "victim": {"glitch_error_mv": 10.0}, "path": {"path_error_pct": 10.0}}
 
 
 def _value(row, name):

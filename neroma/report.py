@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 from neroma import pending, realise
-from neroma.benches import loop, networks
+from neroma.benches import loop, networks, path
+from neroma.kits import load as load_kit
 from neroma.sta import timing
 
 FIGURES = {"delay": "delay_share", "slew": "slew_share"}
@@ -493,9 +494,74 @@ def _run_lines(rows):
     return [f"* {model} {case} ({len(chosen)} ports): {message}" for (model, case, message), chosen in runs.items()]
 
 
+def _path_table(rows, corner):
+    """Each method's path delay and error at one corner, rising and falling."""
+    lines = ["| Method | rise delay (ps) | rise error (%) | fall delay (ps) | fall error (%) |",
+             "|---|---|---|---|---|"]
+    for method in ("full",) + METHODS:
+        chosen = {row["edge"]: row for row in rows if row["corner"] == corner and row["model"] == method}
+        if not chosen or all(timing.not_launched(row) for row in chosen.values()):
+            continue
+        cells = []
+        for edge in ("rise", "fall"):
+            row = chosen.get(edge)
+            if row is None:
+                cells += ["not run", ""]
+                continue
+            error = "" if method == "full" else _number(row["path_error_pct"], ".3g")
+            cells += [_number(row["delay_ps"], ".2f"), error]
+        lines.append(f"| {method} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def _number(value, form):
+    return "no value" if math.isnan(value) else format(value, form)
+
+
+def _split_table(rows, corner, cells, nets):
+    """The full-net path at one corner stage by stage: cell delay, wire delay and slew at the stage's far end."""
+    lines = ["| Stage | rise cell (ps) | rise wire (ps) | rise slew (ps) | fall cell (ps) | fall wire (ps) | "
+             "fall slew (ps) |", "|---|---|---|---|---|---|---|"]
+    chosen = {row["edge"]: row for row in rows if row["corner"] == corner and row["model"] == "full"}
+    for index, (cell, net) in enumerate(zip(cells, nets), 1):
+        values = [_number(chosen[edge][f"stage{index}_{name}_ps"], ".1f") if edge in chosen else "not run"
+                  for edge in ("rise", "fall") for name in ("cell", "wire", "slew")]
+        lines.append(f"| {index}: {cell} into `{net}` | " + " | ".join(values) + " |")
+    return lines
+
+
+def _path_worst(rows):
+    """Each method's worst path error over every corner and edge of a kit, a run without a value counting worst."""
+    lines = []
+    for method in METHODS:
+        chosen = [row for row in rows if row["model"] == method and not timing.not_launched(row)]
+        if not chosen:
+            continue
+        found = worst(chosen, "path_error_pct")
+        where = f"{found['corner']} {found['edge']}"
+        if math.isnan(found["path_error_pct"]):
+            lines.append(f"* {method}: no value at {where} ({found['message'] or 'no message'})")
+        else:
+            lines.append(f"* {method}: worst {found['path_error_pct']:.3g} % at {where}")
+    return lines
+
+
+def path_lines(rows, kit, cells, nets):
+    """The path section of one kit: each corner's delays and errors, the full-net split, and the worst errors."""
+    lines = []
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        lines += ["", f"### {kit} {corner}", ""] + _path_table(rows, corner)
+        lines += ["", "The full-net path stage by stage, each stage from its input's crossing to the crossing at the "
+                      "receiver pin that carries the path on.", ""] + _split_table(rows, corner, cells, nets)
+    lines += ["", f"### Worst path error of each method, {kit}", ""] + _path_worst(rows)
+    return lines
+
+
 def write(rows, folder, run, command, seconds, tables=None, sections=()):
     """report.md of a study: both kits side by side first, then each kit's own detail, then further sections
     as (title, lines)."""
+    paths = [row for row in rows if row.get("role") == "path"]
+    rows = [row for row in rows if row.get("role") != "path"]
     kits = list(dict.fromkeys(row["kit"] for row in rows))
     parts = parts_of(rows)
     lines = [f"# Neroma study {run}", "", f"Made by `{command}` in {seconds:.0f} s.", "",
@@ -573,6 +639,18 @@ def write(rows, folder, run, command, seconds, tables=None, sections=()):
         if stopped:
             lines += ["", "### Runs measured up to a stop", ""] + stopped
         lines += ["", "### Passivity", ""] + _passivity_lines(kit, nets, chosen)
+    if paths:
+        lines += ["", "## Timed paths", "",
+                  "The path chains three stages of a kit. The buffer drives `long_m2` into the inverter, which drives "
+                  "`fork_m2` into the gate at each branch end, and the gate at the 600 µm branch drives `short_m1` "
+                  "into the same gate with its 5 fF load. The path delay runs from the input's crossing to the "
+                  "crossing at the last gate's input pin, at transistor level with the full nets and again with each "
+                  "method's models in place of all three nets. The error is |model - full| / full in per cent. "
+                  "PRIMA's is gated by the `path` bench at 10 %, and the other methods' and OpenSTA's are findings. "
+                  "OpenSTA times the same path from the SPEF that Neroma writes, read at the last gate's input pin."]
+        for name in dict.fromkeys(row["kit"] for row in paths):
+            cells = [networks.short(cell) for cell in load_kit(name).path]
+            lines += path_lines([row for row in paths if row["kit"] == name], name, cells, path.NETS)
     for title, section in sections:
         lines += ["", f"## {title}", ""] + list(section)
     (folder / "report.md").write_text("\n".join(lines) + "\n")

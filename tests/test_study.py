@@ -1,7 +1,7 @@
 import pytest
 
 from neroma import study
-from neroma.benches import networks, runner
+from neroma.benches import networks, path, runner
 from neroma.layout import extract
 from neroma.parasitics import spice
 
@@ -10,7 +10,9 @@ def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
     found = study.sample_cases("ci")
     assert [kit.name for kit, _ in found] == ["sky130A", "ihp-sg13g2"]
     for kit, chosen in found:
-        drawn = [case for case in chosen if case.variant != networks.ROUTED_VARIANT and not case.victim]
+        drawn = [case for case in chosen if case.variant != networks.ROUTED_VARIANT and not case.victim
+                 and case.net != path.NET]
+        paths = [case for case in chosen if case.net == path.NET]
         buses = [case for case in chosen if case.victim]
         assert len(drawn) == 72 and len({case.key for case in chosen}) == len(chosen)
         assert {case.net for case in drawn} == {"short_m1", "long_m2", "fork_m2", "top_long"}
@@ -21,6 +23,10 @@ def test_ci_sample_runs_both_kits_with_their_corners_and_variants():
         assert {(case.corner, case.variant) for case in buses} == {(name, corner.rc) for name, corner in kit.corners.items()}
         assert {(case.rising, case.victim) for case in buses} == {(True, "low"), (True, "high"), (False, "low"),
                                                                   (False, "high")}
+        # both edges at each corner, on the corner's own extraction of the three nets
+        assert len(paths) == 6 and {(case.driver, case.receiver) for case in paths} == {(kit.path[0], kit.path[2])}
+        assert {(case.corner, case.variant, case.rising) for case in paths} == {
+            (name, corner.rc, rising) for name, corner in kit.corners.items() for rising in (True, False)}
     variants = {(case.kit, case.corner, case.variant) for _, chosen in found for case in chosen}
     assert variants == {("sky130A", "tt", "nominal"), ("sky130A", "ss", "hrhc"), ("sky130A", "ff", "lrlc"),
                         ("ihp-sg13g2", "typ", "nominal"), ("ihp-sg13g2", "slow", "hrhc"),
@@ -51,7 +57,7 @@ def test_a_routed_net_that_is_not_there_fails():
 
 def test_sample_narrowed_to_one_kit_and_corner():
     [(kit, chosen)] = study.sample_cases("ci", ["ihp-sg13g2"], ["slow"])
-    assert kit.name == "ihp-sg13g2" and len(chosen) == 24 + 12
+    assert kit.name == "ihp-sg13g2" and len(chosen) == 24 + 12 + 2
     assert {(case.corner, case.variant, case.receiver) for case in chosen} == {("slow", "hrhc", "sg13g2_nor2_2")}
 
 
@@ -107,6 +113,9 @@ def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path
     monkeypatch.setattr(study.sta_bench, "run", lambda kit, chosen, played, folder, jobs, keep:
                         ([], study.sta_bench.Summary(kit.name)))
     monkeypatch.setattr(study.sta_bench, "lines", lambda summary: [f"OpenSTA lines of {summary.kit}"])
+    monkeypatch.setattr(study.path, "timed", lambda kit, chosen, played, folder, jobs, keep:
+                        ([], [f"path lines of {kit.name}"]))
+    monkeypatch.setattr(study, "second_calculation", lambda kit, chosen, played, folder: [f"sums of {kit.name}"])
     monkeypatch.setattr(paper, "run", lambda folder, jobs=None: "line")
     monkeypatch.setattr(paper, "report_lines", lambda result: ["lossy line lines"])
     monkeypatch.setattr(report, "write", lambda rows, folder, run, command, seconds, tables, sections:
@@ -117,9 +126,11 @@ def test_study_runs_the_tables_of_every_kit_and_corner_and_reports_them(tmp_path
     assert [(key, figures["median"], figures["count"]) for key, figures in written["tables"].items()] == [
         (call, 10.0 * number, 1) for number, call in enumerate(calls, 1)]
     assert written["sections"] == [("Model sets of sky130A", ["model set lines"]),
-                                   ("OpenSTA on sky130A", ["OpenSTA lines of sky130A"]),
+                                   ("OpenSTA on sky130A", ["OpenSTA lines of sky130A", "path lines of sky130A"]),
+                                   ("Second calculation of the path delay, sky130A", ["sums of sky130A"]),
                                    ("Model sets of ihp-sg13g2", ["Not run: kit ihp-sg13g2 has one model set only"]),
-                                   ("OpenSTA on ihp-sg13g2", ["OpenSTA lines of ihp-sg13g2"]),
+                                   ("OpenSTA on ihp-sg13g2", ["OpenSTA lines of ihp-sg13g2", "path lines of ihp-sg13g2"]),
+                                   ("Second calculation of the path delay, ihp-sg13g2", ["sums of ihp-sg13g2"]),
                                    ("The paper's lossy line", ["lossy line lines"])]
     assert (tmp_path / "unit" / "kit_tables" / "ihp-sg13g2" / "slow" / "kit_tables.csv").is_file()
     assert written["command"] == "neroma study --sample ci --run unit"

@@ -136,6 +136,29 @@ def reference_stop(result, stop):
     return f"the reference run stopped at {result.stopped * 1e9:.3g} ns of its {stop * 1e9:.3g} ns window ({result.message})"
 
 
+def reference(kit, case, watched, deck, figures, complete, folder, keep, stop, check=None, what="the far end"):
+    """(run, figures, window) of a reference run in a window doubled at most DOUBLINGS times until complete(figures)
+    holds. The run's CPU time holds every window that it tried. A failed run, one stopped before its figures are
+    all there, and one that lacks them after the last doubling raise ReferenceFailed."""
+    spent = 0.0
+    for attempt in range(DOUBLINGS + 1):
+        result = bounded(kit, case, watched, deck(stop), folder, keep)
+        spent += result.cpu
+        if not result.ok or result.passed:
+            raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
+        if check:
+            check(result)
+        found = figures(result.vectors)
+        if complete(found):
+            return dataclasses.replace(result, cpu=spent), found, stop
+        if result.stopped is not None:
+            raise ReferenceFailed(f"{what} never crossed its thresholds before {result.message}, in {result.folder}")
+        if attempt < DOUBLINGS:
+            stop *= 2
+    raise ReferenceFailed(f"{what} never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} doublings of "
+                          f"the window, in {result.folder}")
+
+
 def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS, points=STEP_POINTS,
          progress=False):
     """The full net in a window doubled at most DOUBLINGS times until its ports have their figures, then each model
@@ -154,31 +177,14 @@ def play(kit, case, prepared, bench, stop, folder, keep=False, methods=METHODS, 
     size = {"states": delivery.internal_states(network), "cards": cards(spice.write(network))}
 
     # reference
-    spent, began = 0.0, time.monotonic()
+    began = time.monotonic()
     if progress:
         say(f"{case.key}: full net running ({size['states']} states, {size['cards']} cards)")
-    for attempt in range(DOUBLINGS + 1):
-        result = bounded(kit, case, bench.watched, bench.deck("full", stop), base / "full", keep)
-        spent += result.cpu
-        if not result.ok or result.passed:
-            raise ReferenceFailed(f"reference run failed ({result.message}) in {result.folder}")
-        if bench.check:
-            bench.check(result)
-        full = bench.figures(result.vectors)
-        if not missing(full, bench.roles):
-            break
-        if result.stopped is not None:
-            raise ReferenceFailed(f"the far end never crossed its thresholds before {result.message}, in "
-                                  f"{result.folder}")
-        if attempt < DOUBLINGS:
-            stop *= 2
-    else:
-        raise ReferenceFailed(f"the far end never crossed its thresholds within {stop:.3g} s after {DOUBLINGS} "
-                              f"doublings of the window, in {result.folder}")
+    result, full, stop = reference(kit, case, bench.watched, lambda window: bench.deck("full", window),
+                                   bench.figures, lambda found: not missing(found, bench.roles), base / "full", keep,
+                                   stop, bench.check, "the far end")
     step = max_step(stop, points)
     counted = result.points
-    # the reference's CPU time holds every window it tried
-    result = dataclasses.replace(result, cpu=spent)
     stopped = reference_stop(result, stop)
     if progress:
         say(f"{case.key}: full net done in {time.monotonic() - began:.1f} s" + (f", {stopped}" if stopped else ""))

@@ -1,11 +1,16 @@
-from neroma.benches import bus, loop, stage
+from neroma.benches import bus, loop, path, stage
 from neroma.playback import METHODS
 
 
+def bench_of(case):
+    """The bench that a case belongs to: the path, the bus where the case holds a victim, the stage otherwise."""
+    if case.net == path.NET:
+        return path
+    return bus if case.victim else stage
+
+
 def run_case(kit, case, folder, keep=False, methods=METHODS, points=loop.STEP_POINTS, progress=False):
-    """A case on the bench that it belongs to: the bus where the case holds a victim, the stage otherwise."""
-    bench = bus if case.victim else stage
-    return bench.run_case(kit, case, folder, keep, methods, points, progress)
+    return bench_of(case).run_case(kit, case, folder, keep, methods, points, progress)
 
 
 def run_all(kit, chosen, folder, jobs=None, keep=False, methods=METHODS, points=loop.STEP_POINTS, progress=False,

@@ -46,6 +46,8 @@ class Kit:
     section: str = "{process}"
     osdi: tuple = ()
     platform: str = ""
+    # the timed path's buffer, inverter and gate
+    path: tuple = ()
 
     def corner(self, name):
         if name not in self.corners:
@@ -197,5 +199,12 @@ def load_file(path):
                                f"(it has {' '.join(pins)})")
         cells[cell] = Cell(cell, entry["input"], entry["output"], entry["sense"], side, pins)
     osdi = osdi_commands(data["osdi_from"], data["name"]) if "osdi_from" in data else ()
+    chain = tuple(data.get("path", ()))
+    if chain and len(chain) != 3:
+        raise KitError(f"{path}: the timed path takes a buffer, an inverter and a gate, not {len(chain)} cells")
+    for cell in chain:
+        if cell not in cells:
+            raise KitError(f"{path}: path cell {cell} has no [cell.{cell}] table")
     return Kit(data["name"], data["signoff_kit"], data["models"], data["cells"], data["liberty"],
-               data["supplies"], corners, cells, data.get("section", "{process}"), osdi, data.get("platform", ""))
+               data["supplies"], corners, cells, data.get("section", "{process}"), osdi, data.get("platform", ""),
+               chain)

@@ -33,13 +33,19 @@ def check(liberty, verilog, spef, module="stage"):
     return annotate(liberty, verilog, spef, module).problems
 
 
-def annotate(liberty, verilog, spef, module="stage"):
+def inputs(liberty, verilog, spef):
+    """{role: absolute path} of the Liberty, Verilog and SPEF files, each of which must be there."""
     files = {}
     for role, path in (("Liberty", liberty), ("Verilog", verilog), ("SPEF", spef)):
         path = Path(path).absolute()
         if not path.is_file():
             raise StaError(f"{path}: no such {role} file")
         files[role] = path
+    return files
+
+
+def annotate(liberty, verilog, spef, module="stage"):
+    files = inputs(liberty, verilog, spef)
     environment = dict(os.environ, NEROMA_LIBERTY=str(files["Liberty"]), NEROMA_VERILOG=str(files["Verilog"]),
                        NEROMA_SPEF=str(files["SPEF"]), NEROMA_MODULE=module)
     result = launch(SCRIPT, environment, f"on {files['SPEF']}")

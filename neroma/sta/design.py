@@ -87,3 +87,63 @@ def write(folder, kit, driver, receiver, network, names, drivers, module=MODULE)
     (folder / f"{module}.v").write_text(text)
     spef.write(folder / f"{module}.spef", module, parts, ports)
     return folder / f"{module}.v", folder / f"{module}.spef"
+
+
+# the timed path's instances: its buffer and inverter, a gate at each receiver port of the fork in turn, and the
+# last gate, which ends the path at its input pin
+PATH_MODULE = "path"
+PATH_BUFFER, PATH_INVERTER, PATH_LAST = "buffer", "inverter", "last"
+
+
+def path_gate(index):
+    return f"gate{index}"
+
+
+def path(kit, cells, nets, branch):
+    """The Verilog netlist, SPEF parts and ports of the timed path.
+
+    cells is (buffer, inverter, gate) and nets the networks of the three nets in turn: the buffer drives the first
+    into the inverter, the inverter the second into a gate at each of its receiver ports, and the gate at port
+    branch of the second drives the third into the last gate. Each gate output that ends the path carries the
+    receiver load; side inputs are left unconnected, as in a stage.
+    """
+    buffer, inverter, gate = (kit.cell(name) for name in cells)
+    first, fork, last = nets
+    if branch not in fork.receivers:
+        raise ValueError(f"{fork.name} has no receiver port {branch} (it has {', '.join(fork.receivers)})")
+    if len(first.receivers) != 1 or len(last.receivers) != 1:
+        raise ValueError(f"the path's first and last nets each need one receiver port, not {first.name} with "
+                         f"{len(first.receivers)} and {last.name} with {len(last.receivers)}")
+    gates = {port: path_gate(index) for index, port in enumerate(fork.receivers, 1)}
+    names = [identifier(network.name) for network in nets]
+    driven = names[2]
+    instances = [Instance(PATH_BUFFER, cells[0], {buffer.input: "in", buffer.output: names[0]}),
+                 Instance(PATH_INVERTER, cells[1], {inverter.input: names[0], inverter.output: names[1]})]
+    instances += [Instance(name, cells[2], {gate.input: names[1], gate.output: driven if port == branch
+                                            else f"out_{name}"}) for port, name in gates.items()]
+    instances.append(Instance(PATH_LAST, cells[2], {gate.input: driven, gate.output: f"out_{PATH_LAST}"}))
+
+    wire = Network("in", [Element("R", "R1", "port", "pin", INPUT_WIRE)], ["port", "pin"])
+    parts = [(wire, [spef.Net("in", [spef.Pin("in", "I"), spef.Pin(f"{PATH_BUFFER}:{buffer.input}", "I",
+                                                                          cells[0])])])]
+    parts.append((first, [spef.Net(names[0], [spef.Pin(f"{PATH_BUFFER}:{buffer.output}", "O", cells[0]),
+                                              spef.Pin(f"{PATH_INVERTER}:{inverter.input}", "I", cells[1])])]))
+    parts.append((fork, [spef.Net(names[1], [spef.Pin(f"{PATH_INVERTER}:{inverter.output}", "O", cells[1])]
+                                  + [spef.Pin(f"{gates[port]}:{gate.input}", "I", cells[2])
+                                     for port in fork.receivers])]))
+    parts.append((last, [spef.Net(names[2], [spef.Pin(f"{gates[branch]}:{gate.output}", "O", cells[2]),
+                                             spef.Pin(f"{PATH_LAST}:{gate.input}", "I", cells[2])])]))
+    for name in [name for port, name in gates.items() if port != branch] + [PATH_LAST]:
+        load = Network(f"out_{name}", [Element("C", "C1", "pin", GROUND, RECEIVER_LOAD)], ["pin"])
+        parts.append((load, [spef.Net(f"out_{name}", [spef.Pin(f"{name}:{gate.output}", "O", cells[2])])]))
+    return verilog(PATH_MODULE, ["in"], instances), parts, [("in", "I")]
+
+
+def write_path(folder, kit, cells, nets, branch):
+    """path.v and path.spef of the timed path in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, parts, ports = path(kit, cells, nets, branch)
+    (folder / f"{PATH_MODULE}.v").write_text(text)
+    spef.write(folder / f"{PATH_MODULE}.spef", PATH_MODULE, parts, ports)
+    return folder / f"{PATH_MODULE}.v", folder / f"{PATH_MODULE}.spef"

@@ -9,7 +9,7 @@ and corners. PRIMA's errors are gated by signoff,
 and the other methods' errors are reported as findings.
 
 This release covers two kits, sky130A and ihp-sg13g2, each at three device corners paired with Magic's wire RC
-variants, a coupled two-bit bus on both kits, the routed nets of the `gcd` design on both kits as read from the flow's
+variants, a coupled two-bit bus on both kits, a timed path of three stages on both kits, the routed nets of the `gcd` design on both kits as read from the flow's
 SPEF, and the PRIMA paper's 40-section lossy line. `neroma compare` plays back any net that the readers take, from
 SPICE cards or SPEF, between cells of either kit. Everything
 else that the requirements ask for is listed in `signoff/pending`, which CI prints on every run.
@@ -70,7 +70,7 @@ build/venv/bin/neroma compare tests/fixtures/routed/ihp-sg13g2/gcd.spef --net ne
 The project needs the `signoff` command, installed and tested on the machine. It is the project's sign-off, and
 only a last line of `SIGNOFF PASS` is signed off. There is one configuration per kit, `signoff/neroma_sky130.toml`
 (corners tt, ss and ff) and `signoff/neroma_sg13g2.toml` (typ, slow and fast). Each includes the specification's
-locked limits of its kit (`signoff/neroma_sky130.limits.toml`, `signoff/neroma_sg13g2.limits.toml`) and runs three
+locked limits of its kit (`signoff/neroma_sky130.limits.toml`, `signoff/neroma_sg13g2.limits.toml`) and runs four
 benches at each corner, with the device models and cell netlists that signoff hands them:
 
 | Bench | Command | Printed figures | Bound |
@@ -78,11 +78,14 @@ benches at each corner, with the device models and cell netlists that signoff ha
 | `single` | `python -m neroma bench single --kit KIT` | `prima_delay_share`, `prima_slew_share` for every gated case | 1.0 |
 | `bus` | `python -m neroma bench bus --kit KIT` | `prima_delay_share`, `prima_slew_share` of the aggressor and `prima_glitch_error_mv` of the victim for every gated case | 1.0, 1.0 and 10 mV |
 | `kit_tables` | `python -m neroma bench kit_tables --kit KIT` | `median_error_pct` of the three cells against their own Liberty tables | 25 % |
+| `path` | `python -m neroma bench path --kit KIT` | `prima_path_error_pct` of the timed path, rising and falling | 10 % |
 
 A share is |model − full| / max(0.05·|full|, 2 ps), and the glitch error is |model − full| of the victim's glitch
 in mV, one bound for both kits. The `single` and `bus` benches play back PRIMA alone. Every spec row, the bus rows
 (`bus_prima_delay`, `bus_prima_slew`, `bus_prima_glitch`) among them, stands in the locked limits files, which are
-copied unchanged from the specification and compared with it by `signoff lock` and `signoff run`.
+copied unchanged from the specification and compared with it by `signoff lock` and `signoff run`, except
+`path_prima_delay`. The specification's limits files do not hold that row yet, so it stands in each configuration
+file with the path bench until they do.
 `prima_glitch_error_mv` is listed under the bus bench's `as_printed`, because signoff would otherwise take a small
 value in mV for one printed without its unit prefix. CI runs both
 configurations whole and fails unless each ends with `SIGNOFF PASS`. Two planted faults are `[[fault]]` entries of
@@ -128,6 +131,7 @@ high-capacitance wires and the fast ones the low ones. The delivered order and e
 | Nets and cell figures shared by the runs of one process | `neroma/benches/networks.py` |
 | Stage deck and its figures | `neroma/testbench/stage.sp.j2`, `neroma/benches/stage.py` |
 | Bus deck and its figures | `neroma/testbench/bus.sp.j2`, `neroma/benches/bus.py` |
+| Path deck, its figures and OpenSTA's rows of it | `neroma/testbench/path.sp.j2`, `neroma/benches/path.py` |
 | Each case on its own bench | `neroma/benches/runner.py` |
 | ngspice runs and measurement | `neroma/ngspice.py`, `neroma/measure.py` |
 | Liberty header and tables | `neroma/liberty.py` |
@@ -135,7 +139,7 @@ high-capacitance wires and the fast ones the low ones. The delivered order and e
 | Study and open items | `neroma/study.py`, `neroma/pending.py` |
 | Model sets of sky130A at one table point | `neroma/modelsets.py` |
 | The paper's lossy line | `neroma/paper.py` |
-| Stage netlist and SPEF, OpenSTA's calculators | `neroma/sta/` |
+| Stage and path netlists and SPEF, OpenSTA's calculators | `neroma/sta/` |
 
 The reader drops zero-valued capacitors and joins the two nodes of a zero-ohm resistor into one, as real extractions
 need (OpenRCX writes many zero capacitors), and says how many of each in its summary. The full-net deck is written
