@@ -75,7 +75,8 @@ def test_a_buffer_reads_the_receiver_pin_at_its_own_edge(monkeypatch, tmp_path):
     # against the full net's 300 ps and 200 ps: |120 - 300| / 15
     assert elmore["rise"]["delay_share"] == pytest.approx(12.0)
     assert elmore["rise"]["slew_share"] == pytest.approx(159.0 / 10)
-    assert [call[1] for call in fake.calls] == ["dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi"]
+    # the calculators run in a pool, so they may start in any order
+    assert sorted(call[1] for call in fake.calls) == ["arnoldi", "dmp_ceff_elmore", "dmp_ceff_two_pole"]
     assert summary.processes == 3 and summary.retries == 0
     # the written netlist and SPEF are gone unless kept
     assert not list(tmp_path.rglob("*.spef")) and not list(tmp_path.rglob("*.v"))
@@ -118,7 +119,7 @@ def test_current_source_tables_launch_prima_at_the_delivered_order(monkeypatch, 
     rows, _ = bench.run(SKY, chosen, full_rows(chosen), tmp_path)
     order = networks.prepare("sky130A", "long_m2", "nominal").order
     calls = {call[1]: call[3] for call in fake.calls}
-    assert list(calls) == list(timing.CALCULATORS)
+    assert sorted(calls) == sorted(timing.CALCULATORS)
     assert calls["prima_delivered"] == [order] and calls["prima"] == [None]
     assert {row["order"] for row in rows if row["model"] == "sta_prima_delivered"} == {order}
     assert all(not math.isnan(row["delay_ps"]) for row in rows)

@@ -490,6 +490,51 @@ far above rounding. Where the space closes, the same Ritz values fall below 1e-8
 into D + sE (the routed ihp-sg13g2 `clk` at q = 4 and q = 6 is the test). E of the Arnoldi model is not symmetric,
 because H is not. PRIMA's congruence keeps both.
 
+## Timed path
+
+The `path` bench chains three stages of one kit through three of its drawn nets, so that a model's error in one stage
+reaches the next stage's input slew. Each corner plays back the nets of its own wire RC variant.
+
+| Stage | sky130A driver | ihp-sg13g2 driver | Net | Receivers, each with its instance on the written path |
+|---|---|---|---|---|
+| 1 | `buf_2` (`buffer`) | `buf_4` (`buffer`) | `long_m2` | the inverter at `far` |
+| 2 | `inv_8` (`inverter`) | `inv_1` (`inverter`) | `fork_m2` | the gate at `far1` (`gate1`, 300 µm branch) with its 5 fF, and at `far2` (`gate2`, 600 µm branch) |
+| 3 | `nand3_1` (`gate2`) | `nor2_2` (`gate2`) | `short_m1` | the same gate (`last`) with its 5 fF |
+
+The cells are named by `path` in each kit's TOML file, and side inputs sit at their non-controlling level (the NAND's
+high, the NOR's low). The path deck (`neroma/testbench/path.sp.j2`) drives the buffer with the stage deck's ramp, 50 ps
+between the Liberty's slew thresholds. The path delay runs from the input's crossing to the crossing at the last gate's
+input pin, and each stage is split into its cell delay (input crossing to the driver's output crossing), its wire
+delay (on to the receiver pin that carries the path on) and the slew at that pin. The path runs once with the full
+nets and once with each method's models in place of all three nets, in the same window and at the same step. The
+window is 10 × (ramp + the sum over the stages of R_drive·C_total + the net's largest Elmore delay), and the step is
+max(1 ps, window / 9 000), three times a stage's points. `prima_path_error_pct` is |model − full| / full in per cent,
+and the `path` bench prints it for each edge at signoff's corner. A model run that fails or whose last pin never
+crosses is `nan` with its message, and a method that has no model of one of the three nets has no run, with that net
+named on its row.
+
+OpenSTA times the same path from the `path.v` and `path.spef` that Neroma writes, which hold the three nets, the input
+net and each gate output that ends the path with its 5 fF. `neroma/sta/path.tcl` runs, for each calculator in a
+process of its own,
+
+```
+report_checks -unconstrained -rise_from [get_ports in] -through [get_pins last/A] -fields {slew cap input_pins} -digits 4
+```
+
+and again with `-fall_from`, because the design has no clock and a cell input pin is no endpoint. The row of `last/A`
+gives the path delay, and the rows of each stage's pins give its split. "No paths found", a missing section, no row of
+`last/A` or the wrong edge there fails the step, as do the annotation and file checks of a stage. `prima_delivered` is
+not launched on a path, since OpenSTA sets one PRIMA order for every net.
+
+A second calculation checks the full-net path delay at the first corner of each kit: each stage runs alone on the
+stage bench, with the edge and the input slew that the path gives at its input, and the sum of the three delays must
+lie within 5 % of the path delay. A straight ramp in place of each stage's real input and 5 fF in place of the next
+stage's load keep the two apart by up to 4.3 %. On sky130A a path of the other edge lies 14 % to 16 % away, so a
+swapped edge shows there. On ihp-sg13g2 the two edges' path delays are only 4 % apart, and the falling sum lies 1.8 %
+from the rising path, so this check can't catch a swapped edge on that kit.
+
+FIGURES_OF_CI_RUN
+
 ## CI
 
 `.ci/run` installs Neroma, runs the tests, the CI study and `neroma pending --check`, prints `signoff/pending`, and
