@@ -526,14 +526,39 @@ gives the path delay, and the rows of each stage's pins give its split. "No path
 `last/A` or the wrong edge there fails the step, as do the annotation and file checks of a stage. `prima_delivered` is
 not launched on a path, since OpenSTA sets one PRIMA order for every net.
 
-A second calculation checks the full-net path delay at the first corner of each kit: each stage runs alone on the
+A second calculation checks the full-net path delay at the first corner of each kit. Each stage runs alone on the
 stage bench, with the edge and the input slew that the path gives at its input, and the sum of the three delays must
-lie within 5 % of the path delay. A straight ramp in place of each stage's real input and 5 fF in place of the next
-stage's load keep the two apart by up to 4.3 %. On sky130A a path of the other edge lies 14 % to 16 % away, so a
-swapped edge shows there. On ihp-sg13g2 the two edges' path delays are only 4 % apart, and the falling sum lies 1.8 %
-from the rising path, so this check can't catch a swapped edge on that kit.
+lie within 5 % of the path delay. The study reports it in its section "Second calculation of the path delay", and
+`tests/test_path.py::test_path_delay_against_the_sum_of_its_stages_run_alone` holds it at sky130A tt on both edges,
+with the other edge's path delay beyond the limit. A straight ramp in place of each stage's real input, and 5 fF in
+place of the next stage's load, keep the sum 0.08 % (rise) and 4.28 % (fall) under the path on sky130A tt and 3.75 %
+and 2.34 % under it on ihp-sg13g2 typ. On sky130A the path delay of the other edge lies 14 % to 16 % away, so a swapped
+edge shows there. On ihp-sg13g2 the falling sum (648.3 ps) lies 1.8 % from the rising path (636.9 ps), so the check
+can't catch a swapped edge on that kit.
 
-FIGURES_OF_CI_RUN
+The path errors in per cent of the CI study of the clean-clone run of commit 5ca63ab, with the full-net path delay:
+
+| Kit | Corner | Edge | Full (ps) | `elmore` | `awe` | `arnoldi` | `prima` | `sta_dmp_ceff_elmore` | `sta_dmp_ceff_two_pole` | `sta_arnoldi` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130A | tt | rise | 823.7 | 5.95 | 4e-07 | 0.0013 | 2.7e-06 | 2.38 | 3.65 | 0.668 |
+| sky130A | tt | fall | 721.2 | 7.39 | 3.8e-06 | 0.0011 | 0.00047 | 1.83 | 0.364 | 5.62 |
+| sky130A | ss | rise | 1411.9 | 4.66 | 1.5e-06 | 0.0012 | 2.8e-07 | 12.8 | 11.8 | 17.4 |
+| sky130A | ss | fall | 1260.8 | 5.4 | 4.5e-06 | 0.0012 | 6.7e-06 | 23.5 | 22.4 | 28.6 |
+| sky130A | ff | rise | 587.4 | 6.08 | 4.7e-07 | 0.00091 | 5.1e-06 | 15.5 | 16.7 | 11.6 |
+| sky130A | ff | fall | 476.8 | 8.73 | 3.1e-06 | 0.0013 | 3.7e-06 | 5.49 | 6.37 | 2.28 |
+| ihp-sg13g2 | typ | rise | 636.9 | 4.6 | 2.9e-07 | 0.00092 | 6.3e-05 | 3.25 | 2.83 | 6.27 |
+| ihp-sg13g2 | typ | fall | 663.8 | 4.49 | 1.4e-06 | 0.00053 | 6.5e-06 | 2.19 | 1.78 | 3.8 |
+| ihp-sg13g2 | slow | rise | 1086.7 | 3.66 | 5.3e-07 | 0.00072 | 6.9e-07 | 3.03 | 2.77 | 5.27 |
+| ihp-sg13g2 | slow | fall | 1104.1 | 3.7 | 2.5e-06 | 0.00049 | 2.6e-06 | 2.1 | 1.84 | 3.29 |
+| ihp-sg13g2 | fast | rise | 397.6 | 5.41 | 7.4e-08 | 0.0023 | 0.0014 | 3.64 | 3.08 | 4.47 |
+| ihp-sg13g2 | fast | fall | 406.3 | 5.2 | 3.8e-07 | 0.0057 | 1.7e-05 | 2.62 | 2.03 | 3.8 |
+
+AWE has a model of each of the three nets, so it plays back on every path. Elmore's lumped loads make every path
+3.7 % to 8.7 % slow. OpenSTA's misses on sky130A at ss and ff lie in the cells, not the wires. At ss falling,
+`dmp_ceff_elmore` gives the buffer 538.6 ps against the transistor level's 392.6 ps, while the three wire delays agree
+within 1.7 ps. At ff rising it gives the buffer 250.1 ps against 306.9 ps, with the wire delays within 2.6 ps. The
+same report puts the median error of sky130A's ss tables against its SPICE models at −20.8 % (Cells against the
+kits' tables).
 
 ## CI
 
@@ -561,6 +586,14 @@ passed), study 482 s (1 778 ngspice decks and 18 OpenSTA processes with no retry
 118 s (sky130A) and 92 s (ihp-sg13g2), each 514 decks and SIGNOFF PASS. Other jobs shared the machine during that run. The OpenSTA
 step of the study took about a second a kit in a run of the same commit on four workers, by the times of its files. Earlier runs of 37e7083 on other machines took 1 822 s and 3 502 s, up to
 3.8 times this machine's 927 s.
+
+With the path bench, a clean-clone run of commit 5ca63ab on two cores with an empty HOME took 2 610 s, on a machine
+(Xeon at 2.0 GHz) where the last run without it, of commit 28968e1 in 761 s elsewhere, was not repeated. Its steps
+were install 56 s, tests 253 s (1 285 passed), study 1 492 s (1 872 ngspice decks, the path's 60 runs and the second
+calculation's 12 among them), pending check 3 s, and signoff 432 s (sky130A) and 374 s (ihp-sg13g2), each 574 decks
+and SIGNOFF PASS. A test run on four other cores shared the machine during its first minutes. Its fresh install took
+numpy 2.5.5, where an install of the same day outside CI took 2.4.6, and the two put net143's realisation at q = 18 on
+either side of its agreement limit (`signoff/pending`, the realisation row).
 
 ## Tests
 
