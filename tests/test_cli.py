@@ -141,6 +141,8 @@ def test_bench_without_a_corner(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     status, out, err = run(capsys, "bench", "single", "--kit", "sky130A")
     assert status == 2 and "no corner" in err and out == ""
+    status, out, err = run(capsys, "bench", "path", "--kit", "sky130A")
+    assert status == 2 and "bench path: no corner" in err and out == ""
     status, out, err = run(capsys, "bench", "kit_tables", "--kit", "sky130A")
     assert status == 1 and "no corner" in err and out == "median_error_pct = nan\n"
 
@@ -181,6 +183,8 @@ def test_bench_at_a_corner_of_another_kit(capsys, tmp_path, monkeypatch):
     assert "kit ihp-sg13g2 has no corner 'tt' (it has typ, slow, fast)" in err
     status, out, err = run(capsys, "bench", "single", "--kit", "ihp-sg13g2", "--corner", "tt")
     assert status == 2 and out == "" and "no corner tt" in err
+    status, out, err = run(capsys, "bench", "path", "--kit", "nokit", "--corner", "tt")
+    assert status == 2 and out == "" and "has no kit 'nokit'" in err
 
 
 @pytest.mark.ngspice
