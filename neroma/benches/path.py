@@ -194,9 +194,7 @@ def run_case(kit, case, folder, keep=False, methods=METHODS, points=STEP_POINTS,
     rows = [row(case, sunk, "", "full", full, full, stop, step, stopped, base / "full", result, size)]
 
     # models, a failed or silent run being that method's outcome
-    rising = [case.rising]
-    for link in chain:
-        rising.append(characterise.output_rising(kit, link.driver, rising[-1]))
+    rising = edges(kit, case.rising)
     for method in methods:
         built = [model_of(kit, link_case(case, link, edge), method, shared) for link, edge in zip(chain, rising)]
         made = {"states": _total([model.states for model in built]), "cards": _total([model.cards for model in built]),
@@ -306,15 +304,17 @@ def pins(kit):
     return found
 
 
+def edges(kit, rising):
+    """Whether each stage's input rises, in turn, and then whether the last receiver pin does."""
+    found = [rising]
+    for cell in kit.path:
+        found.append(characterise.output_rising(kit, cell, found[-1]))
+    return found
+
+
 def expected_edges(kit):
     """The edge at the last receiver pin for each input edge."""
-    found = {}
-    for edge in timing.EDGES:
-        rising = edge == "rise"
-        for cell in (kit.path[0], kit.path[1], kit.path[2]):
-            rising = characterise.output_rising(kit, cell, rising)
-        found[edge] = "rise" if rising else "fall"
-    return found
+    return {edge: "rise" if edges(kit, edge == "rise")[-1] else "fall" for edge in timing.EDGES}
 
 
 def sta_figures(kit, timed, edge):

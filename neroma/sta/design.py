@@ -48,6 +48,18 @@ def pins(kit, driver, receiver, network, drivers):
             for (instance, _), group in zip(drivers, network.groups) for port in group[1:]}
 
 
+def input_wire(port, pin, cell):
+    """The SPEF part of the wire from a design input to the pin (instance:pin) of its driving cell."""
+    wire = Network(port, [Element("R", "R1", "port", "pin", INPUT_WIRE)], ["port", "pin"])
+    return wire, [spef.Net(port, [spef.Pin(port, "I"), spef.Pin(pin, "I", cell)])]
+
+
+def output_load(name, pin, cell):
+    """The SPEF part of an output net that carries the receiver load from the pin (instance:pin) of a cell."""
+    load = Network(name, [Element("C", "C1", "pin", GROUND, RECEIVER_LOAD)], ["pin"])
+    return load, [spef.Net(name, [spef.Pin(pin, "O", cell)])]
+
+
 def stage(kit, driver, receiver, network, names, drivers, module=MODULE):
     """The Verilog netlist and the SPEF parts of a played-back network between kit cells.
 
@@ -59,9 +71,7 @@ def stage(kit, driver, receiver, network, names, drivers, module=MODULE):
     instances, parts = [], []
     for (instance, port), name in zip(drivers, names):
         instances.append(Instance(instance, driver, {driving.input: port, driving.output: name}))
-        wire = Network(port, [Element("R", "R1", "port", "pin", INPUT_WIRE)], ["port", "pin"])
-        parts.append((wire, [spef.Net(port, [spef.Pin(port, "I"), spef.Pin(f"{instance}:{driving.input}", "I",
-                                                                                   driver)])]))
+        parts.append(input_wire(port, f"{instance}:{driving.input}", driver))
     nets, numbered = [], receivers(network)
     for (instance, _), group, name in zip(drivers, network.groups, names):
         connected = [spef.Pin(f"{instance}:{driving.output}", "O", driver)]
@@ -70,9 +80,7 @@ def stage(kit, driver, receiver, network, names, drivers, module=MODULE):
             connected.append(spef.Pin(f"r{index}:{receiving.input}", "I", receiver))
             instances.append(Instance(f"r{index}", receiver, {receiving.input: name,
                                                               receiving.output: f"out{index}"}))
-            load = Network(f"out{index}", [Element("C", "C1", "pin", GROUND, RECEIVER_LOAD)], ["pin"])
-            parts.append((load, [spef.Net(f"out{index}", [spef.Pin(f"r{index}:{receiving.output}", "O",
-                                                                   receiver)])]))
+            parts.append(output_load(f"out{index}", f"r{index}:{receiving.output}", receiver))
         nets.append(spef.Net(name, connected))
     parts.insert(len(drivers), (network, nets))
     inputs = [port for _, port in drivers]
@@ -81,9 +89,12 @@ def stage(kit, driver, receiver, network, names, drivers, module=MODULE):
 
 def write(folder, kit, driver, receiver, network, names, drivers, module=MODULE):
     """MODULE.v and MODULE.spef of a played-back network in folder, the module and the SPEF's design so named."""
+    return _written(folder, module, *stage(kit, driver, receiver, network, names, drivers, module))
+
+
+def _written(folder, module, text, parts, ports):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, parts, ports = stage(kit, driver, receiver, network, names, drivers, module)
     (folder / f"{module}.v").write_text(text)
     spef.write(folder / f"{module}.spef", module, parts, ports)
     return folder / f"{module}.v", folder / f"{module}.spef"
@@ -123,9 +134,7 @@ def path(kit, cells, nets, branch):
                                             else f"out_{name}"}) for port, name in gates.items()]
     instances.append(Instance(PATH_LAST, cells[2], {gate.input: driven, gate.output: f"out_{PATH_LAST}"}))
 
-    wire = Network("in", [Element("R", "R1", "port", "pin", INPUT_WIRE)], ["port", "pin"])
-    parts = [(wire, [spef.Net("in", [spef.Pin("in", "I"), spef.Pin(f"{PATH_BUFFER}:{buffer.input}", "I",
-                                                                          cells[0])])])]
+    parts = [input_wire("in", f"{PATH_BUFFER}:{buffer.input}", cells[0])]
     parts.append((first, [spef.Net(names[0], [spef.Pin(f"{PATH_BUFFER}:{buffer.output}", "O", cells[0]),
                                               spef.Pin(f"{PATH_INVERTER}:{inverter.input}", "I", cells[1])])]))
     parts.append((fork, [spef.Net(names[1], [spef.Pin(f"{PATH_INVERTER}:{inverter.output}", "O", cells[1])]
@@ -133,17 +142,11 @@ def path(kit, cells, nets, branch):
                                      for port in fork.receivers])]))
     parts.append((last, [spef.Net(names[2], [spef.Pin(f"{gates[branch]}:{gate.output}", "O", cells[2]),
                                              spef.Pin(f"{PATH_LAST}:{gate.input}", "I", cells[2])])]))
-    for name in [name for port, name in gates.items() if port != branch] + [PATH_LAST]:
-        load = Network(f"out_{name}", [Element("C", "C1", "pin", GROUND, RECEIVER_LOAD)], ["pin"])
-        parts.append((load, [spef.Net(f"out_{name}", [spef.Pin(f"{name}:{gate.output}", "O", cells[2])])]))
+    parts += [output_load(f"out_{name}", f"{name}:{gate.output}", cells[2])
+              for name in [name for port, name in gates.items() if port != branch] + [PATH_LAST]]
     return verilog(PATH_MODULE, ["in"], instances), parts, [("in", "I")]
 
 
 def write_path(folder, kit, cells, nets, branch):
     """path.v and path.spef of the timed path in folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text, parts, ports = path(kit, cells, nets, branch)
-    (folder / f"{PATH_MODULE}.v").write_text(text)
-    spef.write(folder / f"{PATH_MODULE}.spef", PATH_MODULE, parts, ports)
-    return folder / f"{PATH_MODULE}.v", folder / f"{PATH_MODULE}.spef"
+    return _written(folder, PATH_MODULE, *path(kit, cells, nets, branch))
