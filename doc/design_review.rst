@@ -275,6 +275,11 @@ the part.
        with the signal, in 8 shared processes and 7 alone. ``test_a_stage_that_crashes_only_when_shared_is_timed_alone``
        takes a stage's figures from its run alone. ``tests/test_sta_bench.py::test_a_crashed_stage_has_nan_rows_with_its_reason``
        and ``test_liberty_warnings_are_kept_once_per_file``.
+   * - 27
+     - Written AWE model of net143 draws 20.8 nA at DC; its record judged unrounded values.
+     - moderate
+     - Pole terms vanish at DC; record reads the cards.
+     - ``tests/test_awe_written.py``, ``tests/test_realise.py::test_record_judges_the_cards_not_the_floating_point_model``.
 
 The skip-orthogonalisation fault was also worked in the review. Skipping the step of the first new block against
 the first block leaves X spanning the same Krylov space, so PRIMA's matched moments survive it, while the block

@@ -106,8 +106,8 @@ def worst_hermitian(model, frequencies):
 
 
 def check(model, realised=None):
-    """The record of the model as its subcircuit is written: the poles, E and the sweep come from the one
-    pole-residue split, while the definiteness of G^ + G^T and C^ is read off the congruence pencil."""
+    """The record of the model as its subcircuit is written: the poles, E and the sweep come from the cards of the
+    one pole-residue split, while the definiteness of G^ + G^T and C^ is read off the congruence pencil."""
     realised = realised or realise.pole_residue(model)
     if model.congruence:
         g_definite = nonnegative(model.G + model.G.T)
@@ -118,13 +118,15 @@ def check(model, realised=None):
 
 
 def judge(method, order, realised, g_definite, c_definite):
-    """The record of a realised pole-residue model; the pencil checks come in already judged or as a reason."""
-    found = realised.all_poles
+    """The record of a pole-residue model as written: its poles, E and the Re Y sweep are read back from the cards
+    of its subcircuit, each value as the card gives it. The pencil checks come in already judged or as a reason."""
+    written = realise.read(realise.subcircuit(realised, "record"))
+    found = written.all_poles
     stable = bool(np.all(found.real < 0))
     frequencies = sweep_frequencies(found)
-    worst, where = worst_hermitian(realised, frequencies)
+    worst, where = worst_hermitian(written, frequencies)
     return Record(method, order, found, stable, g_definite, c_definite, len(frequencies), worst, where,
-                  symmetric_nonnegative(realised.E), realise.negative_capacitors(realised))
+                  symmetric_nonnegative(written.E), realise.negative_capacitors(written))
 
 
 def check_elmore(model):

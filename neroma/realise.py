@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import numpy as np
 import scipy.linalg
@@ -31,6 +32,8 @@ class PoleResidue:
 
     Complex poles come once per conjugate pair, with complex b and c. agreement is the largest error of the form
     against the model's pencil at CHECK_FREQUENCIES, relative to the pencil's largest entry, where it was checked.
+    In the derivative form each pole term is taken less its value at DC, c_k b_k^T s / (p_k (s - p_k)), so D is
+    Y(0), and the subcircuit draws the term through the derivative of the pole's state.
     """
 
     ports: list
@@ -40,12 +43,15 @@ class PoleResidue:
     b: np.ndarray
     c: np.ndarray
     agreement: float = math.nan
+    derivative: bool = False
 
     def admittance(self, s):
         Y = self.D + s * self.E
         for pole, b, c in zip(self.poles, self.b, self.c):
-            term = np.outer(c, b) / (s - pole)
-            Y = Y + (term + np.outer(c.conj(), b.conj()) / (s - pole.conjugate()) if pole.imag != 0 else term)
+            pair = [(pole, c, b)] + ([(pole.conjugate(), c.conj(), b.conj())] if pole.imag != 0 else [])
+            for value, left, right in pair:
+                weight = s / value if self.derivative else 1.0
+                Y = Y + np.outer(left, right) * (weight / (s - value))
         return Y
 
     def states_at_dc(self, voltages):
@@ -254,21 +260,37 @@ def subcircuit(realised, name):
             if skew[i, j] != 0:
                 lines.append(f"Fd{i + 1}_{j + 1} {port} 0 Vd{j + 1} {_number(skew[i, j] / cs)}")
 
-    # one state per real pole, two per complex pair
+    # one state per real pole, two per complex pair; in the derivative form each state's capacitor returns through
+    # a 0 V source, whose current cs dx/dt the ports copy, so the term draws nothing at DC
+    def state(node, suffix):
+        if not realised.derivative:
+            lines.append(f"Cx{suffix} {node} 0 {_number(cs)}")
+            return
+        lines.append(f"Cx{suffix} {node} y{suffix} {_number(cs)}")
+        lines.append(f"Vx{suffix} y{suffix} 0 0")
+
+    def drawn(suffix, port_number, node, value):
+        """The port's current value * x, or value * dx/dt of the state in the derivative form."""
+        if realised.derivative:
+            lines.append(f"Fc{suffix}_{port_number} {ports[port_number - 1]} 0 Vx{suffix} {_number(value / cs)}")
+        else:
+            lines.append(f"Gc{suffix}_{port_number} {ports[port_number - 1]} 0 {node} 0 {_number(value)}")
+
     for k, (pole, b, c) in enumerate(zip(realised.poles, realised.b, realised.c), 1):
+        drawing = c / pole if realised.derivative else c
         if pole.imag == 0:
-            state = f"x{k}"
-            lines.append(f"Cx{k} {state} 0 {_number(cs)}")
-            lines.append(f"Gp{k} {state} 0 {state} 0 {_number(-pole.real * cs)}")
+            node = f"x{k}"
+            state(node, k)
+            lines.append(f"Gp{k} {node} 0 {node} 0 {_number(-pole.real * cs)}")
             for j, port in enumerate(ports):
-                lines.append(f"Gb{k}_{j + 1} 0 {state} {port} 0 {_number(b[j].real * cs)}")
-            for i, port in enumerate(ports):
-                lines.append(f"Gc{k}_{i + 1} {port} 0 {state} 0 {_number(c[i].real)}")
+                lines.append(f"Gb{k}_{j + 1} 0 {node} {port} 0 {_number(b[j].real * cs)}")
+            for i in range(len(ports)):
+                drawn(k, i + 1, node, drawing[i].real)
             continue
         sigma, omega = pole.real, pole.imag
         real, imaginary = f"x{k}r", f"x{k}i"
-        lines.append(f"Cx{k}r {real} 0 {_number(cs)}")
-        lines.append(f"Cx{k}i {imaginary} 0 {_number(cs)}")
+        state(real, f"{k}r")
+        state(imaginary, f"{k}i")
         # d/dt [xr; xi] = [[sigma, -omega], [omega, sigma]] [xr; xi] + [Re b; Im b] v
         lines.append(f"Gp{k}rr {real} 0 {real} 0 {_number(-sigma * cs)}")
         lines.append(f"Gp{k}ri {real} 0 {imaginary} 0 {_number(omega * cs)}")
@@ -277,9 +299,122 @@ def subcircuit(realised, name):
         for j, port in enumerate(ports):
             lines.append(f"Gb{k}r_{j + 1} 0 {real} {port} 0 {_number(b[j].real * cs)}")
             lines.append(f"Gb{k}i_{j + 1} 0 {imaginary} {port} 0 {_number(b[j].imag * cs)}")
-        # port current 2 Re(c z) = 2 Re(c) xr - 2 Im(c) xi
-        for i, port in enumerate(ports):
-            lines.append(f"Gc{k}r_{i + 1} {port} 0 {real} 0 {_number(2 * c[i].real)}")
-            lines.append(f"Gc{k}i_{i + 1} {port} 0 {imaginary} 0 {_number(-2 * c[i].imag)}")
+        # port current 2 Re(c z) = 2 Re(c) xr - 2 Im(c) xi, with c / p and dz/dt in the derivative form
+        for i in range(len(ports)):
+            drawn(f"{k}r", i + 1, real, 2 * drawing[i].real)
+            drawn(f"{k}i", i + 1, imaginary, -2 * drawing[i].imag)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+_FIELDS = {"Gd": 6, "Ce": 4, "Ed": 6, "Vd": 4, "Cd": 4, "Fd": 5, "Cx": 4, "Vx": 4, "Gp": 6, "Gb": 6, "Gc": 6, "Fc": 5}
+_CARD = re.compile(r"(?P<kind>Gd|Ce|Ed|Vd|Cd|Fd|Cx|Vx|Gp|Gb|Gc|Fc)(?P<k>\d+)(?P<part>[ri]{0,2})(?:_(?P<j>\d+))?$")
+
+
+def read(text):
+    """The pole-residue model that the cards of subcircuit's text hold, each value as written.
+
+    Every card must be of a kind that subcircuit writes, with its count of fields, once, and each pole's state
+    capacitors and Gp cards must be whole; anything else raises RealisationError.
+    """
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    if not lines or not lines[0].startswith(".subckt ") or not lines[-1].startswith(".ends"):
+        raise RealisationError("not a subcircuit written by realise.subcircuit: no .subckt ... .ends")
+    ports = lines[0].split()[2:]
+    index = {port: k for k, port in enumerate(ports)}
+    size = len(ports)
+    D, symmetric, skew = np.zeros((size, size)), np.zeros((size, size)), np.zeros((size, size))
+    copies, copied, states, drawn, derivative = {}, {}, {}, {}, set()
+
+    def port(node, line):
+        if node not in index:
+            raise RealisationError(f"card {line!r} names {node}, which is not a port")
+        return index[node]
+
+    def ground(node, line):
+        if node != "0":
+            raise RealisationError(f"card {line!r} is not to ground")
+
+    seen = set()
+    for line in lines[1:-1]:
+        words = line.split()
+        found = _CARD.match(words[0])
+        try:
+            value = float(words[-1])
+        except ValueError:
+            found = None
+        if not found or len(words) != _FIELDS[found["kind"]] or not math.isfinite(value) or words[0] in seen:
+            raise RealisationError(f"card {line!r} is not one that realise.subcircuit writes")
+        seen.add(words[0])
+        kind, k, part, j = found["kind"], found["k"], found["part"], found["j"]
+        nodes = words[1:-1]
+        if kind == "Gd":
+            ground(nodes[1], line), ground(nodes[3], line)
+            D[port(nodes[0], line), port(nodes[2], line)] = value
+        elif kind == "Ce":
+            a = port(nodes[0], line)
+            if nodes[1] == "0":
+                symmetric[a, a] += value
+            else:
+                other = port(nodes[1], line)
+                symmetric[a, a] += value
+                symmetric[other, other] += value
+                symmetric[a, other] -= value
+                symmetric[other, a] -= value
+        elif kind == "Cd":
+            copies[int(k) - 1] = value
+        elif kind == "Fd":
+            copied[(port(nodes[0], line), int(j) - 1)] = value
+        elif kind in ("Ed", "Vd"):
+            continue
+        else:
+            state = states.setdefault(k, {"b": {}, "c": {}, "p": {}})
+            if kind == "Cx":
+                state.setdefault("cs", {})[part] = value
+            elif kind == "Vx":
+                derivative.add(True)
+            elif kind == "Gp":
+                state["p"][part] = value
+            elif kind == "Gb":
+                state["b"][(part, port(nodes[2], line))] = value
+            else:
+                derivative.add(kind == "Fc")
+                drawn[(k, part, port(nodes[0], line))] = value
+    if len(derivative) > 1:
+        raise RealisationError("the subcircuit mixes states drawn directly and through their derivative")
+    for (i, j), gain in copied.items():
+        if j not in copies:
+            raise RealisationError(f"Fd{i + 1}_{j + 1} copies port {j + 1}, which has no Cd card")
+        skew[i, j] = gain * copies[j]
+    is_derivative = derivative == {True}
+
+    poles, bs, cs = [], [], []
+    for k, state in states.items():
+        capacitance = state.get("cs", {})
+        complex_pole = set(capacitance) == {"r", "i"}
+        if set(capacitance) not in ({""}, {"r", "i"}) or len(set(capacitance.values())) != 1:
+            raise RealisationError(f"pole {k}: its state capacitors are not those of one real or one complex pole")
+        size_cs = capacitance["r" if complex_pole else ""]
+        b, c = np.zeros(size, complex), np.zeros(size, complex)
+        if complex_pole:
+            p = state["p"]
+            if set(p) != {"rr", "ri", "ir", "ii"} or p["rr"] != p["ii"] or p["ri"] != -p["ir"]:
+                raise RealisationError(f"pole {k}: its Gp cards are not those of a conjugate pair")
+            pole = complex(-p["rr"], p["ri"]) / size_cs
+            for j in range(size):
+                b[j] = complex(state["b"].get(("r", j), 0.0), state["b"].get(("i", j), 0.0)) / size_cs
+                c[j] = complex(drawn.get((k, "r", j), 0.0), -drawn.get((k, "i", j), 0.0)) / 2
+        else:
+            if set(state["p"]) != {""}:
+                raise RealisationError(f"pole {k}: it has no Gp card")
+            pole = complex(-state["p"][""] / size_cs)
+            for j in range(size):
+                b[j] = state["b"].get(("", j), 0.0) / size_cs
+                c[j] = drawn.get((k, "", j), 0.0)
+        if is_derivative:
+            c = c * size_cs * pole
+        poles.append(pole), bs.append(b), cs.append(c)
+    shape = (len(poles), size)
+    return PoleResidue(ports, D, symmetric + skew, np.array(poles, dtype=complex),
+                       np.array(bs, dtype=complex).reshape(shape), np.array(cs, dtype=complex).reshape(shape),
+                       derivative=is_derivative)

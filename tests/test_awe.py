@@ -26,14 +26,15 @@ def single(moments, scale=1.0, orders=awe.ORDERS):
 
 
 def taylor(realised, count, scale):
-    """Moments of a pole-residue model in scaled time, from 1 / (s - p) = -(1/p) sum (s/p)^k."""
+    """Moments of a pole-residue model in scaled time, from 1 / (s - p) = -(1/p) sum (s/p)^k, less the k = 0 term in
+    the derivative form, whose pole terms vanish at DC."""
     found = [realised.D.astype(complex)] + [np.zeros_like(realised.D, dtype=complex) for _ in range(count - 1)]
     for pole, b, c in zip(realised.poles, realised.b, realised.c):
         terms = [(pole, np.outer(c, b))]
         if pole.imag != 0:
             terms.append((pole.conjugate(), np.outer(c.conj(), b.conj())))
         for value, residue in terms:
-            for k in range(count):
+            for k in range(1 if realised.derivative else 0, count):
                 found[k] = found[k] - residue / value * (scale / value) ** k
     return [moment.real for moment in found]
 

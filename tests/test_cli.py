@@ -37,7 +37,7 @@ def test_model_of_an_extracted_net(nets, tmp_path, capsys):
 @pytest.mark.parametrize("method, said, first", [
     ("arnoldi", "arnoldi model of order 8, 8 states and 48 cards against the net's own 99 and 201",
      "* long_m2 arnoldi model of order 8"),
-    ("awe", "awe model of order 5, 20 states and 128 cards against the net's own 99 and 201",
+    ("awe", "awe model of order 5, 20 states and 148 cards against the net's own 99 and 201",
      "* long_m2 awe model of order 5"),
 ])
 def test_model_of_another_method(nets, tmp_path, capsys, method, said, first):

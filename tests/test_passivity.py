@@ -121,10 +121,16 @@ def test_record_of_a_rank_deficient_c():
     assert len(record.poles) == 0 and record.passed
 
 
+# E is judged as its cards write it: the capacitors carry its symmetric part, and its skew part is written only where
+# it passes 1e-9 of E's largest entry, which puts E - E^T at 2e-9 of it, past the record's limit of 1e-9
 @pytest.mark.parametrize("E, passed", [
     ([[2e-15, -1e-15], [-1e-15, 2e-15]], True),
     ([[2e-15, -1e-15], [-1e-15 * (1 + 0.9e-9 * 2), 2e-15]], True),
-    ([[2e-15, -1e-15], [-1e-15 * (1 + 1.1e-9 * 2), 2e-15]], False),
+    # E - E^T at 1.1e-9 of the largest entry, whose skew part (0.55e-9) is not written, so the file is symmetric
+    ([[2e-15, -1e-15], [-1e-15 * (1 + 1.1e-9 * 2), 2e-15]], True),
+    # a skew part of 0.9e-9 and of 1.1e-9 of the largest entry, on either side of what the cards carry
+    ([[2e-15, -1e-15], [-1e-15 * (1 + 0.9e-9 * 4), 2e-15]], True),
+    ([[2e-15, -1e-15], [-1e-15 * (1 + 1.1e-9 * 4), 2e-15]], False),
     ([[1e-15, -2e-15], [-2e-15, 1e-15]], False),
 ])
 def test_realised_e_must_be_symmetric_and_nonnegative(E, passed):

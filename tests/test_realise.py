@@ -8,7 +8,7 @@ from neroma import mna, passivity, realise
 from neroma.parasitics import spice
 from neroma.reduction import prima
 from neroma.reduction.model import ReducedModel
-from models import ac_column
+from models import ac_column, dc_current
 
 ROUTED = Path(__file__).parent / "fixtures" / "routed"
 
@@ -257,3 +257,99 @@ def test_e_of_a_nilpotent_part_is_the_congruence_of_c():
     assert np.any(E) and np.array_equal(E, E.T)
     # its least eigenvalue is a few eps of its largest, so it is held to the record's own limit
     assert passivity.nonnegative(E)
+
+
+def _both_kinds(derivative):
+    """A two-port with a real pole, a complex pair, a skew E and a D of its own, in either form."""
+    D = np.array([[2e-3, -1e-3], [-1e-3, 1.5e-3]])
+    E = np.array([[4e-15, -3e-15], [-1e-15, 6e-15]])
+    poles = np.array([complex(-2e10), complex(-3e9, 8e9)])
+    b = np.array([[1.0, 0.5], [0.3 + 0.2j, -0.4j]]) * np.abs(poles)[:, None]
+    c = np.array([[2e-4, 1e-4], [1e-4 - 5e-5j, 3e-5 + 2e-5j]])
+    return realise.PoleResidue(["a", "b"], D, E, poles, b, c, derivative=derivative)
+
+
+def test_derivative_form_is_the_same_terms_less_their_dc_values():
+    ordinary, derivative = _both_kinds(False), _both_kinds(True)
+    # the derivative form at DC is D itself, and the ordinary form there is D - sum c b^T / p
+    assert derivative.admittance(0.0) == pytest.approx(derivative.D, rel=1e-15, abs=0)
+    shift = sum(np.outer(c, b) / p + (np.outer(c.conj(), b.conj()) / p.conjugate() if p.imag else 0)
+                for p, b, c in zip(ordinary.poles, ordinary.b, ordinary.c))
+    for s in (0.0, 2j * np.pi * 1e8, 2j * np.pi * 5e10):
+        assert np.abs(derivative.admittance(s) - ordinary.admittance(s) - shift.real).max() <= 1e-12 * np.abs(
+            ordinary.admittance(s)).max()
+    # the closed form of one real pole: c b^T / (s - p) + c b^T / p vanishes at s = 0
+    single = realise.PoleResidue(["a"], np.zeros((1, 1)), np.zeros((1, 1)), np.array([complex(-1e9)]),
+                                 np.array([[1e9]]), np.array([[2e-3]]), derivative=True)
+    assert single.admittance(0.0)[0, 0] == 0
+    s = 1e9
+    assert single.admittance(s)[0, 0] == pytest.approx(2e-3 * 1e9 * s / (-1e9 * (s + 1e9)), rel=1e-12)
+
+
+@pytest.mark.parametrize("derivative", [False, True])
+def test_read_gives_back_the_model_as_written(derivative):
+    realised = _both_kinds(derivative)
+    back = realise.read(realise.subcircuit(realised, "two"))
+    assert back.derivative is derivative and back.ports == ["p1", "p2"]
+    assert back.poles == pytest.approx(realised.poles, rel=1e-12, abs=0)
+    for s in (0.0, 2j * np.pi * 1e6, 2j * np.pi * 1e9, 2j * np.pi * 5e11):
+        want = realised.admittance(s)
+        assert np.abs(back.admittance(s) - want).max() <= 1e-11 * np.abs(want).max()
+
+
+@pytest.mark.ngspice
+def test_derivative_form_in_ngspice_ac_and_at_dc(tmp_path):
+    realised = _both_kinds(True)
+    text = realise.subcircuit(realised, "two")
+    assert "Vx2r" in text and "Fc2i_2" in text and "Gc" not in text
+    for frequency in (1e6, 1.3e9, 2e11):
+        computed = realised.admittance(2j * np.pi * frequency)
+        simulated = np.column_stack([ac_column(text, "two", 2, column, frequency, tmp_path / f"{frequency:g}_{column}")
+                                     for column in range(2)])
+        assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
+    # both ports at 1 V draw D's row sums alone, (2e-3 - 1e-3) + (-1e-3 + 1.5e-3) = 1.5 mA
+    assert dc_current(text, "two", 2, tmp_path / "op") == pytest.approx(1.5e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text.replace("Gp1 ", "Gq1 "), "is not one that"),
+    (lambda text: text.replace("Gp1 x1 0 x1 0 ", "Gp1 x1 0 x1 "), "is not one that"),
+    (lambda text: text.replace("Gp1 x1 0 x1 0 2", "Gp1 x1 0 x1 0 nan*2"), "is not one that"),
+    (lambda text: text.replace("Gp1 x1 0 x1 0 ", "Gp1 x1 0 x1 0 nan\nGp9 x1 0 x1 0 "), "is not one that"),
+    (lambda text: text + text.splitlines()[1] + "\n", "no .subckt"),
+    (lambda text: text.replace(".ends two\n", text.splitlines()[1] + "\n.ends two\n"), "is not one that"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Gp1 ")), "no Gp card"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Gp2ri ")), "conjugate pair"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Cx2i ")), "state capacitors"),
+    (lambda text: text.replace("Fc1_1 p1 0 Vx1", "Gc1_1 p1 0 x1 0"), "mixes"),
+    (lambda text: text.replace("Gd1_2 p1 0 p2 0", "Gd1_2 p1 0 p9 0"), "not a port"),
+    (lambda text: "", "no .subckt"),
+])
+def test_read_refuses_a_card_it_does_not_know_or_a_pole_that_is_not_whole(change, match):
+    text = change(realise.subcircuit(_both_kinds(True), "two"))
+    with pytest.raises(realise.RealisationError, match=match):
+        realise.read(text)
+
+
+def _far_terms(derivative):
+    """A two-port with no DC path, m0 = [[g, -g], [-g, g]], whose diagonal entries each hold one term r s / (s - p)
+    far above the band, as AWE fits them. In the ordinary form D = m0 + diag(r) cancels the pole terms at DC only to
+    the 13 digits of the cards, a few 1e-10 S against g of 0.012 S."""
+    g, pole = 0.0123456789, -1.2345678901234567e20
+    r = np.array([2345.6789012345678, 1876.5432109876543])
+    m0 = np.array([[g, -g], [-g, g]])
+    D = m0 if derivative else m0 + np.diag(r)
+    return realise.PoleResidue(["a", "b"], D, np.zeros((2, 2)), np.array([complex(pole)] * 2),
+                               np.eye(2) * abs(pole), np.diag(-r).astype(complex), derivative=derivative)
+
+
+def test_record_judges_the_cards_not_the_floating_point_model():
+    ordinary = _far_terms(False)
+    # the floating-point model itself holds Re Y within the record's limit
+    worst, _ = passivity.worst_hermitian(ordinary, passivity.sweep_frequencies(ordinary.all_poles))
+    assert worst >= -passivity.SWEEP
+    # its cards do not: D and the pole's terms are each rounded to 13 digits
+    record = passivity.judge("awe", 1, ordinary, "no pencil", "no pencil")
+    assert not record.sweep_ok and record.failures() == ["Re Y sweep"]
+    # the same model in the derivative form has no D to cancel, and its cards hold
+    assert passivity.judge("awe", 1, _far_terms(True), "no pencil", "no pencil").passed

@@ -78,6 +78,24 @@ def test_routed_model_with_negative_capacitors_in_ngspice_ac(tmp_path):
         assert np.abs(simulated - computed).max() <= 1e-6 * np.abs(computed).max()
 
 
+@pytest.mark.ngspice
+def test_record_sweep_of_a_written_model_against_ngspice_ac(tmp_path):
+    # the record reads Re Y off the model's cards; ngspice's AC run of the same file at the record's worst frequency
+    # must give the same least eigenvalue, to well within the record's limit, wherever the rounding of the cards puts
+    # it (the written block Arnoldi model of net131 at its delivered order)
+    from neroma import playback
+
+    found = delivery.deliver(spice.read(ROUTED / "ihp-sg13g2" / "net131.spice"))
+    built = playback.arnoldi_model(found, "net131_arnoldi")
+    frequency = built.record.sweep_frequency
+    ports = len(found.system.ports)
+    Y = np.column_stack([ac_column(built.text, "net131_arnoldi", ports, column, frequency, tmp_path / f"{column}")
+                         for column in range(ports)])
+    least = np.linalg.eigvalsh((Y + Y.conj().T) / 2).min() / np.linalg.norm(Y, 2)
+    assert abs(least - built.record.sweep_worst) <= 0.1 * passivity.SWEEP
+    assert (least >= -passivity.SWEEP) == built.record.sweep_ok
+
+
 def test_rounding_level_e_is_taken_as_zero():
     # at q = 27 the capacitance of this net's ports sits in its poles, and what is left in E is rounding
     system = mna.stamp(spice.read(ROUTED / "ihp-sg13g2" / "clknet_0_clk.spice"))

@@ -17,9 +17,10 @@ NO_POLE = 1e-9
 
 @dataclasses.dataclass
 class EntryFit:
-    """Y_ij(s) = direct + s capacitance + sum_k residues_k poles_k / (s - poles_k), poles in rad/s.
+    """Y_ij(s) = direct + s capacitance + s sum_k residues_k / (s - poles_k), poles in rad/s, direct = m0.
 
-    residues are those of F(s) = (Y_ij(s) - m0) / s. capacitance is nonzero only on an entry of degree one,
+    residues are those of F(s) = (Y_ij(s) - m0) / s, so every pole term vanishes at DC and the entry's value there is
+    m0 alone. capacitance is nonzero only on an entry of degree one,
     which has no poles. condition is that of the Hankel system after the entry's own scaling, inf where no
     system could be formed, and None for an entry with no poles.
     """
@@ -39,7 +40,7 @@ class EntryFit:
         return not self.reason
 
     def admittance(self, s):
-        return self.direct + s * self.capacitance + np.sum(self.residues * self.poles / (s - self.poles))
+        return self.direct + s * self.capacitance + s * np.sum(self.residues / (s - self.poles))
 
 
 @dataclasses.dataclass
@@ -203,8 +204,6 @@ def fit_entry(moments, order, scale=1.0, floor=None, row=0, column=0):
     entry.residues = residues * abs(series[0]) * rho
     if not (np.all(np.isfinite(entry.poles)) and np.all(np.isfinite(entry.residues))):
         entry.reason = "repeated or non-finite pole"
-        return entry
-    entry.direct = float((moments[0] + np.sum(entry.residues)).real)
     return entry
 
 
@@ -229,7 +228,11 @@ def choose(records):
 def realised(record, ports):
     """The N x N pole-residue model of one order, one state per (entry, pole), a conjugate pair stored once.
 
-    Unstable poles are kept. An entry of degree one puts its m1 term in E.
+    The model is in the derivative form: D is m0, and each pole term r s / (s - p) reaches the port through the
+    state's derivative, so it vanishes at DC. The form D' + sum r p / (s - p), D' = m0 + sum r, would need D' to
+    cancel the pole terms there, and a pole far above the band has r orders of magnitude above m0, whose rounding
+    in the written cards leaves a conductance to ground that the net does not have. Unstable poles are kept. An
+    entry of degree one puts its m1 term in E.
     """
     size = len(ports)
     D, E = np.zeros((size, size)), np.zeros((size, size))
@@ -246,7 +249,8 @@ def realised(record, ports):
             poles.append(pole), bs.append(b), cs.append(c)
     shape = (len(poles), size)
     return PoleResidue(list(ports), D, E, np.array(poles, dtype=complex),
-                       np.array(bs, dtype=complex).reshape(shape), np.array(cs, dtype=complex).reshape(shape))
+                       np.array(bs, dtype=complex).reshape(shape), np.array(cs, dtype=complex).reshape(shape),
+                       derivative=True)
 
 
 def fit(mna, orders=ORDERS, scale=2 * np.pi * krylov.F_MAX, lu=None):

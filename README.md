@@ -170,9 +170,10 @@ the machine precision. Above that, up to 1e-6 of the norm, an eigenvalue joins o
 routed sky130hd `net_1` at q = 46) therefore stays finite. Where the polynomial part is nilpotent, E is formed as the
 congruence VᵀĈV of the reduced capacitance with the state V that the port voltages set directly, so it keeps Ĉ's
 nonnegative definiteness. A polynomial part that holds finite eigenvalues, such as a stable pair far above the band
-whose terms cancel there, keeps the first-order term of its block. The passivity record judges the model as realised
-from that split: its poles, a symmetric nonnegative definite E, and Re Y on 200 points plus one at each complex pole.
-Negative capacitance is written as a C card.
+whose terms cancel there, keeps the first-order term of its block. The passivity record judges the model as written:
+its poles, E and Re Y are read back from the subcircuit's cards, each value to the 13 digits that the card gives it,
+and it checks stable poles, a symmetric nonnegative definite E, and Re Y on 200 points from 1 kHz to 500 GHz plus one
+at each complex pole. Negative capacitance is written as a C card.
 
 The stage measures every receiver port of a net, each as a row of `results.csv` keyed by the port's name, and the
 bench and the report take every one of them.
@@ -186,7 +187,7 @@ with ngspice's message.
 | Method | Model | Order | Passivity record |
 |---|---|---|---|
 | Elmore | the net's total capacitance plus the receivers' pin capacitances on the driver port, each receiver port driven by a VCVS after an RC stage of its Elmore delay T_D | one pole per receiver | poles, and Re Y of the driver ports only, since the receiver ports are controlled sources |
-| AWE/Padé | each entry Yᵢⱼ on its own: q poles fitted to (Yᵢⱼ − m0)/s from m1 … m2q, with m0 added back as a direct term, and an entry of degree one kept as m0 + m1·s with no pole | the highest of 1 to 5 poles per entry at which every entry's Hankel condition is at most 1e14 | poles, E and the Re Y sweep (no pencil) |
+| AWE/Padé | each entry Yᵢⱼ on its own: q poles fitted to (Yᵢⱼ − m0)/s from m1 … m2q, with m0 added back as a direct term, each pole's term r·s/(s − p) drawn through the derivative of its state so that it vanishes at DC and the direct term written is m0 itself, and an entry of degree one kept as m0 + m1·s with no pole | the highest of 1 to 5 poles per entry at which every entry's Hankel condition is at most 1e14 | poles, E and the Re Y sweep (no pencil) |
 | block Arnoldi | Ŷ(s) = LᵀX(I − sH)⁻¹XᵀR with the Hessenberg H of the loop | PRIMA's delivered order | poles, E and the Re Y sweep (no congruence form) |
 | PRIMA | congruence of G, C, B and L with the Krylov basis X | delivered order | every check |
 
@@ -207,8 +208,10 @@ entry's corner rate |m0/m1|, where the two terms are equal, and must lie within 
 term then goes into E, and the other entries keep their poles.
 
 AWE's model holds one state per pole of every entry, so its size grows as the square of the ports times the poles per
-entry. On the routed sky130hd `net197` (17 ports, 15 internal states, 214 cards) it holds 1445 states and 52 845
-cards, as `neroma model tests/fixtures/routed/sky130hd/gcd.spef --net net197 --method awe` prints. Such a model is still played back, because its run time and its error are both findings of the study, and
+entry. Each state's 1 fF capacitor returns to ground through a 0 V source, whose current the entry's row port copies
+with an F card, so the term r·s/(s − p) draws nothing at DC and the direct term D of the written model is m0, with the
+net's own row sums. On the routed sky130hd `net197` (17 ports, 15 internal states, 214 cards) it holds 1445 states and
+54 290 cards, as `neroma model tests/fixtures/routed/sky130hd/gcd.spef --net net197 --method awe` prints. Such a model is still played back, because its run time and its error are both findings of the study, and
 leaving it out would hide what AWE costs on a routed net. The report's model-size table gives every model's states
 and cards beside the net's own, its findings give AWE's largest size against its net, and `compare` prints both on
 each method's line. `compare --methods` leaves AWE out where a short run is wanted.
@@ -255,7 +258,7 @@ spicelib.
 Every stage run is bounded by count. A control block stops ngspice after the number of points that fits the 1 MB
 raw-file budget, a model run also after three times the points of its full-net run, or at the first point where a
 saved node passes twice the supply either way. ngspice runs under a file-size limit of the budget plus twice the deck
-as a second guard, because ngspice copies the deck to a temporary file and an AWE model of a routed net runs to 52 000
+as a second guard, because ngspice copies the deck to a temporary file and an AWE model of a routed net runs to 54 000
 cards. A model that stands for the net needs about as many points as the net in the same window, while one that
 crawls at steps near 1e-22 s needs several times more. Over every model run of the CI study that was not stopped, in
 the clean-clone CI run of commit 510a39d, the most was 2.34 times the points of the full net (AWE on the routed
