@@ -229,10 +229,8 @@ def realised(record, ports):
     """The N x N pole-residue model of one order, one state per (entry, pole), a conjugate pair stored once.
 
     The model is in the derivative form: D is m0, and each pole term r s / (s - p) reaches the port through the
-    state's derivative, so it vanishes at DC. The form D' + sum r p / (s - p), D' = m0 + sum r, would need D' to
-    cancel the pole terms there, and a pole far above the band has r orders of magnitude above m0, whose rounding
-    in the written cards leaves a conductance to ground that the net does not have. Unstable poles are kept. An
-    entry of degree one puts its m1 term in E.
+    state's derivative, so it vanishes at DC and no card has to cancel another there, whatever the size of r against
+    m0. Unstable poles are kept. An entry of degree one puts its m1 term in E.
     """
     size = len(ports)
     D, E = np.zeros((size, size)), np.zeros((size, size))

@@ -493,6 +493,11 @@ far above rounding. Where the space closes, the same Ritz values fall below 1e-8
 into D + sE (the routed ihp-sg13g2 `clk` at q = 4 and q = 6 is the test). E of the Arnoldi model is not symmetric,
 because H is not. PRIMA's congruence keeps both.
 
+In the CI study of commit d4c8a65, the records of the 13 routed nets of each kit pass for PRIMA on all 13, for block
+Arnoldi on 3 (sky130A) and none (ihp-sg13g2), and for AWE on 6 and 8. Every AWE model that fails does so on its
+poles alone. The written cards of block Arnoldi also fail the Re Y sweep on sky130hd `net195` and ihp-sg13g2
+`net131`, whose least eigenvalue of Re Y, −3.19e-9 of |Y| at 1.1 kHz, ngspice's AC run of the file gives as well.
+
 ## Timed path
 
 The `path` bench chains three stages of one kit through three of its drawn nets, so that a model's error in one stage
