@@ -78,8 +78,8 @@ def deliver(network, name=None, q_max=None):
         found.agreement = error.agreement
         return found
     found.agreement = found.realised.agreement
-    found.record = passivity.check(found.model, found.realised)
     found.text = realise.subcircuit(found.realised, name)
+    found.record = passivity.check(found.model, found.realised, found.text)
     return found
 
 

@@ -282,9 +282,9 @@ def awe_model(system, record):
         model.poles = np.concatenate([entry.poles for entry in record.fits])
         return model
     realised = awe.realised(record, list(system.ports))
-    model.record = passivity.judge("awe", ORDER, realised, "no pencil", "no pencil")
-    model.poles = model.record.poles
     model.text = realise.subcircuit(realised, model.name)
+    model.record = passivity.judge("awe", ORDER, realised, "no pencil", "no pencil", model.text)
+    model.poles = model.record.poles
     return model
 
 
@@ -296,9 +296,9 @@ def prima_model(system):
     except realise.RealisationError as error:
         model.problem = ngspice.joined(model.problem, str(error))
         return model
-    model.record = passivity.check(reduced, realised)
-    model.poles = model.record.poles
     model.text = realise.subcircuit(realised, model.name)
+    model.record = passivity.check(reduced, realised, model.text)
+    model.poles = model.record.poles
     return model
 
 

@@ -105,22 +105,24 @@ def worst_hermitian(model, frequencies):
     return float(worst), float(where)
 
 
-def check(model, realised=None):
+def check(model, realised=None, text=None):
     """The record of the model as its subcircuit is written: the poles, E and the sweep come from the cards of the
-    one pole-residue split, while the definiteness of G^ + G^T and C^ is read off the congruence pencil."""
+    one pole-residue split (text, where it is written already), while the definiteness of G^ + G^T and C^ is read
+    off the congruence pencil."""
     realised = realised or realise.pole_residue(model)
     if model.congruence:
         g_definite = nonnegative(model.G + model.G.T)
         c_definite = nonnegative(model.C)
     else:
         g_definite = c_definite = "no congruence form"
-    return judge(model.method, model.order, realised, g_definite, c_definite)
+    return judge(model.method, model.order, realised, g_definite, c_definite, text)
 
 
-def judge(method, order, realised, g_definite, c_definite):
+def judge(method, order, realised, g_definite, c_definite, text=None):
     """The record of a pole-residue model as written: its poles, E and the Re Y sweep are read back from the cards
-    of its subcircuit, each value as the card gives it. The pencil checks come in already judged or as a reason."""
-    written = realise.read(realise.subcircuit(realised, "record"))
+    of its subcircuit, text where it is written already, each value as the card gives it. The pencil checks come
+    in already judged or as a reason."""
+    written = realise.read(text if text is not None else realise.subcircuit(realised, "record"))
     found = written.all_poles
     stable = bool(np.all(found.real < 0))
     frequencies = sweep_frequencies(found)

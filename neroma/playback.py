@@ -51,8 +51,9 @@ def arnoldi_model(prepared, name):
         realised = realise.pole_residue(model)
     except realise.RealisationError as error:
         return Playback("arnoldi", name, order=q, problem=str(error), agreement=error.agreement)
-    return Playback("arnoldi", name, realise.subcircuit(realised, name), q, passivity.check(model, realised),
-                    states=realised.states, agreement=realised.agreement)
+    text = realise.subcircuit(realised, name)
+    return Playback("arnoldi", name, text, q, passivity.check(model, realised, text), states=realised.states,
+                    agreement=realised.agreement)
 
 
 def awe_model(prepared, name):
@@ -64,9 +65,9 @@ def awe_model(prepared, name):
     if fitted.order is None:
         return Playback("awe", name, problem=fitted.problem, notes=notes)
     realised = fitted.realised
-    record = passivity.judge("awe", fitted.order, realised, "no pencil", "no pencil")
-    return Playback("awe", name, realise.subcircuit(realised, name), fitted.order, record, notes=notes,
-                    states=realised.states)
+    text = realise.subcircuit(realised, name)
+    record = passivity.judge("awe", fitted.order, realised, "no pencil", "no pencil", text)
+    return Playback("awe", name, text, fitted.order, record, notes=notes, states=realised.states)
 
 
 def elmore_model(network, pin, name):

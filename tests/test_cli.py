@@ -80,8 +80,8 @@ def test_model_bad_input_is_a_message(tmp_path, capsys, text, words, status):
 def test_model_whose_record_fails_is_written_and_exits_non_zero(nets, tmp_path, capsys, monkeypatch):
     real = passivity.check
 
-    def failing(model, realised=None):
-        record = real(model, realised)
+    def failing(model, realised=None, text=None):
+        record = real(model, realised, text)
         record.e_definite = False
         return record
 
