@@ -475,28 +475,36 @@ def test_a_net_given_again_is_taken_and_another_of_its_name_is_refused(monkeypat
 def test_run_all_gives_rows_in_case_order_and_each_case_to_done_as_it_ends():
     import threading
 
-    first_may_end = threading.Event()
+    # the slow case ends only once done has been given the fast one, so the order of the two ends is fixed: had the
+    # slow case ended as soon as the fast one had begun to end, the two could reach the pool in either order
+    fast_done = threading.Event()
 
     def run_case(kit, case, folder, keep, methods, points, progress):
         if case == "slow":
-            assert first_may_end.wait(10)
-        else:
-            first_may_end.set()
+            assert fast_done.wait(10)
         return [f"{case} row"]
 
     ended = []
-    rows = loop.run_all(KIT, ["slow", "fast"], "unused", run_case, jobs=2, done=lambda case, made: ended.append(case))
+
+    def done(case, made):
+        ended.append(case)
+        if case == "fast":
+            fast_done.set()
+
+    rows = loop.run_all(KIT, ["slow", "fast"], "unused", run_case, jobs=2, done=done)
     assert rows == ["slow row", "fast row"] and ended == ["fast", "slow"]
 
 
 def test_run_all_stops_at_a_failed_case_and_starts_no_other():
     import threading
 
-    started, never = [], threading.Event()
+    started, never, first_done = [], threading.Event(), threading.Event()
 
     def run_case(kit, case, folder, keep, methods, points, progress):
         started.append(case)
         if case == "second":
+            # fails only once done has been given the first case, which fixes the order in which the two end
+            assert first_done.wait(10)
             raise loop.ReferenceFailed("reference run failed")
         if case == "third":
             # the worker may take the third case as the second fails, and then holds it while the rest are cancelled
@@ -504,7 +512,11 @@ def test_run_all_stops_at_a_failed_case_and_starts_no_other():
         return [case]
 
     ended = []
+
+    def done(case, made):
+        ended.append(case)
+        first_done.set()
+
     with pytest.raises(loop.ReferenceFailed):
-        loop.run_all(KIT, ["first", "second", "third", "fourth"], "unused", run_case, jobs=1,
-                     done=lambda case, made: ended.append(case))
+        loop.run_all(KIT, ["first", "second", "third", "fourth"], "unused", run_case, jobs=1, done=done)
     assert started[:2] == ["first", "second"] and "fourth" not in started and ended == ["first"]
