@@ -1,6 +1,7 @@
 import errno
 import math
 import re
+import resource
 import signal
 import time
 from pathlib import Path
@@ -231,17 +232,23 @@ def test_run_over_before_its_limit_is_refused_keeps_its_result(tmp_path, monkeyp
 
 
 @pytest.mark.ngspice
-def test_cpu_time_of_a_run_against_its_own_elapsed_time(tmp_path):
-    # a ladder of 100 sections for 60 ns at 1 ps keeps one core busy for most of a second, which ngspice's own
-    # elapsed time measures from the other side
+def test_cpu_time_of_a_run_against_the_time_of_all_children_and_its_own_elapsed_time(tmp_path):
+    # a ladder of 100 sections for 60 ns at 1 ps keeps one core busy for most of a second. The kernel's sum over
+    # every child this process has waited for measures the same CPU time from the other side, however busy the
+    # machine is; ngspice's own elapsed time is wall-clock time, which a busy machine stretches, so it bounds the
+    # CPU time from above only
     ladder = "".join(f"R{k} n{k} n{k + 1} 10\nC{k} n{k + 1} 0 1f\n" for k in range(100))
     deck = f"ladder\nV1 n0 0 PWL(0 0 1n 1)\n{ladder}.save v(n100)\n.tran 1p 60n 0 1p\n.end\n"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = ngspice.run(deck, tmp_path)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     assert result.ok, result.message
+    children = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    assert children > 0.2
+    assert 0.8 * children - 0.02 < result.cpu < 1.2 * children + 0.02
     elapsed = float(re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)",
                               (tmp_path / "run.log").read_text())[1])
-    assert elapsed > 0.2
-    assert 0.5 * elapsed < result.cpu < 1.5 * elapsed + 0.1
+    assert result.cpu < 1.5 * elapsed + 0.1
 
 
 @pytest.mark.ngspice
